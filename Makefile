@@ -1,0 +1,72 @@
+# =============================================================================
+# Makefile           Demkey build, benches and tests
+# =============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/demkey.toml
+BENCHES := function latency margin wake energy sleep
+CORNERS := tt ss ff sf fs
+BENCH   ?= function
+CORNER  ?= tt
+
+CONTROLLER_V     := build/controller/demkey_controller.v
+CONTROLLER_SPICE := build/controller/demkey_controller.spice
+
+GENERATED := spice/tcam_row.spice spice/tcam_array.spice spice/demkey.spice \
+             spice/tcam_loadrow.spice spice/demkey_slice.spice \
+             $(addprefix benches/,$(addsuffix .sp,$(BENCHES)))
+
+export TMPDIR := /tmp
+
+.PHONY: all controller generate check-generated sim signoff test clean
+
+all: controller check-generated
+
+# -----------------------------------------------------------------------------
+# Controller netlist
+# -----------------------------------------------------------------------------
+
+controller: $(CONTROLLER_SPICE)
+
+$(CONTROLLER_V): rtl/demkey_controller.sv syn/synth.tcl
+	mkdir -p build/controller
+	yosys -q -c syn/synth.tcl -l build/controller/synth.log
+
+$(CONTROLLER_SPICE): $(CONTROLLER_V) tools/netlist_to_spice.py
+	$(PYTHON) tools/netlist_to_spice.py $(CONTROLLER_V) \
+	  --cells $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice -o $@
+
+# -----------------------------------------------------------------------------
+# Generated netlists and benches
+# -----------------------------------------------------------------------------
+
+generate:
+	$(PYTHON) tools/gen_array.py
+	$(PYTHON) tools/gen_top.py
+	$(PYTHON) tools/gen_slice.py
+	$(PYTHON) tools/gen_benches.py
+
+# The committed outputs must equal what their generators write now.
+check-generated: generate
+	@git diff --exit-code --stat -- $(GENERATED) || \
+	  { echo "generated netlists or benches differ from their generators"; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Benches
+# -----------------------------------------------------------------------------
+
+sim: controller
+	@case " $(BENCHES) " in *" $(BENCH) "*) ;; \
+	  *) echo "unknown bench '$(BENCH)'; choose one of: $(BENCHES)"; exit 2;; esac
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown corner '$(CORNER)'; choose one of: $(CORNERS)"; exit 2;; esac
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: all
+	signoff run $(CONFIG)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,172 @@
+.. ============================================================================
+.. design_notes.rst    Demkey design notes and failures
+.. ============================================================================
+
+===================
+Demkey design notes
+===================
+
+1 Design
+========
+
+Demkey is built as first-cut transistors on the ``sg13_lv`` devices of
+IHP SG13G2. Every leaf block is one hand-written subcircuit in ``spice/``. The
+row, the array, the two-row slice and the macro top are typed out by scripts
+in ``tools/`` and committed beside them. The controller is synthesised from
+``rtl/demkey_controller.sv`` to ``sg13g2_stdcell`` and converted to SPICE under
+``build/`` by ``tools/netlist_to_spice.py``.
+
+2 Leakage before sizing
+=======================
+
+The off currents below were measured at ff, 1.32 V, 85 C before the array was
+sized (deck ``benches/blocks/leakage.sp``, averaged over 60 ns to 100 ns of a
+transient after settling). Word line, bitlines and search lines were at 0 V
+and the match line at VDD, which is the sleep state of a cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Off current from VDD
+   * - tcam_cell holding 0, 1 or X, every device minimum (first cut)
+     - 3.55 nA
+   * - tcam_cell holding 0, 1 or X, pull-ups at L = 0.50 um (as built)
+     - 2.41 nA
+   * - sg13g2_dfrbp_1, clock held, Q = 0 and Q = 1
+     - 20.9 nA and 32.2 nA
+   * - VDD output gate (VVDD at 0 V, clamp high)
+     - 3.64 nA
+
+The off current of a 0.15 um wide device against its length at the same
+corner (Vgs = 0, Vds = 1.32 V) is given next. The NMOS leaks more as it is
+lengthened, because its threshold falls with length in this kit, so every
+storage NMOS stays at 0.13 um and only the pull-ups were lengthened.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L (um)
+     - 0.13
+     - 0.15
+     - 0.20
+     - 0.25
+     - 0.30
+     - 0.40
+     - 0.50
+   * - sg13_lv_nmos (nA)
+     - 0.525
+     - 0.719
+     - 1.570
+     - 2.559
+     - 3.462
+     - 4.783
+     - 5.541
+   * - sg13_lv_pmos (nA)
+     - 0.705
+     - 0.621
+     - 0.428
+     - 0.309
+     - 0.236
+     - 0.158
+     - 0.119
+
+One tcam_cell leaks 2.41 nA, which is above the 2.3 nA a cell that the plan
+allowed before it changed. The floor is set by the two minimum NMOS devices
+of each half (about 0.52 nA each), which cannot be shortened. Each 6T half
+leaks 1.2 nA, so the 256 cells draw 0.62 uA, inside the array's share of
+1.2 uA. The sleep budget is redone below with these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Estimate at ff, 1.32 V, 85 C
+   * - array, 256 cells at 2.41 nA
+     - 0.62 uA
+   * - controller, four sg13g2_dfrbp_1 and about eleven gates
+     - 0.20 uA
+   * - sixteen VDD output gates
+     - 0.06 uA
+   * - header off current (periphery block figures)
+     - see section 4
+   * - total before the header
+     - 0.88 uA (limit 2 uA, stretch 1 uA)
+
+3 Design failures
+=================
+
+Each failure met while building the first cut is listed with its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Failure
+     - Cause
+     - Fix
+   * - One tcam_cell leaked 3.55 nA at ff, 85 C.
+     - The minimum PMOS pull-ups leaked 0.70 nA in each half.
+     - Pull-ups at L = 0.50 um (0.12 nA). The NMOS stay at 0.13 um, because
+       their off current grows with length in this kit.
+   * - The match line jumped by +150 mV at latch reset and -160 mV at sense.
+     - One sae foot was shared under W1 and W2, so its tail node swung 0 V to
+       0.8 V each cycle and coupled through the W1 gate.
+     - W1 and W2 sources go to VSS, with one sae switch per side between the
+       triode device and the latch NMOS.
+   * - The first latch regenerated with tau near 78 ps at tt.
+     - Narrow triode pair and latch devices against the output load.
+     - Wider W1, W2 and latch, longer latch NMOS, wider latch PMOS and
+       0.3 um logic gates on the outputs (about 55 ps at tt).
+   * - The trip point fell to 0.59 V at ff with W2/W1 = 0.545.
+     - The wider pair moved the balance point.
+     - W2/W1 = 0.60, which puts the trip at 0.61 V to 0.67 V over tt, ss and
+       ff on the block bench.
+   * - The replica search line ran at twice the delay of a real line.
+     - The select PMOS of the replica gate had its gate at VSS, so it fought
+       the pull-down.
+     - Its gate goes to VVDD, as in the real driver.
+   * - blen stayed high for 2.2 ns after the falling edge.
+     - The word-line detector PMOS (0.15/2.0 um) pulled up too slowly.
+     - 0.15/0.25 um; the static trip rose to 0.29 V to 0.38 V, and the line
+       is near 0 V whenever len or blen switch.
+   * - The input latches closed 0.121 ns after clk at tt, near the 0.13 ns
+       fastest clock-to-Q of a launching flop.
+     - Clock path too weak into 68 latch enables.
+     - Wider clock pull-down and buffer devices (0.101 ns at tt, 0.075 ns at
+       ff).
+   * - The search-line phase from a bare ``sg13g2_lgcp_1`` took 0.30 ns at tt
+       (0.59 ns at ss) into sixteen column drivers.
+     - The clock gate's output stage drives about 90 fF.
+     - ``sg13g2_buf_8`` after the search clock gate and ``sg13g2_buf_4``
+       after the write clock gate, instantiated in the RTL.
+   * - The synthesised controller joined ``header_on`` and ``awake`` into one
+       net, which one SPICE node cannot name twice.
+     - Yosys merges equal outputs.
+     - ``splitnets -ports`` and ``insbuf`` give each port its own buffer, and
+       the converter refuses a port-to-port assign.
+   * - Yosys and Icarus refused the kit's Verilog cell models.
+     - Conditional specify paths that neither parser accepts.
+     - Synthesis reads the cells as black boxes from Liberty.
+   * - Whole-macro transients started with ``uic`` left every stored 1 at
+       about 0.72 V, so a one-bit mismatch line only fell to 0.70 V at sense
+       enable at tt, -40 C and read as a match.
+     - With ``uic`` the inner nodes of the PSP devices start at 0 V, and the
+       storage nodes did not recover within the run. A lone cell recovered,
+       the 16 x 16 array did not.
+     - No ``uic``: the operating point is solved with the stored pattern as
+       ``.ic``, the launch flops held clear, sleep launched from Q_N so that
+       it is high at power-up, and a ``.nodeset`` that puts the controller in
+       its sleep state.
+   * - Figures printed as ``bench.name`` were not read.
+     - The sign-off command reads ``name = value`` and adds the bench name
+       itself.
+     - Benches print bare names.
+   * - Measures taken before ``linearize`` were lost.
+     - ``linearize`` and every new analysis open a new plot, which does not
+       see the vectors of the old one.
+     - Figures are copied to control variables with ``set`` first.
+   * - The whole macro simulated at about 15 s a nanosecond.
+     - reltol of 1e-4 and the default sparse solver.
+     - reltol 1e-3 with gear (same match-line voltage to 0.3 mV over 8 ns)
+       and KLU, which cut the factor time fivefold: about 6.5 s a nanosecond.

@@ -1,0 +1,115 @@
+// ---------------------------------------------------------------------------
+// demkey_controller.sv    Demkey sleep, wake and admission control
+// ---------------------------------------------------------------------------
+
+module demkey_controller #(
+    parameter int WAIT_CYCLES = 1
+) (
+    input  logic clk,
+    input  logic se,
+    input  logic we,
+    input  logic sleep,
+    output logic header_on,
+    output logic ready,
+    output logic search_phase,
+    output logic write_phase,
+    output logic capture,
+    output logic clamp,
+    output logic awake
+);
+
+    // ------------------------------------------------------------------------
+    // Clocks
+    // ------------------------------------------------------------------------
+
+    logic sleep_q;
+    logic flop_clock;
+    logic gate_clock;
+
+    // The flop clock stops high in sleep and the gate clock stops low, so
+    // nothing toggles and the clock-gate latches sit transparent at zero.
+    assign flop_clock = clk | sleep_q;
+    assign gate_clock = clk & ~sleep_q;
+
+    // ------------------------------------------------------------------------
+    // Sleep flop
+    // ------------------------------------------------------------------------
+
+    // The fall of sleep clears sleep_q at once, without waiting for an edge.
+    // The flop is placed by name so that benches can start it in its sleep
+    // state, as after a long sleep.
+    sg13g2_dfrbp_1 sleep_flop (
+        .Q       (sleep_q),
+        .Q_N     (awake),
+        .CLK     (flop_clock),
+        .D       (sleep),
+        .RESET_B (sleep)
+    );
+
+    assign header_on = awake;
+
+    // ------------------------------------------------------------------------
+    // Wake wait and ready
+    // ------------------------------------------------------------------------
+
+    logic [WAIT_CYCLES:1] waited;
+    logic [WAIT_CYCLES:0] wait_chain;
+
+    assign wait_chain = {waited, 1'b1};
+
+    always_ff @(posedge flop_clock or negedge awake)
+        if (!awake) waited <= '0;
+        else         waited <= sleep ? '0 : wait_chain[WAIT_CYCLES-1:0];
+
+    always_ff @(posedge flop_clock or negedge awake)
+        if (!awake) ready <= 1'b0;
+        else         ready <= ~sleep & waited[WAIT_CYCLES];
+
+    assign clamp = ~ready;
+
+    // ------------------------------------------------------------------------
+    // Admission
+    // ------------------------------------------------------------------------
+
+    logic search_go;
+    logic write_go;
+
+    assign search_go = se & ~we & ready & ~sleep;
+    assign write_go  = we & ready & ~sleep;
+
+    logic search_clock;
+    logic write_clock;
+
+    sg13g2_lgcp_1 search_gate (
+        .GCLK (search_clock),
+        .CLK  (gate_clock),
+        .GATE (search_go)
+    );
+
+    sg13g2_lgcp_1 write_gate (
+        .GCLK (write_clock),
+        .CLK  (gate_clock),
+        .GATE (write_go)
+    );
+
+    // The gated clocks fan out to sixteen column drivers and the decoder, far
+    // more than an lgcp_1 drives inside the search-line budget.
+    sg13g2_buf_8 search_drive (
+        .X (search_phase),
+        .A (search_clock)
+    );
+
+    sg13g2_buf_4 write_drive (
+        .X (write_phase),
+        .A (write_clock)
+    );
+
+    // ------------------------------------------------------------------------
+    // Capture
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge flop_clock or negedge awake)
+        if (!awake) capture <= 1'b0;
+        else         capture <= search_go;
+
+endmodule
