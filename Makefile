@@ -4,7 +4,7 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/demkey.toml
-BENCHES := function latency margin wake energy sleep
+BENCHES := function latency margin wake energy sleep powerup write
 CORNERS := tt ss ff sf fs
 BENCH   ?= function
 CORNER  ?= tt
@@ -14,7 +14,8 @@ CONTROLLER_SPICE := build/controller/demkey_controller.spice
 
 GENERATED := spice/tcam_row.spice spice/tcam_array.spice spice/demkey.spice \
              spice/tcam_loadrow.spice spice/demkey_slice.spice \
-             $(addprefix benches/,$(addsuffix .sp,$(BENCHES)))
+             spice/demkey_writeslice.spice benches/write.sp \
+             $(addprefix benches/,$(addsuffix .sp,$(filter-out powerup write,$(BENCHES))))
 
 export TMPDIR := /tmp
 
@@ -45,6 +46,7 @@ generate:
 	$(PYTHON) tools/gen_top.py
 	$(PYTHON) tools/gen_slice.py
 	$(PYTHON) tools/gen_benches.py
+	$(PYTHON) tools/gen_write.py
 
 # The committed outputs must equal what their generators write now.
 check-generated: generate

@@ -16,6 +16,15 @@ in ``tools/`` and committed beside them. The controller is synthesised from
 ``rtl/demkey_controller.sv`` to ``sg13g2_stdcell`` and converted to SPICE under
 ``build/`` by ``tools/netlist_to_spice.py``.
 
+The write bench runs a slice of its own, ``spice/demkey_writeslice.spice``
+from ``tools/gen_write.py``: the controller, the clock driver, the header, all
+68 input latches, the sixteen bitline drivers, the decoder and all sixteen
+word-line drivers, and one full row (row 10). The other fifteen rows load each
+bitline as one off access device of the summed width, junction area and
+perimeter, and their wire. With the whole write path and one row in place the
+bench runs in about a twentieth of the time of the macro, which lets the row
+``write_mismatch`` run with cell mismatch.
+
 2 Leakage before sizing
 =======================
 
@@ -170,3 +179,47 @@ Each failure met while building the first cut is listed with its cause and fix.
      - reltol of 1e-4 and the default sparse solver.
      - reltol 1e-3 with gear (same match-line voltage to 0.3 mV over 8 ns)
        and KLU, which cut the factor time fivefold: about 6.5 s a nanosecond.
+   * - At power-up with ``sleep_q`` at 0 and clk high, the controller pulsed
+       ``search_phase`` or ``write_phase`` once before the first falling edge
+       (powerup bench, ``powerup_pulse_sleepq0 = 1`` at tt).
+     - The latch inside ``sg13g2_lgcp_1`` powers up at a random value and is
+       transparent only while its clock is low, so with clk high it keeps
+       that value until the first fall.
+     - None needed in the circuit: the array holds no data at power-up and
+       ``ready`` is 0, so no admitted operation is lost. The powerup bench
+       counts errors from the first falling edge plus 0.5 ns and prints the
+       pulse apart; with ``sleep_q`` at 1 the gate clock is held low and the
+       latch clears (``powerup_pulse_sleepq1 = 0``).
+   * - The whole-macro function bench read 21 wrong match bits at tt (run
+       ``s2_function_tt``): entries with a one-bit mismatch read as matches.
+       Their match lines fell only to 0.53 V to 0.64 V at sense enable,
+       against a trip near 0.6 V, while the two-row slice took the same line
+       to 0.06 V.
+     - Every stored 1 of the array drifted off the rail: 1.28 V after the
+       wake ramp, 1.09 V 12 ns after its write, so the compare stacks
+       weakened. ``listing e`` showed the array pull-ups on a net
+       ``xdut.{vdd}``: ngspice 45 turns a node past the 99th of an instance
+       line into the parameter of the same name, and the array instance had
+       vdd at node 129, so 1,024 pull-ups sat on a floating net. A lone cell,
+       the slice and the write slice (100 nodes or fewer) were not hit.
+     - The array subcircuit takes its supplies first (``vdd vss ml0 ...``),
+       so no supply node is past the 99th; the rule is written in
+       ``tools/gen_array.py``. Before the cause was found, trap in place of
+       gear, reltol 1e-4, a 0.02 ns largest step and rshunt 1e12 were each
+       tried on a run of 20 ns to 40 ns and changed nothing.
+   * - Sleep current 2.10 uA at ff, 1.32 V, 85 C (run ``s3_sleep_ff``)
+       against at most 2 uA, once the array drew its leakage from vdd.
+     - The budget of section 2 (0.88 uA before the header) left out the
+       header's off current and the gates that the running clock toggles in
+       the controller; without the array (run ``s2_sleep_ff``, where the
+       array drew nothing from vdd) the macro drew 1.64 uA.
+     - Not made yet: the row stays in ``signoff/pending`` with its figure
+       until the split is measured and the largest part is cut.
+   * - The function bench stops with "timestep too small, trouble with node
+       vref" at sf (65.5 ns) and the wake bench at ff (12.4 ns); the function
+       operating point fails at ss.
+     - Not found. The same stop came with an ideal 1.9 pF capacitor and with
+       50 ohm in series in place of the vref MIM capacitor, so it is not the
+       capacitor model.
+     - Not made yet: listed in ``signoff/pending`` under the function and
+       wake rows.

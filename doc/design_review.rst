@@ -125,8 +125,10 @@ that made them are in the README.
      - The bitline enable is ``write_phase`` or the replica word line still
        above about 0.2 V, so the bitlines hold their values until the word
        line has closed.
-     - function bench (every write); a write with mismatch in the cell is
-       listed as pending
+     - write bench on a slice with one full row: rows ``write_mismatch``
+       (five writes read back, five mismatch samples at tt) and
+       ``write_bitline_hold`` (bitline left after the word line closed, every
+       corner); function bench (every write)
    * - C2
      - Power-up with ``sleep_q`` settled at 1 stops ``clk | sleep_q`` high,
        so only the sleep flop was initialised and ready could start at 1.
@@ -134,12 +136,17 @@ that made them are in the README.
      - Every other controller flop is cleared asynchronously while
        ``sleep_q`` is 1; the clock gates take ``clk & ~sleep_q``, which stops
        low, so their latches clear.
-     - reset test with ``sleep_q`` starting at 0 and at 1 (pending)
+     - powerup bench (row ``powerup_ready``, every corner), two controllers
+       that start with ready, waited and capture at 1 and ``sleep_q`` at 0
+       and at 1; the Icarus reset test is pending
    * - C3
      - The benches simulate the synthesised controller, while the routed one
        has clock-tree and port buffers that delay the input-latch clock.
      - medium
-     - The input-latch enable does not pass through the controller; the
-       routed netlist with wire loads is to replace the synthesised one in
-       the function and latency benches once the flow runs.
-     - pending (routed controller netlist)
+     - The input-latch enable ``len`` is made in ``clock_driver`` from the
+       clk pin and does not pass through the controller, so routed buffers
+       cannot delay it. The routed netlist with wire loads is still to
+       replace the synthesised one in the function and latency benches once
+       the flow runs.
+     - function bench prints the hold margin at the latches; the routed
+       netlist is pending

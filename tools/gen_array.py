@@ -56,14 +56,18 @@ def row():
 
 
 def array():
-    pins = [f"ml{r}" for r in range(ROWS)]
+    # The supplies come first: ngspice 45 turns a node past the 99th of an
+    # instance line into the parameter of the same name, so a trailing vdd
+    # became a floating net named {vdd} under the deck's .param vdd.
+    pins = ["vdd", "vss"]
+    pins += [f"ml{r}" for r in range(ROWS)]
     pins += [f"wl{r}" for r in range(ROWS)]
     pins += [f"sl{c}" for c in range(COLUMNS)]
     pins += [f"slb{c}" for c in range(COLUMNS)]
     column_nets = []
     for c in range(COLUMNS):
         column_nets += bitlines(c)
-    pins += column_nets + ["vdd", "vss"]
+    pins += column_nets
 
     text = banner("tcam_array.spice", "16 entries of 16 ternary bits")
     text += wrap([".subckt", "tcam_array"] + pins)

@@ -191,11 +191,17 @@ def check_block(cycles, outcomes, prefix, from_cycle=0):
             continue
         index = int(round((edge(k) + CHECK_AT) / STEP))
         out.append(f"* cycle {k} {pins.label}".rstrip())
+        out.append("let before = errs")
         out.append(f"let errs = errs + ((v(ready)[{index}] gt thr) ne {outcome.ready})")
         for word in range(ref.WORDS):
             expected = (outcome.match >> word) & 1
             out.append(f"let errs = errs + ((v(match{word})[{index}] gt thr) ne {expected})")
         out.append("let bits = bits + 16")
+        # a listed miss names its cycle, so that one run shows where it failed
+        out.append("if errs gt before")
+        out.append("  let wrong = errs - before")
+        out.append(f"  echo \"miss: cycle {k} ({pins.label}), $&wrong wrong at E{k} + {CHECK_AT} ns\"")
+        out.append("end")
     return out
 
 

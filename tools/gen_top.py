@@ -84,7 +84,8 @@ def netlist():
     out.append("* array")
     array_nets = (bus("ml", WORDS) + bus("wl", WORDS) + bus("sl", BITS) + bus("slb", BITS)
                   + [net for column in range(BITS) for net in bitlines(column)])
-    out.append(fold(["xarray"] + array_nets + ["vdd", "vss", "tcam_array"]))
+    # supplies first, see tools/gen_array.py
+    out.append(fold(["xarray", "vdd", "vss"] + array_nets + ["tcam_array"]))
     out.append("")
 
     out.append("* match-line senses")

@@ -45,3 +45,138 @@ The diagram shows the signal flow of one search.
  +--------------------------------+            | (VVDD, output gate VDD) |--> match[15:0]
                                                +-------------------------+
 ```
+
+## 2 Results
+
+Every figure below comes from the schematic: transistor netlists of every
+block, the synthesised controller as kit cells, no drawn layout and no model.
+Each names the run that made it. Runs named `s2_...` and `s3_...` are
+`signoff sim signoff/demkey.toml BENCH --corner C` runs of 2026-12-25 (folder
+`build/signoff/RUN`, not committed); `s3` runs have the array supply fix of the
+design notes, `s2` runs were made before it. The CI run repeats every row at
+every corner; its table is in section 2.1.
+
+| Row (limit) | Figure | Corner | Run | Status |
+|---|---|---|---|---|
+| function_typical (0 errors) | 0 errors, 768 bits checked | tt | s3_function_tt | met |
+| function (0 errors, every corner) | 0 errors at tt, ff, fs; no figure at sf (transient stops at 65.5 ns) and ss (operating point fails) | all | s3_function_* | open |
+| function_coverage (at least 160 bits) | 768 bits | tt, ff, fs | s3_function_* | met where the bench runs |
+| latency (at most 4.5 ns) | 3.81 ns at -40 C, 3.85 ns at 85 C; far-row search line 0.81 ns, sae 0.23 ns, resolve 0.32 ns | ss, 1.08 V | s3_latency_ss | met |
+| margin_mismatch (at least 150 mV) | 551 mV to 609 mV, trip 628 mV to 672 mV | every corner, 2 samples each | s2_margin_*_mc | met |
+| margin_match (at least 150 mV) | 397 mV to 707 mV | every corner, 2 samples each | s2_margin_*_mc | met |
+| wake (at most 20 ns) | 17.9 ns to 18.2 ns; VVDD at release below 0.1 mV; peak supply 2.5 mA to 4.0 mA; no figure at ff (transient stops at 12.4 ns) | tt, ss, sf, fs | s2_wake_*, s3_wake_ff | open at ff |
+| search_energy (at most 5 pJ; stretch 3 pJ) | 3.04 pJ, largest VDD - VVDD 96 mV | tt | s3_energy_tt | met; stretch missed |
+| sleep_current (at most 2 uA; stretch 1 uA) | 2.10 uA | ff, 1.32 V, 85 C | s3_sleep_ff | missed |
+| powerup_ready (0 errors) | 0 errors; ready 0.24 ns to 0.55 ns after E1 | every corner | s2_powerup_* | met |
+| write_mismatch (0 errors) | 0 cells wrong in samples 1 to 4 at tt and all five at sf; tt sample 5 stops at 13.3 ns | tt, sf | s3_write_tt_mc, s2_write_sf | open |
+| write_bitline_hold (at least 0 ps) | 437 ps (ff) to 912 ps (ss) | every corner | s2_write_*, s3_write_* | met |
+| input_hold (at least 0 ps) | 79.6 ps (ff) to 159.2 ps (fs) | tt, ff, fs | s3_function_* | met where the bench runs |
+
+The leakage figures measured before sizing (one cell 2.41 nA at ff, 85 C) are
+in the design notes, section 2. Rows not built yet (model, controller bench,
+reset test, flow, datasheet, drawn sense core, planted faults) are listed in
+`signoff/pending`.
+
+### 2.1 CI run
+
+The CI run's table is added here once the run has ended.
+
+## 3 Pins
+
+The macro has the pins below. Every input is sampled at the rising edge of
+clk and comes from a flip-flop clocked by clk.
+
+| Pin          | Direction | Description                                                         |
+|--------------|-----------|---------------------------------------------------------------------|
+| clk          | input     | search clock, 200 MHz, 50 % duty                                    |
+| key[15:0]    | input     | search key                                                          |
+| mask[15:0]   | input     | a 1 masks that key bit, which then never mismatches                 |
+| wvalue[15:0] | input     | value written into the addressed entry                              |
+| wcare[15:0]  | input     | a 0 writes a don't-care into that bit                               |
+| waddr[3:0]   | input     | addressed entry of a write                                          |
+| we           | input     | write enable                                                        |
+| se           | input     | search enable                                                       |
+| sleep        | input     | sampled high, the periphery is off from that edge on; its fall wakes the macro at once |
+| vref         | input     | fixed 0.8 V reference of the match-line threshold                   |
+| match[15:0]  | output    | a 1 marks an entry that matched the last admitted search; all low in sleep |
+| ready        | output    | searches and writes are admitted while it is high                   |
+| vdd, vss     | supply    | main rail, 1.08 V to 1.32 V                                         |
+
+A write stores D0 = wcare & ~wvalue and D1 = wcare & wvalue, so a stored 0 is
+D0 = 1, a stored 1 is D1 = 1 and a don't-care is both low. A search drives
+sl = key & ~mask and slb = ~key & ~mask.
+
+## 4 Operation
+
+Search lines are driven on the rising edge and discharge every mismatching
+match line against its keeper. On the falling edge sense enable fires, the
+search lines return low and each latch resolves. The output latch on VVDD
+holds the result for the next cycle, and a VDD gate forces match low while the
+periphery sleeps. Each precharge stays off until its own latch has resolved
+(done = NAND of the latch outputs) and restores its line before the next
+rising edge.
+
+A write is admitted like a search into its own clock gate. One word line rises
+for the high phase, and the bitlines keep their write values until the replica
+word line has fallen below about 0.2 V. The input latches reopen only in the
+low phase with both replica lines low.
+
+The sleep flop samples sleep at a rising edge and turns the header off. The
+fall of sleep clears it at once, the header turns on, and after one cycle of
+wait ready rises. The first search is admitted at the edge after ready.
+
+## 5 Building and running
+
+The project needs the tools below on the path. The kit is read from
+`$PDK_ROOT/ihp-sg13g2`.
+
+| Tool      | Used for                                                              |
+|-----------|-----------------------------------------------------------------------|
+| signoff   | the project's sign-off: runs the benches at their corners and holds each figure to its limit |
+| ngspice   | every bench, with the kit's OSDI device models                        |
+| yosys     | synthesis of the controller to `sg13g2_stdcell` (read_slang)           |
+| python3   | the netlist scripts in `tools/` and the tests (pytest)                 |
+| make, git | the build and the check that generated files match their scripts      |
+
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
+means that every failure is on the open list in `signoff/pending`, which is
+printed at the end of every CI run.
+
+The main job, the whole transistor macro through the function bench at the
+typical corner, is run by
+
+```
+make sim BENCH=function CORNER=tt
+```
+
+and the tests pass with
+
+```
+make test
+```
+
+`make sim` takes any bench of `signoff/demkey.toml` (function, latency, margin,
+wake, energy, sleep, powerup, write) and any corner (tt, ss, ff, sf, fs). `make` alone
+synthesises the controller, converts it to SPICE under `build/` and checks that
+every generated netlist and bench equals what its script writes now. The
+whole sign-off, as CI runs it, is `.ci/run`.
+
+## 6 Files
+
+The folders hold the following.
+
+| Folder     | Contents                                                              |
+|------------|-----------------------------------------------------------------------|
+| spice/     | one hand-written subcircuit a leaf block; row, array, slices and top typed out by `tools/` |
+| rtl/       | the controller in SystemVerilog                                       |
+| syn/       | the Yosys script                                                      |
+| benches/   | the sign-off benches; `benches/blocks/` holds the block benches used for sizing |
+| tools/     | netlist and bench generators, the controller netlist converter, the cycle reference model |
+| tests/     | pytest tests of the measurement and the converter; inputs in `tests/cases/` |
+| signoff/   | sign-off configuration, the copy of the locked limits and the open list |
+| doc/       | design notes with every design failure, and the review table          |
+
+The generated files start with a comment that names their script, and `make`
+fails when one differs from what its script writes. The repeated device lines
+of `row_decoder` and `clock_driver` were typed out by short loops that are not
+kept; those two files are edited by hand since.
