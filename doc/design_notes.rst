@@ -216,10 +216,21 @@ Each failure met while building the first cut is listed with its cause and fix.
      - Not made yet: the row stays in ``signoff/pending`` with its figure
        until the split is measured and the largest part is cut.
    * - The function bench stops with "timestep too small, trouble with node
-       vref" at sf (65.5 ns) and the wake bench at ff (12.4 ns); the function
-       operating point fails at ss.
+       vref" at sf (65.5 ns), the wake bench at ff (12.4 ns) and margin
+       sample 9 at ss (4.26 ns, CI run); the function operating point fails
+       at ss, and write sample 5 at tt stops at 13.3 ns on node ck_in.
      - Not found. The same stop came with an ideal 1.9 pF capacitor and with
        50 ohm in series in place of the vref MIM capacitor, so it is not the
        capacitor model.
-     - Not made yet: listed in ``signoff/pending`` under the function and
-       wake rows.
+     - Not made yet: listed in ``signoff/pending`` under the function,
+       wake, margin and write rows.
+
+4 Run times
+===========
+
+The first full CI run (``.ci/run`` on a clean clone of commit 2a7b900, eight
+cores, 2026-12-25) took 68 minutes from start to end. The whole-macro
+function bench took about 35 minutes a corner where it ran through, its ss
+operating point took 52 minutes to fail, and the wake bench at ff ended
+last. The run ended SIGNOFF FAIL: margin sample 9 at ss stopped with
+"timestep too small" and the margin rows were not on the open list yet.

@@ -126,7 +126,7 @@ that made them are in the README.
        above about 0.2 V, so the bitlines hold their values until the word
        line has closed.
      - write bench on a slice with one full row: rows ``write_mismatch``
-       (five writes read back, five mismatch samples at tt) and
+       (five writes read back, five mismatch samples each at tt and sf) and
        ``write_bitline_hold`` (bitline left after the word line closed, every
        corner); function bench (every write)
    * - C2
@@ -148,5 +148,6 @@ that made them are in the README.
        cannot delay it. The routed netlist with wire loads is still to
        replace the synthesised one in the function and latency benches once
        the flow runs.
-     - function bench prints the hold margin at the latches; the routed
-       netlist is pending
+     - function bench prints the hold margin at the latches, held to 0 ps
+       or more at every corner by the row ``input_hold``; the routed netlist
+       is pending

@@ -95,19 +95,13 @@ def clock_pwl():
     return f"pwl({text}) r={first + half:.3f}n"
 
 
-def harness(title, cycles, macro=MACRO):
-    """Bench supply, clock, launch flops, output loads and the macro."""
-    out = [title, ""]
-    out.append("* macro and its netlists")
-    for path in macro["includes"]:
-        out.append(f".include $ROOT/{path}")
-    out.append("")
-
-    out.append("* supplies; bench cells have their own so that vmacro reads the macro alone")
-    out.append("vmacro vdd 0 {vdd}")
-    out.append("vbench vddb 0 {vdd}")
-    out.append("vvref vref_src 0 {vref}")
-    out.append("rvref vref_src vref 1k")
+def bench_sources(vref=True):
+    """Bench supplies, the bench clock and its buffers, and the clear of the launch flops."""
+    out = ["* supplies; bench cells have their own so that vmacro reads the macro alone",
+           "vmacro vdd 0 {vdd}",
+           "vbench vddb 0 {vdd}"]
+    if vref:
+        out += ["vvref vref_src 0 {vref}", "rvref vref_src vref 1k"]
     out.append("")
 
     out.append("* bench clock")
@@ -121,6 +115,18 @@ def harness(title, cycles, macro=MACRO):
     out.append("* launch flops, cleared before the first edge so that every pin starts low")
     out.append("vrst rst_src 0 pwl(0 0 0.4n 0 0.5n {vdd})")
     out.append("rrst rst_src rstb 1k")
+    return out
+
+
+def harness(title, cycles, macro=MACRO):
+    """Bench supply, clock, launch flops, output loads and the macro."""
+    out = [title, ""]
+    out.append("* macro and its netlists")
+    for path in macro["includes"]:
+        out.append(f".include $ROOT/{path}")
+    out.append("")
+
+    out += bench_sources()
     names = list(pin_bits(cycles[0], macro["buses"]).keys())
     levels = {name: [pin_bits(pins, macro["buses"])[name] for pins in cycles] for name in names}
     for index, name in enumerate(names):

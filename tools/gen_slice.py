@@ -12,6 +12,9 @@ carry the load of all sixteen rows.
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gen_top import core_blocks  # noqa: E402
+
 BITS = 16
 LOAD_ROWS = 14
 
@@ -70,12 +73,7 @@ def slice_top():
     out = banner("demkey_slice.spice", "two full rows with the search path")
     out.append(".subckt demkey_slice " + " ".join(pins))
     out.append("")
-    out.append("* controller and clocks")
-    out.append("xctrl clk se we sleep header_on ready sp wp capture clamp awake vdd vss "
-               "demkey_controller")
-    out.append("xclk clk awake sp wp sae len blen vvdd vss clock_driver")
-    out.append("xhdr header_on vvdd vdd vss power_header")
-    out.append("")
+    out += core_blocks()
     out.append("* key and mask latches and search-line drivers")
     for c in range(BITS):
         out.append(f"xlkey{c} key{c} len key_l{c} vvdd vss input_latch")

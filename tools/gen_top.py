@@ -42,6 +42,16 @@ def fold(words, indent="+ ", width=100):
     return "\n".join(lines)
 
 
+def core_blocks():
+    """The controller, the clock driver and the header, as every slice holds them."""
+    return ["* controller and clocks",
+            "xctrl clk se we sleep header_on ready sp wp capture clamp awake vdd vss "
+            "demkey_controller",
+            "xclk clk awake sp wp sae len blen vvdd vss clock_driver",
+            "xhdr header_on vvdd vdd vss power_header",
+            ""]
+
+
 def netlist():
     out = []
     out.append("* " + "=" * 77)
@@ -52,11 +62,7 @@ def netlist():
     out.append(fold([".subckt", "demkey"] + top_pins()))
     out.append("")
 
-    out.append("* controller and clocks")
-    out.append("xctrl clk se we sleep header_on ready sp wp capture clamp awake vdd vss demkey_controller")
-    out.append("xclk clk awake sp wp sae len blen vvdd vss clock_driver")
-    out.append("xhdr header_on vvdd vdd vss power_header")
-    out.append("")
+    out += core_blocks()
 
     out.append("* input latches")
     for name, width in (("key", BITS), ("mask", BITS), ("wvalue", BITS), ("wcare", BITS),

@@ -14,8 +14,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_reference as ref  # noqa: E402
-from gen_benches import (CLOCK_GROUPS, MAX_STEP, PERIOD, STEP, clock_pwl,  # noqa: E402
+from gen_benches import (CLOCK_GROUPS, MAX_STEP, PERIOD, STEP, bench_sources,  # noqa: E402
                          edge, pwl)
+from gen_top import core_blocks, fold as fold_text  # noqa: E402
 
 BITS = ref.BITS
 WORDS = ref.WORDS
@@ -47,15 +48,8 @@ def bitlines(column):
 
 
 def fold(words, indent="+ ", width=100):
-    lines, line = [], ""
-    for word in words:
-        if line and len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = indent + word
-        else:
-            line = f"{line} {word}" if line else word
-    lines.append(line)
-    return lines
+    """Continuation lines of an instance or command, as a list."""
+    return fold_text(words, indent=indent, width=width).split("\n")
 
 
 def slice_pins():
@@ -76,12 +70,7 @@ def writeslice():
     out += fold([".subckt", "demkey_writeslice"] + slice_pins())
     out.append("")
 
-    out.append("* controller and clocks")
-    out.append("xctrl clk se we sleep header_on ready sp wp capture clamp awake vdd vss "
-               "demkey_controller")
-    out.append("xclk clk awake sp wp sae len blen vvdd vss clock_driver")
-    out.append("xhdr header_on vvdd vdd vss power_header")
-    out.append("")
+    out += core_blocks()
 
     out.append("* input latches; key and mask stay low and only load len")
     for name in ("key", "mask"):
@@ -204,22 +193,7 @@ def bench():
         out.append(f".include $ROOT/{path}")
     out.append("")
 
-    out.append("* supplies; bench cells have their own")
-    out.append("vmacro vdd 0 {vdd}")
-    out.append("vbench vddb 0 {vdd}")
-    out.append("")
-
-    out.append("* bench clock")
-    out.append(f"vclk ck_src 0 {clock_pwl()}")
-    out.append("rclk ck_src ck_in 1k")
-    out.append("xclkpin clk ck_in vddb 0 sg13g2_buf_8")
-    for group in range(CLOCK_GROUPS):
-        out.append(f"xclkb{group} bclk{group} ck_in vddb 0 sg13g2_buf_8")
-    out.append("")
-
-    out.append("* launch flops, cleared before the first edge so that every pin starts low")
-    out.append("vrst rst_src 0 pwl(0 0 0.4n 0 0.5n {vdd})")
-    out.append("rrst rst_src rstb 1k")
+    out += bench_sources(vref=False)
     for index, (name, levels) in enumerate(pin_levels(cycles).items()):
         group = index % CLOCK_GROUPS
         if name == "sleep":

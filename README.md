@@ -62,8 +62,8 @@ every corner; its table is in section 2.1.
 | function (0 errors, every corner) | 0 errors at tt, ff, fs; no figure at sf (transient stops at 65.5 ns) and ss (operating point fails) | all | s3_function_* | open |
 | function_coverage (at least 160 bits) | 768 bits | tt, ff, fs | s3_function_* | met where the bench runs |
 | latency (at most 4.5 ns) | 3.81 ns at -40 C, 3.85 ns at 85 C; far-row search line 0.81 ns, sae 0.23 ns, resolve 0.32 ns | ss, 1.08 V | s3_latency_ss | met |
-| margin_mismatch (at least 150 mV) | 551 mV to 609 mV, trip 628 mV to 672 mV | every corner, 2 samples each | s2_margin_*_mc | met |
-| margin_match (at least 150 mV) | 397 mV to 707 mV | every corner, 2 samples each | s2_margin_*_mc | met |
+| margin_mismatch (at least 150 mV) | 543.9 mV to 624.9 mV in 49 of 50 samples; ss sample 9 stops at 4.26 ns | every corner, 10 samples each | CI run | open |
+| margin_match (at least 150 mV) | 378.1 mV to 715.5 mV in 49 of 50 samples | every corner, 10 samples each | CI run | open |
 | wake (at most 20 ns) | 17.9 ns to 18.2 ns; VVDD at release below 0.1 mV; peak supply 2.5 mA to 4.0 mA; no figure at ff (transient stops at 12.4 ns) | tt, ss, sf, fs | s2_wake_*, s3_wake_ff | open at ff |
 | search_energy (at most 5 pJ; stretch 3 pJ) | 3.04 pJ, largest VDD - VVDD 96 mV | tt | s3_energy_tt | met; stretch missed |
 | sleep_current (at most 2 uA; stretch 1 uA) | 2.10 uA | ff, 1.32 V, 85 C | s3_sleep_ff | missed |
@@ -79,7 +79,31 @@ reset test, flow, datasheet, drawn sense core, planted faults) are listed in
 
 ### 2.1 CI run
 
-The CI run's table is added here once the run has ended.
+The table below is `spec/table.md` as written by `signoff run signoff/demkey.toml` in the CI run of 2026-12-25 on a clean clone of commit 2a7b900 (`.ci/run`, 68 minutes); its verdict was `SIGNOFF FAIL demkey (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`. "Worst" is the worst value over the corners and samples that gave one; a row with a corner that gave no value is open in `signoff/pending`. The run ended SIGNOFF FAIL, not OPEN, because margin sample 9 at ss stopped with "timestep too small" and the two margin rows were not on the open list yet; they are listed since, and CI has not been run again.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| wrong match bits and ready checks over the whole written pattern, full transistor macro | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| wrong match bits and ready checks over the whole written pattern, full transistor macro | at most 0 |  |  |  |  |  | not measured |
+| match bits compared against the expected vectors (16 a checked search) | at least 160 |  |  |  |  |  | not measured |
+| rising search edge at the clk pin to the last match output settled, extracted sense core | at most 4.5 | 3.8471 | ns | ss temp=85 | 3.8079 | 3.8471 | met on the schematic |
+| measured trip point minus a one-bit-mismatch match line at sense enable, untrimmed | at least 150 |  | mV |  |  |  | not measured |
+| matching match line at sense enable minus the measured trip point, untrimmed | at least 150 |  | mV |  |  |  | not measured |
+| sleep release at the pin to the settled, correct match vector of the first admitted search | at most 20 |  | ns |  |  |  | not measured |
+| supply energy a search cycle, mixed pattern, schematic with wire loads | at most 5 | 3.0418 | pJ | tt | 3.0418 | 3.0418 | met on the schematic |
+| search_energy_stretch | at most 3 | 3.0418 | pJ | tt | 3.0418 | 3.0418 | missed on the schematic (stretch) |
+| main supply current in sleep with the array retaining and the clock running | at most 2 | 2.0998 | uA | ff | 2.0998 | 2.0998 | missed on the schematic |
+| sleep_current_stretch | at most 1 | 2.0998 | uA | ff | 2.0998 | 2.0998 | missed on the schematic (stretch) |
+| timed model latency against the transistors with the extracted sense core, same corner | at most 10 |  | % |  |  |  | not measured |
+| failed checks of the self-checking controller bench around the model | at most 0 |  |  |  |  |  | not measured |
+| controller output bits that are X or Z after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| router violations of the controller through the stock flow with sg13g2_stdcell | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the routed controller, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| controller from power-up in sleep with ready, waited and capture at 1 and sleep_q at 0 or 1: early ready, admission or header errors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| cells of the full row read back wrong after five writes with mismatch in the cells; bitlines held until the word line has closed | at most 0 |  |  |  |  |  | not measured |
+| time from the written word line falling below 0.2 V to the first high bitline leaving 0.9 vdd; the written value must stand until the word line has closed | at least 0 | 436.56 | ps | ff | 436.56 | 911.89 | met on the schematic |
+| earliest launched pin change after the input latches have closed, whole macro with the synthesised controller; the routed controller is not in the bench yet | at least 0 |  | ps |  |  |  | not measured |
 
 ## 3 Pins
 
