@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_reference as ref  # noqa: E402
 from gen_benches import (CLOCK_GROUPS, MAX_STEP, PERIOD, STEP, bench_sources,  # noqa: E402
                          edge, pwl)
-from gen_top import core_blocks, fold as fold_text  # noqa: E402
+from gen_top import bitlines, bus, core_blocks, fold as fold_text  # noqa: E402
 
 BITS = ref.BITS
 WORDS = ref.WORDS
@@ -37,14 +37,6 @@ LEFT = 0.9                # of vdd, a high bitline has left its write value belo
 BUSES = (("wvalue", BITS), ("wcare", BITS), ("waddr", ADDRESS_BITS))
 CONTROLS = ("we", "se", "sleep")
 PAIRS = (("d0", "d0b"), ("d1", "d1b"))
-
-
-def bus(name, width):
-    return [f"{name}{index}" for index in range(width)]
-
-
-def bitlines(column):
-    return [f"bl0_{column}", f"bl0b_{column}", f"bl1_{column}", f"bl1b_{column}"]
 
 
 def fold(words, indent="+ ", width=100):
