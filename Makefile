@@ -46,6 +46,7 @@ generate:
 	$(PYTHON) tools/gen_top.py
 	$(PYTHON) tools/gen_slice.py
 	$(PYTHON) tools/gen_benches.py
+	$(PYTHON) tools/gen_function.py
 	$(PYTHON) tools/gen_write.py
 
 # The committed outputs must equal what their generators write now.

@@ -16,126 +16,85 @@ rvref vref_src vref 1k
 vclk ck_src 0 pwl(0.000n {vdd} 0.450n {vdd} 0.550n 0 0.950n 0 1.050n {vdd} 3.450n {vdd} 3.550n 0 5.950n 0 6.050n {vdd}) r=1.050n
 rclk ck_src ck_in 1k
 xclkpin clk ck_in vddb 0 sg13g2_buf_8
-xclkb0 bclk0 ck_in vddb 0 sg13g2_buf_8
-xclkb1 bclk1 ck_in vddb 0 sg13g2_buf_8
-xclkb2 bclk2 ck_in vddb 0 sg13g2_buf_8
-xclkb3 bclk3 ck_in vddb 0 sg13g2_buf_8
 
-* launch flops, cleared before the first edge so that every pin starts low
-vrst rst_src 0 pwl(0 0 0.4n 0 0.5n {vdd})
-rrst rst_src rstb 1k
-vd_key0 d_key0_src 0 pwl(0.000n 0 9.000n 0 9.100n {vdd})
-rd_key0 d_key0_src d_key0 1k
-xf_key0 key0 qn_key0 bclk0 d_key0 rstb vddb 0 sg13g2_dfrbp_1
-vd_key1 d_key1_src 0 pwl(0.000n 0 9.000n 0 9.100n {vdd})
-rd_key1 d_key1_src d_key1 1k
-xf_key1 key1 qn_key1 bclk1 d_key1 rstb vddb 0 sg13g2_dfrbp_1
-vd_key2 d_key2_src 0 pwl(0.000n 0)
-rd_key2 d_key2_src d_key2 1k
-xf_key2 key2 qn_key2 bclk2 d_key2 rstb vddb 0 sg13g2_dfrbp_1
-vd_key3 d_key3_src 0 pwl(0.000n 0)
-rd_key3 d_key3_src d_key3 1k
-xf_key3 key3 qn_key3 bclk3 d_key3 rstb vddb 0 sg13g2_dfrbp_1
-vd_key4 d_key4_src 0 pwl(0.000n 0)
-rd_key4 d_key4_src d_key4 1k
-xf_key4 key4 qn_key4 bclk0 d_key4 rstb vddb 0 sg13g2_dfrbp_1
-vd_key5 d_key5_src 0 pwl(0.000n 0)
-rd_key5 d_key5_src d_key5 1k
-xf_key5 key5 qn_key5 bclk1 d_key5 rstb vddb 0 sg13g2_dfrbp_1
-vd_key6 d_key6_src 0 pwl(0.000n 0 9.000n 0 9.100n {vdd})
-rd_key6 d_key6_src d_key6 1k
-xf_key6 key6 qn_key6 bclk2 d_key6 rstb vddb 0 sg13g2_dfrbp_1
-vd_key7 d_key7_src 0 pwl(0.000n 0 9.000n 0 9.100n {vdd})
-rd_key7 d_key7_src d_key7 1k
-xf_key7 key7 qn_key7 bclk3 d_key7 rstb vddb 0 sg13g2_dfrbp_1
-vd_key8 d_key8_src 0 pwl(0.000n 0)
-rd_key8 d_key8_src d_key8 1k
-xf_key8 key8 qn_key8 bclk0 d_key8 rstb vddb 0 sg13g2_dfrbp_1
-vd_key9 d_key9_src 0 pwl(0.000n 0 9.000n 0 9.100n {vdd})
-rd_key9 d_key9_src d_key9 1k
-xf_key9 key9 qn_key9 bclk1 d_key9 rstb vddb 0 sg13g2_dfrbp_1
-vd_key10 d_key10_src 0 pwl(0.000n 0 9.000n 0 9.100n {vdd})
-rd_key10 d_key10_src d_key10 1k
-xf_key10 key10 qn_key10 bclk2 d_key10 rstb vddb 0 sg13g2_dfrbp_1
-vd_key11 d_key11_src 0 pwl(0.000n 0)
-rd_key11 d_key11_src d_key11 1k
-xf_key11 key11 qn_key11 bclk3 d_key11 rstb vddb 0 sg13g2_dfrbp_1
-vd_key12 d_key12_src 0 pwl(0.000n 0 9.000n 0 9.100n {vdd})
-rd_key12 d_key12_src d_key12 1k
-xf_key12 key12 qn_key12 bclk0 d_key12 rstb vddb 0 sg13g2_dfrbp_1
-vd_key13 d_key13_src 0 pwl(0.000n 0)
-rd_key13 d_key13_src d_key13 1k
-xf_key13 key13 qn_key13 bclk1 d_key13 rstb vddb 0 sg13g2_dfrbp_1
-vd_key14 d_key14_src 0 pwl(0.000n 0)
-rd_key14 d_key14_src d_key14 1k
-xf_key14 key14 qn_key14 bclk2 d_key14 rstb vddb 0 sg13g2_dfrbp_1
-vd_key15 d_key15_src 0 pwl(0.000n 0 9.000n 0 9.100n {vdd} 14.000n {vdd} 14.100n 0)
-rd_key15 d_key15_src d_key15 1k
-xf_key15 key15 qn_key15 bclk3 d_key15 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask0 d_mask0_src 0 pwl(0.000n 0)
-rd_mask0 d_mask0_src d_mask0 1k
-xf_mask0 mask0 qn_mask0 bclk0 d_mask0 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask1 d_mask1_src 0 pwl(0.000n 0)
-rd_mask1 d_mask1_src d_mask1 1k
-xf_mask1 mask1 qn_mask1 bclk1 d_mask1 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask2 d_mask2_src 0 pwl(0.000n 0)
-rd_mask2 d_mask2_src d_mask2 1k
-xf_mask2 mask2 qn_mask2 bclk2 d_mask2 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask3 d_mask3_src 0 pwl(0.000n 0)
-rd_mask3 d_mask3_src d_mask3 1k
-xf_mask3 mask3 qn_mask3 bclk3 d_mask3 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask4 d_mask4_src 0 pwl(0.000n 0)
-rd_mask4 d_mask4_src d_mask4 1k
-xf_mask4 mask4 qn_mask4 bclk0 d_mask4 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask5 d_mask5_src 0 pwl(0.000n 0)
-rd_mask5 d_mask5_src d_mask5 1k
-xf_mask5 mask5 qn_mask5 bclk1 d_mask5 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask6 d_mask6_src 0 pwl(0.000n 0)
-rd_mask6 d_mask6_src d_mask6 1k
-xf_mask6 mask6 qn_mask6 bclk2 d_mask6 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask7 d_mask7_src 0 pwl(0.000n 0)
-rd_mask7 d_mask7_src d_mask7 1k
-xf_mask7 mask7 qn_mask7 bclk3 d_mask7 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask8 d_mask8_src 0 pwl(0.000n 0)
-rd_mask8 d_mask8_src d_mask8 1k
-xf_mask8 mask8 qn_mask8 bclk0 d_mask8 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask9 d_mask9_src 0 pwl(0.000n 0)
-rd_mask9 d_mask9_src d_mask9 1k
-xf_mask9 mask9 qn_mask9 bclk1 d_mask9 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask10 d_mask10_src 0 pwl(0.000n 0)
-rd_mask10 d_mask10_src d_mask10 1k
-xf_mask10 mask10 qn_mask10 bclk2 d_mask10 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask11 d_mask11_src 0 pwl(0.000n 0)
-rd_mask11 d_mask11_src d_mask11 1k
-xf_mask11 mask11 qn_mask11 bclk3 d_mask11 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask12 d_mask12_src 0 pwl(0.000n 0)
-rd_mask12 d_mask12_src d_mask12 1k
-xf_mask12 mask12 qn_mask12 bclk0 d_mask12 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask13 d_mask13_src 0 pwl(0.000n 0)
-rd_mask13 d_mask13_src d_mask13 1k
-xf_mask13 mask13 qn_mask13 bclk1 d_mask13 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask14 d_mask14_src 0 pwl(0.000n 0)
-rd_mask14 d_mask14_src d_mask14 1k
-xf_mask14 mask14 qn_mask14 bclk2 d_mask14 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask15 d_mask15_src 0 pwl(0.000n 0)
-rd_mask15 d_mask15_src d_mask15 1k
-xf_mask15 mask15 qn_mask15 bclk3 d_mask15 rstb vddb 0 sg13g2_dfrbp_1
-vd_we d_we_src 0 pwl(0.000n 0)
-rd_we d_we_src d_we 1k
-xf_we we qn_we bclk0 d_we rstb vddb 0 sg13g2_dfrbp_1
-vd_se d_se_src 0 pwl(0.000n 0 9.000n 0 9.100n {vdd})
-rd_se d_se_src d_se 1k
-xf_se se qn_se bclk1 d_se rstb vddb 0 sg13g2_dfrbp_1
-vd_sleep d_sleep_src 0 pwl(0.000n {vdd})
-rd_sleep d_sleep_src d_sleep 1k
-xf_sleep q_sleep sleep bclk2 d_sleep rstb vddb 0 sg13g2_dfrbp_1
+* pins
+vp_key0 p_key0_src 0 pwl(0.000n 0 11.200n 0 11.280n {vdd})
+rp_key0 p_key0_src key0 1k
+vp_key1 p_key1_src 0 pwl(0.000n 0 11.200n 0 11.280n {vdd})
+rp_key1 p_key1_src key1 1k
+vp_key2 p_key2_src 0 pwl(0.000n 0)
+rp_key2 p_key2_src key2 1k
+vp_key3 p_key3_src 0 pwl(0.000n 0)
+rp_key3 p_key3_src key3 1k
+vp_key4 p_key4_src 0 pwl(0.000n 0)
+rp_key4 p_key4_src key4 1k
+vp_key5 p_key5_src 0 pwl(0.000n 0)
+rp_key5 p_key5_src key5 1k
+vp_key6 p_key6_src 0 pwl(0.000n 0 11.200n 0 11.280n {vdd})
+rp_key6 p_key6_src key6 1k
+vp_key7 p_key7_src 0 pwl(0.000n 0 11.200n 0 11.280n {vdd})
+rp_key7 p_key7_src key7 1k
+vp_key8 p_key8_src 0 pwl(0.000n 0)
+rp_key8 p_key8_src key8 1k
+vp_key9 p_key9_src 0 pwl(0.000n 0 11.200n 0 11.280n {vdd})
+rp_key9 p_key9_src key9 1k
+vp_key10 p_key10_src 0 pwl(0.000n 0 11.200n 0 11.280n {vdd})
+rp_key10 p_key10_src key10 1k
+vp_key11 p_key11_src 0 pwl(0.000n 0)
+rp_key11 p_key11_src key11 1k
+vp_key12 p_key12_src 0 pwl(0.000n 0 11.200n 0 11.280n {vdd})
+rp_key12 p_key12_src key12 1k
+vp_key13 p_key13_src 0 pwl(0.000n 0)
+rp_key13 p_key13_src key13 1k
+vp_key14 p_key14_src 0 pwl(0.000n 0)
+rp_key14 p_key14_src key14 1k
+vp_key15 p_key15_src 0 pwl(0.000n 0 11.200n 0 11.280n {vdd} 16.200n {vdd} 16.280n 0)
+rp_key15 p_key15_src key15 1k
+vp_mask0 p_mask0_src 0 pwl(0.000n 0)
+rp_mask0 p_mask0_src mask0 1k
+vp_mask1 p_mask1_src 0 pwl(0.000n 0)
+rp_mask1 p_mask1_src mask1 1k
+vp_mask2 p_mask2_src 0 pwl(0.000n 0)
+rp_mask2 p_mask2_src mask2 1k
+vp_mask3 p_mask3_src 0 pwl(0.000n 0)
+rp_mask3 p_mask3_src mask3 1k
+vp_mask4 p_mask4_src 0 pwl(0.000n 0)
+rp_mask4 p_mask4_src mask4 1k
+vp_mask5 p_mask5_src 0 pwl(0.000n 0)
+rp_mask5 p_mask5_src mask5 1k
+vp_mask6 p_mask6_src 0 pwl(0.000n 0)
+rp_mask6 p_mask6_src mask6 1k
+vp_mask7 p_mask7_src 0 pwl(0.000n 0)
+rp_mask7 p_mask7_src mask7 1k
+vp_mask8 p_mask8_src 0 pwl(0.000n 0)
+rp_mask8 p_mask8_src mask8 1k
+vp_mask9 p_mask9_src 0 pwl(0.000n 0)
+rp_mask9 p_mask9_src mask9 1k
+vp_mask10 p_mask10_src 0 pwl(0.000n 0)
+rp_mask10 p_mask10_src mask10 1k
+vp_mask11 p_mask11_src 0 pwl(0.000n 0)
+rp_mask11 p_mask11_src mask11 1k
+vp_mask12 p_mask12_src 0 pwl(0.000n 0)
+rp_mask12 p_mask12_src mask12 1k
+vp_mask13 p_mask13_src 0 pwl(0.000n 0)
+rp_mask13 p_mask13_src mask13 1k
+vp_mask14 p_mask14_src 0 pwl(0.000n 0)
+rp_mask14 p_mask14_src mask14 1k
+vp_mask15 p_mask15_src 0 pwl(0.000n 0)
+rp_mask15 p_mask15_src mask15 1k
+vp_we p_we_src 0 pwl(0.000n 0)
+rp_we p_we_src we 1k
+vp_se p_se_src 0 pwl(0.000n 0 11.200n 0 11.280n {vdd})
+rp_se p_se_src se 1k
+vp_sleep p_sleep_src 0 pwl(0.000n {vdd} 1.200n {vdd} 1.280n 0)
+rp_sleep p_sleep_src sleep 1k
 
-* output loads: one flop D pin and 10 fF each
-xl_match0 lq_match0 lqn_match0 bclk0 match0 rstb vddb 0 sg13g2_dfrbp_1
+* output loads: one kit gate input and 10 fF each
+xl_match0 lo_match0 match0 vddb 0 sg13g2_inv_1
 cl_match0 match0 0 10f
-xl_match1 lq_match1 lqn_match1 bclk1 match1 rstb vddb 0 sg13g2_dfrbp_1
+xl_match1 lo_match1 match1 vddb 0 sg13g2_inv_1
 cl_match1 match1 0 10f
-xl_ready lq_ready lqn_ready bclk2 ready rstb vddb 0 sg13g2_dfrbp_1
+xl_ready lo_ready ready vddb 0 sg13g2_inv_1
 cl_ready ready 0 10f
 
 * the controller starts in its sleep state, as after a long sleep: master and

@@ -16,262 +16,185 @@ rvref vref_src vref 1k
 vclk ck_src 0 pwl(0.000n {vdd} 0.450n {vdd} 0.550n 0 0.950n 0 1.050n {vdd} 3.450n {vdd} 3.550n 0 5.950n 0 6.050n {vdd} 8.450n {vdd} 8.550n 0 10.950n 0 11.050n {vdd} 13.450n {vdd} 13.550n 0 10015.950n 0 10016.050n {vdd} 10018.450n {vdd} 10018.550n 0 10020.950n 0 10021.050n {vdd} 10023.450n {vdd} 10023.550n 0 10025.950n 0 10026.050n {vdd} 10028.450n {vdd} 10028.550n 0 10030.950n 0 10031.050n {vdd} 10033.450n {vdd} 10033.550n 0 10035.950n 0 10036.050n {vdd} 10038.450n {vdd} 10038.550n 0 10040.950n 0 10041.050n {vdd} 10043.450n {vdd} 10043.550n 0 10045.950n 0 10046.050n {vdd} 10048.450n {vdd} 10048.550n 0 10050.950n 0 10051.050n {vdd} 10053.450n {vdd} 10053.550n 0 10055.950n 0 10056.050n {vdd} 10058.450n {vdd} 10058.550n 0 10060.950n 0 10061.050n {vdd} 10063.450n {vdd} 10063.550n 0 10065.950n 0 10066.050n {vdd} 10068.450n {vdd} 10068.550n 0 10070.950n 0 10071.050n {vdd} 10073.450n {vdd} 10073.550n 0)
 rclk ck_src ck_in 1k
 xclkpin clk ck_in vddb 0 sg13g2_buf_8
-xclkb0 bclk0 ck_in vddb 0 sg13g2_buf_8
-xclkb1 bclk1 ck_in vddb 0 sg13g2_buf_8
-xclkb2 bclk2 ck_in vddb 0 sg13g2_buf_8
-xclkb3 bclk3 ck_in vddb 0 sg13g2_buf_8
 
-* launch flops, cleared before the first edge so that every pin starts low
-vrst rst_src 0 pwl(0 0 0.4n 0 0.5n {vdd})
-rrst rst_src rstb 1k
-vd_key0 d_key0_src 0 pwl(0.000n 0)
-rd_key0 d_key0_src d_key0 1k
-xf_key0 key0 qn_key0 bclk0 d_key0 rstb vddb 0 sg13g2_dfrbp_1
-vd_key1 d_key1_src 0 pwl(0.000n 0)
-rd_key1 d_key1_src d_key1 1k
-xf_key1 key1 qn_key1 bclk1 d_key1 rstb vddb 0 sg13g2_dfrbp_1
-vd_key2 d_key2_src 0 pwl(0.000n 0)
-rd_key2 d_key2_src d_key2 1k
-xf_key2 key2 qn_key2 bclk2 d_key2 rstb vddb 0 sg13g2_dfrbp_1
-vd_key3 d_key3_src 0 pwl(0.000n 0)
-rd_key3 d_key3_src d_key3 1k
-xf_key3 key3 qn_key3 bclk3 d_key3 rstb vddb 0 sg13g2_dfrbp_1
-vd_key4 d_key4_src 0 pwl(0.000n 0)
-rd_key4 d_key4_src d_key4 1k
-xf_key4 key4 qn_key4 bclk0 d_key4 rstb vddb 0 sg13g2_dfrbp_1
-vd_key5 d_key5_src 0 pwl(0.000n 0)
-rd_key5 d_key5_src d_key5 1k
-xf_key5 key5 qn_key5 bclk1 d_key5 rstb vddb 0 sg13g2_dfrbp_1
-vd_key6 d_key6_src 0 pwl(0.000n 0)
-rd_key6 d_key6_src d_key6 1k
-xf_key6 key6 qn_key6 bclk2 d_key6 rstb vddb 0 sg13g2_dfrbp_1
-vd_key7 d_key7_src 0 pwl(0.000n 0)
-rd_key7 d_key7_src d_key7 1k
-xf_key7 key7 qn_key7 bclk3 d_key7 rstb vddb 0 sg13g2_dfrbp_1
-vd_key8 d_key8_src 0 pwl(0.000n 0)
-rd_key8 d_key8_src d_key8 1k
-xf_key8 key8 qn_key8 bclk0 d_key8 rstb vddb 0 sg13g2_dfrbp_1
-vd_key9 d_key9_src 0 pwl(0.000n 0)
-rd_key9 d_key9_src d_key9 1k
-xf_key9 key9 qn_key9 bclk1 d_key9 rstb vddb 0 sg13g2_dfrbp_1
-vd_key10 d_key10_src 0 pwl(0.000n 0)
-rd_key10 d_key10_src d_key10 1k
-xf_key10 key10 qn_key10 bclk2 d_key10 rstb vddb 0 sg13g2_dfrbp_1
-vd_key11 d_key11_src 0 pwl(0.000n 0)
-rd_key11 d_key11_src d_key11 1k
-xf_key11 key11 qn_key11 bclk3 d_key11 rstb vddb 0 sg13g2_dfrbp_1
-vd_key12 d_key12_src 0 pwl(0.000n 0)
-rd_key12 d_key12_src d_key12 1k
-xf_key12 key12 qn_key12 bclk0 d_key12 rstb vddb 0 sg13g2_dfrbp_1
-vd_key13 d_key13_src 0 pwl(0.000n 0)
-rd_key13 d_key13_src d_key13 1k
-xf_key13 key13 qn_key13 bclk1 d_key13 rstb vddb 0 sg13g2_dfrbp_1
-vd_key14 d_key14_src 0 pwl(0.000n 0)
-rd_key14 d_key14_src d_key14 1k
-xf_key14 key14 qn_key14 bclk2 d_key14 rstb vddb 0 sg13g2_dfrbp_1
-vd_key15 d_key15_src 0 pwl(0.000n 0)
-rd_key15 d_key15_src d_key15 1k
-xf_key15 key15 qn_key15 bclk3 d_key15 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask0 d_mask0_src 0 pwl(0.000n 0)
-rd_mask0 d_mask0_src d_mask0 1k
-xf_mask0 mask0 qn_mask0 bclk0 d_mask0 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask1 d_mask1_src 0 pwl(0.000n 0)
-rd_mask1 d_mask1_src d_mask1 1k
-xf_mask1 mask1 qn_mask1 bclk1 d_mask1 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask2 d_mask2_src 0 pwl(0.000n 0)
-rd_mask2 d_mask2_src d_mask2 1k
-xf_mask2 mask2 qn_mask2 bclk2 d_mask2 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask3 d_mask3_src 0 pwl(0.000n 0)
-rd_mask3 d_mask3_src d_mask3 1k
-xf_mask3 mask3 qn_mask3 bclk3 d_mask3 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask4 d_mask4_src 0 pwl(0.000n 0)
-rd_mask4 d_mask4_src d_mask4 1k
-xf_mask4 mask4 qn_mask4 bclk0 d_mask4 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask5 d_mask5_src 0 pwl(0.000n 0)
-rd_mask5 d_mask5_src d_mask5 1k
-xf_mask5 mask5 qn_mask5 bclk1 d_mask5 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask6 d_mask6_src 0 pwl(0.000n 0)
-rd_mask6 d_mask6_src d_mask6 1k
-xf_mask6 mask6 qn_mask6 bclk2 d_mask6 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask7 d_mask7_src 0 pwl(0.000n 0)
-rd_mask7 d_mask7_src d_mask7 1k
-xf_mask7 mask7 qn_mask7 bclk3 d_mask7 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask8 d_mask8_src 0 pwl(0.000n 0)
-rd_mask8 d_mask8_src d_mask8 1k
-xf_mask8 mask8 qn_mask8 bclk0 d_mask8 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask9 d_mask9_src 0 pwl(0.000n 0)
-rd_mask9 d_mask9_src d_mask9 1k
-xf_mask9 mask9 qn_mask9 bclk1 d_mask9 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask10 d_mask10_src 0 pwl(0.000n 0)
-rd_mask10 d_mask10_src d_mask10 1k
-xf_mask10 mask10 qn_mask10 bclk2 d_mask10 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask11 d_mask11_src 0 pwl(0.000n 0)
-rd_mask11 d_mask11_src d_mask11 1k
-xf_mask11 mask11 qn_mask11 bclk3 d_mask11 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask12 d_mask12_src 0 pwl(0.000n 0)
-rd_mask12 d_mask12_src d_mask12 1k
-xf_mask12 mask12 qn_mask12 bclk0 d_mask12 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask13 d_mask13_src 0 pwl(0.000n 0)
-rd_mask13 d_mask13_src d_mask13 1k
-xf_mask13 mask13 qn_mask13 bclk1 d_mask13 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask14 d_mask14_src 0 pwl(0.000n 0)
-rd_mask14 d_mask14_src d_mask14 1k
-xf_mask14 mask14 qn_mask14 bclk2 d_mask14 rstb vddb 0 sg13g2_dfrbp_1
-vd_mask15 d_mask15_src 0 pwl(0.000n 0)
-rd_mask15 d_mask15_src d_mask15 1k
-xf_mask15 mask15 qn_mask15 bclk3 d_mask15 rstb vddb 0 sg13g2_dfrbp_1
-vd_wvalue0 d_wvalue0_src 0 pwl(0.000n 0)
-rd_wvalue0 d_wvalue0_src d_wvalue0 1k
-xf_wvalue0 wvalue0 qn_wvalue0 bclk0 d_wvalue0 rstb vddb 0 sg13g2_dfrbp_1
-vd_wvalue1 d_wvalue1_src 0 pwl(0.000n 0)
-rd_wvalue1 d_wvalue1_src d_wvalue1 1k
-xf_wvalue1 wvalue1 qn_wvalue1 bclk1 d_wvalue1 rstb vddb 0 sg13g2_dfrbp_1
-vd_wvalue2 d_wvalue2_src 0 pwl(0.000n 0)
-rd_wvalue2 d_wvalue2_src d_wvalue2 1k
-xf_wvalue2 wvalue2 qn_wvalue2 bclk2 d_wvalue2 rstb vddb 0 sg13g2_dfrbp_1
-vd_wvalue3 d_wvalue3_src 0 pwl(0.000n 0)
-rd_wvalue3 d_wvalue3_src d_wvalue3 1k
-xf_wvalue3 wvalue3 qn_wvalue3 bclk3 d_wvalue3 rstb vddb 0 sg13g2_dfrbp_1
-vd_wvalue4 d_wvalue4_src 0 pwl(0.000n 0)
-rd_wvalue4 d_wvalue4_src d_wvalue4 1k
-xf_wvalue4 wvalue4 qn_wvalue4 bclk0 d_wvalue4 rstb vddb 0 sg13g2_dfrbp_1
-vd_wvalue5 d_wvalue5_src 0 pwl(0.000n 0)
-rd_wvalue5 d_wvalue5_src d_wvalue5 1k
-xf_wvalue5 wvalue5 qn_wvalue5 bclk1 d_wvalue5 rstb vddb 0 sg13g2_dfrbp_1
-vd_wvalue6 d_wvalue6_src 0 pwl(0.000n 0)
-rd_wvalue6 d_wvalue6_src d_wvalue6 1k
-xf_wvalue6 wvalue6 qn_wvalue6 bclk2 d_wvalue6 rstb vddb 0 sg13g2_dfrbp_1
-vd_wvalue7 d_wvalue7_src 0 pwl(0.000n 0)
-rd_wvalue7 d_wvalue7_src d_wvalue7 1k
-xf_wvalue7 wvalue7 qn_wvalue7 bclk3 d_wvalue7 rstb vddb 0 sg13g2_dfrbp_1
-vd_wvalue8 d_wvalue8_src 0 pwl(0.000n 0)
-rd_wvalue8 d_wvalue8_src d_wvalue8 1k
-xf_wvalue8 wvalue8 qn_wvalue8 bclk0 d_wvalue8 rstb vddb 0 sg13g2_dfrbp_1
-vd_wvalue9 d_wvalue9_src 0 pwl(0.000n 0)
-rd_wvalue9 d_wvalue9_src d_wvalue9 1k
-xf_wvalue9 wvalue9 qn_wvalue9 bclk1 d_wvalue9 rstb vddb 0 sg13g2_dfrbp_1
-vd_wvalue10 d_wvalue10_src 0 pwl(0.000n 0)
-rd_wvalue10 d_wvalue10_src d_wvalue10 1k
-xf_wvalue10 wvalue10 qn_wvalue10 bclk2 d_wvalue10 rstb vddb 0 sg13g2_dfrbp_1
-vd_wvalue11 d_wvalue11_src 0 pwl(0.000n 0)
-rd_wvalue11 d_wvalue11_src d_wvalue11 1k
-xf_wvalue11 wvalue11 qn_wvalue11 bclk3 d_wvalue11 rstb vddb 0 sg13g2_dfrbp_1
-vd_wvalue12 d_wvalue12_src 0 pwl(0.000n 0)
-rd_wvalue12 d_wvalue12_src d_wvalue12 1k
-xf_wvalue12 wvalue12 qn_wvalue12 bclk0 d_wvalue12 rstb vddb 0 sg13g2_dfrbp_1
-vd_wvalue13 d_wvalue13_src 0 pwl(0.000n 0)
-rd_wvalue13 d_wvalue13_src d_wvalue13 1k
-xf_wvalue13 wvalue13 qn_wvalue13 bclk1 d_wvalue13 rstb vddb 0 sg13g2_dfrbp_1
-vd_wvalue14 d_wvalue14_src 0 pwl(0.000n 0)
-rd_wvalue14 d_wvalue14_src d_wvalue14 1k
-xf_wvalue14 wvalue14 qn_wvalue14 bclk2 d_wvalue14 rstb vddb 0 sg13g2_dfrbp_1
-vd_wvalue15 d_wvalue15_src 0 pwl(0.000n 0)
-rd_wvalue15 d_wvalue15_src d_wvalue15 1k
-xf_wvalue15 wvalue15 qn_wvalue15 bclk3 d_wvalue15 rstb vddb 0 sg13g2_dfrbp_1
-vd_wcare0 d_wcare0_src 0 pwl(0.000n 0)
-rd_wcare0 d_wcare0_src d_wcare0 1k
-xf_wcare0 wcare0 qn_wcare0 bclk0 d_wcare0 rstb vddb 0 sg13g2_dfrbp_1
-vd_wcare1 d_wcare1_src 0 pwl(0.000n 0)
-rd_wcare1 d_wcare1_src d_wcare1 1k
-xf_wcare1 wcare1 qn_wcare1 bclk1 d_wcare1 rstb vddb 0 sg13g2_dfrbp_1
-vd_wcare2 d_wcare2_src 0 pwl(0.000n 0)
-rd_wcare2 d_wcare2_src d_wcare2 1k
-xf_wcare2 wcare2 qn_wcare2 bclk2 d_wcare2 rstb vddb 0 sg13g2_dfrbp_1
-vd_wcare3 d_wcare3_src 0 pwl(0.000n 0)
-rd_wcare3 d_wcare3_src d_wcare3 1k
-xf_wcare3 wcare3 qn_wcare3 bclk3 d_wcare3 rstb vddb 0 sg13g2_dfrbp_1
-vd_wcare4 d_wcare4_src 0 pwl(0.000n 0)
-rd_wcare4 d_wcare4_src d_wcare4 1k
-xf_wcare4 wcare4 qn_wcare4 bclk0 d_wcare4 rstb vddb 0 sg13g2_dfrbp_1
-vd_wcare5 d_wcare5_src 0 pwl(0.000n 0)
-rd_wcare5 d_wcare5_src d_wcare5 1k
-xf_wcare5 wcare5 qn_wcare5 bclk1 d_wcare5 rstb vddb 0 sg13g2_dfrbp_1
-vd_wcare6 d_wcare6_src 0 pwl(0.000n 0)
-rd_wcare6 d_wcare6_src d_wcare6 1k
-xf_wcare6 wcare6 qn_wcare6 bclk2 d_wcare6 rstb vddb 0 sg13g2_dfrbp_1
-vd_wcare7 d_wcare7_src 0 pwl(0.000n 0)
-rd_wcare7 d_wcare7_src d_wcare7 1k
-xf_wcare7 wcare7 qn_wcare7 bclk3 d_wcare7 rstb vddb 0 sg13g2_dfrbp_1
-vd_wcare8 d_wcare8_src 0 pwl(0.000n 0)
-rd_wcare8 d_wcare8_src d_wcare8 1k
-xf_wcare8 wcare8 qn_wcare8 bclk0 d_wcare8 rstb vddb 0 sg13g2_dfrbp_1
-vd_wcare9 d_wcare9_src 0 pwl(0.000n 0)
-rd_wcare9 d_wcare9_src d_wcare9 1k
-xf_wcare9 wcare9 qn_wcare9 bclk1 d_wcare9 rstb vddb 0 sg13g2_dfrbp_1
-vd_wcare10 d_wcare10_src 0 pwl(0.000n 0)
-rd_wcare10 d_wcare10_src d_wcare10 1k
-xf_wcare10 wcare10 qn_wcare10 bclk2 d_wcare10 rstb vddb 0 sg13g2_dfrbp_1
-vd_wcare11 d_wcare11_src 0 pwl(0.000n 0)
-rd_wcare11 d_wcare11_src d_wcare11 1k
-xf_wcare11 wcare11 qn_wcare11 bclk3 d_wcare11 rstb vddb 0 sg13g2_dfrbp_1
-vd_wcare12 d_wcare12_src 0 pwl(0.000n 0)
-rd_wcare12 d_wcare12_src d_wcare12 1k
-xf_wcare12 wcare12 qn_wcare12 bclk0 d_wcare12 rstb vddb 0 sg13g2_dfrbp_1
-vd_wcare13 d_wcare13_src 0 pwl(0.000n 0)
-rd_wcare13 d_wcare13_src d_wcare13 1k
-xf_wcare13 wcare13 qn_wcare13 bclk1 d_wcare13 rstb vddb 0 sg13g2_dfrbp_1
-vd_wcare14 d_wcare14_src 0 pwl(0.000n 0)
-rd_wcare14 d_wcare14_src d_wcare14 1k
-xf_wcare14 wcare14 qn_wcare14 bclk2 d_wcare14 rstb vddb 0 sg13g2_dfrbp_1
-vd_wcare15 d_wcare15_src 0 pwl(0.000n 0)
-rd_wcare15 d_wcare15_src d_wcare15 1k
-xf_wcare15 wcare15 qn_wcare15 bclk3 d_wcare15 rstb vddb 0 sg13g2_dfrbp_1
-vd_waddr0 d_waddr0_src 0 pwl(0.000n 0)
-rd_waddr0 d_waddr0_src d_waddr0 1k
-xf_waddr0 waddr0 qn_waddr0 bclk0 d_waddr0 rstb vddb 0 sg13g2_dfrbp_1
-vd_waddr1 d_waddr1_src 0 pwl(0.000n 0)
-rd_waddr1 d_waddr1_src d_waddr1 1k
-xf_waddr1 waddr1 qn_waddr1 bclk1 d_waddr1 rstb vddb 0 sg13g2_dfrbp_1
-vd_waddr2 d_waddr2_src 0 pwl(0.000n 0)
-rd_waddr2 d_waddr2_src d_waddr2 1k
-xf_waddr2 waddr2 qn_waddr2 bclk2 d_waddr2 rstb vddb 0 sg13g2_dfrbp_1
-vd_waddr3 d_waddr3_src 0 pwl(0.000n 0)
-rd_waddr3 d_waddr3_src d_waddr3 1k
-xf_waddr3 waddr3 qn_waddr3 bclk3 d_waddr3 rstb vddb 0 sg13g2_dfrbp_1
-vd_we d_we_src 0 pwl(0.000n 0)
-rd_we d_we_src d_we 1k
-xf_we we qn_we bclk0 d_we rstb vddb 0 sg13g2_dfrbp_1
-vd_se d_se_src 0 pwl(0.000n 0)
-rd_se d_se_src d_se 1k
-xf_se se qn_se bclk1 d_se rstb vddb 0 sg13g2_dfrbp_1
-vd_sleep d_sleep_src 0 pwl(0.000n 0)
-rd_sleep d_sleep_src d_sleep 1k
-xf_sleep q_sleep sleep bclk2 d_sleep rstb vddb 0 sg13g2_dfrbp_1
+* pins
+vp_key0 p_key0_src 0 pwl(0.000n 0)
+rp_key0 p_key0_src key0 1k
+vp_key1 p_key1_src 0 pwl(0.000n 0)
+rp_key1 p_key1_src key1 1k
+vp_key2 p_key2_src 0 pwl(0.000n 0)
+rp_key2 p_key2_src key2 1k
+vp_key3 p_key3_src 0 pwl(0.000n 0)
+rp_key3 p_key3_src key3 1k
+vp_key4 p_key4_src 0 pwl(0.000n 0)
+rp_key4 p_key4_src key4 1k
+vp_key5 p_key5_src 0 pwl(0.000n 0)
+rp_key5 p_key5_src key5 1k
+vp_key6 p_key6_src 0 pwl(0.000n 0)
+rp_key6 p_key6_src key6 1k
+vp_key7 p_key7_src 0 pwl(0.000n 0)
+rp_key7 p_key7_src key7 1k
+vp_key8 p_key8_src 0 pwl(0.000n 0)
+rp_key8 p_key8_src key8 1k
+vp_key9 p_key9_src 0 pwl(0.000n 0)
+rp_key9 p_key9_src key9 1k
+vp_key10 p_key10_src 0 pwl(0.000n 0)
+rp_key10 p_key10_src key10 1k
+vp_key11 p_key11_src 0 pwl(0.000n 0)
+rp_key11 p_key11_src key11 1k
+vp_key12 p_key12_src 0 pwl(0.000n 0)
+rp_key12 p_key12_src key12 1k
+vp_key13 p_key13_src 0 pwl(0.000n 0)
+rp_key13 p_key13_src key13 1k
+vp_key14 p_key14_src 0 pwl(0.000n 0)
+rp_key14 p_key14_src key14 1k
+vp_key15 p_key15_src 0 pwl(0.000n 0)
+rp_key15 p_key15_src key15 1k
+vp_mask0 p_mask0_src 0 pwl(0.000n 0)
+rp_mask0 p_mask0_src mask0 1k
+vp_mask1 p_mask1_src 0 pwl(0.000n 0)
+rp_mask1 p_mask1_src mask1 1k
+vp_mask2 p_mask2_src 0 pwl(0.000n 0)
+rp_mask2 p_mask2_src mask2 1k
+vp_mask3 p_mask3_src 0 pwl(0.000n 0)
+rp_mask3 p_mask3_src mask3 1k
+vp_mask4 p_mask4_src 0 pwl(0.000n 0)
+rp_mask4 p_mask4_src mask4 1k
+vp_mask5 p_mask5_src 0 pwl(0.000n 0)
+rp_mask5 p_mask5_src mask5 1k
+vp_mask6 p_mask6_src 0 pwl(0.000n 0)
+rp_mask6 p_mask6_src mask6 1k
+vp_mask7 p_mask7_src 0 pwl(0.000n 0)
+rp_mask7 p_mask7_src mask7 1k
+vp_mask8 p_mask8_src 0 pwl(0.000n 0)
+rp_mask8 p_mask8_src mask8 1k
+vp_mask9 p_mask9_src 0 pwl(0.000n 0)
+rp_mask9 p_mask9_src mask9 1k
+vp_mask10 p_mask10_src 0 pwl(0.000n 0)
+rp_mask10 p_mask10_src mask10 1k
+vp_mask11 p_mask11_src 0 pwl(0.000n 0)
+rp_mask11 p_mask11_src mask11 1k
+vp_mask12 p_mask12_src 0 pwl(0.000n 0)
+rp_mask12 p_mask12_src mask12 1k
+vp_mask13 p_mask13_src 0 pwl(0.000n 0)
+rp_mask13 p_mask13_src mask13 1k
+vp_mask14 p_mask14_src 0 pwl(0.000n 0)
+rp_mask14 p_mask14_src mask14 1k
+vp_mask15 p_mask15_src 0 pwl(0.000n 0)
+rp_mask15 p_mask15_src mask15 1k
+vp_wvalue0 p_wvalue0_src 0 pwl(0.000n 0)
+rp_wvalue0 p_wvalue0_src wvalue0 1k
+vp_wvalue1 p_wvalue1_src 0 pwl(0.000n 0)
+rp_wvalue1 p_wvalue1_src wvalue1 1k
+vp_wvalue2 p_wvalue2_src 0 pwl(0.000n 0)
+rp_wvalue2 p_wvalue2_src wvalue2 1k
+vp_wvalue3 p_wvalue3_src 0 pwl(0.000n 0)
+rp_wvalue3 p_wvalue3_src wvalue3 1k
+vp_wvalue4 p_wvalue4_src 0 pwl(0.000n 0)
+rp_wvalue4 p_wvalue4_src wvalue4 1k
+vp_wvalue5 p_wvalue5_src 0 pwl(0.000n 0)
+rp_wvalue5 p_wvalue5_src wvalue5 1k
+vp_wvalue6 p_wvalue6_src 0 pwl(0.000n 0)
+rp_wvalue6 p_wvalue6_src wvalue6 1k
+vp_wvalue7 p_wvalue7_src 0 pwl(0.000n 0)
+rp_wvalue7 p_wvalue7_src wvalue7 1k
+vp_wvalue8 p_wvalue8_src 0 pwl(0.000n 0)
+rp_wvalue8 p_wvalue8_src wvalue8 1k
+vp_wvalue9 p_wvalue9_src 0 pwl(0.000n 0)
+rp_wvalue9 p_wvalue9_src wvalue9 1k
+vp_wvalue10 p_wvalue10_src 0 pwl(0.000n 0)
+rp_wvalue10 p_wvalue10_src wvalue10 1k
+vp_wvalue11 p_wvalue11_src 0 pwl(0.000n 0)
+rp_wvalue11 p_wvalue11_src wvalue11 1k
+vp_wvalue12 p_wvalue12_src 0 pwl(0.000n 0)
+rp_wvalue12 p_wvalue12_src wvalue12 1k
+vp_wvalue13 p_wvalue13_src 0 pwl(0.000n 0)
+rp_wvalue13 p_wvalue13_src wvalue13 1k
+vp_wvalue14 p_wvalue14_src 0 pwl(0.000n 0)
+rp_wvalue14 p_wvalue14_src wvalue14 1k
+vp_wvalue15 p_wvalue15_src 0 pwl(0.000n 0)
+rp_wvalue15 p_wvalue15_src wvalue15 1k
+vp_wcare0 p_wcare0_src 0 pwl(0.000n 0)
+rp_wcare0 p_wcare0_src wcare0 1k
+vp_wcare1 p_wcare1_src 0 pwl(0.000n 0)
+rp_wcare1 p_wcare1_src wcare1 1k
+vp_wcare2 p_wcare2_src 0 pwl(0.000n 0)
+rp_wcare2 p_wcare2_src wcare2 1k
+vp_wcare3 p_wcare3_src 0 pwl(0.000n 0)
+rp_wcare3 p_wcare3_src wcare3 1k
+vp_wcare4 p_wcare4_src 0 pwl(0.000n 0)
+rp_wcare4 p_wcare4_src wcare4 1k
+vp_wcare5 p_wcare5_src 0 pwl(0.000n 0)
+rp_wcare5 p_wcare5_src wcare5 1k
+vp_wcare6 p_wcare6_src 0 pwl(0.000n 0)
+rp_wcare6 p_wcare6_src wcare6 1k
+vp_wcare7 p_wcare7_src 0 pwl(0.000n 0)
+rp_wcare7 p_wcare7_src wcare7 1k
+vp_wcare8 p_wcare8_src 0 pwl(0.000n 0)
+rp_wcare8 p_wcare8_src wcare8 1k
+vp_wcare9 p_wcare9_src 0 pwl(0.000n 0)
+rp_wcare9 p_wcare9_src wcare9 1k
+vp_wcare10 p_wcare10_src 0 pwl(0.000n 0)
+rp_wcare10 p_wcare10_src wcare10 1k
+vp_wcare11 p_wcare11_src 0 pwl(0.000n 0)
+rp_wcare11 p_wcare11_src wcare11 1k
+vp_wcare12 p_wcare12_src 0 pwl(0.000n 0)
+rp_wcare12 p_wcare12_src wcare12 1k
+vp_wcare13 p_wcare13_src 0 pwl(0.000n 0)
+rp_wcare13 p_wcare13_src wcare13 1k
+vp_wcare14 p_wcare14_src 0 pwl(0.000n 0)
+rp_wcare14 p_wcare14_src wcare14 1k
+vp_wcare15 p_wcare15_src 0 pwl(0.000n 0)
+rp_wcare15 p_wcare15_src wcare15 1k
+vp_waddr0 p_waddr0_src 0 pwl(0.000n 0)
+rp_waddr0 p_waddr0_src waddr0 1k
+vp_waddr1 p_waddr1_src 0 pwl(0.000n 0)
+rp_waddr1 p_waddr1_src waddr1 1k
+vp_waddr2 p_waddr2_src 0 pwl(0.000n 0)
+rp_waddr2 p_waddr2_src waddr2 1k
+vp_waddr3 p_waddr3_src 0 pwl(0.000n 0)
+rp_waddr3 p_waddr3_src waddr3 1k
+vp_we p_we_src 0 pwl(0.000n 0)
+rp_we p_we_src we 1k
+vp_se p_se_src 0 pwl(0.000n 0)
+rp_se p_se_src se 1k
+vp_sleep p_sleep_src 0 pwl(0.000n {vdd})
+rp_sleep p_sleep_src sleep 1k
 
-* output loads: one flop D pin and 10 fF each
-xl_match0 lq_match0 lqn_match0 bclk0 match0 rstb vddb 0 sg13g2_dfrbp_1
+* output loads: one kit gate input and 10 fF each
+xl_match0 lo_match0 match0 vddb 0 sg13g2_inv_1
 cl_match0 match0 0 10f
-xl_match1 lq_match1 lqn_match1 bclk1 match1 rstb vddb 0 sg13g2_dfrbp_1
+xl_match1 lo_match1 match1 vddb 0 sg13g2_inv_1
 cl_match1 match1 0 10f
-xl_match2 lq_match2 lqn_match2 bclk2 match2 rstb vddb 0 sg13g2_dfrbp_1
+xl_match2 lo_match2 match2 vddb 0 sg13g2_inv_1
 cl_match2 match2 0 10f
-xl_match3 lq_match3 lqn_match3 bclk3 match3 rstb vddb 0 sg13g2_dfrbp_1
+xl_match3 lo_match3 match3 vddb 0 sg13g2_inv_1
 cl_match3 match3 0 10f
-xl_match4 lq_match4 lqn_match4 bclk0 match4 rstb vddb 0 sg13g2_dfrbp_1
+xl_match4 lo_match4 match4 vddb 0 sg13g2_inv_1
 cl_match4 match4 0 10f
-xl_match5 lq_match5 lqn_match5 bclk1 match5 rstb vddb 0 sg13g2_dfrbp_1
+xl_match5 lo_match5 match5 vddb 0 sg13g2_inv_1
 cl_match5 match5 0 10f
-xl_match6 lq_match6 lqn_match6 bclk2 match6 rstb vddb 0 sg13g2_dfrbp_1
+xl_match6 lo_match6 match6 vddb 0 sg13g2_inv_1
 cl_match6 match6 0 10f
-xl_match7 lq_match7 lqn_match7 bclk3 match7 rstb vddb 0 sg13g2_dfrbp_1
+xl_match7 lo_match7 match7 vddb 0 sg13g2_inv_1
 cl_match7 match7 0 10f
-xl_match8 lq_match8 lqn_match8 bclk0 match8 rstb vddb 0 sg13g2_dfrbp_1
+xl_match8 lo_match8 match8 vddb 0 sg13g2_inv_1
 cl_match8 match8 0 10f
-xl_match9 lq_match9 lqn_match9 bclk1 match9 rstb vddb 0 sg13g2_dfrbp_1
+xl_match9 lo_match9 match9 vddb 0 sg13g2_inv_1
 cl_match9 match9 0 10f
-xl_match10 lq_match10 lqn_match10 bclk2 match10 rstb vddb 0 sg13g2_dfrbp_1
+xl_match10 lo_match10 match10 vddb 0 sg13g2_inv_1
 cl_match10 match10 0 10f
-xl_match11 lq_match11 lqn_match11 bclk3 match11 rstb vddb 0 sg13g2_dfrbp_1
+xl_match11 lo_match11 match11 vddb 0 sg13g2_inv_1
 cl_match11 match11 0 10f
-xl_match12 lq_match12 lqn_match12 bclk0 match12 rstb vddb 0 sg13g2_dfrbp_1
+xl_match12 lo_match12 match12 vddb 0 sg13g2_inv_1
 cl_match12 match12 0 10f
-xl_match13 lq_match13 lqn_match13 bclk1 match13 rstb vddb 0 sg13g2_dfrbp_1
+xl_match13 lo_match13 match13 vddb 0 sg13g2_inv_1
 cl_match13 match13 0 10f
-xl_match14 lq_match14 lqn_match14 bclk2 match14 rstb vddb 0 sg13g2_dfrbp_1
+xl_match14 lo_match14 match14 vddb 0 sg13g2_inv_1
 cl_match14 match14 0 10f
-xl_match15 lq_match15 lqn_match15 bclk3 match15 rstb vddb 0 sg13g2_dfrbp_1
+xl_match15 lo_match15 match15 vddb 0 sg13g2_inv_1
 cl_match15 match15 0 10f
-xl_ready lq_ready lqn_ready bclk0 ready rstb vddb 0 sg13g2_dfrbp_1
+xl_ready lo_ready ready vddb 0 sg13g2_inv_1
 cl_ready ready 0 10f
 
 * the controller starts in its sleep state, as after a long sleep: master and

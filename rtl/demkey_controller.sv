@@ -26,10 +26,20 @@ module demkey_controller #(
     logic flop_clock;
     logic gate_clock;
 
-    // The flop clock stops high in sleep and the gate clock stops low, so
-    // nothing toggles and the clock-gate latches sit transparent at zero.
-    assign flop_clock = clk | sleep_q;
-    assign gate_clock = clk & ~sleep_q;
+    // The flop clock stops high in sleep and the gate clock stops low. Both
+    // gates are placed by name with clk on a plain input, because a mapped
+    // inverted input on clk toggles an inner inverter all through sleep.
+    sg13g2_or2_1 flop_clock_gate (
+        .X (flop_clock),
+        .A (clk),
+        .B (sleep_q)
+    );
+
+    sg13g2_and2_1 gate_clock_gate (
+        .X (gate_clock),
+        .A (clk),
+        .B (awake)
+    );
 
     // ------------------------------------------------------------------------
     // Sleep flop
@@ -108,8 +118,27 @@ module demkey_controller #(
     // Capture
     // ------------------------------------------------------------------------
 
-    always_ff @(posedge flop_clock or negedge awake)
-        if (!awake) capture <= 1'b0;
-        else         capture <= search_go;
+    // The capture latch takes the search gate's own output, so a late se or
+    // we can only refuse a search, never admit it at the output latches
+    // alone. It holds the decision through the low phase and the next high
+    // phase until it reopens.
+    logic searched;
+
+    sg13g2_dlhrq_1 capture_latch (
+        .Q       (searched),
+        .D       (search_phase),
+        .GATE    (gate_clock),
+        .RESET_B (awake)
+    );
+
+    // capture opens the output latches only while clk is low. The sense
+    // latches hold the decision of the last idle cycle until sae falls after
+    // the rising edge, so an output latch opened in the high phase would take
+    // that stale decision.
+    sg13g2_nor2b_2 capture_gate (
+        .Y   (capture),
+        .A   (clk),
+        .B_N (searched)
+    );
 
 endmodule

@@ -14,8 +14,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_reference as ref  # noqa: E402
-from gen_benches import (CLOCK_GROUPS, MAX_STEP, PERIOD, STEP, bench_sources,  # noqa: E402
-                         edge, pwl)
+from bench_harness import (CLOCK_GROUPS, MAX_STEP, PERIOD, STEP, bench_sources,  # noqa: E402
+                           edge, pwl)
 from gen_top import bitlines, bus, core_blocks, fold as fold_text  # noqa: E402
 
 BITS = ref.BITS

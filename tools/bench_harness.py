@@ -1,0 +1,286 @@
+#!/usr/bin/env python3
+# =============================================================================
+# bench_harness.py   Shared parts of the Demkey benches
+# =============================================================================
+"""Only pins whose hold margin a bench measures are launched from an
+sg13g2_dfrbp_1, because bench cells cost simulation time like the macro's own.
+The other pins are PWL sources through 1 kohm whose 80 ps edges start about
+150 ps after the clk pin, a flip-flop's clock-to-Q. The clk pin follows the
+clock source by about 50 ps through the bench's sg13g2_buf_8.
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tcam_reference as ref  # noqa: E402
+
+PERIOD = 5.0          # ns
+FIRST_EDGE = 1.0      # ns, 50 % of the first rising edge at the clock source
+EDGE = 0.1            # ns, source edges of the clock and the flop D inputs
+PIN_DELAY = 0.20      # ns after the clock source edge, about 150 ps after the clk pin
+PIN_EDGE = 0.08       # ns, edge of a PWL pin
+D_LEAD = 2.0          # ns, D of a bench flop settles this long before its edge
+CHECK_AT = 4.5        # ns after the search edge, the specification's latency
+STEP = 0.01           # ns, transient print step and linearized grid
+MAX_STEP = 0.2        # ns, largest transient step
+CLOCK_GROUPS = 4
+
+INPUT_BUSES = (("key", ref.BITS), ("mask", ref.BITS), ("wvalue", ref.BITS),
+               ("wcare", ref.BITS), ("waddr", 4))
+CONTROL_PINS = ("we", "se", "sleep")
+
+
+def edge(k):
+    return FIRST_EDGE + k * PERIOD
+
+
+def pin_bits(pins, buses=INPUT_BUSES):
+    bits = {}
+    for name, width in buses:
+        word = getattr(pins, name)
+        for index in range(width):
+            bits[f"{name}{index}"] = (word >> index) & 1
+    for name in CONTROL_PINS:
+        bits[name] = getattr(pins, name)
+    return bits
+
+
+MACRO = {
+    "name": "demkey",
+    "includes": ("spice/demkey.spice", "spice/tcam_array.spice", "spice/tcam_row.spice",
+                 "build/controller/demkey_controller.spice"),
+    "buses": INPUT_BUSES,
+    "words": ref.WORDS,
+}
+
+SLICE = {
+    "name": "demkey_slice",
+    "includes": ("spice/demkey_slice.spice", "spice/tcam_loadrow.spice", "spice/tcam_row.spice",
+                 "build/controller/demkey_controller.spice"),
+    "buses": (("key", ref.BITS), ("mask", ref.BITS)),
+    "words": 2,
+}
+
+
+def macro_pins(macro):
+    names = ["clk"]
+    for name, width in macro["buses"]:
+        names += [f"{name}{index}" for index in range(width)]
+    names += ["we", "se", "sleep", "vref"]
+    names += [f"match{index}" for index in range(macro["words"])]
+    return names + ["ready", "vdd", "0"]
+
+
+def pwl(levels):
+    """levels[k] is the pin value at E_k, launched by the flop at E_(k-1)."""
+    # the flops are held clear through cycle 0, so D may start at the cycle 1 value
+    levels = [levels[1]] + list(levels[1:])
+    points = [(0.0, levels[0])]
+    for k in range(2, len(levels)):
+        if levels[k] != levels[k - 1]:
+            at = edge(k - 1) - D_LEAD
+            points.append((at, levels[k - 1]))
+            points.append((at + EDGE, levels[k]))
+    text = " ".join(f"{t:.3f}n {'{vdd}' if v else '0'}" for t, v in points)
+    return f"pwl({text})"
+
+
+def clock_pwl():
+    """The clock starts high, so every sense latch is in reset at the operating point."""
+    half = EDGE / 2
+    first = FIRST_EDGE
+    points = [(0.0, 1), (first / 2 - half, 1), (first / 2 + half, 0), (first - half, 0),
+              (first + half, 1), (first + PERIOD / 2 - half, 1), (first + PERIOD / 2 + half, 0),
+              (first + PERIOD - half, 0), (first + PERIOD + half, 1)]
+    text = " ".join(f"{t:.3f}n {'{vdd}' if v else '0'}" for t, v in points)
+    return f"pwl({text}) r={first + half:.3f}n"
+
+
+def bench_sources(vref=True, flops=True):
+    """Bench supplies, the bench clock and its buffers, and the clear of the launch flops."""
+    out = ["* supplies; bench cells have their own so that vmacro reads the macro alone",
+           "vmacro vdd 0 {vdd}",
+           "vbench vddb 0 {vdd}"]
+    if vref:
+        out += ["vvref vref_src 0 {vref}", "rvref vref_src vref 1k"]
+    out.append("")
+
+    out.append("* bench clock")
+    out.append(f"vclk ck_src 0 {clock_pwl()}")
+    out.append("rclk ck_src ck_in 1k")
+    out.append("xclkpin clk ck_in vddb 0 sg13g2_buf_8")
+    if not flops:
+        out.append("")
+        return out
+    for group in range(CLOCK_GROUPS):
+        out.append(f"xclkb{group} bclk{group} ck_in vddb 0 sg13g2_buf_8")
+    out.append("")
+
+    out.append("* launch flops, cleared before the first edge so that every pin starts low")
+    out.append("vrst rst_src 0 pwl(0 0 0.4n 0 0.5n {vdd})")
+    out.append("rrst rst_src rstb 1k")
+    out.append("")
+    return out
+
+
+def pin_pwl(levels):
+    """levels[k] is the pin value at E_k, set just after E_(k-1)."""
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            at = edge(k - 1) + PIN_DELAY
+            points.append((at, levels[k - 1]))
+            points.append((at + PIN_EDGE, levels[k]))
+    text = " ".join(f"{t:.3f}n {'{vdd}' if v else '0'}" for t, v in points)
+    return f"pwl({text})"
+
+
+def instance(words):
+    """One instance line, folded below 100 characters."""
+    line, lines = "", []
+    for word in words:
+        if line and len(line) + len(word) > 98:
+            lines.append(line)
+            line = "+ " + word
+        else:
+            line = f"{line} {word}" if line else word
+    lines.append(line)
+    return lines
+
+
+def harness(title, cycles, macro=MACRO, flopped=(), nodeset=True):
+    """Bench supply, clock, pin sources, output loads and the macro."""
+    out = [title, ""]
+    out.append("* macro and its netlists")
+    for path in macro["includes"]:
+        out.append(f".include $ROOT/{path}")
+    out.append("")
+
+    out += bench_sources(flops=bool(flopped))
+    names = list(pin_bits(cycles[0], macro["buses"]).keys())
+    unknown = set(flopped) - set(names)
+    if unknown:
+        raise ValueError(f"no such pins to launch from flops: {sorted(unknown)}")
+    levels = {name: [pin_bits(pins, macro["buses"])[name] for pins in cycles] for name in names}
+    for index, name in enumerate(names):
+        group = index % CLOCK_GROUPS
+        if name not in flopped:
+            if not out[-1].startswith("vp_") and not out[-1].startswith("rp_"):
+                out.append("* pins")
+            out.append(f"vp_{name} p_{name}_src 0 {pin_pwl(levels[name])}")
+            out.append(f"rp_{name} p_{name}_src {name} 1k")
+            continue
+        if name == "sleep":
+            # launched from Q_N, so the pin is high while the flops are held clear
+            inverted = [1 - level for level in levels[name]]
+            out.append(f"vd_{name} d_{name}_src 0 {pwl(inverted)}")
+            out.append(f"rd_{name} d_{name}_src d_{name} 1k")
+            out.append(f"xf_{name} q_{name} {name} bclk{group} d_{name} rstb vddb 0 sg13g2_dfrbp_1")
+            continue
+        out.append(f"vd_{name} d_{name}_src 0 {pwl(levels[name])}")
+        out.append(f"rd_{name} d_{name}_src d_{name} 1k")
+        out.append(f"xf_{name} {name} qn_{name} bclk{group} d_{name} rstb vddb 0 sg13g2_dfrbp_1")
+    out.append("")
+
+    out.append("* output loads: one kit gate input and 10 fF each")
+    outputs = [f"match{index}" for index in range(macro["words"])] + ["ready"]
+    for name in outputs:
+        out.append(f"xl_{name} lo_{name} {name} vddb 0 sg13g2_inv_1")
+        out.append(f"cl_{name} {name} 0 10f")
+    out.append("")
+
+    out.append("* the controller starts in its sleep state, as after a long sleep: master and")
+    out.append("* slave of the sleep flop hold 1, which clears every other flop")
+    flop = "xdut.xctrl.xsleep_flop"
+    out.append(f".ic v({flop}.net6)=0 v({flop}.net4)={{vdd}} v({flop}.net5)={{vdd}} v({flop}.net2)=0")
+    if nodeset:
+        out.append("* idle lines as a starting point for the operating point")
+        idle = [f"v(xdut.ml{row})={{vdd}}" for row in range(macro["words"])]
+        idle += [f"v(xdut.{line}{column})=0" for line in ("sl", "slb") for column in range(ref.BITS)]
+        if macro is MACRO:
+            idle += [f"v(xdut.wl{row})=0" for row in range(ref.WORDS)]
+            idle += [f"v(xdut.{line}_{column})=0" for column in range(ref.BITS)
+                     for line in ("bl0", "bl0b", "bl1", "bl1b")]
+        for start in range(0, len(idle), 8):
+            out.append(".nodeset " + " ".join(idle[start:start + 8]))
+    out.append("")
+    out.append("* macro")
+    out += instance(["xdut"] + macro_pins(macro) + [macro["name"]])
+    out.append("")
+    return out
+
+
+def check_block(cycles, outcomes, prefix, from_cycle=0):
+    """Quiet checks on a linearized grid; every match bit and ready at E_k + 4.5 ns."""
+    out = []
+    last = int(round((edge(len(cycles) - 1) + CHECK_AT) / STEP))
+    out.append("* the grid must reach the last check, or the run is void")
+    out.append(f"if length(time) le {last}")
+    out.append(f"  echo \"{prefix}: transient ended before the last check\"")
+    out.append("  let void = no_such_vector")
+    out.append("end")
+    out.append("let thr = 0.5 * v(vdd)[1]")
+    out.append("let errs = 0")
+    out.append("let bits = 0")
+    for k, (pins, outcome) in enumerate(zip(cycles, outcomes)):
+        if k < from_cycle:
+            continue
+        index = int(round((edge(k) + CHECK_AT) / STEP))
+        out.append(f"* cycle {k} {pins.label}".rstrip())
+        out.append("let before = errs")
+        out.append(f"let errs = errs + ((v(ready)[{index}] gt thr) ne {outcome.ready})")
+        for word in range(ref.WORDS):
+            expected = (outcome.match >> word) & 1
+            out.append(f"let errs = errs + ((v(match{word})[{index}] gt thr) ne {expected})")
+        out.append("let bits = bits + 16")
+        # a listed miss names its cycle, so that one run shows where it failed
+        out.append("if errs gt before")
+        out.append("  let wrong = errs - before")
+        out.append(f"  echo \"miss: cycle {k} ({pins.label}), $&wrong wrong at E{k} + {CHECK_AT} ns\"")
+        out.append("end")
+    return out
+
+
+# -----------------------------------------------------------------------------
+# Benches with the pattern set by initial condition
+# -----------------------------------------------------------------------------
+
+BASE = 0xC3A5
+
+
+def stored_pattern():
+    entries = []
+    for address in range(ref.WORDS):
+        value = BASE ^ (1 << address)
+        care = ref.FULL & ~(1 << ((address + 1) % ref.BITS))
+        entries.append((value & care, care))
+    return entries
+
+
+def pattern_ic(entries):
+    """Storage nodes of every cell; D0 = care & ~value, D1 = care & value."""
+    lines = []
+    for row, (value, care) in enumerate(entries):
+        for column in range(ref.BITS):
+            cared = (care >> column) & 1
+            bit = (value >> column) & 1
+            d0, d1 = cared and not bit, cared and bit
+            cell = f"xdut.xarray.xrow{row}.xcell{column}"
+            lines.append(f".ic v({cell}.d0)={'{vdd}' if d0 else 0} "
+                         f"v({cell}.d0b)={0 if d0 else '{vdd}'} "
+                         f"v({cell}.d1)={'{vdd}' if d1 else 0} "
+                         f"v({cell}.d1b)={0 if d1 else '{vdd}'}")
+    return lines
+
+
+def settle_lines(name, nodes, outcome_match, k, final_edge_at):
+    """Time at which each match output last crossed into its final rail band."""
+    out = []
+    for word in nodes:
+        expected = (outcome_match >> word) & 1
+        direction = "rise" if expected else "fall"
+        level = "0.9*{vdd}" if expected else "0.1*{vdd}"
+        out.append(f"meas tran {name}_{word} when v(match{word})={level} {direction}=last "
+                   f"from={edge(k):.3f}n to={final_edge_at:.3f}n")
+    return out
