@@ -68,7 +68,9 @@ sim: controller
 signoff: all
 	signoff run $(CONFIG)
 
+# pytest is fetched on first use, so that a new checkout passes its tests
 test:
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q tests
 
 clean:

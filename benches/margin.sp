@@ -18,9 +18,9 @@ rclk ck_src ck_in 1k
 xclkpin clk ck_in vddb 0 sg13g2_buf_8
 
 * pins
-vp_key0 p_key0_src 0 pwl(0.000n 0 11.200n 0 11.280n {vdd})
+vp_key0 p_key0_src 0 pwl(0.000n 0 1.200n 0 1.280n {vdd})
 rp_key0 p_key0_src key0 1k
-vp_key1 p_key1_src 0 pwl(0.000n 0 11.200n 0 11.280n {vdd})
+vp_key1 p_key1_src 0 pwl(0.000n 0 1.200n 0 1.280n {vdd})
 rp_key1 p_key1_src key1 1k
 vp_key2 p_key2_src 0 pwl(0.000n 0)
 rp_key2 p_key2_src key2 1k
@@ -30,25 +30,25 @@ vp_key4 p_key4_src 0 pwl(0.000n 0)
 rp_key4 p_key4_src key4 1k
 vp_key5 p_key5_src 0 pwl(0.000n 0)
 rp_key5 p_key5_src key5 1k
-vp_key6 p_key6_src 0 pwl(0.000n 0 11.200n 0 11.280n {vdd})
+vp_key6 p_key6_src 0 pwl(0.000n 0 1.200n 0 1.280n {vdd})
 rp_key6 p_key6_src key6 1k
-vp_key7 p_key7_src 0 pwl(0.000n 0 11.200n 0 11.280n {vdd})
+vp_key7 p_key7_src 0 pwl(0.000n 0 1.200n 0 1.280n {vdd})
 rp_key7 p_key7_src key7 1k
 vp_key8 p_key8_src 0 pwl(0.000n 0)
 rp_key8 p_key8_src key8 1k
-vp_key9 p_key9_src 0 pwl(0.000n 0 11.200n 0 11.280n {vdd})
+vp_key9 p_key9_src 0 pwl(0.000n 0 1.200n 0 1.280n {vdd})
 rp_key9 p_key9_src key9 1k
-vp_key10 p_key10_src 0 pwl(0.000n 0 11.200n 0 11.280n {vdd})
+vp_key10 p_key10_src 0 pwl(0.000n 0 1.200n 0 1.280n {vdd})
 rp_key10 p_key10_src key10 1k
 vp_key11 p_key11_src 0 pwl(0.000n 0)
 rp_key11 p_key11_src key11 1k
-vp_key12 p_key12_src 0 pwl(0.000n 0 11.200n 0 11.280n {vdd})
+vp_key12 p_key12_src 0 pwl(0.000n 0 1.200n 0 1.280n {vdd})
 rp_key12 p_key12_src key12 1k
 vp_key13 p_key13_src 0 pwl(0.000n 0)
 rp_key13 p_key13_src key13 1k
 vp_key14 p_key14_src 0 pwl(0.000n 0)
 rp_key14 p_key14_src key14 1k
-vp_key15 p_key15_src 0 pwl(0.000n 0 11.200n 0 11.280n {vdd} 16.200n {vdd} 16.280n 0)
+vp_key15 p_key15_src 0 pwl(0.000n 0 1.200n 0 1.280n {vdd} 6.200n {vdd} 6.280n 0)
 rp_key15 p_key15_src key15 1k
 vp_mask0 p_mask0_src 0 pwl(0.000n 0)
 rp_mask0 p_mask0_src mask0 1k
@@ -84,9 +84,9 @@ vp_mask15 p_mask15_src 0 pwl(0.000n 0)
 rp_mask15 p_mask15_src mask15 1k
 vp_we p_we_src 0 pwl(0.000n 0)
 rp_we p_we_src we 1k
-vp_se p_se_src 0 pwl(0.000n 0 11.200n 0 11.280n {vdd})
+vp_se p_se_src 0 pwl(0.000n 0 1.200n 0 1.280n {vdd})
 rp_se p_se_src se 1k
-vp_sleep p_sleep_src 0 pwl(0.000n {vdd} 1.200n {vdd} 1.280n 0)
+vp_sleep p_sleep_src 0 pwl(0.000n 0)
 rp_sleep p_sleep_src sleep 1k
 
 * output loads: one kit gate input and 10 fF each
@@ -97,9 +97,24 @@ cl_match1 match1 0 10f
 xl_ready lo_ready ready vddb 0 sg13g2_inv_1
 cl_ready ready 0 10f
 
-* the controller starts in its sleep state, as after a long sleep: master and
-* slave of the sleep flop hold 1, which clears every other flop
-.ic v(xdut.xctrl.xsleep_flop.net6)=0 v(xdut.xctrl.xsleep_flop.net4)={vdd} v(xdut.xctrl.xsleep_flop.net5)={vdd} v(xdut.xctrl.xsleep_flop.net2)=0
+* the controller starts awake and ready with no search pending, and the header on
+.ic v(xdut.xctrl.xsleep_flop.net5)=0 v(xdut.xctrl.xsleep_flop.net4)=0 v(xdut.xctrl.xsleep_flop.net6)={vdd} v(xdut.xctrl.xsleep_flop.net2)={vdd}
+.ic v(xdut.xctrl.xsleep_flop.net1)={vdd} v(xdut.xctrl.xsleep_flop.clkneg)=0 v(xdut.xctrl.xsleep_flop.clkpos)={vdd}
+.ic v(xdut.xctrl.x_09_.net5)={vdd} v(xdut.xctrl.x_09_.net4)={vdd} v(xdut.xctrl.x_09_.net6)=0 v(xdut.xctrl.x_09_.net2)=0
+.ic v(xdut.xctrl.x_09_.net1)=0 v(xdut.xctrl.x_09_.Db)=0 v(xdut.xctrl.x_09_.clkneg)=0 v(xdut.xctrl.x_09_.clkpos)={vdd}
+.ic v(xdut.xctrl.x_10_.net5)={vdd} v(xdut.xctrl.x_10_.net4)={vdd} v(xdut.xctrl.x_10_.net6)=0 v(xdut.xctrl.x_10_.net2)=0
+.ic v(xdut.xctrl.x_10_.net1)=0 v(xdut.xctrl.x_10_.Db)=0 v(xdut.xctrl.x_10_.clkneg)=0 v(xdut.xctrl.x_10_.clkpos)={vdd}
+.ic v(xdut.xctrl.xcapture_latch.qint)=0 v(xdut.xctrl.xcapture_latch.qint_b)={vdd} v(xdut.xctrl.xcapture_latch.GATE_B)=0 v(xdut.xctrl.xcapture_latch.GATE_BB)={vdd}
+.ic v(xdut.xctrl.xsearch_gate.int_GATE)=0 v(xdut.xctrl.xsearch_gate.net1)={vdd} v(xdut.xctrl.xsearch_gate.net3)={vdd} v(xdut.xctrl.xsearch_gate.CLKB)=0 v(xdut.xctrl.xsearch_gate.CLKBB)={vdd}
+.ic v(xdut.xctrl.xwrite_gate.int_GATE)=0 v(xdut.xctrl.xwrite_gate.net1)={vdd} v(xdut.xctrl.xwrite_gate.net3)={vdd} v(xdut.xctrl.xwrite_gate.CLKB)=0 v(xdut.xctrl.xwrite_gate.CLKBB)={vdd}
+.ic v(xdut.xctrl.xgate_clock_gate.net4)=0 v(xdut.xctrl.xcapture_gate.B)={vdd} v(xdut.xctrl.x_11_.net1)=0 v(xdut.xctrl.xsearch_drive.net1)={vdd} v(xdut.xctrl.xwrite_drive.net1)={vdd}
+.ic v(xdut.xctrl.sleep_q)=0 v(xdut.awake)={vdd} v(xdut.header_on)={vdd} v(ready)={vdd} v(xdut.clamp)=0 v(xdut.xctrl.waited)={vdd} v(xdut.xctrl._03_)=0
+.ic v(xdut.xctrl.flop_clock)={vdd} v(xdut.xctrl.gate_clock)={vdd} v(xdut.xctrl.search_clock)=0 v(xdut.xctrl.write_clock)=0 v(xdut.xctrl.searched)=0 v(xdut.capture)=0 v(xdut.xctrl._02_)={vdd} v(xdut.xctrl.search_go)=0 v(xdut.xctrl._01_)={vdd} v(xdut.xctrl._00_)={vdd} v(xdut.sp)=0 v(xdut.wp)=0
+.ic v(xdut.xhdr.g1)=0 v(xdut.xhdr.g2)={vdd} v(xdut.xhdr.hg)=0 v(xdut.vvdd)={vdd}
+.ic v(vdd)={vdd} v(vddb)={vdd} v(ck_src)={vdd} v(vref_src)={vref}
+.ic v(clk)={vdd} v(ck_in)={vdd} v(vref)={vref} v(xdut.xcref.1)={vref}
+* output latches cleared; with clamp low they have no unique operating point
+.ic v(xdut.xsense0.q0)=0 v(xdut.xsense0.qb0)={vdd} v(xdut.xsense0.q1)=0 v(xdut.xsense0.qb1)={vdd}
 * idle lines as a starting point for the operating point
 .nodeset v(xdut.ml0)={vdd} v(xdut.ml1)={vdd} v(xdut.sl0)=0 v(xdut.sl1)=0 v(xdut.sl2)=0 v(xdut.sl3)=0 v(xdut.sl4)=0 v(xdut.sl5)=0
 .nodeset v(xdut.sl6)=0 v(xdut.sl7)=0 v(xdut.sl8)=0 v(xdut.sl9)=0 v(xdut.sl10)=0 v(xdut.sl11)=0 v(xdut.sl12)=0 v(xdut.sl13)=0
@@ -144,36 +159,73 @@ xdut clk key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key
 .ic v(xdut.xrow1.xcell13.d0)={vdd} v(xdut.xrow1.xcell13.d0b)=0 v(xdut.xrow1.xcell13.d1)=0 v(xdut.xrow1.xcell13.d1b)={vdd}
 .ic v(xdut.xrow1.xcell14.d0)={vdd} v(xdut.xrow1.xcell14.d0b)=0 v(xdut.xrow1.xcell14.d1)=0 v(xdut.xrow1.xcell14.d1b)={vdd}
 .ic v(xdut.xrow1.xcell15.d0)={vdd} v(xdut.xrow1.xcell15.d0b)=0 v(xdut.xrow1.xcell15.d1)=0 v(xdut.xrow1.xcell15.d1b)={vdd}
-.ic v(xdut.vvdd)={vdd}
 
 * trip forcing, open during the search run
-.param force0=1e12 force1=1e12 level0=0 level1=0
-vlevel0 level0 0 {level0}
-vlevel1 level1 0 {level1}
-rforce0 level0 xdut.ml0 {force0}
-rforce1 level1 xdut.ml1 {force1}
-.tran 0.01n 24.500n 0 0.2n
+vlevel0 level0 0 0
+vlevel1 level1 0 0
+rforce0 level0 xdut.ml0 1e12
+rforce1 level1 xdut.ml1 1e12
+.tran 0.01n 14.500n 0 0.2n
 
 .control
-save v(vdd) v(xdut.ml0) v(xdut.ml1) v(xdut.sae) v(match0) v(match1)
+save v(vdd) v(xdut.ml0) v(xdut.ml1) v(xdut.sae) v(xdut.xsense0.out0) v(xdut.xsense0.outb0) v(xdut.xsense0.out1) v(xdut.xsense0.outb1)
 run
-meas tran sense3 when v(xdut.sae)=0.5*{vdd} rise=1 from=16.000n
-meas tran high3 find v(xdut.ml0) at=$&sense3
-meas tran low3 find v(xdut.ml1) at=$&sense3
-meas tran sense4 when v(xdut.sae)=0.5*{vdd} rise=1 from=21.000n
-meas tran high4 find v(xdut.ml1) at=$&sense4
-meas tran low4 find v(xdut.ml0) at=$&sense4
+let supply = mean(v(vdd))
+let half = 0.5 * supply
+let sense1 = 1e30
+meas tran sense1 when v(xdut.sae)=0.5*supply rise=1 from=6.000n
+let high1 = 1e30
+meas tran high1 find v(xdut.ml0) at=$&sense1
+let low1 = 1e30
+meas tran low1 find v(xdut.ml1) at=$&sense1
+let sense2 = 1e30
+meas tran sense2 when v(xdut.sae)=0.5*supply rise=1 from=11.000n
+let high2 = 1e30
+meas tran high2 find v(xdut.ml1) at=$&sense2
+let low2 = 1e30
+meas tran low2 find v(xdut.ml0) at=$&sense2
+let measured = 1
+if sense1 ge 1e29
+  echo "margin: measure sense1 failed"
+  let measured = 0
+  let void = no_such_vector
+end
+if high1 ge 1e29
+  echo "margin: measure high1 failed"
+  let measured = 0
+  let void = no_such_vector
+end
+if low1 ge 1e29
+  echo "margin: measure low1 failed"
+  let measured = 0
+  let void = no_such_vector
+end
+if sense2 ge 1e29
+  echo "margin: measure sense2 failed"
+  let measured = 0
+  let void = no_such_vector
+end
+if high2 ge 1e29
+  echo "margin: measure high2 failed"
+  let measured = 0
+  let void = no_such_vector
+end
+if low2 ge 1e29
+  echo "margin: measure low2 failed"
+  let measured = 0
+  let void = no_such_vector
+end
 * every figure is kept in a variable, because each trip run opens a new plot
-set high3 = "$&high3"
-set low3 = "$&low3"
-set high4 = "$&high4"
-set low4 = "$&low4"
-let half = v(vdd)[1] / 2
+set high1 = "$&high1"
+set low1 = "$&low1"
+set high2 = "$&high2"
+set low2 = "$&low2"
 set half = "$&half"
+set measured = "$&measured"
 
 * trip point of each latch by bisection, both latches in the same runs
-alterparam force0 = 1
-alterparam force1 = 1
+alter rforce0 resistance = 1
+alter rforce1 resistance = 1
 set lo0 = 0.45
 set hi0 = 0.85
 set lo1 = 0.45
@@ -181,23 +233,55 @@ set hi1 = 0.85
 repeat 6
   let mid0 = ($lo0 + $hi0) / 2
   set mid0 = "$&mid0"
-  alterparam level0 = $mid0
+  alter vlevel0 dc = $mid0
   let mid1 = ($lo1 + $hi1) / 2
   set mid1 = "$&mid1"
-  alterparam level1 = $mid1
-  reset
-  tran 0.01n 5.0n 0 0.2n
-  meas tran decided0 find v(xdut.xsense0.out0) at=4.8n
-  if decided0 gt $half
-    set hi0 = "$mid0"
+  alter vlevel1 dc = $mid1
+  tran 0.01n 5.0n 0 0.2n uic
+  let supply = mean(v(vdd))
+  let out0 = 1e30
+  meas tran out0 find v(xdut.xsense0.out0) at=4.8n
+  let outb0 = 1e30
+  meas tran outb0 find v(xdut.xsense0.outb0) at=4.8n
+  let out1 = 1e30
+  meas tran out1 find v(xdut.xsense0.out1) at=4.8n
+  let outb1 = 1e30
+  meas tran outb1 find v(xdut.xsense0.outb1) at=4.8n
+  let decided0 = out0 - outb0
+  if (out0 ge 1e29) or (outb0 ge 1e29)
+    echo "margin: latch 0 outputs not measured in a trip run"
+    set measured = 0
+    let void = no_such_vector
   else
-    set lo0 = "$mid0"
+    if abs(decided0) lt 0.5 * supply
+      echo "margin: latch 0 undecided at $mid0 V, taken as its trip point"
+      set lo0 = "$mid0"
+      set hi0 = "$mid0"
+    else
+      if decided0 gt 0
+        set hi0 = "$mid0"
+      else
+        set lo0 = "$mid0"
+      end
+    end
   end
-  meas tran decided1 find v(xdut.xsense0.out1) at=4.8n
-  if decided1 gt $half
-    set hi1 = "$mid1"
+  let decided1 = out1 - outb1
+  if (out1 ge 1e29) or (outb1 ge 1e29)
+    echo "margin: latch 1 outputs not measured in a trip run"
+    set measured = 0
+    let void = no_such_vector
   else
-    set lo1 = "$mid1"
+    if abs(decided1) lt 0.5 * supply
+      echo "margin: latch 1 undecided at $mid1 V, taken as its trip point"
+      set lo1 = "$mid1"
+      set hi1 = "$mid1"
+    else
+      if decided1 gt 0
+        set hi1 = "$mid1"
+      else
+        set lo1 = "$mid1"
+      end
+    end
   end
 end
 let trip0 = ($lo0 + $hi0) / 2
@@ -207,23 +291,28 @@ set trip1 = "$&trip1"
 * a trip at either end of the search range was never bracketed
 if ($lo0 le 0.4501) or ($hi0 ge 0.8499)
   echo "margin: the trip of line 0 lies outside 0.45 V to 0.85 V"
+  set measured = 0
   let void = no_such_vector
 end
 if ($lo1 le 0.4501) or ($hi1 ge 0.8499)
   echo "margin: the trip of line 1 lies outside 0.45 V to 0.85 V"
+  set measured = 0
   let void = no_such_vector
 end
-let a = $trip1 - $low3
-let b = $trip0 - $low4
+let a = $trip1 - $low1
+let b = $trip0 - $low2
 let mismatch_mv = ((a lt b) ? a : b) * 1e3
-let a = $high3 - $trip0
-let b = $high4 - $trip1
+let a = $high1 - $trip0
+let b = $high2 - $trip1
 let match_mv = ((a lt b) ? a : b) * 1e3
 let trip0_mv = $trip0 * 1e3
 let trip1_mv = $trip1 * 1e3
-echo "mismatch_mv = $&mismatch_mv"
-echo "match_mv = $&match_mv"
-echo "trip0_mv = $&trip0_mv"
-echo "trip1_mv = $&trip1_mv"
+let measured = $measured
+if measured gt 0
+  echo "mismatch_mv = $&mismatch_mv"
+  echo "match_mv = $&match_mv"
+  echo "trip0_mv = $&trip0_mv"
+  echo "trip1_mv = $&trip1_mv"
+end
 .endc
 .end

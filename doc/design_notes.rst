@@ -209,28 +209,157 @@ Each failure met while building the first cut is listed with its cause and fix.
        tried on a run of 20 ns to 40 ns and changed nothing.
    * - Sleep current 2.10 uA at ff, 1.32 V, 85 C (run ``s3_sleep_ff``)
        against at most 2 uA, once the array drew its leakage from vdd.
-     - The budget of section 2 (0.88 uA before the header) left out the
-       header's off current and the gates that the running clock toggles in
-       the controller; without the array (run ``s2_sleep_ff``, where the
-       array drew nothing from vdd) the macro drew 1.64 uA.
-     - Not made yet: the row stays in ``signoff/pending`` with its figure
-       until the split is measured and the largest part is cut.
-   * - The function bench stops with "timestep too small, trouble with node
-       vref" at sf (65.5 ns), the wake bench at ff (12.4 ns) and margin
-       sample 9 at ss (4.26 ns, CI run); the function operating point fails
-       at ss, and write sample 5 at tt stops at 13.3 ns on node ck_in.
-     - Not found. The same stop came with an ideal 1.9 pF capacitor and with
-       50 ohm in series in place of the vref MIM capacitor, so it is not the
+     - The synthesised gate clock was an ``sg13g2_nor2b_1`` with clk on its
+       inverted input, so the cell's inner inverter toggled every cycle in
+       sleep; the budget of section 2 had also left out the header's off
+       current.
+     - Both clock gates are placed by name with clk on a plain input
+       (``sg13g2_or2_1`` for the flop clock, ``sg13g2_and2_1`` for the gate
+       clock). The sleep bench now reads 0.836 uA with the clock running and
+       0.408 uA with it held low (run ``s5_sleep_ff``).
+   * - The function bench stopped with "timestep too small, trouble with node
+       vref" at sf (65.5 ns), the wake bench at ff (12.4 ns), margin sample 9
+       at ss (4.26 ns, CI run) and write sample 5 at tt (13.3 ns, node
+       ck_in), all with ``method=gear reltol=1e-3``.
+     - The stops fall where a latch decides near its trip point or where the
+       VVDD domain ramps up; an ideal capacitor or 50 ohm in series in place
+       of the vref MIM gave the same stop, so it is the integration, not the
        capacitor model.
-     - Not made yet: listed in ``signoff/pending`` under the function,
-       wake, margin and write rows.
+     - ``method=trap reltol=1e-3 klu`` ran those four through; see the next
+       rows for the stops that trap at that tolerance still gave.
+   * - The function operating point at ss spent 52 minutes in gmin and
+       source stepping and failed (run ``s2_function_ss``).
+     - The VVDD domain, held only by leakage at -40 C with the header off,
+       has no well-defined operating point.
+     - Benches that start asleep start from their stored state with ``uic``:
+       the pattern, every controller node that could pulse the header or a
+       clamp, the supplies, the sources and the charged vref capacitor are set
+       by ``.ic``, and VVDD, the match lines and the search lines start at
+       0 V. Benches that start awake solve the operating point with the
+       header on.
+   * - After an idle, write or wake cycle every sense latch still held a
+       stale "match" decision when capture rose at the next search edge, so
+       the output latches were set before the search was sensed; the wake
+       bench at ff read that glitch as a 15.41 ns wake.
+     - Capture rose with clk, before sense enable had reset and refired the
+       latches.
+     - Capture is NOR(clk, not searched): it opens the output latches only
+       while clk is low. The wake and function benches count every crossing
+       of every match bit in each cycle and take a glitch as an error.
+   * - With se and we changing about 0.08 ns after the clk pin at fs, the
+       search clock gate dropped a search that the capture flip-flop, which
+       sampled the same decision apart, still admitted, so all sixteen match
+       bits read 1.
+     - Two elements sampled one decision.
+     - Capture is taken from the search clock gate's own output through a
+       latch (``sg13g2_dlhrq_1``), so a late pin can only refuse a search.
+       The function bench has a search followed at once by a write and by an
+       idle cycle, and prints the hold margin of se, we and sleep
+       (``control_hold_ps``).
+   * - With PWL pins, write samples 1 and 2 (operating-point start) and 4
+       (uic start) at tt stopped with "timestep too small, trouble with node
+       ck_in" at 13.2 ns.
+     - The stop lay inside the wake ramp after sleep fell at 11.2 ns, with
+       the decoder's VVDD nodes jumping from 0.27 V to 0.82 V; ck_in was not
+       the cause. The device that failed to converge was not found.
+     - The write row needs no wake, so the write bench starts awake and
+       ready with the header on, and the wake is judged by the wake bench at
+       every corner and by the function bench, which wakes three times.
+   * - The wake bench read VVDD at 61 mV at release (run ``s5_wake_tt``,
+       first try), above the 15 mV at which VVDD settles in sleep at ff.
+     - The uic start charges every main-rail node from 0 V within its first
+       0.1 ns, and that step couples into VVDD; the clock edge at E0 adds
+       about 3 mV.
+     - A bench switch holds VVDD at 0 V until 0.05 ns before sleep falls.
+       VVDD at release is 1.7 uV to 0.44 mV (runs ``s5_wake_*``), and the
+       wake time at tt moved by less than 0.02 ns.
+   * - With trap at reltol 1e-3 the function bench stopped with "timestep too
+       small, trouble with node vref" at ff (2.43 ns), fs (4.50 ns), sf
+       (25.3 ns) and ss (25.8 ns) on its first uic start (runs
+       ``s5_function_*``, first try), and the wake bench at ff at 2.64 ns
+       once its switch opened after the clock edge.
+     - The function start set only the sleep flop, the header and the
+       pattern; vref and its capacitor started at 0 V and charged through
+       1 kohm while the VVDD domain woke. With the start of the wake bench
+       the function bench ran at tt, ff and fs, but still stopped at sf
+       (35.3 ns) and ss (100.7 ns), and the wake bench at ff still stopped:
+       the tolerance is too loose for the wake ramp at these corners.
+     - The function bench takes the wake bench's start state, and the
+       project's options are ``method=trap reltol=1e-4 klu``: the wake bench
+       at ff runs through (17.79 ns, run ``s5_wake_ff``), and so does the
+       function bench at every corner (runs ``s5_function_*``), at about 2
+       to 2.2 times the run time of 1e-3.
+   * - With reltol 1e-4 the margin bench at ss, sample 4, gave no figure:
+       in its fifth trip run latch 0 read 0.22 V against 0.76 V 1.1 ns after
+       the falling edge, which the bench took as a latch that never decided
+       (run ``s5_margin_ss``, first try).
+     - The forced level lay within a few millivolts of the trip point, so
+       the latch was still leaving its metastable point; the tighter
+       tolerance follows that slow start more closely than 1e-3 did.
+     - A latch still undecided in a trip run is taken to sit at its trip
+       point: the bisection closes on that level and prints a line saying
+       so. A latch whose outputs were not measured still voids the run.
+
 
 4 Run times
 ===========
 
+Runs named ``s5_BENCH_CORNER`` are ``signoff sim signoff/demkey.toml BENCH
+--corner CORNER`` runs of 2026-12-25 with ``method=trap reltol=1e-4 klu`` on
+the design of this change, made one bench at one corner at a time, with up to
+sixteen ngspice processes sharing the eight cores; their folders are not kept.
+The CPU minutes of one run, read from ``time``, were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated
+     - CPU minutes a run
+     - Time-out (``minutes``)
+   * - function (whole macro, 39 cycles)
+     - 196 ns
+     - 25.4 to 27.6
+     - 50
+   * - latency (whole macro, one run a temperature)
+     - 21.2 ns
+     - 8.4
+     - 25
+   * - margin (two-row slice, one search run and six trip runs a sample)
+     - 14.5 ns and 6 x 5 ns
+     - 2.1 to 2.5
+     - 10
+   * - wake (whole macro, drained start)
+     - 25.6 ns
+     - 2.6 to 3.1
+     - 10
+   * - energy (whole macro, eight searches)
+     - 46.2 ns
+     - 10.1
+     - 30
+   * - sleep (whole macro asleep)
+     - 20.06 us
+     - 3.0
+     - 15
+   * - powerup (controller alone)
+     - 30 ns
+     - 0.2
+     - 5
+   * - write (write slice with one full row)
+     - 36 ns
+     - 1.6 to 1.7
+     - 10
+
+One CI run holds five function runs, two latency runs, 55 margin runs, five
+wake runs, one energy run, one sleep run, five powerup runs and the write runs
+(nominal at every corner and five samples at tt and sf): about 370 CPU
+minutes, or 46 minutes on eight cores at best, with a function run of up to
+28 minutes as its longest single run.
+
 The first full CI run (``.ci/run`` on a clean clone of commit 2a7b900, eight
-cores, 2026-12-25) took 68 minutes from start to end. The whole-macro
-function bench took about 35 minutes a corner where it ran through, its ss
-operating point took 52 minutes to fail, and the wake bench at ff ended
-last. The run ended SIGNOFF FAIL: margin sample 9 at ss stopped with
-"timestep too small" and the margin rows were not on the open list yet.
+cores, 2026-12-25) took 68 minutes from start to end, with gear integration
+and a 48-cycle function bench that took about 35 minutes a corner; it ended
+SIGNOFF FAIL, because margin sample 9 at ss stopped with "timestep too small"
+and the margin rows were not on the open list.
+
+The CI run of this design has not been made yet.

@@ -41,8 +41,9 @@ that made them are in the README.
      - Sleep is sampled at the edge by a flop clocked by ``clk | sleep_q``
        and cleared at once when the pin falls. Admission needs ``~sleep``, and
        ready falls at the sampling edge.
-     - function bench: "search, then sleep" and "write entry 5, then sleep",
-       each followed by wake and a search, match checked 4.5 ns after the edge
+     - function bench: "search the new entries, then sleep" and "write entry
+       9, then sleep", each followed by a wake and a search, and a one-cycle
+       sleep pulse; every match bit checked 4.5 ns after each edge
    * - R2
      - Input latches reopened at the falling edge while the search lines and
        the word line were still high, so the next key pulsed the search lines
@@ -52,7 +53,7 @@ that made them are in the README.
        word line) below about 0.2 V.
      - function bench: key and complement back to back, writes to addresses
        that differ in every bit back to back, an idle cycle with changed pins
-       after a write
+       after a write; it prints the R2 gap (``r2_gap_ps``)
    * - R3
      - Admission from a flip-flop falls 0.4 ns to 0.6 ns after the edge while
        the next phase rises after about 0.2 ns, so the next cycle's word line
@@ -61,8 +62,9 @@ that made them are in the README.
      - Admission is decided in the low phase and held in ``sg13g2_lgcp_1``
        clock gates that drive ``search_phase`` and ``write_phase``.
      - function bench: write entry 7, a search cycle with ``waddr`` and
-       ``wcare`` changed, then searches over every entry; latency bench prints
-       the far-row search-line time
+       ``wcare`` changed, then searches over every entry; a write after a
+       search, a write with search (refused) and an idle cycle after it;
+       latency bench prints the far-row search-line time
    * - R4
      - At ff, 1.32 V, 85 C the off current assumed from the process data left
        no margin under the 2 uA sleep limit.
@@ -91,8 +93,12 @@ that made them are in the README.
        its buffers, later than the fastest clock-to-Q of a launching flop.
      - medium
      - The latch enable comes from the clock pin through the clock driver
-       alone; benches launch every pin from ``sg13g2_dfrbp_1``.
+       alone. The function bench launches the pins whose hold it measures
+       (key0, key15, waddr0, waddr3, wvalue0, wvalue15, se, we, sleep) from
+       ``sg13g2_dfrbp_1``; every other pin of every bench is a PWL source
+       through 1 kohm that moves about 150 ps after the clk pin.
      - function bench prints the worst hold margin at the latches
+       (``hold_margin_ps``) and at the controller (``control_hold_ps``)
    * - R8
      - 0.57 pC drawn in 0.5 ns through the header with 4 pF of decoupling
        drooped VVDD by up to 100 mV.
@@ -107,7 +113,8 @@ that made them are in the README.
      - medium
      - The wake bench starts drained (VVDD, match lines and search lines at
        0 V by initial condition); the sleep bench starts VVDD drained and
-       holds the clock for 10 us before it measures.
+       holds the clock low for 20 us before it measures, and prints the
+       current with the clock held and running.
      - wake bench at all five corners; sleep bench
    * - R10
      - About 8,000 transistors made the function run close to the default
@@ -151,3 +158,118 @@ that made them are in the README.
      - function bench prints the hold margin at the latches, held to 0 ps
        or more at every corner by the row ``input_hold``; the routed netlist
        is pending
+
+3 Findings on the first landing
+===============================
+
+The first landing was read as netlists and as waveforms, and each failing
+case was run again on the landed design. The table below gives each finding
+in the same form as section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With gear integration at reltol 1e-3 four runs stopped with "timestep
+       too small" near a metastable latch decision (margin sample 9 at ss,
+       wake at ff, function at sf, write sample 5 at tt).
+     - high
+     - The project's options are ``method=trap reltol=1e-4 klu``. Trap at
+       reltol 1e-3 ran those four through, but still stopped in the wake
+       ramp of the function bench at sf and ss and of the wake bench at ff
+       (design notes, section 3).
+     - every bench at every corner of its row runs to its end in CI
+   * - L2
+     - The sleep current read 2.10 uA at ff against at most 2 uA. The
+       synthesised gate clock used ``sg13g2_nor2b_1`` with clk on the
+       inverted input, whose inner inverter toggles every cycle in sleep.
+     - high
+     - Both clock gates are placed by name with clk on a plain input
+       (``sg13g2_or2_1`` for the flop clock, ``sg13g2_and2_1`` for the gate
+       clock).
+     - sleep bench at ff with the clock running and held; function bench
+       (one-cycle sleep pulse)
+   * - L3
+     - CI took 68 to 74 minutes against an aim of 30 and a hard stop at 120.
+       Half of a slice run was bench flip-flops.
+     - medium
+     - Launch flip-flops only in the function bench, fewer function cycles,
+       every bench's minutes from its measured time.
+     - CI wall time and per-bench CPU minutes in the design notes
+   * - L4
+     - The function operating point at ss spent 52 minutes in gmin and
+       source stepping and failed, with the VVDD domain held only by leakage.
+     - medium
+     - Benches start from their stored state with ``uic``, or solve the
+       operating point awake with the header on.
+     - function bench at ss in CI
+   * - L5
+     - The latency bench saved every node.
+     - low
+     - It saves only the measured nodes.
+     - latency bench
+   * - L6
+     - README figures came from runs made before the array supply fix.
+     - low
+     - The results table comes from one named run of the current design.
+     - README results table
+   * - L7
+     - After an idle, write or wake cycle, every sense latch still held the
+       stale "match" decision when capture rose at the next search edge, so
+       every output latch was set before the search was sensed (the wake run
+       at ff read that glitch as a 15.41 ns wake).
+     - high
+     - Capture opens the output latches only while clk is low, after sense
+       enable has reset and refired every latch.
+     - wake and function benches take every crossing of every match bit and
+       count a glitch as an error
+   * - L8
+     - OpenSTA infers a clock-gating check on ``sg13g2_and2_1`` of clk and
+       awake, which fails by about 2.3 ns at fast.
+     - medium
+     - The flow's constraints disable that check, because awake changes only
+       at edges where both clock-gate enables are already 0.
+     - flow hold row (the flow is pending)
+   * - L9
+     - The time budgets did not follow from the measured run times.
+     - medium
+     - 25 minutes for a function run, 2.5 minutes for a margin sample, 7
+       minutes for energy, 5 minutes for every other run.
+     - per-bench CPU minutes in the design notes
+   * - L10
+     - A start with the header on begins with VVDD charged, so the wake row
+       would again start from a full rail.
+     - medium
+     - The wake and sleep benches start drained, with the controller asleep
+       and VVDD at 0 V by initial condition. In the wake bench a bench switch
+       holds VVDD at 0 V until 0.05 ns before sleep falls, because the uic
+       start and the clock edge at E0 couple about 60 mV into it.
+     - wake bench at all five corners from VVDD below 1 mV
+   * - L11
+     - A circuit fault patched into the drawn sense core moves no figure,
+       because every bench then simulates its extracted netlist.
+     - low
+     - Circuit faults go into blocks that stay schematic, and sense-core
+       slips into the layout script.
+     - planted faults (pending)
+   * - L12
+     - With se and we changing about 0.08 ns after the clk pin at fs, the
+       search clock gate dropped a search that the capture flip-flop, which
+       sampled the same decision apart, still admitted, so all sixteen match
+       bits read 1.
+     - medium
+     - Capture is taken from the search clock gate's own output through a
+       latch (``sg13g2_dlhrq_1``), so a late pin can only refuse a search.
+     - function bench: a search followed at once by a write and by an idle
+       cycle, and the hold margin of se, we and sleep at every corner
+   * - L13
+     - ``make test`` stopped with "No module named pytest" on a new checkout.
+     - low
+     - ``make test`` installs pytest when it is missing.
+     - a clean clone without pytest

@@ -33,7 +33,11 @@ def spiceinit():
 
 
 def macro_replaced(deck, replacement):
-    """The bench with its macro instance, includes and macro probes replaced."""
+    """The bench with its macro instance, includes and macro probes replaced.
+
+    Initial conditions on nodes inside the macro are dropped, and the probes
+    of VVDD read vdd, so that every measure of the bench still runs.
+    """
     kept, skipping = [], False
     for line in deck.splitlines():
         if skipping:
@@ -44,12 +48,16 @@ def macro_replaced(deck, replacement):
             kept.append(replacement)
             skipping = True
             continue
-        if line.startswith((".include $ROOT", ".ic v(xdut.", ".nodeset v(xdut.")):
+        if line.startswith(".include $ROOT"):
             continue
-        kept.append(line.replace(" v(xdut.vvdd)", ""))
+        if line.startswith((".ic ", ".nodeset ")):
+            keyword, *terms = line.split()
+            terms = [term for term in terms if not term.startswith("v(xdut.")]
+            if terms:
+                kept.append(" ".join([keyword] + terms))
+            continue
+        kept.append(line.replace("v(xdut.vvdd)", "v(vdd)"))
     text = "\n".join(kept)
-    text = re.sub(r"^meas tran vvdd_\w+ .*$", "", text, flags=re.M)
-    text = re.sub(r"^echo \"sleep\.vvdd_\w+ .*$", "", text, flags=re.M)
     title, rest = text.split("\n", 1)
     return title + "\n" + "\n".join(FAST_CORNER) + "\n" + rest + "\n"
 
@@ -73,14 +81,20 @@ def sleep_deck():
     return (ROOT / "benches" / "sleep.sp").read_text()
 
 
+# outputs held low, as the sleeping macro holds them, from no supply of their own
+HELD_LOW = "\n".join(f"rhold_{name} {name} 0 1meg"
+                     for name in ["ready"] + [f"match{word}" for word in range(16)])
+
+
 def test_one_megohm_reads_its_current(tmp_path, sleep_deck):
-    deck = macro_replaced(sleep_deck, "rdut vdd 0 1meg")
+    deck = macro_replaced(sleep_deck, "rdut vdd 0 1meg\n" + HELD_LOW)
     code, output = run_deck(tmp_path, deck)
     assert code == 0, output[-2000:]
     assert figure(output, "idd_ua") == pytest.approx(1.32, rel=0.005)
 
 
 def test_missing_macro_supply_fails(tmp_path, sleep_deck):
-    deck = macro_replaced(sleep_deck, "rdut vdd 0 1meg").replace("vmacro vdd 0 {vdd}", "")
+    deck = macro_replaced(sleep_deck, "rdut vdd 0 1meg\n" + HELD_LOW)
+    deck = deck.replace("vmacro vdd 0 {vdd}", "")
     code, output = run_deck(tmp_path, deck)
     assert code != 0 or not re.search(r"^idd_ua = [-+0-9.]", output, flags=re.M)

@@ -211,6 +211,118 @@ def harness(title, cycles, macro=MACRO, flopped=(), nodeset=True):
     return out
 
 
+# -----------------------------------------------------------------------------
+# Start states
+# -----------------------------------------------------------------------------
+
+CONTROLLER = "xdut.xctrl"
+
+
+def flop_ic(instance, q):
+    """Master and slave of an sg13g2_dfrbp_1 holding q."""
+    high, low = ("{vdd}", "0") if q else ("0", "{vdd}")
+    flop = f"{CONTROLLER}.{instance}"
+    return (f".ic v({flop}.net5)={high} v({flop}.net4)={high} "
+            f"v({flop}.net6)={low} v({flop}.net2)={low}")
+
+
+def awake_ic(pairs):
+    """Controller awake and ready with no search pending, header on, clk high.
+
+    The same conditions serve an operating point and a uic start.
+    """
+    c = CONTROLLER
+    out = ["* the controller starts awake and ready with no search pending, and the header on"]
+    out.append(flop_ic("xsleep_flop", 0))
+    out.append(f".ic v({c}.xsleep_flop.net1)={{vdd}} v({c}.xsleep_flop.clkneg)=0 "
+               f"v({c}.xsleep_flop.clkpos)={{vdd}}")
+    for flop in ("x_09_", "x_10_"):
+        out.append(flop_ic(flop, 1))
+        out.append(f".ic v({c}.{flop}.net1)=0 v({c}.{flop}.Db)=0 "
+                   f"v({c}.{flop}.clkneg)=0 v({c}.{flop}.clkpos)={{vdd}}")
+    out.append(f".ic v({c}.xcapture_latch.qint)=0 v({c}.xcapture_latch.qint_b)={{vdd}} "
+               f"v({c}.xcapture_latch.GATE_B)=0 v({c}.xcapture_latch.GATE_BB)={{vdd}}")
+    for gate in ("xsearch_gate", "xwrite_gate"):
+        out.append(f".ic v({c}.{gate}.int_GATE)=0 v({c}.{gate}.net1)={{vdd}} "
+                   f"v({c}.{gate}.net3)={{vdd}} v({c}.{gate}.CLKB)=0 v({c}.{gate}.CLKBB)={{vdd}}")
+    out.append(f".ic v({c}.xgate_clock_gate.net4)=0 v({c}.xcapture_gate.B)={{vdd}} "
+               f"v({c}.x_11_.net1)=0 v({c}.xsearch_drive.net1)={{vdd}} "
+               f"v({c}.xwrite_drive.net1)={{vdd}}")
+    out.append(f".ic v({c}.sleep_q)=0 v(xdut.awake)={{vdd}} v(xdut.header_on)={{vdd}} v(ready)={{vdd}} "
+               f"v(xdut.clamp)=0 v({c}.waited)={{vdd}} v({c}._03_)=0")
+    out.append(f".ic v({c}.flop_clock)={{vdd}} v({c}.gate_clock)={{vdd}} v({c}.search_clock)=0 "
+               f"v({c}.write_clock)=0 v({c}.searched)=0 v(xdut.capture)=0 v({c}._02_)={{vdd}} "
+               f"v({c}.search_go)=0 v({c}._01_)={{vdd}} v({c}._00_)={{vdd}} v(xdut.sp)=0 v(xdut.wp)=0")
+    out.append(".ic v(xdut.xhdr.g1)=0 v(xdut.xhdr.g2)={vdd} v(xdut.xhdr.hg)=0 v(xdut.vvdd)={vdd}")
+    out.append(".ic v(vdd)={vdd} v(vddb)={vdd} v(ck_src)={vdd} v(vref_src)={vref}")
+    out.append(".ic v(clk)={vdd} v(ck_in)={vdd} v(vref)={vref} v(xdut.xcref.1)={vref}")
+    out.append("* output latches cleared; with clamp low they have no unique operating point")
+    for pair in range(pairs):
+        out.append(" ".join([".ic"] + [f"v(xdut.xsense{pair}.{node}{line})={level}"
+                                       for line in (0, 1)
+                                       for node, level in (("q", "0"), ("qb", "{vdd}"))]))
+    return out
+
+
+def asleep_ic(sleep_source="p_sleep_src"):
+    """Every main-rail node that could move the header or a clamp in the first picoseconds of a uic start.
+
+    sleep_source is the source node behind the sleep pin, high at t = 0, or None
+    where the pin comes from a launch flop.
+    """
+    c = CONTROLLER
+    out = ["* the controller starts asleep, as after a long sleep: the sleep flop holds 1"]
+    out.append("* and clears every other flop. With uic every node without an initial")
+    out.append("* condition starts at 0 V, so the main-rail nodes that could pulse the header")
+    out.append("* gate or a clamp are set as well")
+    out.append(flop_ic("xsleep_flop", 1))
+    out.append(f".ic v({c}.xsleep_flop.net1)=0 v({c}.xsleep_flop.Db)=0 "
+               f"v({c}.xsleep_flop.clkneg)=0 v({c}.xsleep_flop.clkpos)={{vdd}}")
+    for flop in ("x_09_", "x_10_"):
+        out.append(flop_ic(flop, 0))
+        out.append(f".ic v({c}.{flop}.net1)={{vdd}} v({c}.{flop}.Db)={{vdd}} "
+                   f"v({c}.{flop}.clkneg)=0 v({c}.{flop}.clkpos)={{vdd}}")
+    out.append(f".ic v({c}.xcapture_latch.qint)=0 v({c}.xcapture_latch.qint_b)={{vdd}} "
+               f"v({c}.xcapture_latch.GATE_B)={{vdd}} v({c}.xcapture_latch.GATE_BB)=0")
+    for gate in ("xsearch_gate", "xwrite_gate"):
+        out.append(f".ic v({c}.{gate}.int_GATE)=0 v({c}.{gate}.net1)={{vdd}} "
+                   f"v({c}.{gate}.net3)={{vdd}} v({c}.{gate}.CLKB)={{vdd}} v({c}.{gate}.CLKBB)=0")
+    out.append(f".ic v({c}.xgate_clock_gate.net4)={{vdd}} v({c}.xcapture_gate.B)={{vdd}} "
+               f"v({c}.x_11_.net1)={{vdd}} v({c}.xsearch_drive.net1)={{vdd}} "
+               f"v({c}.xwrite_drive.net1)={{vdd}}")
+    out.append(f".ic v({c}.sleep_q)={{vdd}} v(xdut.awake)=0 v(xdut.header_on)=0 v(ready)=0 "
+               f"v(xdut.clamp)={{vdd}} v({c}.waited)=0 v({c}._03_)={{vdd}}")
+    out.append(f".ic v({c}.flop_clock)={{vdd}} v({c}.gate_clock)=0 v({c}.search_clock)=0 "
+               f"v({c}.write_clock)=0 v({c}.searched)=0 v(xdut.capture)=0 v({c}._02_)={{vdd}} "
+               f"v({c}.search_go)=0")
+    out.append(".ic v(xdut.xhdr.g1)={vdd} v(xdut.xhdr.g2)=0 v(xdut.xhdr.hg)={vdd}")
+    out.append("* supplies and sources at their t = 0 values, and the vref MIM charged, so that")
+    out.append("* no step couples into the drained rail")
+    source = f" v({sleep_source})={{vdd}}" if sleep_source else ""
+    out.append(f".ic v(vdd)={{vdd}} v(vddb)={{vdd}} v(ck_src)={{vdd}}{source} v(vref_src)={{vref}}")
+    out.append(".ic v(sleep)={vdd} v(clk)={vdd} v(ck_in)={vdd} v(vref)={vref} v(xdut.xcref.1)={vref}")
+    return out
+
+
+def drained_ic():
+    out = ["* drained periphery: vvdd, match lines and search lines at 0 V"]
+    nodes = ["xdut.vvdd"] + [f"xdut.ml{row}" for row in range(ref.WORDS)]
+    nodes += [f"xdut.sl{column}" for column in range(ref.BITS)]
+    nodes += [f"xdut.slb{column}" for column in range(ref.BITS)]
+    out += [".ic " + " ".join(f"v({node})=0" for node in nodes[start:start + 6])
+            for start in range(0, len(nodes), 6)]
+    return out
+
+
+def with_start(lines, start):
+    """The harness starts the controller asleep; put another start state in its place."""
+    first = next(index for index, line in enumerate(lines)
+                 if line.startswith("* the controller starts in its sleep state"))
+    last = next(index for index, line in enumerate(lines)
+                if line.startswith(f".ic v({CONTROLLER}.xsleep_flop."))
+    return lines[:first] + start + lines[last + 1:]
+
+
 def check_block(cycles, outcomes, prefix, from_cycle=0):
     """Quiet checks on a linearized grid; every match bit and ready at E_k + 4.5 ns."""
     out = []

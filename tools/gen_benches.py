@@ -3,8 +3,7 @@
 # gen_benches.py     Demkey latency, wake, energy, sleep and margin benches
 # =============================================================================
 """Writes benches/latency.sp, wake.sp, energy.sp and sleep.sp on the whole
-macro and benches/margin.sp on the two-row slice. The stimulus and the
-expected vectors come from tools/tcam_reference.py. Run it from the project
+macro and benches/margin.sp on the two-row slice. Run it from the project
 root.
 """
 
@@ -14,205 +13,404 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_reference as ref  # noqa: E402
 from bench_harness import (  # noqa: E402
-    BASE, CHECK_AT, EDGE, FIRST_EDGE, MAX_STEP, PERIOD, SLICE, STEP, check_block, edge,
-    harness, pattern_ic, settle_lines, stored_pattern)
+    BASE, CHECK_AT, EDGE, FIRST_EDGE, MAX_STEP, PERIOD, PIN_DELAY, SLICE, STEP, asleep_ic,
+    awake_ic, drained_ic, edge, harness, pattern_ic, stored_pattern, with_start)
+
+UNSET = "1e30"
+RELEASE = edge(0) + PIN_DELAY
 
 
-def latency_sequence():
-    cycles = [ref.Pins(sleep=1, label="launch flops cleared"), ref.Pins(sleep=1, label="sleep"),
-              ref.Pins(label="wake E0"), ref.Pins(label="wake E1")]
-    cycles.append(ref.Pins(se=1, key=BASE, mask=0x00FF, label="entries 0 to 7 match"))
-    cycles.append(ref.Pins(se=1, key=BASE, mask=0xFF00, label="outputs rise and fall"))
-    cycles.append(ref.Pins(se=1, key=BASE, mask=0x00FF, label="outputs rise and fall"))
-    cycles.append(ref.Pins(label="idle"))
-    return cycles
+# -----------------------------------------------------------------------------
+# Measures
+# -----------------------------------------------------------------------------
+
+def measure(name, spec):
+    """A failed meas keeps whatever the vector held, so each one starts from a sentinel."""
+    return [f"let {name} = {UNSET}", f"meas tran {name} {spec}"]
+
+
+def require(bench, names):
+    out = ["let measured = 1"]
+    for name in names:
+        out += [f"if {name} ge 1e29",
+                f"  echo \"{bench}: measure {name} failed\"",
+                "  let measured = 0",
+                "  let void = no_such_vector",
+                "end"]
+    return out
+
+
+class Measures:
+    def __init__(self, bench):
+        self.bench = bench
+        self.names = []
+
+    def __call__(self, name, spec):
+        self.names.append(name)
+        return measure(name, spec)
+
+    def check(self):
+        return require(self.bench, self.names)
+
+
+def crossings(name, node, threshold, start):
+    """Crossings of a threshold after start, counted on every time point of the run."""
+    return [f"let above = {node} gt {threshold}",
+            f"let after = time ge {start:.3f}n",
+            "let points = length(time)",
+            f"let {name} = floor(mean(abs(above[1,points-1] - above[0,points-2]) "
+            f"* after[1,points-1]) * (points-1) + 0.5)"]
+
+
+# -----------------------------------------------------------------------------
+# Start states
+# -----------------------------------------------------------------------------
+
+def drain_switch():
+    """A bench switch that holds VVDD at 0 V until shortly before release.
+
+    The uic start charges every main-rail node from 0 V in its first 0.1 ns,
+    and that step couples about 60 mV into VVDD, above the 15 mV it settles at
+    after a long sleep at ff (sleep bench); the clock edge at E0 couples about
+    3 mV more. The switch takes that charge and opens 0.05 ns before sleep
+    falls, after the clock edge, so the wake starts from a drained rail.
+    """
+    opens = RELEASE - 0.05
+    return ["* bench switch: VVDD held at 0 V through the start, open from "
+            f"{opens:.2f} ns, before the release",
+            f"vdrain drain_ctl 0 pwl(0 1 {opens - 0.05:.3f}n 1 {opens:.3f}n 0)",
+            "sdrain xdut.vvdd 0 drain_ctl 0 drain_switch",
+            ".model drain_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15"]
+
+
+def run_awake(cycles, entries):
+    """Reference outcomes from a macro that is awake and ready before E0."""
+    model = ref.TcamReference()
+    model.load(entries)
+    model.sleep_q, model.waiting, model.ready = 0, 1, 1
+    outcomes, previous_sleep = [], 0
+    for pins in cycles:
+        outcomes.append(model.step(pins, previous_sleep))
+        previous_sleep = pins.sleep
+    return outcomes
+
+
+def vector_checks(measures, cycles, outcomes, checked, ready=True):
+    """Every match bit, and ready, read at E_k + 4.5 ns of each checked cycle."""
+    out = []
+    for k in checked:
+        at = edge(k) + CHECK_AT
+        names = [(f"m{k}_{word}", f"v(match{word})", (outcomes[k].match >> word) & 1)
+                 for word in range(ref.WORDS)]
+        if ready:
+            names.append((f"r{k}", "v(ready)", outcomes[k].ready))
+        for name, node, _ in names:
+            out += measures(name, f"find {node} at={at:.3f}n")
+        out.append(f"* cycle {k} {cycles[k].label}".rstrip())
+        out.append("let before = errs")
+        for name, _, expected in names:
+            out.append(f"let errs = errs + (({name} gt half) ne {expected})")
+        out.append("if errs gt before")
+        out.append("  let wrong = errs - before")
+        out.append(f"  echo \"miss: cycle {k} ({cycles[k].label}), $&wrong wrong at E{k} + {CHECK_AT} ns\"")
+        out.append("end")
+    return out
+
+
+def figures(names, valid="measured"):
+    """Printed only from a run whose measures all ran."""
+    return ([f"if {valid} gt 0"] + [f"  echo \"{name} = $&{name}\"" for name in names] + ["end"])
+
+
+def supply():
+    """{vdd} is a parameter that let cannot read, so threshold levels come from the rail."""
+    return ["let supply = mean(v(vdd))", "let half = 0.5 * supply"]
+
+
+# -----------------------------------------------------------------------------
+# Latency
+# -----------------------------------------------------------------------------
+
+LATENCY_KEYS = ((BASE, 0x00FF), (BASE, 0xFF00), (BASE, 0x00FF))
+
+
+def sense_nodes():
+    return [f"xdut.xsense{pair}.done{line}" for pair in range(ref.WORDS // 2) for line in (0, 1)]
 
 
 def latency_bench():
     entries = stored_pattern()
-    cycles = latency_sequence()
-    outcomes = ref.run(cycles, entries)
-    stop = edge(len(cycles) - 1) + PERIOD
+    cycles = [ref.Pins(label="idle, awake and ready")]
+    cycles += [ref.Pins(se=1, key=key, mask=mask, label="outputs rise and fall")
+               for key, mask in LATENCY_KEYS]
+    outcomes = run_awake(cycles, entries)
+    timed = (2, 3)
+    stop = edge(len(cycles)) + 0.2
+    measures = Measures("latency")
+
     out = harness("Demkey latency bench, whole macro", cycles)
+    out = with_start(out, awake_ic(ref.WORDS // 2))
     out += pattern_ic(entries)
-    out.append(".ic v(xdut.vvdd)={vdd}")
     out.append(f".tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n")
     out.append("")
     out.append(".control")
-    out.append("save all")
+    column = next(c for c in range(ref.BITS) if not (cycles[timed[0]].mask >> c) & 1)
+    line = f"sl{column}" if (cycles[timed[0]].key >> column) & 1 else f"slb{column}"
+    saved = ["v(vdd)", "v(clk)", f"v(xdut.{line})", "v(xdut.sae)"]
+    saved += [f"v(match{word})" for word in range(ref.WORDS)]
+    saved += [f"v({node})" for node in sense_nodes()]
+    out.append("save " + " ".join(saved))
     out.append("run")
-    out.append("let worst = 0")
-    for k in (5, 6):
+    out += supply()
+    out.append("")
+
+    out.append("* last settling of every output that changes")
+    worst = []
+    for k in timed:
+        out += measures(f"clk{k}", f"when v(clk)=0.5*supply rise=1 from={edge(k) - 0.5:.3f}n")
         previous = outcomes[k - 1].match
-        changed = [word for word in range(ref.WORDS)
-                   if ((outcomes[k].match ^ previous) >> word) & 1]
-        out.append(f"meas tran clk{k} when v(clk)=0.5*{{vdd}} rise=1 from={edge(k) - 0.5:.3f}n")
-        out += settle_lines(f"m{k}", changed, outcomes[k].match, k, edge(k + 1))
-        for word in changed:
-            out.append(f"let delay = m{k}_{word} - clk{k}")
-            out.append("let worst = (delay gt worst) ? delay : worst")
-    k = 5
-    out.append("* shares of the cycle on the search of E5")
-    column = next(c for c in range(ref.BITS) if not (cycles[k].mask >> c) & 1)
-    line = f"sl{column}" if (cycles[k].key >> column) & 1 else f"slb{column}"
-    out.append(f"meas tran slfar when v(xdut.{line})=0.9*{{vdd}} rise=1 from={edge(k):.3f}n")
-    out.append(f"meas tran clkfall when v(clk)=0.5*{{vdd}} fall=1 from={edge(k):.3f}n")
-    out.append(f"meas tran saerise when v(xdut.sae)=0.5*{{vdd}} rise=1 from={edge(k):.3f}n")
-    out.append(f"meas tran resolved when v(xdut.xsense0.done0)=0.5*{{vdd}} rise=1 from={edge(k):.3f}n")
-    out.append("let sl_ns = (slfar - clk5) * 1e9")
-    out.append("let sae_ns = (saerise - clkfall) * 1e9")
-    out.append("let resolve_ns = (resolved - saerise) * 1e9")
+        for word in range(ref.WORDS):
+            if not ((outcomes[k].match ^ previous) >> word) & 1:
+                continue
+            expected = (outcomes[k].match >> word) & 1
+            direction, level = ("rise", "0.9") if expected else ("fall", "0.1")
+            out += measures(f"s{k}_{word}", f"when v(match{word})={level}*supply {direction}=last "
+                            f"from={edge(k):.3f}n to={edge(k + 1):.3f}n")
+            worst.append(f"s{k}_{word} - clk{k}")
+    out.append("")
+
+    k = timed[0]
+    out.append(f"* shares of the cycle on the search of E{k}")
+    out += measures("slfar", f"when v(xdut.{line})=0.9*supply rise=1 from={edge(k):.3f}n")
+    out += measures("clkfall", f"when v(clk)=0.5*supply fall=1 from={edge(k):.3f}n")
+    out += measures("saerise", f"when v(xdut.sae)=0.5*supply rise=1 from={edge(k):.3f}n")
+    resolved = []
+    for index, node in enumerate(sense_nodes()):
+        out += measures(f"done{index}", f"when v({node})=0.5*supply rise=1 from={edge(k):.3f}n")
+        resolved.append(f"done{index}")
+    out += measures.check()
+    out.append("")
+
+    out.append("let worst = 0")
+    for term in worst:
+        out.append(f"let delay = {term}")
+        out.append("let worst = (delay gt worst) ? delay : worst")
+    out.append("let last = 0")
+    for name in resolved:
+        out.append(f"let last = ({name} gt last) ? {name} : last")
     out.append("let match_ns = worst * 1e9")
-    out.append("echo \"match_ns = $&match_ns\"")
-    out.append("echo \"searchline_ns = $&sl_ns\"")
-    out.append("echo \"sae_ns = $&sae_ns\"")
-    out.append("echo \"resolve_ns = $&resolve_ns\"")
+    out.append(f"let searchline_ns = (slfar - clk{k}) * 1e9")
+    out.append("let sae_ns = (saerise - clkfall) * 1e9")
+    out.append("let resolve_ns = (last - saerise) * 1e9")
+    out += figures(("match_ns", "searchline_ns", "sae_ns", "resolve_ns"))
     out.append(".endc")
     out.append(".end")
     return "\n".join(out) + "\n"
 
 
-def wake_sequence():
-    cycles = [ref.Pins(sleep=1, label="launch flops cleared"), ref.Pins(sleep=1, label="sleep sampled"),
-              ref.Pins(sleep=1, label="asleep, released after this edge"),
-              ref.Pins(label="wake E0"), ref.Pins(label="wake E1")]
-    cycles.append(ref.Pins(se=1, key=BASE, mask=0x0F0F, label="first admitted search"))
-    cycles.append(ref.Pins(label="idle"))
-    return cycles
-
-
-def drained_ic():
-    nodes = ["xdut.vvdd"] + [f"xdut.ml{row}" for row in range(ref.WORDS)]
-    nodes += [f"xdut.sl{column}" for column in range(ref.BITS)]
-    nodes += [f"xdut.slb{column}" for column in range(ref.BITS)]
-    return [".ic " + " ".join(f"v({node})=0" for node in nodes[start:start + 6])
-            for start in range(0, len(nodes), 6)]
-
+# -----------------------------------------------------------------------------
+# Wake from the drained state
+# -----------------------------------------------------------------------------
 
 def wake_bench():
     entries = stored_pattern()
-    cycles = wake_sequence()
+    cycles = [ref.Pins(sleep=1, label="asleep, released after this edge"),
+              ref.Pins(label="wake E0"), ref.Pins(label="wake E1"),
+              ref.Pins(se=1, key=BASE, mask=0x0F0F, label="first admitted search"),
+              ref.Pins(label="idle")]
     outcomes = ref.run(cycles, entries)
-    first = 5
-    stop = edge(len(cycles) - 1) + PERIOD
-    out = harness("Demkey wake bench, whole macro from the drained state", cycles)
+    first = 3
+    if [outcome.searched for outcome in outcomes] != [False, False, False, True, False]:
+        raise ValueError("wake sequence: the search of E2 must be the first one admitted")
+    match = outcomes[first].match
+    stop = edge(len(cycles) - 1) + CHECK_AT + 0.1
+    measures = Measures("wake")
+
+    out = harness("Demkey wake bench, whole macro from the drained state", cycles, nodeset=False)
+    out = with_start(out, asleep_ic())
     out += pattern_ic(entries)
-    out.append("* drained periphery: vvdd, match lines and search lines at 0 V")
     out += drained_ic()
-    out.append(f".tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n")
+    out += drain_switch()
+    out.append("* no operating point: the drained periphery has no unique one")
+    out.append(f".tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n uic")
     out.append("")
     out.append(".control")
-    saved = " ".join(f"v(match{word})" for word in range(ref.WORDS))
-    out.append(f"save v(vdd) v(sleep) v(xdut.vvdd) i(vmacro) v(ready) {saved}")
+    saved = ["v(vdd)", "v(sleep)", "v(ready)", "v(xdut.vvdd)", "v(xdut.sae)", "i(vmacro)"]
+    saved += [f"v(match{word})" for word in range(ref.WORDS)]
+    out.append("save " + " ".join(saved))
     out.append("run")
-    out.append(f"meas tran release when v(sleep)=0.5*{{vdd}} fall=1 from={edge(2):.3f}n")
-    out.append("meas tran vvdd_release find v(xdut.vvdd) when v(sleep)=0.5*{vdd} fall=1 "
-               f"from={edge(2):.3f}n")
-    out.append(f"meas tran least_current min i(vmacro) from={edge(2):.3f}n to={edge(4):.3f}n")
-    out.append("let settled = 0")
+    out += supply()
+    out.append("")
+
+    out.append("* release, header and the sense of the first search")
+    out += measures("release", f"when v(sleep)=0.5*supply fall=1 from={RELEASE - 0.1:.3f}n")
+    out += measures("vvdd_release_v", f"find v(xdut.vvdd) at={RELEASE:.3f}n")
+    out += measures("least_current", f"min i(vmacro) from={RELEASE:.3f}n to={edge(first):.3f}n")
+    out += measures("sense", f"when v(xdut.sae)=0.5*supply rise=1 from={edge(first):.3f}n")
+    out.append("")
+
+    out.append("* first and last crossing of every bit that rises")
+    rising = [word for word in range(ref.WORDS) if (match >> word) & 1]
+    for word in rising:
+        out += measures(f"leave{word}", f"when v(match{word})=0.1*supply rise=1 "
+                        f"from={RELEASE:.3f}n")
+        out += measures(f"settle{word}", f"when v(match{word})=0.9*supply rise=last "
+                        f"from={edge(first):.3f}n")
+    out.append("")
+
+    out.append("* vectors and ready at E + 4.5 ns")
+    out.append("let errs = 0")
+    out += vector_checks(measures, cycles, outcomes, range(len(cycles)))
+    out += measures.check()
+    out.append("")
+
+    # a bit crosses each rail band exactly once if it rises, never if it stays low
+    out.append("* glitches: every crossing of 10 % and 90 % of vdd past one for a rising bit")
+    out.append("let glitches = 0")
     for word in range(ref.WORDS):
-        expected = (outcomes[first].match >> word) & 1
-        if expected:
-            out.append(f"meas tran w{word} when v(match{word})=0.9*{{vdd}} rise=last "
-                       f"from={edge(first):.3f}n to={edge(first) + CHECK_AT:.3f}n")
-            out.append(f"let settled = (w{word} gt settled) ? w{word} : settled")
-    out.append("let first_ns = (settled - release) * 1e9")
-    out.append("let peak_ma = abs(least_current) * 1e3")
-    out.append("* the linearized plot below does not see these vectors")
-    for name in ("first_ns", "peak_ma", "vvdd_release"):
-        out.append(f"set {name} = \"$&{name}\"")
-    out.append("linearize v(vdd) v(ready) " + saved)
-    out += check_block(cycles, outcomes, "wake", from_cycle=first)
-    out.append("if errs gt 0")
-    out.append("  echo \"wake: the first search after wake returned a wrong vector\"")
-    out.append("  set first_ns = 1000")
+        expected = (match >> word) & 1
+        for band, level in (("low", "0.1"), ("high", "0.9")):
+            out += crossings(f"{band}{word}", f"v(match{word})", f"{level}*supply", RELEASE)
+            out.append(f"let glitches = glitches + abs({band}{word} - {expected})")
+    out.append("if glitches gt 0")
+    out.append("  echo \"wake: $&glitches extra crossings of the match outputs after release\"")
     out.append("end")
-    out.append("echo \"first_search_ns = $first_ns\"")
-    out.append("echo \"vvdd_release_v = $vvdd_release\"")
-    out.append("echo \"peak_supply_ma = $peak_ma\"")
-    out.append("echo \"errors = $&errs\"")
+    out.append("let errs = errs + glitches")
+    out.append("")
+
+    out.append("* no output may move before the sense of its own search")
+    out.append("let leave = 1")
+    for word in rising:
+        out.append(f"let leave = (leave{word} lt leave) ? leave{word} : leave")
+    out.append("let sense_to_output_ns = (leave - sense) * 1e9")
+    out.append("if sense_to_output_ns le 0")
+    out.append("  echo \"wake: an output moved before the sense of the first search\"")
+    out.append("  let errs = errs + 1")
+    out.append("end")
+    out.append("")
+
+    out.append("let settled = 0")
+    for word in rising:
+        out.append(f"let settled = (settle{word} gt settled) ? settle{word} : settled")
+    out.append("let first_search_ns = (settled - release) * 1e9")
+    out.append("let peak_supply_ma = abs(least_current) * 1e3")
+    out.append("let errors = errs")
+    out += figures(("errors",))
+    out.append("* a wrong or glitching vector leaves no first correct search to time")
+    out.append("let correct = measured * (errors eq 0)")
+    out.append("if correct eq 0")
+    out.append("  let void = no_such_vector")
+    out.append("end")
+    out += figures(("first_search_ns", "vvdd_release_v", "peak_supply_ma", "sense_to_output_ns"),
+                   "correct")
     out.append(".endc")
     out.append(".end")
     return "\n".join(out) + "\n"
 
+
+# -----------------------------------------------------------------------------
+# Search energy
+# -----------------------------------------------------------------------------
 
 ENERGY_KEYS = ((BASE, 0x00FF), (BASE ^ 0x0101, 0x0000), (BASE, 0xFF00), (0x5A5A, 0x0000),
                (BASE ^ 0x0002, 0x00F0), (BASE, 0x0F0F), (0xFFFF ^ BASE, 0x0000), (BASE, 0xF0F0))
 
 
-def energy_sequence():
-    cycles = [ref.Pins(sleep=1, label="launch flops cleared"), ref.Pins(label="idle"),
-              ref.Pins(label="idle, ready")]
-    for key, mask in ENERGY_KEYS:
-        cycles.append(ref.Pins(se=1, key=key, mask=mask, label="mixed search"))
-    cycles.append(ref.Pins(label="idle"))
-    return cycles
-
-
 def energy_bench():
     entries = stored_pattern()
-    cycles = energy_sequence()
-    first, count = 3, len(ENERGY_KEYS)
-    stop = edge(len(cycles) - 1) + PERIOD
+    cycles = [ref.Pins(label="idle, awake and ready")]
+    cycles += [ref.Pins(se=1, key=key, mask=mask, label="mixed search") for key, mask in ENERGY_KEYS]
+    outcomes = run_awake(cycles, entries)
+    first, count = 1, len(ENERGY_KEYS)
+    stop = edge(first + count) + 0.2
+    measures = Measures("energy")
+
     out = harness("Demkey search energy bench, whole macro", cycles)
+    out = with_start(out, awake_ic(ref.WORDS // 2))
     out += pattern_ic(entries)
-    out.append(".ic v(xdut.vvdd)={vdd}")
     out.append(f".tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n")
     out.append("")
     out.append(".control")
-    out.append("save v(vdd) v(xdut.vvdd) i(vmacro)")
+    saved = ["v(xdut.vvdd)", "i(vmacro)"] + [f"v(match{word})" for word in range(ref.WORDS)]
+    out.append("save v(vdd) " + " ".join(saved))
     out.append("run")
+    out += supply()
     out.append("let droop = v(vdd) - v(xdut.vvdd)")
-    out.append(f"meas tran charge integ i(vmacro) from={edge(first):.3f}n "
-               f"to={edge(first + count):.3f}n")
-    out.append(f"meas tran worst_droop max droop from={edge(first):.3f}n "
-               f"to={edge(first + count):.3f}n")
-    out.append(f"let search_pj = -charge * v(vdd)[1] / {count} * 1e12")
+    out += measures("charge", f"integ i(vmacro) from={edge(first):.3f}n to={edge(first + count):.3f}n")
+    out += measures("worst_droop", f"max droop from={edge(first):.3f}n to={edge(first + count):.3f}n")
+    out.append("let errs = 0")
+    out += vector_checks(measures, cycles, outcomes, range(first, first + count), ready=False)
+    out += measures.check()
+    out.append("* energy of searches that returned a wrong vector means nothing")
+    out.append("let correct = measured * (errs eq 0)")
+    out.append("if correct eq 0")
+    out.append("  let void = no_such_vector")
+    out.append("end")
+    out.append(f"let search_pj = -charge * supply / {count} * 1e12")
     out.append("let droop_mv = worst_droop * 1e3")
-    out.append("echo \"search_pj = $&search_pj\"")
-    out.append("echo \"droop_mv = $&droop_mv\"")
+    out += figures(("search_pj", "droop_mv"), "correct")
     out.append(".endc")
     out.append(".end")
     return "\n".join(out) + "\n"
 
 
-SLEEP_HOLD_US = 10
-SLEEP_RUN_CYCLES = 12
+# -----------------------------------------------------------------------------
+# Sleep current
+# -----------------------------------------------------------------------------
+
+SETTLE_US = 20        # clock held while vvdd drains from 0 V to its sleep level
+HELD_US = 1           # clock-held window at the end of the settling
+RUN_CYCLES = 12       # running clock, the first two left out of the average
 
 
 def sleep_bench():
-    cycles = [ref.Pins(sleep=1, label="launch flops cleared")] + [ref.Pins(sleep=1)] * 3
-    out = harness("Demkey sleep current bench, whole macro asleep", cycles)
-    # the clock stops low after the sleep edge while vvdd settles, then runs again
-    hold = SLEEP_HOLD_US * 1000.0
+    cycles = [ref.Pins(sleep=1, label="asleep")] * 2
+    measures = Measures("sleep")
+    out = harness("Demkey sleep current bench, whole macro asleep", cycles, nodeset=False)
+
+    # the clock falls once and stays low while vvdd settles, then runs
+    restart = FIRST_EDGE + SETTLE_US * 1000.0
     points = [(0.0, 1), (FIRST_EDGE / 2 - EDGE / 2, 1), (FIRST_EDGE / 2 + EDGE / 2, 0)]
-    for k in range(3):
-        points += [(edge(k) - EDGE / 2, 0), (edge(k) + EDGE / 2, 1),
-                   (edge(k) + PERIOD / 2 - EDGE / 2, 1), (edge(k) + PERIOD / 2 + EDGE / 2, 0)]
-    restart = edge(3) + hold
-    for k in range(SLEEP_RUN_CYCLES):
+    for k in range(RUN_CYCLES):
         at = restart + k * PERIOD
         points += [(at - EDGE / 2, 0), (at + EDGE / 2, 1),
                    (at + PERIOD / 2 - EDGE / 2, 1), (at + PERIOD / 2 + EDGE / 2, 0)]
     text = " ".join(f"{t:.3f}n {'{vdd}' if v else '0'}" for t, v in points)
-    out = [line if not line.startswith("vclk ") else f"vclk ck_src 0 pwl({text})" for line in out]
+    out = [f"vclk ck_src 0 pwl({text})" if line.startswith("vclk ") else line for line in out]
+    out = with_start(out, asleep_ic())
     out += pattern_ic(stored_pattern())
-    out.append("* settled sleep state: vvdd starts drained and settles during the hold")
-    out.append(".ic v(xdut.vvdd)=0")
-    stop = restart + SLEEP_RUN_CYCLES * PERIOD
+    out += drained_ic()
+    out.append("* no operating point: the drained periphery has no unique one")
+    stop = restart + RUN_CYCLES * PERIOD
     start = restart + 2 * PERIOD
-    out.append(f".tran 0.05n {stop:.3f}n 0 20n")
+    held_from = restart - HELD_US * 1000.0 - PERIOD
+    held_to = restart - PERIOD
+    out.append(f".tran 0.05n {stop:.3f}n 0 50n uic")
     out.append("")
     out.append(".control")
-    out.append("save v(vdd) v(xdut.vvdd) i(vmacro) v(ready)")
+    out.append("save v(vdd) v(xdut.vvdd) i(vmacro) v(ready) v(match0)")
     out.append("run")
-    out.append(f"meas tran charge integ i(vmacro) from={start:.3f}n to={stop:.3f}n")
-    out.append(f"meas tran vvdd_start find v(xdut.vvdd) at={start:.3f}n")
-    out.append(f"meas tran vvdd_end find v(xdut.vvdd) at={stop - 0.1:.3f}n")
-    out.append(f"let idd_ua = -charge / ({stop - start:.3f}e-9) * 1e6")
-    out.append("echo \"idd_ua = $&idd_ua\"")
-    out.append("echo \"vvdd_start_v = $&vvdd_start\"")
-    out.append("echo \"vvdd_end_v = $&vvdd_end\"")
+    out += supply()
+    out += measures("held_charge", f"integ i(vmacro) from={held_from:.3f}n to={held_to:.3f}n")
+    out += measures("charge", f"integ i(vmacro) from={start:.3f}n to={stop:.3f}n")
+    out += measures("vvdd_held", f"find v(xdut.vvdd) at={held_from:.3f}n")
+    out += measures("vvdd_start", f"find v(xdut.vvdd) at={start:.3f}n")
+    out += measures("vvdd_end", f"find v(xdut.vvdd) at={stop - 0.1:.3f}n")
+    out += measures("ready_high", f"max v(ready) from={FIRST_EDGE:.3f}n to={stop:.3f}n")
+    out += measures("match_high", f"max v(match0) from={FIRST_EDGE:.3f}n to={stop:.3f}n")
+    out += measures.check()
+    out.append("* ready or a match pin off its low rail means the macro left its sleep state")
+    out.append("let asleep = measured * (ready_high lt 0.1 * supply) * (match_high lt 0.1 * supply)")
+    out.append("if asleep eq 0")
+    out.append("  echo \"sleep: ready or match0 rose in sleep\"")
+    out.append("  let void = no_such_vector")
+    out.append("end")
+    out.append(f"let idd_ua = -charge / {stop - start:.3f}e-9 * 1e6")
+    out.append(f"let idd_held_ua = -held_charge / {held_to - held_from:.3f}e-9 * 1e6")
+    out.append("let vvdd_start_v = vvdd_start")
+    out.append("let vvdd_end_v = vvdd_end")
+    out.append("let vvdd_drift_mv = (vvdd_start - vvdd_held) * 1e3")
+    out += figures(("idd_ua", "idd_held_ua", "vvdd_start_v", "vvdd_end_v", "vvdd_drift_mv"), "asleep")
     out.append(".endc")
     out.append(".end")
     return "\n".join(out) + "\n"
@@ -224,7 +422,9 @@ def sleep_bench():
 
 SLICE_WORD = 0x96C3
 TRIP_STEPS = 6
-TRIP_STOP = 5.0       # ns, one falling edge is enough for a trip decision
+TRIP_LOW = 0.45       # V, bisection range of the trip point
+TRIP_HIGH = 0.85
+TRIP_STOP = 5.0       # ns, the sense of the falling edge at 3.5 ns decides
 
 
 def slice_ic(words):
@@ -235,55 +435,80 @@ def slice_ic(words):
 
 def margin_bench():
     row0, row1 = SLICE_WORD, SLICE_WORD ^ 0x8000
-    cycles = [ref.Pins(sleep=1, label="launch flops cleared"), ref.Pins(label="idle"),
-              ref.Pins(label="idle, ready"),
+    cycles = [ref.Pins(label="idle, awake and ready"),
               ref.Pins(se=1, key=row0, label="row 0 matches, row 1 one-bit mismatch"),
               ref.Pins(se=1, key=row1, label="row 1 matches, row 0 one-bit mismatch")]
+    searches = ((1, (0, 1)), (2, (1, 0)))
     stop = edge(len(cycles) - 1) + 3.5
+    measures = Measures("margin")
+
     out = harness("Demkey sense margin bench, two-row slice", cycles, SLICE)
+    out = with_start(out, awake_ic(1))
     out += slice_ic((row0, row1))
-    out.append(".ic v(xdut.vvdd)={vdd}")
     out.append("")
     out.append("* trip forcing, open during the search run")
-    out.append(".param force0=1e12 force1=1e12 level0=0 level1=0")
-    out.append("vlevel0 level0 0 {level0}")
-    out.append("vlevel1 level1 0 {level1}")
-    out.append("rforce0 level0 xdut.ml0 {force0}")
-    out.append("rforce1 level1 xdut.ml1 {force1}")
+    out.append("vlevel0 level0 0 0")
+    out.append("vlevel1 level1 0 0")
+    out.append("rforce0 level0 xdut.ml0 1e12")
+    out.append("rforce1 level1 xdut.ml1 1e12")
     out.append(f".tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n")
     out.append("")
     out.append(".control")
-    out.append("save v(vdd) v(xdut.ml0) v(xdut.ml1) v(xdut.sae) v(match0) v(match1)")
+    out.append("save v(vdd) v(xdut.ml0) v(xdut.ml1) v(xdut.sae) " + " ".join(
+        f"v(xdut.xsense0.{node}{line})" for line in (0, 1) for node in ("out", "outb")))
     out.append("run")
-    for k, (matching, missing) in ((3, (0, 1)), (4, (1, 0))):
-        out.append(f"meas tran sense{k} when v(xdut.sae)=0.5*{{vdd}} rise=1 from={edge(k):.3f}n")
-        out.append(f"meas tran high{k} find v(xdut.ml{matching}) at=$&sense{k}")
-        out.append(f"meas tran low{k} find v(xdut.ml{missing}) at=$&sense{k}")
+    out += supply()
+    for k, (matching, missing) in searches:
+        out += measures(f"sense{k}", f"when v(xdut.sae)=0.5*supply rise=1 from={edge(k):.3f}n")
+        out += measures(f"high{k}", f"find v(xdut.ml{matching}) at=$&sense{k}")
+        out += measures(f"low{k}", f"find v(xdut.ml{missing}) at=$&sense{k}")
+    out += measures.check()
     out.append("* every figure is kept in a variable, because each trip run opens a new plot")
-    for name in ("high3", "low3", "high4", "low4"):
-        out.append(f"set {name} = \"$&{name}\"")
-    out.append("let half = v(vdd)[1] / 2")
+    for k, _ in searches:
+        for name in (f"high{k}", f"low{k}"):
+            out.append(f"set {name} = \"$&{name}\"")
     out.append("set half = \"$&half\"")
+    out.append("set measured = \"$&measured\"")
     out.append("")
+
     out.append("* trip point of each latch by bisection, both latches in the same runs")
-    out.append("alterparam force0 = 1")
-    out.append("alterparam force1 = 1")
+    out.append("alter rforce0 resistance = 1")
+    out.append("alter rforce1 resistance = 1")
     for line in (0, 1):
-        out.append(f"set lo{line} = 0.45")
-        out.append(f"set hi{line} = 0.85")
+        out.append(f"set lo{line} = {TRIP_LOW}")
+        out.append(f"set hi{line} = {TRIP_HIGH}")
     out.append(f"repeat {TRIP_STEPS}")
     for line in (0, 1):
         out.append(f"  let mid{line} = ($lo{line} + $hi{line}) / 2")
         out.append(f"  set mid{line} = \"$&mid{line}\"")
-        out.append(f"  alterparam level{line} = $mid{line}")
-    out.append("  reset")
-    out.append(f"  tran {STEP}n {TRIP_STOP}n 0 {MAX_STEP}n")
+        out.append(f"  alter vlevel{line} dc = $mid{line}")
+    # from the awake initial conditions, so that a trip run costs no operating point
+    out.append(f"  tran {STEP}n {TRIP_STOP}n 0 {MAX_STEP}n uic")
+    out.append("  let supply = mean(v(vdd))")
     for line in (0, 1):
-        out.append(f"  meas tran decided{line} find v(xdut.xsense0.out{line}) at={TRIP_STOP - 0.2}n")
-        out.append(f"  if decided{line} gt $half")
-        out.append(f"    set hi{line} = \"$mid{line}\"")
+        for node in ("out", "outb"):
+            out.append(f"  let {node}{line} = {UNSET}")
+            out.append(f"  meas tran {node}{line} find v(xdut.xsense0.{node}{line}) at={TRIP_STOP - 0.2}n")
+    # a latch forced to within a few millivolts of its trip may still be near
+    # metastable when it is read; that level is then taken as its trip point
+    for line in (0, 1):
+        out.append(f"  let decided{line} = out{line} - outb{line}")
+        out.append(f"  if (out{line} ge 1e29) or (outb{line} ge 1e29)")
+        out.append(f"    echo \"margin: latch {line} outputs not measured in a trip run\"")
+        out.append("    set measured = 0")
+        out.append("    let void = no_such_vector")
         out.append("  else")
-        out.append(f"    set lo{line} = \"$mid{line}\"")
+        out.append(f"    if abs(decided{line}) lt 0.5 * supply")
+        out.append(f"      echo \"margin: latch {line} undecided at $mid{line} V, taken as its trip point\"")
+        out.append(f"      set lo{line} = \"$mid{line}\"")
+        out.append(f"      set hi{line} = \"$mid{line}\"")
+        out.append(f"    else")
+        out.append(f"      if decided{line} gt 0")
+        out.append(f"        set hi{line} = \"$mid{line}\"")
+        out.append("      else")
+        out.append(f"        set lo{line} = \"$mid{line}\"")
+        out.append("      end")
+        out.append("    end")
         out.append("  end")
     out.append("end")
     for line in (0, 1):
@@ -291,22 +516,22 @@ def margin_bench():
         out.append(f"set trip{line} = \"$&trip{line}\"")
     out.append("* a trip at either end of the search range was never bracketed")
     for line in (0, 1):
-        out.append(f"if ($lo{line} le 0.4501) or ($hi{line} ge 0.8499)")
-        out.append(f"  echo \"margin: the trip of line {line} lies outside 0.45 V to 0.85 V\"")
+        out.append(f"if ($lo{line} le {TRIP_LOW + 1e-4:.4f}) or ($hi{line} ge {TRIP_HIGH - 1e-4:.4f})")
+        out.append(f"  echo \"margin: the trip of line {line} lies outside {TRIP_LOW} V to {TRIP_HIGH} V\"")
+        out.append("  set measured = 0")
         out.append("  let void = no_such_vector")
         out.append("end")
-    out.append("let a = $trip1 - $low3")
-    out.append("let b = $trip0 - $low4")
+    (k0, (m0, _)), (k1, (m1, _)) = searches
+    out.append(f"let a = $trip{1 - m0} - $low{k0}")
+    out.append(f"let b = $trip{1 - m1} - $low{k1}")
     out.append("let mismatch_mv = ((a lt b) ? a : b) * 1e3")
-    out.append("let a = $high3 - $trip0")
-    out.append("let b = $high4 - $trip1")
+    out.append(f"let a = $high{k0} - $trip{m0}")
+    out.append(f"let b = $high{k1} - $trip{m1}")
     out.append("let match_mv = ((a lt b) ? a : b) * 1e3")
     out.append("let trip0_mv = $trip0 * 1e3")
     out.append("let trip1_mv = $trip1 * 1e3")
-    out.append("echo \"mismatch_mv = $&mismatch_mv\"")
-    out.append("echo \"match_mv = $&match_mv\"")
-    out.append("echo \"trip0_mv = $&trip0_mv\"")
-    out.append("echo \"trip1_mv = $&trip1_mv\"")
+    out.append("let measured = $measured")
+    out += figures(("mismatch_mv", "match_mv", "trip0_mv", "trip1_mv"))
     out.append(".endc")
     out.append(".end")
     return "\n".join(out) + "\n"

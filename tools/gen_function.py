@@ -2,8 +2,8 @@
 # =============================================================================
 # gen_function.py    Demkey whole-macro function bench
 # =============================================================================
-"""Writes benches/function.sp. The stimulus and the expected vectors come from
-tools/tcam_reference.py. Run it from the project root.
+"""Writes benches/function.sp from the project root. The stimulus and the
+expected vectors come from tools/tcam_reference.py.
 """
 
 import sys
@@ -12,174 +12,397 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_reference as ref  # noqa: E402
 from bench_harness import (  # noqa: E402
-    CONTROL_PINS, INPUT_BUSES, MAX_STEP, PERIOD, STEP, check_block, edge, harness,
-    pattern_ic, pin_bits)
+    CHECK_AT, MAX_STEP, PERIOD, STEP, asleep_ic, drained_ic, edge, harness, pattern_ic, pin_bits,
+    with_start)
+
+BASE = 0xC3A5
+LOW, HIGH = 0x00FF, 0xFF00
+COMPLEMENT = ~BASE & ref.FULL
+
+# Only these pins come from launch flops: the ones whose hold is measured.
+FLOPPED_DATA = ("key0", "key15", "waddr0", "waddr3", "wvalue0", "wvalue15")
+FLOPPED = FLOPPED_DATA + ("se", "we", "sleep")
+
+# One write order with each address followed by its complement, entry 7 last
+WRITE_ORDER = (0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 8, 7)
+
+
+# -----------------------------------------------------------------------------
+# Pattern and sequence
+# -----------------------------------------------------------------------------
+
+def written_pattern():
+    """Entries 0-7 sit one bit from BASE in each byte, entries 8-15 one bit from
+    its complement, so four half-masked searches give a one-bit mismatch of
+    both key polarities at every column. Each entry holds one don't-care."""
+    entries = []
+    for address in range(ref.WORDS):
+        if address < 8:
+            value = BASE ^ (1 << address) ^ (1 << (address + 8))
+            loose = (address + 4) % 8
+        else:
+            value = COMPLEMENT ^ (1 << (address - 8)) ^ (1 << address)
+            loose = 8 + (address - 4) % 8
+        entries.append((value, ref.FULL & ~(1 << loose)))
+    return entries
+
+
+def rewrite(old_value, old_care, key, mask, column):
+    """A new word that matches key on the unmasked columns with a don't-care at
+    column, where the old word cared and differed from key, and the complement
+    of the old word on the masked columns."""
+    if not ((old_care >> column) & 1 and ((old_value ^ key) >> column) & 1):
+        raise ValueError(f"column {column} would not show the written don't-care")
+    value = (key & ~mask | ~old_value & mask) & ref.FULL
+    # the data pin at that column disagrees with key too, so a written care bit would show
+    return value ^ (1 << column), ref.FULL & ~(1 << column)
 
 
 def function_sequence():
-    base = 0xC3A5
-    writes = []
-    for address in range(ref.WORDS):
-        value = base ^ (1 << address)
-        care = ref.FULL & ~(1 << ((address + 1) % ref.BITS))
-        writes.append((address, value, care))
-
-    # address order puts pairs that differ in every bit back to back, entry 7 last
-    order = [0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 8, 7]
-    cycles = [ref.Pins(sleep=1, label="launch flops cleared")]
-    cycles += [ref.Pins(sleep=1, label="power-up in sleep")] * 2
-    cycles.append(ref.Pins(label="wake E0"))
-    cycles.append(ref.Pins(key=0xFFFF, mask=0xFFFF, label="wake E1, refused search",
-                           se=1))
-    for address in order:
-        _, value, care = writes[address]
+    pattern = written_pattern()
+    cycles = [ref.Pins(sleep=1, label="in sleep, launch flops cleared"),
+              ref.Pins(label="wake E0"),
+              ref.Pins(se=1, mask=ref.FULL, label="wake E1, search refused")]
+    for address in WRITE_ORDER:
+        value, care = pattern[address]
         cycles.append(ref.Pins(we=1, waddr=address, wvalue=value, wcare=care,
                                key=value, label=f"write entry {address}"))
-    cycles.append(ref.Pins(se=1, key=base, waddr=0xA, wcare=0x5A5A,
-                           label="one-bit mismatch at every column"))
-    cycles.append(ref.Pins(se=1, key=base ^ ref.FULL, label="complement, all mismatch"))
-    for column in range(ref.BITS // 2):
-        key = base ^ (1 << column) ^ (1 << (column + 8))
-        cycles.append(ref.Pins(se=1, key=key,
-                               label=f"opposite polarity at columns {column} and {column + 8}"))
-    cycles.append(ref.Pins(se=1, key=base ^ ref.FULL, mask=ref.FULL,
-                           label="all masked, all match"))
-    cycles.append(ref.Pins(se=1, key=base, mask=0x00FF, label="low byte masked"))
-    cycles.append(ref.Pins(se=1, key=base, mask=0xFF00, label="high byte masked"))
-    cycles.append(ref.Pins(se=1, key=base, mask=0x0F0F, label="alternate nibbles masked"))
-    cycles.append(ref.Pins(se=1, we=1, waddr=3, wvalue=base ^ 0x0408,
-                           wcare=ref.FULL & ~0x0010, key=0x1234,
-                           label="write entry 3 with search, search refused"))
-    cycles.append(ref.Pins(key=0xEDCB, mask=0x1111, wvalue=0x0F0F, wcare=0xF0F0, waddr=0xC,
-                           label="idle with changed pins"))
-    cycles.append(ref.Pins(se=1, key=base ^ 0x0400, label="search after the new entry 3"))
-    cycles.append(ref.Pins(se=1, key=base ^ 0x0001, label="search, then sleep"))
-    cycles.append(ref.Pins(sleep=1, key=0x5555, label="sleep sampled"))
-    cycles.append(ref.Pins(sleep=1, label="asleep"))
-    cycles.append(ref.Pins(label="wake E0"))
-    cycles.append(ref.Pins(label="wake E1"))
-    cycles.append(ref.Pins(se=1, key=base ^ 0x0002, label="search after sleep and wake"))
-    cycles.append(ref.Pins(we=1, waddr=5, wvalue=0xFFFF, wcare=0x00FF, key=0xAAAA,
-                           label="write entry 5, then sleep"))
-    cycles.append(ref.Pins(sleep=1, label="sleep sampled"))
-    cycles.append(ref.Pins(sleep=1, label="asleep"))
-    cycles.append(ref.Pins(label="wake E0"))
-    cycles.append(ref.Pins(label="wake E1"))
-    cycles.append(ref.Pins(se=1, key=0x00FF, mask=0xFF00, label="search entry 5 after wake"))
-    cycles.append(ref.Pins(label="idle"))
+
+    cycles += [
+        ref.Pins(se=1, key=BASE, mask=HIGH, waddr=0xA, wcare=0x5A5A, wvalue=0xA5A5,
+                 label="one-bit mismatch, low byte, key polarity"),
+        ref.Pins(se=1, key=COMPLEMENT, mask=HIGH, label="complement, low byte"),
+        ref.Pins(se=1, key=BASE, mask=LOW, label="one-bit mismatch, high byte, key polarity"),
+        ref.Pins(se=1, key=COMPLEMENT, mask=LOW, label="complement, high byte"),
+        ref.Pins(se=1, key=0x5A5A, mask=ref.FULL, label="all masked, all match"),
+        ref.Pins(se=1, key=BASE, mask=0x0F0F, label="alternate nibbles masked"),
+    ]
+
+    # entries 3 and 12 both match the search after them through a written don't-care
+    old3, old12, old9 = pattern[3], pattern[12], pattern[9]
+    key_new = ~old3[0] & ref.FULL
+    new3 = rewrite(*old3, key_new, HIGH, 1)
+    new12 = rewrite(*old12, key_new, HIGH, 4)
+    new9 = rewrite(*old9, ~old9[0] & ref.FULL, 0, 6)
+    cycles += [
+        ref.Pins(we=1, waddr=3, wvalue=new3[0], wcare=new3[1], key=0x0FF0,
+                 label="write entry 3 after a search"),
+        ref.Pins(se=1, we=1, waddr=12, wvalue=new12[0], wcare=new12[1], key=0x1234,
+                 mask=ref.FULL, label="write entry 12 with search, search refused"),
+        ref.Pins(key=0xEDCB, mask=0x1111, wvalue=0x0F0F, wcare=0xF0F0, waddr=0x5,
+                 label="idle with changed pins"),
+        ref.Pins(se=1, key=key_new, mask=HIGH, label="search the new entries, then sleep"),
+        ref.Pins(sleep=1, key=0x5555, waddr=0xF, label="sleep sampled"),
+        ref.Pins(sleep=1, key=0xAAAA, label="asleep"),
+        ref.Pins(label="wake E0"),
+        ref.Pins(se=1, mask=ref.FULL, label="wake E1, search refused"),
+        ref.Pins(we=1, waddr=9, wvalue=new9[0], wcare=new9[1], key=0x3C3C,
+                 label="write entry 9, then sleep"),
+        ref.Pins(sleep=1, label="one-cycle sleep pulse"),
+        ref.Pins(label="wake E0"),
+        ref.Pins(se=1, mask=ref.FULL, label="wake E1, search refused"),
+        ref.Pins(se=1, key=~old9[0] & ref.FULL, label="search entry 9 after wake"),
+        ref.Pins(key=0x6996, mask=0x00F0, waddr=0x6, label="idle after a search"),
+    ]
     return cycles
 
 
-def first_change(name, pins, k, levels):
-    """Measures of the first pin or latch output that changes after E_k."""
-    return [f"meas tran {name} when v({pin})=0.5*{{vdd}} cross=1 from={edge(k) + 0.02:.3f}n"
-            for pin in pins]
+def check_polarities(cycles):
+    """Raises unless some admitted search mismatches an entry in exactly one
+    column, for every column and both key values at it."""
+    model, previous_sleep, seen = ref.TcamReference(), 1, set()
+    for pins in cycles:
+        values, cares = list(model.value), list(model.care)
+        searched = model.step(pins, previous_sleep).searched
+        previous_sleep = pins.sleep
+        if not searched:
+            continue
+        for value, care in zip(values, cares):
+            differ = (value ^ pins.key) & care & ~pins.mask & ref.FULL
+            if differ and not differ & (differ - 1):
+                column = differ.bit_length() - 1
+                seen.add((column, (pins.key >> column) & 1))
+    missing = {(column, bit) for column in range(ref.BITS) for bit in (0, 1)} - seen
+    if missing:
+        raise ValueError(f"no one-bit mismatch at (column, key bit) {sorted(missing)}")
 
 
-def changed_bits(cycles, k, bus, width):
+def controller_states(cycles):
+    """Ready and waited just after each edge, from the cycle reference."""
+    model = ref.TcamReference()
+    states, previous_sleep = [], 1
+    for pins in cycles:
+        model.step(pins, previous_sleep)
+        states.append((model.ready, model.waiting))
+        previous_sleep = pins.sleep
+    return states
+
+
+# -----------------------------------------------------------------------------
+# Measures
+# -----------------------------------------------------------------------------
+
+def changed(cycles, k, bus, width):
     before, after = getattr(cycles[k], bus), getattr(cycles[k + 1], bus)
     return [index for index in range(width) if ((before ^ after) >> index) & 1]
 
 
-def earliest(target, names):
+def earliest(target, names, latest=False):
+    test = "gt" if latest else "lt"
     out = [f"let {target} = {names[0]}"]
     for name in names[1:]:
-        out.append(f"let {target} = ({name} lt {target}) ? {name} : {target}")
+        out.append(f"let {target} = ({name} {test} {target}) ? {name} : {target}")
     return out
 
 
-def function_measures(cycles):
-    """Restore time, the gap of the drive windows and the input hold margin."""
+def crossing(name, node, k, direction="cross", before=1.0, after=2.0):
+    return (f"meas tran {name} when v({node})=half {direction}=1 "
+            f"from={edge(k) - before:.3f}n to={edge(k) + after:.3f}n")
+
+
+def restore_measure(labels):
+    k = labels.index("complement, low byte")
+    return [
+        "* restore of a fully discharged line after its latch resolved",
+        "let mlgap = v(xdut.ml0) - v(xdut.vvdd)",
+        f"meas tran resolved when v(xdut.xsense0.done0)=half rise=1 "
+        f"from={edge(k) + PERIOD / 2:.3f}n to={edge(k + 1):.3f}n",
+        "meas tran ml_sensed find v(xdut.ml0) at=$&resolved",
+        f"meas tran restored when mlgap=-0.05 rise=1 from=$&resolved to={edge(k + 1):.3f}n",
+        "if ml_sensed gt 0.1 * v(vdd)[1]",
+        "  echo \"function: ml0 was not discharged when its latch resolved\"",
+        "  let void = no_such_vector",
+        "end",
+        "let restore_ns = (restored - resolved) * 1e9",
+    ], {"xdut.ml0", "xdut.vvdd", "xdut.xsense0.done0"}
+
+
+def gap_measure(cycles):
+    """Drive windows against the first latched change after them, for two
+    writes and two searches followed by different pins."""
     labels = [pins.label for pins in cycles]
-    out, saved = [], set()
-    mismatch = labels.index("complement, all mismatch")
-    out.append("* restore of a fully discharged line after its latch resolved")
-    out.append("let mlgap = v(xdut.ml0) - v(xdut.vvdd)")
-    out.append(f"meas tran resolved when v(xdut.xsense0.done0)=0.5*{{vdd}} rise=1 "
-               f"from={edge(mismatch) + PERIOD / 2:.3f}n")
-    out.append("meas tran restored when mlgap=-0.05 rise=1 from=$&resolved")
-    out.append("let restore_ns = (restored - resolved) * 1e9")
-    saved |= {"xdut.ml0", "xdut.vvdd", "xdut.xsense0.done0"}
+    out, nodes, gaps = ["* drive windows against the first change at the decoder and encoder inputs"], set(), []
+    writes = [labels.index("write entry 0"), labels.index("write entry 12 with search, search refused")]
+    searches = [labels.index("one-bit mismatch, low byte, key polarity"),
+                labels.index("one-bit mismatch, high byte, key polarity")]
+    for k in writes:
+        line = f"xdut.wl{cycles[k].waddr}"
+        out.append(f"meas tran shut{k} when v({line})=0.2 fall=1 "
+                   f"from={edge(k):.3f}n to={edge(k + 1):.3f}n")
+        latched = []
+        for bus, width in (("waddr", 4), ("wvalue", ref.BITS), ("wcare", ref.BITS)):
+            latched += [f"xdut.{bus}_l{index}" for index in changed(cycles, k, bus, width)[:6]]
+        names = [f"moved{k}_{index}" for index in range(len(latched))]
+        for name, node in zip(names, latched):
+            out.append(crossing(name, node, k, before=0.0, after=PERIOD))
+        out += earliest(f"moved{k}", names)
+        out.append(f"let gap{k} = moved{k} - shut{k}")
+        gaps.append(f"gap{k}")
+        nodes |= {line, *latched}
+    for k in searches:
+        pins = cycles[k]
+        columns = [c for c in range(ref.BITS) if not (pins.mask >> c) & 1]
+        lines = [f"xdut.sl{c}" if (pins.key >> c) & 1 else f"xdut.slb{c}"
+                 for c in (columns[0], columns[-1])]
+        for index, line in enumerate(lines):
+            out.append(f"meas tran shut{k}_{index} when v({line})=0.2 fall=1 "
+                       f"from={edge(k):.3f}n to={edge(k + 1):.3f}n")
+        out += earliest(f"shut{k}", [f"shut{k}_{index}" for index in range(len(lines))],
+                        latest=True)
+        latched = []
+        for bus in ("key", "mask"):
+            latched += [f"xdut.{bus}_l{index}" for index in changed(cycles, k, bus, ref.BITS)[:6]]
+        names = [f"moved{k}_{index}" for index in range(len(latched))]
+        for name, node in zip(names, latched):
+            out.append(crossing(name, node, k, before=0.0, after=PERIOD))
+        out += earliest(f"moved{k}", names)
+        out.append(f"let gap{k} = moved{k} - shut{k}")
+        gaps.append(f"gap{k}")
+        nodes |= {*lines, *latched}
+    out += earliest("gap", gaps)
+    out.append("let r2_gap_ps = gap * 1e12")
+    return out, nodes
 
-    out.append("* drive windows against the first change at the decoder and encoder inputs")
-    write = labels.index("write entry 0")
-    latched = []
-    for bus, width in (("waddr", 4), ("wvalue", ref.BITS), ("wcare", ref.BITS)):
-        latched += [f"xdut.{bus}_l{index}" for index in changed_bits(cycles, write, bus, width)]
-    out.append(f"meas tran wl_closed when v(xdut.wl0)=0.2 fall=1 from={edge(write):.3f}n")
-    names = [f"wchange{index}" for index in range(len(latched))]
-    for name, node in zip(names, latched):
-        out.append(f"meas tran {name} when v({node})=0.5*{{vdd}} cross=1 "
-                   f"from={edge(write) + 0.3:.3f}n")
-    out += earliest("wfirst", names)
-    saved |= {"xdut.wl0", *latched}
 
-    search = labels.index("one-bit mismatch at every column")
-    key = cycles[search].key
-    lines = [f"xdut.sl{c}" if (key >> c) & 1 else f"xdut.slb{c}" for c in (0, 15)]
-    keys = [f"xdut.key_l{index}" for index in changed_bits(cycles, search, "key", ref.BITS)[:4]]
-    for index, node in enumerate(lines):
-        out.append(f"meas tran sl_low{index} when v({node})=0.2 fall=1 from={edge(search):.3f}n")
-    out.append("let sl_low = (sl_low0 gt sl_low1) ? sl_low0 : sl_low1")
-    names = [f"kchange{index}" for index in range(len(keys))]
-    for name, node in zip(names, keys):
-        out.append(f"meas tran {name} when v({node})=0.5*{{vdd}} cross=1 "
-                   f"from={edge(search) + 0.3:.3f}n")
-    out += earliest("kfirst", names)
-    out.append("let gap_write = wfirst - wl_closed")
-    out.append("let gap_search = kfirst - sl_low")
-    out.append("let r2_gap_ps = ((gap_write lt gap_search) ? gap_write : gap_search) * 1e12")
-    saved |= {*lines, *keys}
-
-    out.append("* hold: the latches close before the launched pins move")
-    margins = []
-    for k in (write, search, search + 1):
-        pins = []
-        for bus, width in (("key", ref.BITS), ("waddr", 4), ("wvalue", ref.BITS)):
-            pins += [f"{bus}{index}" for index in changed_bits(cycles, k, bus, width)[:2]]
-        out.append(f"meas tran closed{k} when v(xdut.len)=0.5*{{vdd}} fall=1 "
-                   f"from={edge(k) - 0.2:.3f}n")
-        names = [f"launch{k}_{index}" for index in range(len(pins))]
-        for name, pin in zip(names, pins):
-            out.append(f"meas tran {name} when v({pin})=0.5*{{vdd}} cross=1 "
-                       f"from={edge(k):.3f}n")
-        out += earliest(f"launch{k}", names)
-        out.append(f"let hold{k} = launch{k} - closed{k}")
-        margins.append(f"hold{k}")
-        saved |= set(pins)
+def hold_measure(cycles, outcomes):
+    """Input latches: each launched pin that moves after an edge, at its own
+    latch, against that latch's own enable inverter."""
+    out, nodes, margins = ["* input latch hold at every awake edge that moves a launched pin"], set(), []
+    levels = {name: [pin_bits(pins)[name] for pins in cycles] for name in FLOPPED_DATA}
+    for k in range(1, len(cycles) - 1):
+        if not outcomes[k - 1].ready:
+            continue
+        for name in FLOPPED_DATA:
+            if levels[name][k] == levels[name][k + 1]:
+                continue
+            latch = f"xdut.xl{name}"
+            out.append(crossing(f"lshut{k}_{name}", f"{latch}.enb", k, "rise", 0.3, 1.0))
+            out.append(crossing(f"lmoved{k}_{name}", f"{latch}.dn", k))
+            out.append(f"let hold{k}_{name} = lmoved{k}_{name} - lshut{k}_{name}")
+            margins.append(f"hold{k}_{name}")
+            nodes |= {f"{latch}.enb", f"{latch}.dn"}
     out += earliest("hold", margins)
-    out.append("let hold_ps = hold * 1e12")
-    saved.add("xdut.len")
-    for name in ("restore_ns", "r2_gap_ps", "hold_ps"):
-        out.append(f"set {name} = \"$&{name}\"")
-    return out, sorted(saved)
+    out.append("let hold_margin_ps = hold * 1e12")
+    return out, nodes, len(margins)
+
+
+def control_events(cycles, outcomes):
+    """(edge, data node, close node) for every launched se, we or sleep change
+    that moves a controller input with nothing else moving it at that edge."""
+    states = controller_states(cycles)
+    ctrl = "xdut.xctrl"
+    events = []
+    for k in range(1, len(cycles) - 1):
+        held = cycles[k - 1].sleep and cycles[k].sleep
+        if held:
+            continue
+        now, then = cycles[k], cycles[k + 1]
+        ready_before, waited_before = states[k - 1]
+        ready_after, waited_after = states[k]
+        if ready_before == ready_after:
+            for gate, go in (("xsearch_gate", lambda p, r: p.se and not p.we and r and not p.sleep),
+                             ("xwrite_gate", lambda p, r: p.we and r and not p.sleep)):
+                if bool(go(now, ready_before)) != bool(go(then, ready_after)):
+                    net = "search_go" if gate == "xsearch_gate" else "write_go"
+                    events.append((k, f"{ctrl}.{net}", f"{ctrl}.{gate}.clkbb"))
+        if now.sleep == then.sleep:
+            continue
+        events.append((k, f"{ctrl}.xsleep_flop.db", f"{ctrl}.xsleep_flop.clkpos"))
+        if now.sleep:
+            continue
+        events.append((k, f"{ctrl}.x_09_.db", f"{ctrl}.x_09_.clkpos"))
+        if waited_before == waited_after and waited_before:
+            events.append((k, f"{ctrl}.x_10_.db", f"{ctrl}.x_10_.clkpos"))
+    return events
+
+
+def control_measure(cycles, outcomes):
+    out = ["* controller hold of se, we and sleep",
+           "* The margin is the time from the close of the sampling element (CLKBB of",
+           "* the lgcp latch, clkpos of a flop master) to the change at its data node",
+           "* (lgcp GATE, flop Db), so the gates between pin and latch count as margin."]
+    nodes, margins = set(), []
+    for index, (k, data, close) in enumerate(control_events(cycles, outcomes)):
+        out.append(crossing(f"cshut{index}", close, k, "rise", 0.3, 1.0))
+        out.append(crossing(f"cmoved{index}", data, k))
+        out.append(f"let chold{index} = cmoved{index} - cshut{index}")
+        margins.append(f"chold{index}")
+        nodes |= {data, close}
+    out += earliest("chold", margins)
+    out.append("let control_hold_ps = chold * 1e12")
+    return out, nodes, len(margins)
+
+
+# -----------------------------------------------------------------------------
+# Checks
+# -----------------------------------------------------------------------------
+
+def check_cycles(cycles, outcomes):
+    """Every match bit and ready at E + 4.5 ns, and every crossing of a match
+    bit through half supply within each cycle, on the linearized grid."""
+    last = int(round((edge(len(cycles) - 1) + CHECK_AT) / STEP))
+    out = ["* the grid must reach the last check, or the run is void",
+           f"if length(time) le {last}",
+           "  echo \"function: transient ended before the last check\"",
+           "  let void = no_such_vector",
+           "end",
+           "let half = 0.5 * v(vdd)[1]",
+           "let errs = 0",
+           "let bits = 0",
+           "let points = length(time)",
+           ""]
+    out.append("* crossings between grid points")
+    for word in range(ref.WORDS):
+        out.append(f"let above{word} = v(match{word}) gt half")
+        out.append(f"let flips{word} = abs(above{word}[1,points-1] - above{word}[0,points-2])")
+
+    previous = 0
+    for k, (pins, outcome) in enumerate(zip(cycles, outcomes)):
+        sample = int(round((edge(k) + CHECK_AT) / STEP))
+        first = 0 if k == 0 else int(round(edge(k) / STEP))
+        stop = "points-2" if k == len(cycles) - 1 else str(int(round(edge(k + 1) / STEP)) - 1)
+        out.append("")
+        out.append(f"* cycle {k}, {pins.label}")
+        out.append(f"if (v(ready)[{sample}] gt half) ne {outcome.ready}")
+        out.append(f"  echo \"miss: cycle {k} ({pins.label}), ready not {outcome.ready} "
+                   f"at E{k} + {CHECK_AT} ns\"")
+        out.append("  let errs = errs + 1")
+        out.append("end")
+        out.append(f"let span = {stop} - {first} + 1")
+        for word in range(ref.WORDS):
+            expected = (outcome.match >> word) & 1
+            moves = expected ^ ((previous >> word) & 1)
+            out.append(f"if (v(match{word})[{sample}] gt half) ne {expected}")
+            out.append(f"  echo \"miss: cycle {k} ({pins.label}), match{word} not {expected} "
+                       f"at E{k} + {CHECK_AT} ns\"")
+            out.append("  let errs = errs + 1")
+            out.append("end")
+            out.append(f"let extra = floor(mean(flips{word}[{first},{stop}]) * span + 0.5) - {moves}")
+            out.append("if extra gt 0")
+            out.append(f"  echo \"miss: cycle {k} ({pins.label}), match{word} glitched, "
+                       f"$&extra crossings more than {moves}\"")
+            out.append("  let errs = errs + extra")
+            out.append("end")
+        out.append(f"let bits = bits + {ref.WORDS}")
+        previous = outcome.match
+    return out
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+def start_state(cycles):
+    """Stored state for uic: pattern, controller asleep, VVDD drained."""
+    written = {pins.waddr: pins.wvalue for pins in cycles[:3 + len(WRITE_ORDER)] if pins.we}
+    out = ["* start from the stored state, so that no operating point is solved"]
+    out += drained_ic()
+    out.append("* power-up contents: every entry the complement of what is written to it")
+    out += pattern_ic([(~written[address] & ref.FULL, ref.FULL) for address in range(ref.WORDS)])
+    return out
 
 
 def function_bench():
     cycles = function_sequence()
+    check_polarities(cycles)
     outcomes = ref.run(cycles)
+    labels = [pins.label for pins in cycles]
     stop = edge(len(cycles) - 1) + PERIOD
-    measures, probes = function_measures(cycles)
-    flopped = list(pin_bits(cycles[0]).keys())
-    out = harness("Demkey function bench, whole transistor macro", cycles, flopped=flopped)
-    out.append("* power-up contents: every entry the complement of what is written to it")
-    written = {pins.waddr: pins.wvalue for pins in cycles if pins.we and not pins.sleep}
-    out += pattern_ic([(~written[address] & ref.FULL, ref.FULL) for address in range(ref.WORDS)])
-    out.append(f".tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n")
+
+    restore, restore_nodes = restore_measure(labels)
+    gaps, gap_nodes = gap_measure(cycles)
+    holds, hold_nodes, _ = hold_measure(cycles, outcomes)
+    control, control_nodes, _ = control_measure(cycles, outcomes)
+    probes = sorted(restore_nodes | gap_nodes | hold_nodes | control_nodes)
+
+    out = harness("Demkey function bench, whole transistor macro", cycles,
+                  flopped=list(FLOPPED), nodeset=False)
+    # the sleep pin comes from a launch flop, so no source node sits behind it
+    out = with_start(out, asleep_ic(sleep_source=None))
+    out += start_state(cycles)
+    out.append(f".tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n uic")
     out.append("")
+
+    outputs = " ".join(f"v(match{index})" for index in range(ref.WORDS))
     out.append(".control")
-    saved = " ".join(f"v(match{index})" for index in range(ref.WORDS))
-    out.append(f"save v(vdd) v(ready) {saved}")
-    out.append("save " + " ".join(f"v({node})" for node in probes))
+    out.append(f"save v(vdd) v(ready) {outputs}")
+    for start in range(0, len(probes), 8):
+        out.append("save " + " ".join(f"v({node})" for node in probes[start:start + 8]))
     out.append("run")
-    out += measures
-    out.append(f"linearize v(vdd) v(ready) {saved}")
-    out += check_block(cycles, outcomes, "function", from_cycle=3)
+    out.append("let half = 0.5 * v(vdd)[1]")
+    out.append("")
+    out += restore + [""] + gaps + [""] + holds + [""] + control + [""]
+    figures = ("restore_ns", "r2_gap_ps", "hold_margin_ps", "control_hold_ps")
+    for name in figures:
+        out.append(f"set {name} = \"$&{name}\"")
+    out.append("")
+    out.append(f"linearize v(vdd) v(ready) {outputs}")
+    out += check_cycles(cycles, outcomes)
+    out.append("")
     out.append("echo \"errors = $&errs\"")
     out.append("echo \"checked_bits = $&bits\"")
-    out.append("echo \"restore_ns = $restore_ns\"")
-    out.append("echo \"r2_gap_ps = $r2_gap_ps\"")
-    out.append("echo \"hold_margin_ps = $hold_ps\"")
+    for name in figures:
+        out.append(f"echo \"{name} = ${name}\"")
     out.append(".endc")
     out.append(".end")
     return "\n".join(out) + "\n"

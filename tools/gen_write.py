@@ -14,8 +14,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_reference as ref  # noqa: E402
-from bench_harness import (CLOCK_GROUPS, MAX_STEP, PERIOD, STEP, bench_sources,  # noqa: E402
-                           edge, pwl)
+from bench_harness import (MAX_STEP, PERIOD, STEP, bench_sources, edge,  # noqa: E402
+                           pin_pwl)
 from gen_top import bitlines, bus, core_blocks, fold as fold_text  # noqa: E402
 
 BITS = ref.BITS
@@ -121,11 +121,7 @@ def write_sequence():
     """Cycles, with the row's content expected after each checked cycle."""
     second = FIRST ^ ref.FULL
     fourth = (second & 0x0FF0) | 0xA005
-    cycles = [ref.Pins(sleep=1, label="launch flops cleared"),
-              ref.Pins(sleep=1, label="power-up in sleep"),
-              ref.Pins(sleep=1, waddr=ROW, label="power-up in sleep"),
-              ref.Pins(waddr=ROW, label="wake E0"),
-              ref.Pins(waddr=ROW, label="wake E1"),
+    cycles = [ref.Pins(waddr=ROW, label="awake, ready"),
               ref.Pins(we=1, waddr=ROW, wvalue=FIRST, wcare=ref.FULL, label="write"),
               ref.Pins(we=1, waddr=ROW, wvalue=second, wcare=ref.FULL,
                        label="write of the complement"),
@@ -141,9 +137,9 @@ def write_sequence():
 
 def expected_contents(cycles, start):
     """Stored D0 and D1 words of the row after every cycle, from the reference."""
-    model = ref.TcamReference()
+    model = ref.TcamReference(sleep_q=0, waiting=1, ready=1)
     model.value[ROW], model.care[ROW] = start
-    contents, previous_sleep = [], 1
+    contents, previous_sleep = [], 0
     for pins in cycles:
         outcome = model.step(pins, previous_sleep)
         previous_sleep = pins.sleep
@@ -185,33 +181,28 @@ def bench():
         out.append(f".include $ROOT/{path}")
     out.append("")
 
-    out += bench_sources(vref=False)
-    for index, (name, levels) in enumerate(pin_levels(cycles).items()):
-        group = index % CLOCK_GROUPS
-        if name == "sleep":
-            # from Q_N, so the pin is high while the flops are held clear
-            out.append(f"vd_{name} d_{name}_src 0 {pwl([1 - level for level in levels])}")
-            out.append(f"rd_{name} d_{name}_src d_{name} 1k")
-            out.append(f"xf_{name} q_{name} {name} bclk{group} d_{name} rstb vddb 0 sg13g2_dfrbp_1")
-            continue
-        out.append(f"vd_{name} d_{name}_src 0 {pwl(levels)}")
-        out.append(f"rd_{name} d_{name}_src d_{name} 1k")
-        out.append(f"xf_{name} {name} qn_{name} bclk{group} d_{name} rstb vddb 0 sg13g2_dfrbp_1")
+    out += bench_sources(vref=False, flops=False)
+    out.append("* pins")
+    for name, levels in pin_levels(cycles).items():
+        out.append(f"vp_{name} p_{name}_src 0 {pin_pwl(levels)}")
+        out.append(f"rp_{name} p_{name}_src {name} 1k")
     out.append("")
 
-    out.append("* ready load: one flop D pin and 10 fF")
-    out.append("xl_ready lq_ready lqn_ready bclk0 ready rstb vddb 0 sg13g2_dfrbp_1")
+    out.append("* ready load: one kit gate input and 10 fF")
+    out.append("xl_ready lo_ready ready vddb 0 sg13g2_inv_1")
     out.append("cl_ready ready 0 10f")
     out.append("")
 
-    out.append("* the controller starts in its sleep state, as after a long sleep")
-    flop = "xdut.xctrl.xsleep_flop"
-    out.append(f".ic v({flop}.net6)=0 v({flop}.net4)={{vdd}} v({flop}.net5)={{vdd}} v({flop}.net2)=0")
-    out.append("* idle lines as a starting point for the operating point")
-    idle = ["v(xdut.ml)={vdd}"] + [f"v(xdut.wl{row})=0" for row in range(WORDS)]
-    idle += [f"v(xdut.{net})=0" for column in range(BITS) for net in bitlines(column)]
-    for first in range(0, len(idle), 8):
-        out.append(".nodeset " + " ".join(idle[first:first + 8]))
+    # The bench starts awake with the header on, because an operating point
+    # with the header off leaves the VVDD domain to leakage alone, and a start
+    # from 0 V with uic stopped a mismatch sample with "timestep too small" in
+    # the wake ramp. Wake is run by the function and wake benches.
+    out.append("* the controller starts awake and ready: sleep flop at 0, waited and ready at 1")
+    for flop, high in (("xsleep_flop", False), ("x_09_", True), ("x_10_", True)):
+        master, slave = ("{vdd}", "0") if high else ("0", "{vdd}")
+        out.append(f".ic v(xdut.xctrl.{flop}.net5)={master} v(xdut.xctrl.{flop}.net4)={master} "
+                   f"v(xdut.xctrl.{flop}.net6)={slave} v(xdut.xctrl.{flop}.net2)={slave}")
+    out.append(".ic v(xdut.vvdd)={vdd}")
     out.append("* power-up contents: the complement of the first write")
     _, d0_word, d1_word = contents[0]
     for column in range(BITS):

@@ -19,7 +19,8 @@ fixed reference VREF, after the built-in-threshold comparator of Lecture 400,
 released by the completion of its own latch.
 
 This release is a first cut: every block is transistors and the whole macro
-runs in ngspice with the synthesised controller. No block is drawn yet.
+runs in ngspice with the synthesised controller. No block is drawn yet, so the
+latency and margin rows are met on the schematic sense core only.
 
 ## 1 Block diagram
 
@@ -50,27 +51,27 @@ The diagram shows the signal flow of one search.
 
 Every figure below comes from the schematic: transistor netlists of every
 block, the synthesised controller as kit cells, no drawn layout and no model.
-Each names the run that made it. Runs named `s2_...` and `s3_...` are
-`signoff sim signoff/demkey.toml BENCH --corner C` runs of 2026-12-25 (folder
-`build/signoff/RUN`, not committed); `s3` runs have the array supply fix of the
-design notes, `s2` runs were made before it. The CI run repeats every row at
-every corner; its table is in section 2.1.
+Runs named `s5_BENCH_CORNER` are `signoff sim signoff/demkey.toml BENCH
+--corner CORNER` runs of 2026-12-25 on this design with the project's options
+(`method=trap reltol=1e-4 klu`); their folders are not kept. The CI run of
+section 2.1 repeats every row at every corner of the row.
 
-| Row (limit) | Figure | Corner | Run | Status |
+| Row (limit) | Figure | Corners | Runs | Status |
 |---|---|---|---|---|
-| function_typical (0 errors) | 0 errors, 768 bits checked | tt | s3_function_tt | met |
-| function (0 errors, every corner) | 0 errors at tt, ff, fs; no figure at sf (transient stops at 65.5 ns) and ss (operating point fails) | all | s3_function_* | open |
-| function_coverage (at least 160 bits) | 768 bits | tt, ff, fs | s3_function_* | met where the bench runs |
-| latency (at most 4.5 ns) | 3.81 ns at -40 C, 3.85 ns at 85 C; far-row search line 0.81 ns, sae 0.23 ns, resolve 0.32 ns | ss, 1.08 V | s3_latency_ss | met |
-| margin_mismatch (at least 150 mV) | 543.9 mV to 624.9 mV in 49 of 50 samples; ss sample 9 stops at 4.26 ns | every corner, 10 samples each | CI run | open |
-| margin_match (at least 150 mV) | 378.1 mV to 715.5 mV in 49 of 50 samples | every corner, 10 samples each | CI run | open |
-| wake (at most 20 ns) | 17.9 ns to 18.2 ns; VVDD at release below 0.1 mV; peak supply 2.5 mA to 4.0 mA; no figure at ff (transient stops at 12.4 ns) | tt, ss, sf, fs | s2_wake_*, s3_wake_ff | open at ff |
-| search_energy (at most 5 pJ; stretch 3 pJ) | 3.04 pJ, largest VDD - VVDD 96 mV | tt | s3_energy_tt | met; stretch missed |
-| sleep_current (at most 2 uA; stretch 1 uA) | 2.10 uA | ff, 1.32 V, 85 C | s3_sleep_ff | missed |
-| powerup_ready (0 errors) | 0 errors; ready 0.24 ns to 0.55 ns after E1 | every corner | s2_powerup_* | met |
-| write_mismatch (0 errors) | 0 cells wrong in samples 1 to 4 at tt and all five at sf; tt sample 5 stops at 13.3 ns | tt, sf | s3_write_tt_mc, s2_write_sf | open |
-| write_bitline_hold (at least 0 ps) | 437 ps (ff) to 912 ps (ss) | every corner | s2_write_*, s3_write_* | met |
-| input_hold (at least 0 ps) | 79.6 ps (ff) to 159.2 ps (fs) | tt, ff, fs | s3_function_* | met where the bench runs |
+| function_typical (0 errors) | 0 errors, 624 bits checked | tt | s5_function_tt | met |
+| function (0 errors, every corner) | 0 errors at every corner; restore 0.45 ns to 0.86 ns, R2 gap 512 ps to 1139 ps | all five | s5_function_* | met |
+| function_coverage (at least 160 bits) | 624 bits | all five | s5_function_* | met |
+| latency (at most 4.5 ns) | 3.82 ns at -40 C, 3.83 ns at 85 C; far-row search line 0.71 ns, sae 0.22 ns, resolve 0.32 ns | ss, 1.08 V | s5_latency_ss | met on the schematic sense core |
+| margin_mismatch (at least 150 mV) | 544.2 mV to 612.0 mV | all five, 10 samples each | s5_margin_* | met |
+| margin_match (at least 150 mV) | 387.8 mV to 718.2 mV | all five, 10 samples each | s5_margin_* | met |
+| wake (at most 20 ns) | 17.79 ns (ff) to 18.47 ns (ss); VVDD at release below 0.44 mV; peak supply 2.4 mA to 6.0 mA | all five | s5_wake_* | met |
+| search_energy (at most 5 pJ; stretch 3 pJ) | 3.13 pJ, largest VDD - VVDD 98 mV | tt | s5_energy_tt | met; stretch missed |
+| sleep_current (at most 2 uA; stretch 1 uA) | 0.836 uA with the clock running (0.408 uA held), VVDD at 14 mV | ff, 1.32 V, 85 C | s5_sleep_ff | met, stretch met |
+| powerup_ready (0 errors) | 0 errors | all five | s5_powerup_* | met |
+| write_mismatch (0 errors) | 0 cells wrong in 5 samples each | tt, sf | s5_write_tt, s5_write_sf | met |
+| write_bitline_hold (at least 0 ps) | 595 ps (tt), 716 ps (sf), 907 ps (ss) | tt, sf, ss | s5_write_* | met |
+| input_hold (at least 0 ps) | 41.1 ps (ff) to 92.9 ps (ss) | all five | s5_function_* | met with the synthesised controller |
+| control_hold (at least 0 ps) | 23.8 ps (ff) to 67.1 ps (ss) | all five | s5_function_* | met with the synthesised controller |
 
 The leakage figures measured before sizing (one cell 2.41 nA at ff, 85 C) are
 in the design notes, section 2. Rows not built yet (model, controller bench,
@@ -79,31 +80,7 @@ reset test, flow, datasheet, drawn sense core, planted faults) are listed in
 
 ### 2.1 CI run
 
-The table below is `spec/table.md` as written by `signoff run signoff/demkey.toml` in the CI run of 2026-12-25 on a clean clone of commit 2a7b900 (`.ci/run`, 68 minutes); its verdict was `SIGNOFF FAIL demkey (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`. "Worst" is the worst value over the corners and samples that gave one; a row with a corner that gave no value is open in `signoff/pending`. The run ended SIGNOFF FAIL, not OPEN, because margin sample 9 at ss stopped with "timestep too small" and the two margin rows were not on the open list yet; they are listed since, and CI has not been run again.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| wrong match bits and ready checks over the whole written pattern, full transistor macro | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| wrong match bits and ready checks over the whole written pattern, full transistor macro | at most 0 |  |  |  |  |  | not measured |
-| match bits compared against the expected vectors (16 a checked search) | at least 160 |  |  |  |  |  | not measured |
-| rising search edge at the clk pin to the last match output settled, extracted sense core | at most 4.5 | 3.8471 | ns | ss temp=85 | 3.8079 | 3.8471 | met on the schematic |
-| measured trip point minus a one-bit-mismatch match line at sense enable, untrimmed | at least 150 |  | mV |  |  |  | not measured |
-| matching match line at sense enable minus the measured trip point, untrimmed | at least 150 |  | mV |  |  |  | not measured |
-| sleep release at the pin to the settled, correct match vector of the first admitted search | at most 20 |  | ns |  |  |  | not measured |
-| supply energy a search cycle, mixed pattern, schematic with wire loads | at most 5 | 3.0418 | pJ | tt | 3.0418 | 3.0418 | met on the schematic |
-| search_energy_stretch | at most 3 | 3.0418 | pJ | tt | 3.0418 | 3.0418 | missed on the schematic (stretch) |
-| main supply current in sleep with the array retaining and the clock running | at most 2 | 2.0998 | uA | ff | 2.0998 | 2.0998 | missed on the schematic |
-| sleep_current_stretch | at most 1 | 2.0998 | uA | ff | 2.0998 | 2.0998 | missed on the schematic (stretch) |
-| timed model latency against the transistors with the extracted sense core, same corner | at most 10 |  | % |  |  |  | not measured |
-| failed checks of the self-checking controller bench around the model | at most 0 |  |  |  |  |  | not measured |
-| controller output bits that are X or Z after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| router violations of the controller through the stock flow with sg13g2_stdcell | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack of the routed controller, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| controller from power-up in sleep with ready, waited and capture at 1 and sleep_q at 0 or 1: early ready, admission or header errors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| cells of the full row read back wrong after five writes with mismatch in the cells; bitlines held until the word line has closed | at most 0 |  |  |  |  |  | not measured |
-| time from the written word line falling below 0.2 V to the first high bitline leaving 0.9 vdd; the written value must stand until the word line has closed | at least 0 | 436.56 | ps | ff | 436.56 | 911.89 | met on the schematic |
-| earliest launched pin change after the input latches have closed, whole macro with the synthesised controller; the routed controller is not in the bench yet | at least 0 |  | ps |  |  |  | not measured |
+Not run yet on this design.
 
 ## 3 Pins
 
