@@ -240,8 +240,12 @@ in the same form as section 2.
      - The time budgets did not follow from the measured run times.
      - medium
      - 25 minutes for a function run, 2.5 minutes for a margin sample, 7
-       minutes for energy, 5 minutes for every other run.
-     - per-bench CPU minutes in the design notes
+       minutes for energy, 5 minutes for every other run. At reltol 1e-4
+       (L1) three runs are over their budget: function 25.4 to 27.6
+       minutes, latency 8.4 and energy 10.1; the margin sample (2.1 to 2.5),
+       wake, sleep, powerup and write runs are within theirs, and the whole
+       CI run took 41 minutes against 60.
+     - per-bench CPU minutes and the CI wall time in the design notes
    * - L10
      - A start with the header on begins with VVDD charged, so the wake row
        would again start from a full rail.

@@ -51,36 +51,64 @@ The diagram shows the signal flow of one search.
 
 Every figure below comes from the schematic: transistor netlists of every
 block, the synthesised controller as kit cells, no drawn layout and no model.
-Runs named `s5_BENCH_CORNER` are `signoff sim signoff/demkey.toml BENCH
---corner CORNER` runs of 2026-12-25 on this design with the project's options
-(`method=trap reltol=1e-4 klu`); their folders are not kept. The CI run of
-section 2.1 repeats every row at every corner of the row.
+All come from one run, named "CI 87c46da" here: `.ci/run` on a clean clone of
+commit 87c46da, started 2026-12-25 23:42 UTC on eight cores, which took 41
+minutes and ended `SIGNOFF OPEN` with every failure on the open list. The
+figures beside the rows (restore, R2 gap, shares of the cycle, VVDD, trip
+points) are read from the same run's logs. The same figures came from
+one-bench, one-corner runs of the same design (`s5_...` in the design notes).
 
-| Row (limit) | Figure | Corners | Runs | Status |
+| Row (limit) | Figure | Corners | Run | Status |
 |---|---|---|---|---|
-| function_typical (0 errors) | 0 errors, 624 bits checked | tt | s5_function_tt | met |
-| function (0 errors, every corner) | 0 errors at every corner; restore 0.45 ns to 0.86 ns, R2 gap 512 ps to 1139 ps | all five | s5_function_* | met |
-| function_coverage (at least 160 bits) | 624 bits | all five | s5_function_* | met |
-| latency (at most 4.5 ns) | 3.82 ns at -40 C, 3.83 ns at 85 C; far-row search line 0.71 ns, sae 0.22 ns, resolve 0.32 ns | ss, 1.08 V | s5_latency_ss | met on the schematic sense core |
-| margin_mismatch (at least 150 mV) | 544.2 mV to 612.0 mV | all five, 10 samples each | s5_margin_* | met |
-| margin_match (at least 150 mV) | 387.8 mV to 718.2 mV | all five, 10 samples each | s5_margin_* | met |
-| wake (at most 20 ns) | 17.79 ns (ff) to 18.47 ns (ss); VVDD at release below 0.44 mV; peak supply 2.4 mA to 6.0 mA | all five | s5_wake_* | met |
-| search_energy (at most 5 pJ; stretch 3 pJ) | 3.13 pJ, largest VDD - VVDD 98 mV | tt | s5_energy_tt | met; stretch missed |
-| sleep_current (at most 2 uA; stretch 1 uA) | 0.836 uA with the clock running (0.408 uA held), VVDD at 14 mV | ff, 1.32 V, 85 C | s5_sleep_ff | met, stretch met |
-| powerup_ready (0 errors) | 0 errors | all five | s5_powerup_* | met |
-| write_mismatch (0 errors) | 0 cells wrong in 5 samples each | tt, sf | s5_write_tt, s5_write_sf | met |
-| write_bitline_hold (at least 0 ps) | 595 ps (tt), 716 ps (sf), 907 ps (ss) | tt, sf, ss | s5_write_* | met |
-| input_hold (at least 0 ps) | 41.1 ps (ff) to 92.9 ps (ss) | all five | s5_function_* | met with the synthesised controller |
-| control_hold (at least 0 ps) | 23.8 ps (ff) to 67.1 ps (ss) | all five | s5_function_* | met with the synthesised controller |
+| function_typical (0 errors) | 0 errors, 624 bits checked | tt | CI 87c46da | met |
+| function (0 errors, every corner) | 0 errors at every corner; restore of a discharged line 0.45 ns (ff) to 0.86 ns (ss); R2 gap 512 ps (ff) to 1139 ps (ss) | all five | CI 87c46da | met |
+| function_coverage (at least 160 bits) | 624 bits | all five | CI 87c46da | met |
+| latency (at most 4.5 ns) | 3.82 ns at -40 C, 3.83 ns at 85 C; far-row search line 0.71 ns, sae 0.22 ns after the falling edge, resolve 0.32 ns | ss, 1.08 V | CI 87c46da | met on the schematic sense core |
+| margin_mismatch (at least 150 mV) | 544.2 mV (fs) to 612.0 mV | all five, 10 samples each | CI 87c46da | met on the schematic sense core |
+| margin_match (at least 150 mV) | 387.8 mV (ss) to 718.2 mV; trip points 578 mV to 684 mV | all five, 10 samples each | CI 87c46da | met on the schematic sense core |
+| wake (at most 20 ns) | 17.79 ns (ff) to 18.47 ns (ss); VVDD at release 1.7 uV to 0.44 mV; peak supply current 2.4 mA (ss) to 6.0 mA (ff) | all five | CI 87c46da | met |
+| search_energy (at most 5 pJ; stretch 3 pJ) | 3.13 pJ; largest VDD - VVDD 98 mV | tt | CI 87c46da | met; stretch missed |
+| sleep_current (at most 2 uA; stretch 1 uA) | 0.836 uA with the clock running, 0.408 uA with it held; VVDD in sleep 14 mV | ff, 1.32 V, 85 C | CI 87c46da | met; stretch met |
+| powerup_ready (0 errors) | 0 errors | all five | CI 87c46da | met |
+| write_mismatch (0 errors) | 0 cells wrong in every sample | tt and sf, 5 samples each | CI 87c46da | met |
+| write_bitline_hold (at least 0 ps) | 444 ps (ff) to 907 ps (ss) | all five | CI 87c46da | met |
+| input_hold (at least 0 ps) | 41.1 ps (ff) to 92.9 ps (ss) | all five | CI 87c46da | met with the synthesised, unrouted controller |
+| control_hold (at least 0 ps) | 23.8 ps (ff) to 67.1 ps (ss) | all five | CI 87c46da | met with the synthesised, unrouted controller |
 
 The leakage figures measured before sizing (one cell 2.41 nA at ff, 85 C) are
 in the design notes, section 2. Rows not built yet (model, controller bench,
 reset test, flow, datasheet, drawn sense core, planted faults) are listed in
-`signoff/pending`.
+`signoff/pending` and read "not measured" below.
 
-### 2.1 CI run
+### 2.1 CI table
 
-Not run yet on this design.
+The table below is `spec/table.md` as `signoff run signoff/demkey.toml` wrote
+it in run CI 87c46da. "Worst" is the worst value over the corners and samples.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| wrong match bits and ready checks over the whole written pattern, full transistor macro | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| wrong match bits and ready checks over the whole written pattern, full transistor macro | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| match bits compared against the expected vectors (16 a checked search) | at least 160 | 624 |  | tt | 624 | 624 | met on the schematic |
+| rising search edge at the clk pin to the last match output settled, extracted sense core | at most 4.5 | 3.8307 | ns | ss temp=85 | 3.8196 | 3.8307 | met on the schematic |
+| measured trip point minus a one-bit-mismatch match line at sense enable, untrimmed | at least 150 | 544.2 | mV | fs sample 3 | 544.2 | 611.99 | met on the schematic |
+| matching match line at sense enable minus the measured trip point, untrimmed | at least 150 | 387.83 | mV | ss sample 9 | 387.83 | 718.16 | met on the schematic |
+| sleep release at the pin to the settled, correct match vector of the first admitted search | at most 20 | 18.47 | ns | ss | 17.791 | 18.47 | met on the schematic |
+| supply energy a search cycle, mixed pattern, schematic with wire loads | at most 5 | 3.1319 | pJ | tt | 3.1319 | 3.1319 | met on the schematic |
+| search_energy_stretch | at most 3 | 3.1319 | pJ | tt | 3.1319 | 3.1319 | missed on the schematic (stretch) |
+| main supply current in sleep with the array retaining and the clock running | at most 2 | 0.83555 | uA | ff | 0.83555 | 0.83555 | met on the schematic |
+| sleep_current_stretch | at most 1 | 0.83555 | uA | ff | 0.83555 | 0.83555 | met on the schematic (stretch) |
+| timed model latency against the transistors with the extracted sense core, same corner | at most 10 |  | % |  |  |  | not measured |
+| failed checks of the self-checking controller bench around the model | at most 0 |  |  |  |  |  | not measured |
+| controller output bits that are X or Z after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| router violations of the controller through the stock flow with sg13g2_stdcell | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the routed controller, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| controller from power-up in sleep with ready, waited and capture at 1 and sleep_q at 0 or 1: early ready, admission or header errors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| cells of the full row read back wrong after five writes with mismatch in the cells; bitlines held until the word line has closed | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| time from the written word line falling below 0.2 V to the first high bitline leaving 0.9 vdd; the written value must stand until the word line has closed | at least 0 | 444.34 | ps | ff | 444.34 | 907.24 | met on the schematic |
+| earliest launched pin change after the input latches have closed, whole macro with the synthesised controller; the routed controller is not in the bench yet | at least 0 | 41.1 | ps | ff | 41.1 | 92.9 | met on the schematic |
+| earliest change of se, we or sleep at a controller sampling element (lgcp latch or flop master) after it has closed, whole macro with the synthesised controller; the routed controller is not in the bench yet | at least 0 | 23.8 | ps | ff | 23.8 | 67.1 | met on the schematic |
 
 ## 3 Pins
 
