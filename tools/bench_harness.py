@@ -323,39 +323,8 @@ def with_start(lines, start):
     return lines[:first] + start + lines[last + 1:]
 
 
-def check_block(cycles, outcomes, prefix, from_cycle=0):
-    """Quiet checks on a linearized grid; every match bit and ready at E_k + 4.5 ns."""
-    out = []
-    last = int(round((edge(len(cycles) - 1) + CHECK_AT) / STEP))
-    out.append("* the grid must reach the last check, or the run is void")
-    out.append(f"if length(time) le {last}")
-    out.append(f"  echo \"{prefix}: transient ended before the last check\"")
-    out.append("  let void = no_such_vector")
-    out.append("end")
-    out.append("let thr = 0.5 * v(vdd)[1]")
-    out.append("let errs = 0")
-    out.append("let bits = 0")
-    for k, (pins, outcome) in enumerate(zip(cycles, outcomes)):
-        if k < from_cycle:
-            continue
-        index = int(round((edge(k) + CHECK_AT) / STEP))
-        out.append(f"* cycle {k} {pins.label}".rstrip())
-        out.append("let before = errs")
-        out.append(f"let errs = errs + ((v(ready)[{index}] gt thr) ne {outcome.ready})")
-        for word in range(ref.WORDS):
-            expected = (outcome.match >> word) & 1
-            out.append(f"let errs = errs + ((v(match{word})[{index}] gt thr) ne {expected})")
-        out.append("let bits = bits + 16")
-        # a listed miss names its cycle, so that one run shows where it failed
-        out.append("if errs gt before")
-        out.append("  let wrong = errs - before")
-        out.append(f"  echo \"miss: cycle {k} ({pins.label}), $&wrong wrong at E{k} + {CHECK_AT} ns\"")
-        out.append("end")
-    return out
-
-
 # -----------------------------------------------------------------------------
-# Benches with the pattern set by initial condition
+# Stored pattern
 # -----------------------------------------------------------------------------
 
 BASE = 0xC3A5
@@ -384,15 +353,3 @@ def pattern_ic(entries):
                          f"v({cell}.d1)={'{vdd}' if d1 else 0} "
                          f"v({cell}.d1b)={0 if d1 else '{vdd}'}")
     return lines
-
-
-def settle_lines(name, nodes, outcome_match, k, final_edge_at):
-    """Time at which each match output last crossed into its final rail band."""
-    out = []
-    for word in nodes:
-        expected = (outcome_match >> word) & 1
-        direction = "rise" if expected else "fall"
-        level = "0.9*{vdd}" if expected else "0.1*{vdd}"
-        out.append(f"meas tran {name}_{word} when v(match{word})={level} {direction}=last "
-                   f"from={edge(k):.3f}n to={final_edge_at:.3f}n")
-    return out

@@ -12,10 +12,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_reference as ref  # noqa: E402
 from bench_harness import (  # noqa: E402
-    CHECK_AT, MAX_STEP, PERIOD, STEP, asleep_ic, drained_ic, edge, harness, pattern_ic, pin_bits,
+    BASE, CHECK_AT, MAX_STEP, PERIOD, STEP, asleep_ic, drained_ic, edge, harness, pattern_ic, pin_bits,
     with_start)
 
-BASE = 0xC3A5
 LOW, HIGH = 0x00FF, 0xFF00
 COMPLEMENT = ~BASE & ref.FULL
 
@@ -177,6 +176,19 @@ def restore_measure(labels):
     ], {"xdut.ml0", "xdut.vvdd", "xdut.xsense0.done0"}
 
 
+def first_latched(cycles, k, buses):
+    """The first change at the latched copies of the buses that move after E_k
+    (six bits of each at the most), against the window that closed before it."""
+    latched = []
+    for bus, width in buses:
+        latched += [f"xdut.{bus}_l{index}" for index in changed(cycles, k, bus, width)[:6]]
+    names = [f"moved{k}_{index}" for index in range(len(latched))]
+    out = [crossing(name, node, k, before=0.0, after=PERIOD) for name, node in zip(names, latched)]
+    out += earliest(f"moved{k}", names)
+    out.append(f"let gap{k} = moved{k} - shut{k}")
+    return out, latched
+
+
 def gap_measure(cycles):
     """Drive windows against the first latched change after them, for two
     writes and two searches followed by different pins."""
@@ -189,14 +201,9 @@ def gap_measure(cycles):
         line = f"xdut.wl{cycles[k].waddr}"
         out.append(f"meas tran shut{k} when v({line})=0.2 fall=1 "
                    f"from={edge(k):.3f}n to={edge(k + 1):.3f}n")
-        latched = []
-        for bus, width in (("waddr", 4), ("wvalue", ref.BITS), ("wcare", ref.BITS)):
-            latched += [f"xdut.{bus}_l{index}" for index in changed(cycles, k, bus, width)[:6]]
-        names = [f"moved{k}_{index}" for index in range(len(latched))]
-        for name, node in zip(names, latched):
-            out.append(crossing(name, node, k, before=0.0, after=PERIOD))
-        out += earliest(f"moved{k}", names)
-        out.append(f"let gap{k} = moved{k} - shut{k}")
+        moved, latched = first_latched(cycles, k, (("waddr", 4), ("wvalue", ref.BITS),
+                                                   ("wcare", ref.BITS)))
+        out += moved
         gaps.append(f"gap{k}")
         nodes |= {line, *latched}
     for k in searches:
@@ -209,14 +216,8 @@ def gap_measure(cycles):
                        f"from={edge(k):.3f}n to={edge(k + 1):.3f}n")
         out += earliest(f"shut{k}", [f"shut{k}_{index}" for index in range(len(lines))],
                         latest=True)
-        latched = []
-        for bus in ("key", "mask"):
-            latched += [f"xdut.{bus}_l{index}" for index in changed(cycles, k, bus, ref.BITS)[:6]]
-        names = [f"moved{k}_{index}" for index in range(len(latched))]
-        for name, node in zip(names, latched):
-            out.append(crossing(name, node, k, before=0.0, after=PERIOD))
-        out += earliest(f"moved{k}", names)
-        out.append(f"let gap{k} = moved{k} - shut{k}")
+        moved, latched = first_latched(cycles, k, (("key", ref.BITS), ("mask", ref.BITS)))
+        out += moved
         gaps.append(f"gap{k}")
         nodes |= {*lines, *latched}
     out += earliest("gap", gaps)
