@@ -31,7 +31,11 @@ bench runs in about a twentieth of the time of the macro, which lets the row
 The off currents below were measured at ff, 1.32 V, 85 C before the array was
 sized (deck ``benches/blocks/leakage.sp``, averaged over 60 ns to 100 ns of a
 transient after settling). Word line, bitlines and search lines were at 0 V
-and the match line at VDD, which is the sleep state of a cell.
+and the match line at VDD, which is the sleep state of a cell. All figures of
+this section are from the schematic. The deck was run with ngspice when the
+array was sized, and that run was given no name and not kept. The
+whole-macro sleep current that it was a budget for is measured by the sleep
+bench (section 3 and the README, run CI 87c46da).
 
 .. list-table::
    :header-rows: 1
@@ -106,6 +110,12 @@ leaks 1.2 nA, so the 256 cells draw 0.62 uA, inside the array's share of
 =================
 
 Each failure met while building the first cut is listed with its cause and fix.
+Every figure in the table is from the schematic; none is from a model or an
+extracted layout. Rows that name a run give it as ``sN_BENCH_CORNER`` (a
+``signoff sim`` run; ``s5`` runs are described in section 4). Rows of the
+first cut that name no run come from the block benches in
+``benches/blocks/`` or from whole-macro runs that were not kept and whose
+names were not recorded.
 
 .. list-table::
    :header-rows: 1
@@ -299,6 +309,17 @@ Each failure met while building the first cut is listed with its cause and fix.
      - A latch still undecided in a trip run is taken to sit at its trip
        point: the bisection closes on that level and prints a line saying
        so. A latch whose outputs were not measured still voids the run.
+   * - The known-answer test of the supply measurement (1 Mohm in place of
+       the macro) failed once the sleep bench took its new start state:
+       ngspice refused an ``.ic`` line that named the vref capacitor inside
+       the removed macro, and then the bench's own check voided the run,
+       because ready and match0 floated up to 0.23 V with no macro to hold
+       them.
+     - The test dropped only ``.ic`` lines that began with a macro node,
+       and left the outputs undriven.
+     - The test drops every macro node from each ``.ic`` and ``.nodeset``
+       line and holds the seventeen outputs low through 1 Mohm each, from no
+       supply of their own; it reads 1.32 uA again.
 
 
 4 Run times
@@ -320,11 +341,11 @@ The CPU minutes of one run, read from ``time``, were:
    * - function (whole macro, 39 cycles)
      - 196 ns
      - 25.4 to 27.6
-     - 50
+     - 35
    * - latency (whole macro, one run a temperature)
      - 21.2 ns
      - 8.4
-     - 25
+     - 15
    * - margin (two-row slice, one search run and six trip runs a sample)
      - 14.5 ns and 6 x 5 ns
      - 2.1 to 2.5
@@ -336,7 +357,7 @@ The CPU minutes of one run, read from ``time``, were:
    * - energy (whole macro, eight searches)
      - 46.2 ns
      - 10.1
-     - 30
+     - 20
    * - sleep (whole macro asleep)
      - 20.06 us
      - 3.0

@@ -21,7 +21,10 @@ the plan and was fixed there, or is listed as open in ``signoff/pending``.
 
 The table gives each failing case, its severity, the fix and the run or test
 that covers it. "Bench" names a deck in ``benches/``; its figures and the run
-that made them are in the README.
+that made them are in the README. The figures in the failing cases are those of
+the plan review: estimates from the plan's budgets and figures of schematic
+runs that were not kept and have no names; none is from a model or an
+extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +167,9 @@ that made them are in the README.
 
 The first landing was read as netlists and as waveforms, and each failing
 case was run again on the landed design. The table below gives each finding
-in the same form as section 2.
+in the same form as section 2. Its figures are from those runs, on the
+schematic; they were not kept and have no names. The figures of the fixed
+design are in the README (run CI 87c46da) and the design notes.
 
 .. list-table::
    :header-rows: 1
