@@ -389,3 +389,9 @@ start to end, and ended SIGNOFF OPEN with every failure on the open list
 (the six rows of parts not built yet). The five function runs started first
 and ran side by side for about 25 minutes; the other runs filled the
 other cores, and the energy run ended last.
+
+A second CI run (``.ci/run`` on a fresh clone of commit 5d6ce79, with the
+time-outs of the table above and the generators tidied so that every
+generated bench is unchanged, started 2026-12-26 00:28 UTC) took 2,559 s,
+43 minutes, and ended SIGNOFF OPEN with the same failures; its results table
+was identical, line for line, to that of run CI 87c46da.

@@ -56,7 +56,9 @@ commit 87c46da, started 2026-12-25 23:42 UTC on eight cores, which took 41
 minutes and ended `SIGNOFF OPEN` with every failure on the open list. The
 figures beside the rows (restore, R2 gap, shares of the cycle, VVDD, trip
 points) are read from the same run's logs. The same figures came from
-one-bench, one-corner runs of the same design (`s5_...` in the design notes).
+one-bench, one-corner runs of the same design (`s5_...` in the design notes),
+and run CI 5d6ce79 (`.ci/run` on a fresh clone of commit 5d6ce79, 43 minutes,
+`SIGNOFF OPEN`) wrote a results table identical to that of section 2.1.
 
 | Row (limit) | Figure | Corners | Run | Status |
 |---|---|---|---|---|
