@@ -21,7 +21,7 @@ export TMPDIR := /tmp
 
 .PHONY: all controller generate check-generated sim signoff test clean
 
-all: controller check-generated
+all: controller check-generated layout rules
 
 # -----------------------------------------------------------------------------
 # Controller netlist
@@ -55,6 +55,27 @@ check-generated: generate
 	  { echo "generated netlists or benches differ from their generators"; exit 1; }
 
 # -----------------------------------------------------------------------------
+# Drawn sense core
+# -----------------------------------------------------------------------------
+
+SENSE_GDS := build/layout/sense_pair.gds
+KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
+
+.PHONY: layout layout-png rules
+
+layout: $(SENSE_GDS)
+
+$(SENSE_GDS): layout/sense_pair.py
+	$(KLAYOUT) -zz -r layout/sense_pair.py
+
+# LU.b tie distance and wide-metal space, measured apart from the kit's deck
+rules: $(SENSE_GDS)
+	$(PYTHON) tools/rule_check.py $(SENSE_GDS) --cell sense_pair
+
+layout-png: $(SENSE_GDS)
+	$(PYTHON) tools/plot_layout.py $(SENSE_GDS) doc/sense_pair_layout.png
+
+# -----------------------------------------------------------------------------
 # Benches
 # -----------------------------------------------------------------------------
 
@@ -68,9 +89,17 @@ sim: controller
 signoff: all
 	signoff run $(CONFIG)
 
-# pytest is fetched on first use, so that a new checkout passes its tests
+# Crossings of the specification's ranges, outside all and CI
+CROSSING_CORES ?= 3
+
+.PHONY: crossings
+crossings: controller
+	signoff run crossings/crossings.toml -j $(CROSSING_CORES)
+
+# pytest and klayout are fetched on first use, so that a new checkout passes its tests
 test:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q klayout
 	$(PYTHON) -m pytest -q tests
 
 clean:

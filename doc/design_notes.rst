@@ -320,6 +320,96 @@ names were not recorded.
      - The test drops every macro node from each ``.ic`` and ``.nodeset``
        line and holds the seventeen outputs low through 1 Mohm each, from no
        supply of their own; it reads 1.32 uA again.
+   * - The first drawn sense core missed the regeneration row: 0.701 ns at
+       ss against at most 0.45 ns (tt 0.474 ns, ff 0.367 ns; 0.252 ns on the
+       schematic at ss), run ``signoff run signoff/sense_pair.toml`` of
+       2026-12-26 02:30 UTC. In the whole macro at ss, -40 C, the same core
+       let sae fall in about 1 ns and reset out and outb in about 1.5 ns, and
+       no match bit reached 0.9 VDD before the next edge (latency bench by
+       hand on a copy, 2026-12-26).
+     - A row-and-riser floorplan (40.0 um by 41.1 um) with wiring bands and
+       Metal4 risers across the whole cell put 18.6 fF of wiring on out0,
+       16.7 fF on outb0 and 36.3 fF on sae. The schematic of the core held
+       no estimate of its own wiring, so its 0.3 um gates were sized
+       without it.
+     - The core was placed again with the gate channel shared across the
+       well edge and one Metal3 segment a net a channel (second attempt,
+       below).
+   * - The second drawn core (38.0 um by 26.35 um) still missed the row:
+       0.601 ns at ss (tt 0.371 ns, ff 0.274 ns), and its trip point at ss
+       moved from 0.672 V to 0.799 V (``signoff sim signoff/sense_pair.toml
+       regen --corner ss``, 2026-12-26 03:25 UTC).
+     - The two latch sides saw unequal wiring (out0 10.69 fF against outb0
+       13.43 fF, la0 4.83 fF against lb0 3.34 fF), which sets a dynamic
+       offset, and out and outb still carried more wiring than devices while
+       the 0.3 um completion PMOS charged done. On the extracted netlist with
+       every wiring capacitor removed the core gave 0.677 V and 0.223 ns;
+       tripling the completion PMOS alone gave 0.462 ns, and upsizing or
+       shortening the latch devices gave 0.53 ns to 0.58 ns (hand edits of
+       the extracted ss netlist, outside the project).
+     - Third attempt: the completion PMOS xdpa and xdpb at 0.90 um, the
+       merged NAND devices split, and every channel track of the shorter of
+       out and outb, and of la and lb, lengthened to match the other. The
+       row reads tt 0.270 ns, ss 0.431 ns and ff 0.196 ns on the extracted
+       core (39.18 um by 26.35 um), with the trip point at ss 0.696 V
+       against 0.671 V on the schematic (``signoff run
+       signoff/sense_pair.toml --only drc,lvs,pex,spec``, 2026-12-26 03:00
+       UTC). out0 and outb0 carry 12.24 fF and 12.14 fF; the 25 mV left
+       comes from 1.11 fF between out0 and sb0 with no partner on the other
+       side.
+   * - The own measurement of LU.b and the wide-metal space could not be a
+       row of ``signoff/sense_pair.toml``: signoff voided its figures because
+       the command never read the simulated netlist.
+     - signoff holds every command bench to the netlist it simulates, and
+       this measurement reads only the GDS.
+     - ``make`` (target ``rules``, part of ``all``) runs
+       ``tools/rule_check.py`` on the drawn core and prints its figures in
+       every CI log. The kit's DRC deck, run by signoff's drc check, judges
+       LU.b and the Metal1 spacing rules on the same GDS.
+   * - Layout DRC on the way to a clean core: Metal1 minimum area (M1.d) on
+       the inner stack nodes of 0.3 um fingers, shapes off the 5 nm grid,
+       the ntap1 buried layer too close to the other well (NBL.d), and
+       overlapping Via2 cuts and notches (V2.a, V2.b, M2.b) where two pins of
+       one net met a track from both sides.
+     - The PCell's Metal1 strip on an unconnected stack node is below the
+       minimum area; device origins fell between grid points; ntap1 always
+       draws a buried layer; close pins each got their own via.
+     - Inner stack strips drawn 0.6 um tall, every coordinate and origin
+       snapped to 5 nm, the VVDD well extended 0.66 um past its tie row, and
+       one Via2 for each group of close pins joined on Metal2.
+   * - The layout script ended with exit status 0 after an error.
+     - ``raise SystemExit`` inside ``klayout -zz`` does not set the exit
+       status.
+     - The script raises ``RuntimeError``, which does.
+   * - Intermediate layouts of the third attempt showed how little wiring
+       moves the trip point: 2.33 fF from out0 to pren0 gave 0.896 V and
+       0.612 ns at ss, and out and outb of equal total length but unequal
+       length a channel (1.98 fF apart) gave 0.752 V. One version read
+       0.672 V at ss only because two imbalances of opposite sign cancelled.
+     - The latch decides from the first few tens of millivolts on out and
+       outb, so a femtofarad on one side acts as an offset of tens of
+       millivolts.
+     - Balance is judged net by net (out against outb, la against lb, each
+       within 0.3 fF), never from the trip point alone.
+   * - With the third drawn core in the whole macro, the latency row was
+       missed at ss: 4.77 ns at 85 C, and at -40 C no output settled before
+       the next edge; the function bench gave 50 wrong bits at ss and 15 at
+       sf, and the first search after wake missed 8 bits at ss (latency,
+       function and wake benches with the layout key set, on copies of the
+       tree, 2026-12-26 03:03 UTC).
+     - In the macro the latch of a matching line resolved 0.80 ns after sae
+       (0.32 ns on the schematic core): VVDD sits at about 1.03 V at ss,
+       -40 C, so out and outb hover near 0.5 V, where both cross-coupled
+       pairs are close to threshold, while each carries 12 fF of wiring and
+       4.35 fF between them. The output latch path (0.3 um set and reset
+       gates and latch devices, capn from a 0.3 um inverter) added 1.4 ns
+       from done to match against 0.77 ns on the schematic.
+     - Not mended in this release: the benches keep the schematic core.
+       Hand edits of the extracted netlist at ss, -40 C show the way: the
+       set and reset gates and capn inverter three to four times wider and
+       the output latch devices two to three times wider give 4.39 ns, and
+       halving the out-outb coupling as well gives 4.32 ns, while wider or
+       longer latch PMOS did not help (4.42 ns and 4.45 ns).
 
 
 4 Run times
@@ -342,10 +432,11 @@ The CPU minutes of one run, read from ``time``, were:
      - 196 ns
      - 25.4 to 27.6
      - 35
-   * - latency (whole macro, one run a temperature)
-     - 21.2 ns
-     - 8.4
-     - 15
+   * - latency (whole macro, one run a temperature; two searches since
+       2026-12-26, three before)
+     - 16.2 ns (21.2 ns before)
+     - 5.5 (8.4 before)
+     - 10
    * - margin (two-row slice, one search run and six trip runs a sample)
      - 14.5 ns and 6 x 5 ns
      - 2.1 to 2.5
@@ -371,6 +462,13 @@ The CPU minutes of one run, read from ``time``, were:
      - 1.6 to 1.7
      - 10
 
+The latency figure of the two-search bench is from ``signoff sim
+signoff/demkey.toml latency --corner ss --at temp=-40`` on 2026-12-26, with
+other runs sharing the cores (3.82 ns, as with three searches). The drawn
+core's configuration, ``signoff/sense_pair.toml``, takes about a minute and a
+half: DRC 14 s on one thread, LVS 2 s, extraction 2 s, and about 20 s for
+each regeneration run (tt, ss and ff), plus one LVS run for the layout fault.
+
 One CI run holds five function runs, two latency runs, 55 margin runs, five
 wake runs, one energy run, one sleep run, five powerup runs and the write runs
 (nominal at every corner and five samples at tt and sf): about 370 CPU
@@ -395,3 +493,177 @@ time-outs of the table above and the generators tidied so that every
 generated bench is unchanged, started 2026-12-26 00:28 UTC) took 2,559 s,
 43 minutes, and ended SIGNOFF OPEN with the same failures; its results table
 was identical, line for line, to that of run CI 87c46da.
+
+
+5 Crossings
+===========
+
+The shortest bench of each block was run once, outside CI, at corners where
+the specification's ranges cross. They are set in ``crossings/crossings.toml``
+and run by ``make crossings``, which is not part of ``all`` and lies outside
+``signoff/``, so CI does not run it. That configuration repeats the locked
+limits of the rows that its benches print, because including the limits file
+would add its five corners to the four below. The margin and write rows run
+without mismatch samples. Every corner takes ``vref`` = 0.8 V. The crossings
+are listed next.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - VDD
+     - Temperature
+     - Resistors, capacitors and HBT
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - fast_hot_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - slow_fast_passives
+     - ss
+     - 1.08 V
+     - -40 C
+     - bcs
+   * - fast_slow_passives
+     - ff
+     - 1.32 V
+     - 85 C
+     - wcs
+
+The benches were the margin bench (two-row slice with the controller, clock
+driver, header, input latches, search-line drivers, sense pair and cells),
+the write bench (write slice with decoder, word-line and bitline drivers and
+one full row), the wake bench (whole macro from the drained state) and the
+powerup bench (controller). The sleep bench was added at fast_hot_low alone,
+where the retained array leaks most at the low supply.
+
+Every block worked and every row was met at every crossing. The figures
+below are from run ``make crossings, 2026-12-26`` (started 02:04 UTC, on the
+netlists and benches of commit 4d53e01), all from the schematic with the
+schematic sense core. It ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (figure)
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - slow_fast_passives
+     - fast_slow_passives
+     - Met
+   * - margin_mismatch (``margin.mismatch_mv``)
+     - at least 150 mV
+     - 605.1
+     - 556.1
+     - 608.2
+     - 556.7
+     - yes
+   * - margin_match (``margin.match_mv``)
+     - at least 150 mV
+     - 402.9
+     - 480.1
+     - 399.8
+     - 713.3
+     - yes
+   * - wake (``wake.first_search_ns``)
+     - at most 20 ns
+     - 18.47
+     - 18.00
+     - 18.47
+     - 17.79
+     - yes
+   * - powerup_ready (``powerup.errors``)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - yes
+   * - write_mismatch (``write.errors``)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - yes
+   * - write_bitline_hold (``write.bitline_hold_ps``)
+     - at least 0 ps
+     - 907
+     - 628
+     - 907
+     - 444
+     - yes
+   * - sleep_current (``sleep.idd_ua``)
+     - at most 2 uA
+     - not run
+     - 0.736
+     - not run
+     - not run
+     - yes
+
+At fast_hot_low the matching lines stood at 1.077 V to 1.080 V at sense
+enable, against a 1.08 V supply, and the one-bit-mismatch lines at 41 mV, so
+the keeper held each line against the leakage of its sixteen cells. The sleep
+run there read 0.506 uA with the clock held and a VVDD drift of -0.71 mV.
+The powerup bench printed ``powerup_pulse_sleepq0 = 1`` at three crossings,
+which is the harmless power-up pulse of the gate-clock latch (section 3).
+
+Note that the passives crossings do not test the periphery against its
+wiring. The only kit passive in these benches is the ``cap_cmim`` on vref
+(slice and macro), and the estimated wire loads are plain capacitors that
+the corner does not move. slow_fast_passives therefore gave the match-line
+voltages of slow_cold within 0.04 mV and the same wake time within 0.2 ps.
+Its 3 mV of margin difference comes from the trip bisection, whose last step
+is 3.1 mV. The margin and wake benches were also run at the ff corner of the
+limits, which differs from fast_slow_passives only in its bcs passives
+(``signoff sim signoff/demkey.toml margin --corner ff --samples 0`` and the
+same for wake, 2026-12-26, on a copy of the same netlists). They gave
+556.664 mV, 713.335 mV and 17.791 ns, equal to fast_slow_passives within
+0.001 mV and 0.3 ps. slow_cold is the ss corner of the limits, repeated here
+as a crossing.
+
+The run used three simulations at a time (``-j 3``) beside other work on the
+eight cores. It took 12 minutes 50 seconds from start to end and 30.7 CPU
+minutes, read from ``time``. Each simulation is one thread, and its time from
+deck to last log line was as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - slow_cold
+     - fast_hot_low
+     - slow_fast_passives
+     - fast_slow_passives
+   * - margin
+     - 142 s
+     - 128 s
+     - 145 s
+     - 137 s
+   * - write
+     - 98 s
+     - 101 s
+     - 117 s
+     - 114 s
+   * - wake
+     - 175 s
+     - 163 s
+     - 175 s
+     - 163 s
+   * - powerup
+     - 11 s
+     - 11 s
+     - 10 s
+     - 14 s
+   * - sleep
+     - not run
+     - 228 s
+     - not run
+     - not run

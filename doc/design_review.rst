@@ -266,7 +266,10 @@ design are in the README (run CI 87c46da) and the design notes.
      - low
      - Circuit faults go into blocks that stay schematic, and sense-core
        slips into the layout script.
-     - planted faults (pending)
+     - planted faults ``sae_buffer_narrow`` (the sae buffer PMOS of
+       clock_driver at a tenth of its width, latency row) and
+       ``w2_finger_missing`` (one W2 gate left unconnected in the layout
+       script, LVS)
    * - L12
      - With se and we changing about 0.08 ns after the clk pin at fs, the
        search clock gate dropped a search that the capture flip-flop, which
@@ -280,5 +283,6 @@ design are in the README (run CI 87c46da) and the design notes.
    * - L13
      - ``make test`` stopped with "No module named pytest" on a new checkout.
      - low
-     - ``make test`` installs pytest when it is missing.
+     - ``make test`` installs pytest, and klayout for the layout
+       measurement tests, when they are missing.
      - a clean clone without pytest

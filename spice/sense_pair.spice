@@ -31,8 +31,8 @@ xra0     outb0   sae     vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.102
 xrb0     out0    sae     vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
 
 * completion and precharge gate
-xdpa0    done0   out0    vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xdpb0    done0   outb0   vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
+xdpa0    done0   out0    vvdd    vvdd sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u  $ done drives the pren NAND and its wire
+xdpb0    done0   outb0   vvdd    vvdd sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
 xdna0    done0   out0    dm0     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
 xdnb0    dm0     outb0   vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
 xppa0    pren0   done0   vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
@@ -91,8 +91,8 @@ xra1     outb1   sae     vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.102
 xrb1     out1    sae     vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
 
 * completion and precharge gate
-xdpa1    done1   out1    vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xdpb1    done1   outb1   vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
+xdpa1    done1   out1    vvdd    vvdd sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u  $ done drives the pren NAND and its wire
+xdpb1    done1   outb1   vvdd    vvdd sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
 xdna1    done1   out1    dm1     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
 xdnb1    dm1     outb1   vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
 xppa1    pren1   done1   vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u

@@ -131,7 +131,7 @@ def supply():
 # Latency
 # -----------------------------------------------------------------------------
 
-LATENCY_KEYS = ((BASE, 0x00FF), (BASE, 0xFF00), (BASE, 0x00FF))
+LATENCY_KEYS = ((BASE, 0x00FF), (BASE, 0xFF00))
 
 
 def sense_nodes():
@@ -144,7 +144,7 @@ def latency_bench():
     cycles += [ref.Pins(se=1, key=key, mask=mask, label="outputs rise and fall")
                for key, mask in LATENCY_KEYS]
     outcomes = run_awake(cycles, entries)
-    timed = (2, 3)
+    timed = (1, 2)
     stop = edge(len(cycles)) + 0.2
     measures = Measures("latency")
 

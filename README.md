@@ -18,9 +18,16 @@ fixed reference VREF, after the built-in-threshold comparator of Lecture 400,
 "Discrete-Time Comparators (Latches)", Fig. 8.5-6. Each line's precharge is
 released by the completion of its own latch.
 
-This release is a first cut: every block is transistors and the whole macro
-runs in ngspice with the synthesised controller. No block is drawn yet, so the
-latency and margin rows are met on the schematic sense core only.
+Every block is transistors and the whole macro runs in ngspice with the
+synthesised controller. The sense core of two match lines is drawn by
+`layout/sense_pair.py` from the kit's PCells. It is clean in DRC and LVS, and
+its regeneration row is met on the extracted netlist in
+`signoff/sense_pair.toml`. The whole-macro benches still simulate the
+schematic of the sense core, because with the extracted core the macro misses
+the latency row at the slow corner (design notes, section 3), so the latency
+and margin rows below are met on the schematic sense core only.
+
+![Drawn sense core, from tools/plot_layout.py](doc/sense_pair_layout.png)
 
 ## 1 Block diagram
 
@@ -166,7 +173,8 @@ The project needs the tools below on the path. The kit is read from
 | signoff   | the project's sign-off: runs the benches at their corners and holds each figure to its limit |
 | ngspice   | every bench, with the kit's OSDI device models                        |
 | yosys     | synthesis of the controller to `sg13g2_stdcell` (read_slang)           |
-| python3   | the netlist scripts in `tools/` and the tests (pytest)                 |
+| python3   | the netlist scripts in `tools/` and the tests (pytest, klayout)        |
+| klayout   | the layout script of the sense core, with the kit's PCells             |
 | make, git | the build and the check that generated files match their scripts      |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
@@ -188,8 +196,10 @@ make test
 
 `make sim` takes any bench of `signoff/demkey.toml` (function, latency, margin,
 wake, energy, sleep, powerup, write) and any corner (tt, ss, ff, sf, fs). `make` alone
-synthesises the controller, converts it to SPICE under `build/` and checks that
-every generated netlist and bench equals what its script writes now. The
+synthesises the controller, converts it to SPICE under `build/`, checks that
+every generated netlist and bench equals what its script writes now, draws the
+sense core into `build/layout/sense_pair.gds` and prints its LU.b tie distance
+and wide-metal spacing figures (`tools/rule_check.py`). The
 whole sign-off, as CI runs it, is `.ci/run`.
 
 ## 6 Files
@@ -203,8 +213,10 @@ The folders hold the following.
 | syn/       | the Yosys script                                                      |
 | benches/   | the sign-off benches; `benches/blocks/` holds the block benches used for sizing |
 | tools/     | netlist and bench generators, the controller netlist converter, the cycle reference model |
-| tests/     | pytest tests of the measurement and the converter; inputs in `tests/cases/` |
-| signoff/   | sign-off configuration, the copy of the locked limits and the open list |
+| tests/     | pytest tests of the measurements and the converter; inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| layout/    | the layout script of the sense core                                   |
+| crossings/ | the configuration of the crossing runs (`make crossings`), outside CI  |
+| signoff/   | sign-off configurations, the copy of the locked limits and the open list |
 | doc/       | design notes with every design failure, and the review table          |
 
 The generated files start with a comment that names their script, and `make`
