@@ -407,9 +407,11 @@ names were not recorded.
      - Not mended in this release: the benches keep the schematic core.
        Hand edits of the extracted netlist at ss, -40 C show the way: the
        set and reset gates and capn inverter three to four times wider and
-       the output latch devices two to three times wider give 4.39 ns, and
-       halving the out-outb coupling as well gives 4.32 ns, while wider or
-       longer latch PMOS did not help (4.42 ns and 4.45 ns).
+       the output latch devices two to three times wider give 4.39 ns (and
+       4.39 ns at 85 C), and halving the out-outb coupling as well gives
+       4.32 ns, while wider or longer latch PMOS did not help (4.42 ns and
+       4.45 ns). That leaves about 0.1 ns to the limit, too little to land
+       without the sense core redrawn around a smaller latch.
 
 
 4 Run times
@@ -494,6 +496,14 @@ generated bench is unchanged, started 2026-12-26 00:28 UTC) took 2,559 s,
 43 minutes, and ended SIGNOFF OPEN with the same failures; its results table
 was identical, line for line, to that of run CI 87c46da.
 
+The CI run of the drawn sense core (``.ci/run`` on a clean clone of commit
+bd6af20, eight cores, started 2026-12-26 03:36 UTC, run CI bd6af20) took
+2,834 s, 47 minutes, from start to end. It ran the whole-macro benches, the
+latency fault at both temperatures (287 s) and ``signoff/sense_pair.toml``
+(about a minute, with its layout fault in 4 s). ``signoff/demkey.toml`` ended
+SIGNOFF OPEN with every failure on the open list, and
+``signoff/sense_pair.toml`` ended SIGNOFF PASS.
+
 
 5 Crossings
 ===========
@@ -546,7 +556,9 @@ where the retained array leaks most at the low supply.
 Every block worked and every row was met at every crossing. The figures
 below are from run ``make crossings, 2026-12-26`` (started 02:04 UTC, on the
 netlists and benches of commit 4d53e01), all from the schematic with the
-schematic sense core. It ended SIGNOFF PASS.
+schematic sense core. It ended SIGNOFF PASS. The completion gate of the
+sense core was widened after this run (section 3), and the crossings were not
+run again since.
 
 .. list-table::
    :header-rows: 1

@@ -246,10 +246,12 @@ design are in the README (run CI 87c46da) and the design notes.
      - medium
      - 25 minutes for a function run, 2.5 minutes for a margin sample, 7
        minutes for energy, 5 minutes for every other run. At reltol 1e-4
-       (L1) three runs are over their budget: function 25.4 to 27.6
-       minutes, latency 8.4 and energy 10.1; the margin sample (2.1 to 2.5),
-       wake, sleep, powerup and write runs are within theirs, and the whole
-       CI run took 41 minutes against 60.
+       (L1) two runs are over their budget: function 25.4 to 27.6 minutes
+       and energy 10.1; the latency bench takes 5.5 minutes with two
+       searches (8.4 with three), the margin sample (2.1 to 2.5), wake,
+       sleep, powerup and write runs are within theirs, and the whole CI
+       run, with both planted faults and the drawn core's configuration,
+       took 47 minutes against 60 (run CI bd6af20).
      - per-bench CPU minutes and the CI wall time in the design notes
    * - L10
      - A start with the header on begins with VVDD charged, so the wake row
