@@ -377,6 +377,13 @@ names were not recorded.
      - Inner stack strips drawn 0.6 um tall, every coordinate and origin
        snapped to 5 nm, the VVDD well extended 0.66 um past its tie row, and
        one Via2 for each group of close pins joined on Metal2.
+   * - A first test of the rule measurement expected -0.10 um of margin and
+       read -0.37 um, and a folder given as the GDS was reported as a
+       missing file.
+     - The test's 0.23 um neighbour ran 11 um, so the 10 um rule (0.60 um)
+       applied as well, and the script tested only for existence.
+     - The neighbour's run was cut to 2 um, and the script reports "not a
+       file" for anything but a regular file.
    * - The layout script ended with exit status 0 after an error.
      - ``raise SystemExit`` inside ``klayout -zz`` does not set the exit
        status.
@@ -405,7 +412,8 @@ names were not recorded.
        gates and latch devices, capn from a 0.3 um inverter) added 1.4 ns
        from done to match against 0.77 ns on the schematic.
      - Not mended in this release: the benches keep the schematic core.
-       Hand edits of the extracted netlist at ss, -40 C show the way: the
+       Hand edits of the extracted netlist at ss, -40 C (latency runs of
+       2026-12-26 03:10 to 03:35 UTC, outside the project) show the way: the
        set and reset gates and capn inverter three to four times wider and
        the output latch devices two to three times wider give 4.39 ns (and
        4.39 ns at 85 C), and halving the out-outb coupling as well gives
