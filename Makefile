@@ -21,7 +21,7 @@ export TMPDIR := /tmp
 
 .PHONY: all controller generate check-generated sim signoff test clean
 
-all: controller check-generated layout rules
+all: controller icarus-cells check-generated layout rules
 
 # -----------------------------------------------------------------------------
 # Controller netlist
@@ -36,6 +36,21 @@ $(CONTROLLER_V): rtl/demkey_controller.sv syn/synth.tcl
 $(CONTROLLER_SPICE): $(CONTROLLER_V) tools/netlist_to_spice.py
 	$(PYTHON) tools/netlist_to_spice.py $(CONTROLLER_V) \
 	  --cells $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice -o $@
+
+# -----------------------------------------------------------------------------
+# Cell models for Icarus
+# -----------------------------------------------------------------------------
+
+# Icarus refuses the kit's specify blocks (ifnone on edge paths), so the
+# simulations read a copy without them, with zero-delay cells.
+CELL_MODELS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+ICARUS_CELLS := build/icarus/sg13g2_stdcell.v
+
+.PHONY: icarus-cells
+icarus-cells: $(ICARUS_CELLS)
+
+$(ICARUS_CELLS): tools/strip_specify.py
+	$(PYTHON) tools/strip_specify.py $(CELL_MODELS)/sg13g2_udp.v $(CELL_MODELS)/sg13g2_stdcell.v -o $@
 
 # -----------------------------------------------------------------------------
 # Generated netlists and benches
