@@ -103,31 +103,31 @@ ROW_N = [
     ("xnb", "nmos", 0.60, 0.40, ["out#", "lb#"], ["outb#"]),
     ("xnb", "nmos", 0.60, 0.40, ["lb#", "out#"], ["outb#"]),
     ("xna", "nmos", 0.60, 0.40, ["outb#", "la#"], ["out#"]),
-    ("xsrn", "nmos", 2.70, 0.13,
+    ("xsrn", "nmos", 8.10, 0.13,
      ["q#", "vss", "q#", "vss", "qb#", "vss", "reset#", "vss", "set#", "vss"],
      ["qb#", "reset#", "clamp", "q#", "set#", "capn", "out#", "capn", "outb#"]),
-    ("xon", "nmos", 1.00, 0.13, ["vss", "match#", "vss"], ["qb#", "clamp"]),
+    ("xon", "nmos", 2.00, 0.13, ["vss", "match#", "vss"], ["qb#", "clamp"]),
 ]
 
 # PMOS on VVDD, latch quad BAAB beside its reset pair. The reset pair puts
 # outb on its inner drain, so out and outb run equally far over this row.
 ROW_P = [
     ("xpp", "pmos", 0.60, 0.13, ["vvdd", "pren#", "vvdd"], ["done#", "sae"]),
-    ("xdp", "pmos", 1.80, 0.13, ["vvdd", "done#", "vvdd"], ["out#", "outb#"]),
+    ("xdp", "pmos", 2.40, 0.13, ["vvdd", "done#", "vvdd"], ["out#", "outb#"]),
     ("xr", "pmos", 0.60, 0.13, ["out#", "vvdd", "outb#"], ["sae", "sae"]),
     ("xp", "pmos", 2.40, 0.13, ["out#", "vvdd", "outb#", "vvdd", "out#"], ["outb#", "out#", "out#", "outb#"]),
-    ("xsrp", "pmos", 1.20, 0.13, ["reset#", None, "vvdd", None, "set#"], ["out#", "capn", "capn", "outb#"]),
-    ("xbqp", "pmos", 1.50, 0.13, ["q#", None, None, "vvdd", None, "qb#"], ["qb#", "reset#", "clamp", "set#", "q#"]),
+    ("xsrp", "pmos", 3.60, 0.13, ["reset#", None, "vvdd", None, "set#"], ["out#", "capn", "capn", "outb#"]),
+    ("xbqp", "pmos", 7.50, 0.13, ["q#", None, None, "vvdd", None, "qb#"], ["qb#", "reset#", "clamp", "set#", "q#"]),
     ("xpre", "pmos", 0.60, 0.13, ["ml#", "vvdd"], ["pren#"]),
     ("xkeep", "pmos", 0.15, 1.00, ["vvdd", "ml#"], ["vss"]),
 ]
 
 # PMOS on VDD
-OUTPUT_GATE = ("xop", "pmos", 2.00, 0.13, ["vdd", None, "match#"], ["clamp", "qb#"])
+OUTPUT_GATE = ("xop", "pmos", 3.00, 0.13, ["vdd", None, "match#"], ["clamp", "qb#"])
 
 # capture inverter, shared by both lines on the centre line
-CAPTURE_N = ("xcapn", "nmos", 0.30, 0.13, ["vss", "capn"], ["capture"])
-CAPTURE_P = ("xcapp", "pmos", 0.30, 0.13, ["vvdd", "capn"], ["capture"])
+CAPTURE_N = ("xcapn", "nmos", 1.20, 0.13, ["vss", "capn"], ["capture"])
+CAPTURE_P = ("xcapp", "pmos", 0.90, 0.13, ["vvdd", "capn"], ["capture"])
 
 CHANNELS = ["gate_n1", "mid", "shared", "diff_p", "gate_o", "diff_o"]
 

@@ -5,8 +5,8 @@
 .subckt sense_pair ml0 ml1 vref sae capture clamp match0 match1 vvdd vdd vss
 
 * capture inversion
-xcapp    capn    capture vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xcapn    capn    capture vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
+xcapp    capn    capture vvdd    vvdd sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xcapn    capn    capture vss     vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 ad=0.4080p as=0.4080p pd=3.08u ps=3.08u  $ capn falls into eight 0.9 um gates and its wire
 
 * =============================================================================
 * line 0
@@ -31,8 +31,8 @@ xra0     outb0   sae     vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.102
 xrb0     out0    sae     vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
 
 * completion and precharge gate
-xdpa0    done0   out0    vvdd    vvdd sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u  $ done drives the pren NAND and its wire
-xdpb0    done0   outb0   vvdd    vvdd sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xdpa0    done0   out0    vvdd    vvdd sg13_lv_pmos w=1.20u l=0.13u ng=1 ad=0.4080p as=0.4080p pd=3.08u ps=3.08u  $ done drives the pren NAND and its wire
+xdpb0    done0   outb0   vvdd    vvdd sg13_lv_pmos w=1.20u l=0.13u ng=1 ad=0.4080p as=0.4080p pd=3.08u ps=3.08u
 xdna0    done0   out0    dm0     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
 xdnb0    dm0     outb0   vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
 xppa0    pren0   done0   vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
@@ -41,32 +41,32 @@ xpna0    pren0   done0   pm0     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102
 xpnb0    pm0     sae     vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
 
 * set and reset while capture is high
-xspa0    sm0     capn    vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xspb0    set0    outb0   sm0     vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xsna0    set0    outb0   vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xsnb0    set0    capn    vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xrpa0    rm0     capn    vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xrpb0    reset0  out0    rm0     vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xrna0    reset0  out0    vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xrnb0    reset0  capn    vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
+xspa0    sm0     capn    vvdd    vvdd sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u  $ set and reset gates sized against the wiring of the drawn core
+xspb0    set0    outb0   sm0     vvdd sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xsna0    set0    outb0   vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xsnb0    set0    capn    vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xrpa0    rm0     capn    vvdd    vvdd sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xrpb0    reset0  out0    rm0     vvdd sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xrna0    reset0  out0    vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xrnb0    reset0  capn    vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
 
 * output latch, cleared by clamp
-xqpa0    qm0     clamp   vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xqpb0    qn0     reset0  qm0     vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xqpc0    q0      qb0     qn0     vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xqna0    q0      clamp   vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xqnb0    q0      reset0  vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xqnc0    q0      qb0     vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xbpa0    bm0     set0    vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xbpb0    qb0     q0      bm0     vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xbna0    qb0     set0    vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xbnb0    qb0     q0      vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
+xqpa0    qm0     clamp   vvdd    vvdd sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u  $ finger width shared with the qb stack in the drawn row
+xqpb0    qn0     reset0  qm0     vvdd sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u
+xqpc0    q0      qb0     qn0     vvdd sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u
+xqna0    q0      clamp   vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xqnb0    q0      reset0  vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xqnc0    q0      qb0     vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xbpa0    bm0     set0    vvdd    vvdd sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u  $ a falling match waits on this stack
+xbpb0    qb0     q0      bm0     vvdd sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u
+xbna0    qb0     set0    vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xbnb0    qb0     q0      vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
 
 * output gate on vdd
-xopa0    om0     clamp   vdd     vdd  sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.3400p as=0.3400p pd=2.68u ps=2.68u  $ clamp device at the rail, off in sleep
-xopb0    match0  qb0     om0     vdd  sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.3400p as=0.3400p pd=2.68u ps=2.68u
-xona0    match0  qb0     vss     vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 ad=0.1700p as=0.1700p pd=1.68u ps=1.68u
-xonb0    match0  clamp   vss     vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 ad=0.1700p as=0.1700p pd=1.68u ps=1.68u
+xopa0    om0     clamp   vdd     vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u  $ clamp device at the rail, off in sleep
+xopb0    match0  qb0     om0     vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u
+xona0    match0  qb0     vss     vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=0.3400p as=0.3400p pd=2.68u ps=2.68u  $ falling match into a gate and 10 fF
+xonb0    match0  clamp   vss     vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=0.3400p as=0.3400p pd=2.68u ps=2.68u
 
 * =============================================================================
 * line 1
@@ -91,8 +91,8 @@ xra1     outb1   sae     vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.102
 xrb1     out1    sae     vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
 
 * completion and precharge gate
-xdpa1    done1   out1    vvdd    vvdd sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u  $ done drives the pren NAND and its wire
-xdpb1    done1   outb1   vvdd    vvdd sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xdpa1    done1   out1    vvdd    vvdd sg13_lv_pmos w=1.20u l=0.13u ng=1 ad=0.4080p as=0.4080p pd=3.08u ps=3.08u  $ done drives the pren NAND and its wire
+xdpb1    done1   outb1   vvdd    vvdd sg13_lv_pmos w=1.20u l=0.13u ng=1 ad=0.4080p as=0.4080p pd=3.08u ps=3.08u
 xdna1    done1   out1    dm1     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
 xdnb1    dm1     outb1   vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
 xppa1    pren1   done1   vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
@@ -101,31 +101,31 @@ xpna1    pren1   done1   pm1     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102
 xpnb1    pm1     sae     vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
 
 * set and reset while capture is high
-xspa1    sm1     capn    vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xspb1    set1    outb1   sm1     vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xsna1    set1    outb1   vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xsnb1    set1    capn    vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xrpa1    rm1     capn    vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xrpb1    reset1  out1    rm1     vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xrna1    reset1  out1    vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xrnb1    reset1  capn    vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
+xspa1    sm1     capn    vvdd    vvdd sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u  $ set and reset gates sized against the wiring of the drawn core
+xspb1    set1    outb1   sm1     vvdd sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xsna1    set1    outb1   vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xsnb1    set1    capn    vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xrpa1    rm1     capn    vvdd    vvdd sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xrpb1    reset1  out1    rm1     vvdd sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xrna1    reset1  out1    vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xrnb1    reset1  capn    vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
 
 * output latch, cleared by clamp
-xqpa1    qm1     clamp   vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xqpb1    qn1     reset1  qm1     vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xqpc1    q1      qb1     qn1     vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xqna1    q1      clamp   vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xqnb1    q1      reset1  vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xqnc1    q1      qb1     vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xbpa1    bm1     set1    vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xbpb1    qb1     q1      bm1     vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xbna1    qb1     set1    vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
-xbnb1    qb1     q1      vss     vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
+xqpa1    qm1     clamp   vvdd    vvdd sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u  $ finger width shared with the qb stack in the drawn row
+xqpb1    qn1     reset1  qm1     vvdd sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u
+xqpc1    q1      qb1     qn1     vvdd sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u
+xqna1    q1      clamp   vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xqnb1    q1      reset1  vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xqnc1    q1      qb1     vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xbpa1    bm1     set1    vvdd    vvdd sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u  $ a falling match waits on this stack
+xbpb1    qb1     q1      bm1     vvdd sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u
+xbna1    qb1     set1    vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
+xbnb1    qb1     q1      vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
 
 * output gate on vdd
-xopa1    om1     clamp   vdd     vdd  sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.3400p as=0.3400p pd=2.68u ps=2.68u  $ clamp device at the rail, off in sleep
-xopb1    match1  qb1     om1     vdd  sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.3400p as=0.3400p pd=2.68u ps=2.68u
-xona1    match1  qb1     vss     vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 ad=0.1700p as=0.1700p pd=1.68u ps=1.68u
-xonb1    match1  clamp   vss     vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 ad=0.1700p as=0.1700p pd=1.68u ps=1.68u
+xopa1    om1     clamp   vdd     vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u  $ clamp device at the rail, off in sleep
+xopb1    match1  qb1     om1     vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u
+xona1    match1  qb1     vss     vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=0.3400p as=0.3400p pd=2.68u ps=2.68u  $ falling match into a gate and 10 fF
+xonb1    match1  clamp   vss     vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=0.3400p as=0.3400p pd=2.68u ps=2.68u
 
 .ends sense_pair
