@@ -109,9 +109,9 @@ leaks 1.2 nA, so the 256 cells draw 0.62 uA, inside the array's share of
 3 Design failures
 =================
 
-Each failure met while building the first cut is listed with its cause and fix.
-Every figure in the table is from the schematic; none is from a model or an
-extracted layout. Rows that name a run give it as ``sN_BENCH_CORNER`` (a
+Each failure met while building the design is listed with its cause and fix.
+Figures are from the schematic unless a row names the drawn or extracted
+sense core or the model. Rows that name a run give it as ``sN_BENCH_CORNER`` (a
 ``signoff sim`` run; ``s5`` runs are described in section 4). Rows of the
 first cut that name no run come from the block benches in
 ``benches/blocks/`` or from whole-macro runs that were not kept and whose
@@ -411,7 +411,7 @@ names were not recorded.
        4.35 fF between them. The output latch path (0.3 um set and reset
        gates and latch devices, capn from a 0.3 um inverter) added 1.4 ns
        from done to match against 0.77 ns on the schematic.
-     - Not mended in this release: the benches keep the schematic core.
+     - Not mended at that point: the benches kept the schematic core.
        Hand edits of the extracted netlist at ss, -40 C (latency runs of
        2026-12-26 03:10 to 03:35 UTC, outside the project) show the way: the
        set and reset gates and capn inverter three to four times wider and
@@ -420,6 +420,41 @@ names were not recorded.
        4.32 ns, while wider or longer latch PMOS did not help (4.42 ns and
        4.45 ns). That leaves about 0.1 ns to the limit, too little to land
        without the sense core redrawn around a smaller latch.
+   * - Second attempt at the macro latency with the drawn core: the set and
+       reset gates, the output latch and the capture inverter at 0.9 um to
+       1.2 um in schematic and layout gave 4.520 ns at ss, -40 C and
+       4.515 ns at 85 C, still over 4.5 ns (latency bench with the layout
+       key, copies of the tree, 2026-12-26 05:20 UTC).
+     - A deck of the extracted core alone at ss, -40 C with VVDD at 1.03 V
+       showed a falling match taking 0.93 ns from done, against 0.52 ns for
+       a rising one: reset pulls q low, then qb rises through a stack of two
+       0.9 um PMOS, then a 0.5 um NMOS pulls match down into its load.
+     - Third attempt, two rows below.
+   * - Two ways of shortening the falling output in the drawn core missed
+       the regeneration row: the cross-coupled NMOS at L = 0.13 um gave
+       0.521 ns at ss, and an inverter on reset with a PMOS that lifts qb at
+       once gave 0.495 ns and 0.505 ns, with the trip point at ss moving to
+       0.654 V and 0.785 V (``signoff run signoff/sense_pair.toml``,
+       2026-12-26 05:25 to 05:33 UTC).
+     - Each added or shortened device moved the channel track assignment of
+       the layout script, and the new routing loaded out0 with 14.06 fF
+       against 13.16 fF on outb0, or la0 with 5.10 fF against 3.82 fF on
+       lb0.
+     - Both were dropped. Only finger widths change in the third attempt,
+       so that every track stays where it was.
+   * - Third attempt, met: the qb and q stacks of the output latch at
+       1.5 um, the output gate at 1.0 um (NMOS) and 1.5 um (PMOS), and the
+       completion PMOS at 1.2 um, which wins back the regeneration time that
+       the taller PMOS row costs. The macro latency with the extracted core
+       is 4.393 ns at ss, -40 C and 4.287 ns at 85 C (latency bench with the
+       layout key, 2026-12-26 05:37 UTC), and the regeneration row reads
+       0.431 ns at ss, 0.273 ns at tt and 0.197 ns at ff with the trip point
+       at ss at 0.696 V (``signoff run signoff/sense_pair.toml``, same
+       time). out0 and outb0 carry 12.57 fF and 12.47 fF of wiring.
+     - Wider fingers make the core 27.33 um tall (26.35 um before) at the
+       same width of 39.18 um.
+     - ``signoff/demkey.toml`` gives sense_pair its layout key, so every
+       bench simulates the extracted core.
 
 
 4 Run times
