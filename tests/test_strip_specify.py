@@ -55,3 +55,24 @@ def test_missing_model_file_fails(tmp_path):
     assert result.returncode != 0
     assert "not a file" in result.stderr
     assert not (tmp_path / "out.v").exists()
+
+
+FLOP = """module flop (Q, CLK, D);
+	output Q;
+	input CLK, D;
+	reg notifier;
+	wire delayed_D, delayed_CLK;
+	ihp_dff (Q, notifier, delayed_CLK, delayed_D);
+	specify
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D);
+	endspecify
+endmodule
+"""
+
+
+def test_delayed_nets_tied_to_their_pins():
+    text, blocks = strip_specify(FLOP)
+    assert blocks == 1
+    assert "\tassign delayed_D = D;\n" in text
+    assert "\tassign delayed_CLK = CLK;\n" in text
+    assert "assign delayed_Q" not in text

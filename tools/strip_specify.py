@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 SPECIFY = re.compile(r"^\s*specify\b")
+DELAYED = re.compile(r"^(\s*)wire\s+(delayed_\w+(?:\s*,\s*delayed_\w+)*)\s*;")
 ENDSPECIFY = re.compile(r"^\s*endspecify\b")
 
 
@@ -29,6 +30,13 @@ def strip_specify(text, source="input"):
                 inside = number
                 continue
             kept.append(line)
+            # The timing checks were the only drivers of the delayed_ nets, so
+            # each is tied to its own pin or the cell's state never leaves x.
+            declared = DELAYED.match(line)
+            if declared:
+                indent = declared.group(1)
+                for name in re.split(r"\s*,\s*", declared.group(2)):
+                    kept.append(f"{indent}assign {name} = {name[len('delayed_'):]};\n")
         else:
             if SPECIFY.match(line):
                 raise StripError(f"{source}:{number}: specify inside the block opened at line {inside}")
