@@ -53,6 +53,21 @@ $(ICARUS_CELLS): tools/strip_specify.py
 	$(PYTHON) tools/strip_specify.py $(CELL_MODELS)/sg13g2_udp.v $(CELL_MODELS)/sg13g2_stdcell.v -o $@
 
 # -----------------------------------------------------------------------------
+# Timed model
+# -----------------------------------------------------------------------------
+
+# The committed parameter set, for simulations that name no corner, comes from
+# one tt run of the model bench; MODEL_RUN names that run in its first line.
+MODEL_RUN    ?= signoff sim of the model bench at tt
+MODEL_TIMING := model/demkey_timing.svh
+
+.PHONY: model-timing
+model-timing: controller icarus-cells
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) tools/model_bench.py --run "$(MODEL_RUN)" \
+	  --keep build/signoff/demkey.sim.model/spec/model/tt/demkey_timing.svh $(MODEL_TIMING)
+
+# -----------------------------------------------------------------------------
 # Generated netlists and benches
 # -----------------------------------------------------------------------------
 

@@ -1,0 +1,637 @@
+#!/usr/bin/env python3
+# =============================================================================
+# model_bench.py     Block runs, timed model and transistor reference
+# =============================================================================
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from model_measure import (MeasureError, charge, crossing, delay, printed_figures,  # noqa: E402
+                           read_waveforms, signal, worst_error_pct)
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / \
+    "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+CONTROLLER = ROOT / "build" / "controller" / "demkey_controller.spice"
+ICARUS_CELLS = ROOT / "build" / "icarus" / "sg13g2_stdcell.v"
+LATENCY_DECK = ROOT / "benches" / "latency.sp"
+
+PERIOD = 5.0e-9
+RISE = [1.0e-9 + k * PERIOD for k in range(5)]          # clock source, 50 % points
+EDGE = 0.1e-9
+PIN_DELAY = 0.2e-9
+PIN_EDGE = 0.08e-9
+SIM_SECONDS = 600
+
+
+class BenchError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Deck parts
+# -----------------------------------------------------------------------------
+
+def ns(seconds):
+    return f"{seconds * 1e9:.3f}n"
+
+
+def falls():
+    """Falling edges of the bench clock: one before E0, then one in each cycle."""
+    return [RISE[0] - 0.5e-9] + [rise + PERIOD / 2 for rise in RISE[:-1]]
+
+
+def clock_source():
+    """Bench clock from high, with its rising 50 % points at the RISE times."""
+    points = [(0.0, 1)]
+    for fall, rise in zip(falls(), RISE):
+        points += [(fall - EDGE / 2, 1), (fall + EDGE / 2, 0),
+                   (rise - EDGE / 2, 0), (rise + EDGE / 2, 1)]
+    text = " ".join(f"{ns(t)} {'{vdd}' if v else '0'}" for t, v in points)
+    return [f"vclk ck_src 0 pwl({text})",
+            "rclk ck_src ck_in 1k",
+            "xclkpin clk ck_in vddb 0 sg13g2_buf_8"]
+
+
+def pin_source(name, levels, node=None):
+    """levels[k] is the pin value after clock source edge k, launched PIN_DELAY later."""
+    node = node or name
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            at = RISE[k - 1] + PIN_DELAY
+            points += [(at, levels[k - 1]), (at + PIN_EDGE, levels[k])]
+    text = " ".join(f"{ns(t)} {'{vdd}' if v else '0'}" for t, v in points)
+    return [f"vp_{name} p_{name} 0 pwl({text})", f"rp_{name} p_{name} {node} 1k"]
+
+
+def latched_source(name, levels):
+    """levels[k] is the value searched at edge k, as the input latch hands it on
+    in the low phase before that edge."""
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            at = falls()[k] + 0.5e-9
+            points += [(at, levels[k - 1]), (at + PIN_EDGE, levels[k])]
+    text = " ".join(f"{ns(t)} {'{vdd}' if v else '0'}" for t, v in points)
+    return [f"vp_{name} p_{name} 0 pwl({text})", f"rp_{name} p_{name} {name} 1k"]
+
+
+def device(name, kind, drain, gate, source, width, length=0.13):
+    bulk = "0" if kind == "nmos" else source
+    area = width * 0.34
+    perimeter = 2 * width + 0.68
+    return (f"{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={width:.2f}u l={length:.2f}u "
+            f"ng=1 ad={area:.3f}p as={area:.3f}p pd={perimeter:.2f}u ps={perimeter:.2f}u")
+
+
+def gate_load(prefix, net, supply, nmos, pmos, count, wire):
+    """count copies of an input of nmos and pmos gate width, and wire in fF."""
+    out = []
+    for index in range(count):
+        if nmos:
+            out.append(device(f"x{prefix}n{index}", "nmos", "0", net, "0", nmos))
+        if pmos:
+            out.append(device(f"x{prefix}p{index}", "pmos", supply, net, supply, pmos))
+    if wire:
+        out.append(f"cwire_{prefix} {net} 0 {wire}f")
+    return out
+
+
+def search_column(prefix, sl, slb, rows):
+    """Compare stacks of the rows that are not simulated, as search-line load."""
+    return [f"x{prefix}{row} {sl} {slb} ml{prefix}{row} 0 tcam_loadcell" for row in range(rows)] + \
+           [f"c{prefix}{row} ml{prefix}{row} 0 12.8f" for row in range(rows)]
+
+
+def stored_row(row, ml, word, sl0, slb0, supply="vdd"):
+    """One entry of 16 cells; column 0 has its own search lines, the others are idle."""
+    out = []
+    for column in range(16):
+        sl = sl0 if column == 0 else "0"
+        slb = slb0 if column == 0 else "0"
+        out.append(f"xr{row}c{column} {ml} {sl} {slb} 0 0 0 0 0 {supply} 0 tcam_cell")
+    for column, bit in enumerate(word):
+        d0, d1 = {"0": (1, 0), "1": (0, 1), "x": (0, 0)}[bit]
+        cell = f"xr{row}c{column}"
+        out.append(f".ic v({cell}.d0)={'{vdd}' if d0 else 0} v({cell}.d0b)={0 if d0 else '{vdd}'} "
+                   f"v({cell}.d1)={'{vdd}' if d1 else 0} v({cell}.d1b)={0 if d1 else '{vdd}'}")
+    return out
+
+
+SAE_LOAD = dict(nmos=3.30, pmos=0.90)      # sae gates of one sense line
+CAPTURE_LOAD = dict(nmos=0.30, pmos=0.30)  # capn inverter of one sense pair
+CLAMP_LOAD = dict(nmos=0.80, pmos=1.30)    # output latch and output gate of one line
+SP_LOAD = dict(nmos=2.00, pmos=1.00)       # sp gates of one search-line driver
+
+
+def controller_ic():
+    """The controller awake and ready with no search pending, as the latency bench starts it."""
+    if not LATENCY_DECK.is_file():
+        raise BenchError(f"{LATENCY_DECK}: missing")
+    lines = []
+    for line in LATENCY_DECK.read_text().splitlines():
+        if line.startswith(".ic v(xdut.xctrl") or line.startswith(".ic v(xdut.xhdr"):
+            if "xhdr" in line:
+                continue
+            text = line.replace("xdut.xctrl.", "xctrl.").replace("xdut.", "")
+            lines.append(text)
+    if len(lines) < 10:
+        raise BenchError(f"{LATENCY_DECK}: controller initial conditions not found")
+    return lines
+
+
+def kit_cells(netlist):
+    """Kit standard cells that the signoff netlist does not define already."""
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), flags=re.M | re.I))
+    out, keep = [], False
+    for line in KIT_CELLS.read_text().splitlines():
+        match = re.match(r"^\.subckt\s+(\S+)", line, flags=re.I)
+        if match:
+            keep = match.group(1) not in defined
+        if keep:
+            out.append(line)
+        if re.match(r"^\.ends", line, flags=re.I):
+            keep = False
+    return out
+
+
+def deck_head(title, env):
+    return [title, f".include {env['header']}", f".include {env['netlist']}",
+            f".include {env['dir']}/kit_cells.spice",
+            f".include {ROOT}/spice/tcam_loadrow.spice", ""]
+
+
+def deck_tail(stop, signals, name):
+    return ["", f".tran 2p {ns(stop)} 0 20p", ".control", "run",
+            "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {name}.dat {' '.join(signals)}", "quit", ".endc", ".end"]
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def clock_deck(env, chained=False):
+    """Controller and clock driver from the clk pin; chained adds the search path."""
+    out = deck_head("Demkey model bench, " + ("search path" if chained else "clock path"), env)
+    if not chained:
+        out = [line for line in out if "tcam_loadrow" not in line]
+    out += ["vdd vdd 0 {vdd}", "vvdd vvdd 0 {vdd}", "vbench vddb 0 {vdd}",
+            "vvref vref_src 0 {vref}", "rvref vref_src vref 1k", ""]
+    out += clock_source()
+    # E0 idle, E1 search, E2 search or idle, E3 write
+    out += pin_source("se", [0, 1, 1 if chained else 0, 0, 0])
+    out += pin_source("we", [0, 0, 0, 1, 0])
+    out += pin_source("sleep", [0, 0, 0, 0, 0])
+    out += ["",
+            "xctrl clk se we sleep header_on ready sp wp capture clamp awake vdd 0 demkey_controller",
+            "xclkdrv clk awake sp wp sae len blen vvdd 0 clock_driver"]
+    out += controller_ic()
+    out += [".ic v(vdd)={vdd} v(vvdd)={vdd} v(vddb)={vdd} v(clk)={vdd} v(ck_in)={vdd}", ""]
+
+    # loads of the controller and clock driver outputs
+    out += gate_load("hdr", "header_on", "vdd", 0.15, 0.30, 1, 2)
+    out += ["xlready lo_ready ready vddb 0 sg13g2_inv_1", "clready ready 0 10f"]
+    out += gate_load("wp", "wp", "vvdd", 0.0, 0.0, 0, 10)
+    out += [f"xwpl{k} wpl{k} wp vvdd vvdd vvdd 0 sg13g2_nand3_1" for k in range(4)]
+    out += gate_load("blen", "blen", "vvdd", 0.30, 0.60, 16, 30)
+    out += gate_load("clamp", "clamp", "vdd", CLAMP_LOAD["nmos"], CLAMP_LOAD["pmos"], 16, 20)
+    out += gate_load("wlclamp", "clamp", "vdd", 0.30, 0.0, 16, 0)
+    out += gate_load("cap", "capture", "vvdd", CAPTURE_LOAD["nmos"], CAPTURE_LOAD["pmos"],
+                     7 if chained else 8, 20)
+    out += gate_load("sae", "sae", "vvdd", SAE_LOAD["nmos"], SAE_LOAD["pmos"],
+                     14 if chained else 16, 40)
+    out += gate_load("sp", "sp", "vvdd", SP_LOAD["nmos"], SP_LOAD["pmos"],
+                     15 if chained else 16, 13)
+    # 68 input latches on len, one of them with a changing input; the
+    # chained run keeps only their enable gates, which is all the clock sees
+    if chained:
+        out += gate_load("len", "len", "vvdd", 0.30, 0.45, 68, 60)
+    else:
+        out += ["vpd d_src 0 pwl(0 0 4.500n 0 4.580n {vdd})", "rpd d_src d_in 1k",
+                "xlatch0 d_in len q_in vvdd 0 input_latch"]
+        out += [f"xlatch{k} 0 len q{k} vvdd 0 input_latch" for k in range(1, 68)]
+    signals = ["v(clk)", "v(sp)", "v(sae)", "v(capture)", "v(len)", "v(xctrl.gate_clock)",
+               "v(se)", "v(xctrl.search_go)", "v(d_in)", "v(q_in)", "i(vdd)", "i(vvdd)"]
+
+    if chained:
+        out += ["", "* search path: column 0 driven, two sensed rows and fourteen load rows",
+                "vsl vsl 0 {vdd}", "vmask0 mask0 0 0"]
+        out += latched_source("key0", [0, 1, 0, 0, 0])
+        out += ["xsld key0 mask0 sp sl0 slb0 vsl 0 searchline_driver"]
+        out += search_column("load", "sl0", "slb0", 14)
+        out += stored_row(0, "ml0", "1" + "0" * 15, "sl0", "slb0")
+        out += stored_row(1, "ml1", "x" + "0" * 15, "sl0", "slb0")
+        out += ["xsense ml0 ml1 vref sae capture clamp match0 match1 vvdd vdd 0 sense_pair",
+                "xref vref 0 cap_cmim w=26u l=26u",
+                ".ic v(xsense.q0)=0 v(xsense.qb0)={vdd} v(xsense.q1)=0 v(xsense.qb1)={vdd}",
+                ".nodeset v(ml0)={vdd} v(ml1)={vdd}"]
+        out += ["xlm0 lo_m0 match0 vddb 0 sg13g2_inv_1", "clm0 match0 0 10f",
+                "xlm1 lo_m1 match1 vddb 0 sg13g2_inv_1", "clm1 match1 0 10f"]
+        signals = ["v(clk)", "v(match0)", "v(match1)", "v(sl0)", "v(slb0)", "v(ml0)",
+                   "v(ml1)", "v(sae)"]
+        return out + deck_tail(RISE[2] + PERIOD - 0.2e-9, signals, "chain")
+    return out + deck_tail(RISE[4] + 0.5e-9, signals, "clock")
+
+
+def searchline_deck(env):
+    """Search-line drivers into a full column, sp through kit buffers."""
+    out = deck_head("Demkey model bench, search-line drive", env)
+    out += ["vvdd vvdd 0 {vdd}", "vbench vddb 0 {vdd}", "vsla vsla 0 {vdd}",
+            "vslm vslm 0 {vdd}", ""]
+    points = ["0 0"]
+    for rise in RISE[1:3]:
+        points += [f"{ns(rise + 0.2e-9)} 0", f"{ns(rise + 0.25e-9)} {{vdd}}",
+                   f"{ns(rise + 2.7e-9)} {{vdd}}", f"{ns(rise + 2.75e-9)} 0"]
+    out += [f"vsp sp_src 0 pwl({' '.join(points)})", "rsp sp_src sp_in 1k",
+            "xsp1 sp_b sp_in vddb 0 sg13g2_buf_2", "xsp2 sp sp_b vddb 0 sg13g2_buf_8"]
+    out += gate_load("sp", "sp", "vvdd", SP_LOAD["nmos"], SP_LOAD["pmos"], 14, 13)
+    # one driver searches a 1 in E1 and a 0 in E2; one is masked
+    out += latched_source("keya", [0, 1, 0, 0, 0])
+    out += ["vmaska maska 0 0", "vkeym keym 0 0", "vmaskm maskm 0 {vdd}",
+            "xsla keya maska sp sla slba vsla 0 searchline_driver",
+            "xslm keym maskm sp slm slbm vslm 0 searchline_driver"]
+    out += search_column("a", "sla", "slba", 16)
+    out += search_column("m", "slm", "slbm", 16)
+    signals = ["v(sp)", "v(sla)", "v(slba)", "i(vsla)", "i(vslm)"]
+    return out + deck_tail(RISE[3], signals, "searchline")
+
+
+def sense_deck(env):
+    """Two stored rows, their sense pair and its outputs into the bench load."""
+    out = deck_head("Demkey model bench, discharge, sense and output", env)
+    out += ["vdd vdd 0 {vdd}", "vvdd vvdd 0 {vdd}", "vbench vddb 0 {vdd}", "vsl vsl 0 {vdd}",
+            "vvref vref_src 0 {vref}", "rvref vref_src vref 1k",
+            "xref vref 0 cap_cmim w=26u l=26u", ""]
+
+    # sp, sae and capture follow a clock whose rising edges are at RISE
+    sp, sae, capture = ["0 0"], ["0 0"], ["0 0"]
+    for k, rise in enumerate(RISE):
+        fall = rise + PERIOD / 2
+        if k in (1, 2):
+            sp += [f"{ns(rise + 0.2e-9)} 0", f"{ns(rise + 0.25e-9)} {{vdd}}",
+                   f"{ns(fall + 0.1e-9)} {{vdd}}", f"{ns(fall + 0.15e-9)} 0"]
+            capture += [f"{ns(fall)} 0", f"{ns(fall + 0.05e-9)} {{vdd}}",
+                        f"{ns(rise + PERIOD)} {{vdd}}", f"{ns(rise + PERIOD + 0.05e-9)} 0"]
+    for fall, rise in zip(falls(), RISE):
+        sae += [f"{ns(fall + 0.1e-9)} 0", f"{ns(fall + 0.15e-9)} {{vdd}}",
+                f"{ns(rise)} {{vdd}}", f"{ns(rise + 0.05e-9)} 0"]
+    out += [f"vsp sp_src 0 pwl({' '.join(sp)})", "rsp sp_src sp_in 1k",
+            "xsp1 sp_b sp_in vddb 0 sg13g2_buf_2", "xsp2 sp sp_b vddb 0 sg13g2_buf_8",
+            f"vsae sae_src 0 pwl({' '.join(sae)})", "rsae sae_src sae_in 1k",
+            "xsae sae sae_in vddb 0 sg13g2_buf_8",
+            f"vcap cap_src 0 pwl({' '.join(capture)})", "rcap cap_src cap_in 1k",
+            "xcap capture cap_in vddb 0 sg13g2_buf_2",
+            f"vclamp clamp_src 0 pwl(0 {{vdd}} {ns(RISE[1] - 0.8e-9)} {{vdd}} "
+            f"{ns(RISE[1] - 0.75e-9)} 0)", "rclamp clamp_src clamp_in 1k",
+            "xclamp clamp clamp_in vddb 0 sg13g2_buf_1"]
+    out += gate_load("sae", "sae", "vddb", SAE_LOAD["nmos"], SAE_LOAD["pmos"], 14, 40)
+    out += gate_load("sp", "sp", "vddb", SP_LOAD["nmos"], SP_LOAD["pmos"], 15, 13)
+    out += ["", "vmask0 mask0 0 0"]
+    out += latched_source("key0", [0, 1, 0, 0, 0])
+    out += ["xsld key0 mask0 sp sl0 slb0 vsl 0 searchline_driver"]
+    out += search_column("load", "sl0", "slb0", 14)
+
+    # row 0 holds 1 in column 0, so it matches the key 1 of E1 and mismatches
+    # the key 0 of E2; row 1 holds a don't-care there and matches both.
+    # match1 therefore rises in E1 and stays; match0 rises in E1 and falls in E2.
+    out += stored_row(0, "ml0", "1" + "0" * 15, "sl0", "slb0")
+    out += stored_row(1, "ml1", "x" + "0" * 15, "sl0", "slb0")
+    out += ["xsense ml0 ml1 vref sae capture clamp match0 match1 vvdd vdd 0 sense_pair",
+            ".ic v(xsense.q0)=0 v(xsense.qb0)={vdd} v(xsense.q1)=0 v(xsense.qb1)={vdd}",
+            ".nodeset v(ml0)={vdd} v(ml1)={vdd}",
+            "xlm0 lo_m0 match0 vddb 0 sg13g2_inv_1", "clm0 match0 0 10f",
+            "xlm1 lo_m1 match1 vddb 0 sg13g2_inv_1", "clm1 match1 0 10f"]
+    signals = ["v(sae)", "v(slb0)", "v(ml0)", "v(xsense.out0)", "v(xsense.outb1)",
+               "v(match0)", "v(match1)", "v(capture)", "i(vdd)", "i(vvdd)"]
+    return out + deck_tail(RISE[3] + PERIOD + 0.2e-9, signals, "sense")
+
+
+def header_deck(env):
+    """Sleep current of one row, one sense pair, the header and the sleeping controller,
+    then the header's turn-on from a drained VVDD."""
+    out = deck_head("Demkey model bench, sleep current and header turn-on", env)
+    out = [line for line in out if "tcam_loadrow" not in line]
+    out += ["vhdr vdd 0 {vdd}", "vrow vrow 0 {vdd}", "vpair vpair 0 {vdd}", "vctl vctl 0 {vdd}",
+            "vbench vddb 0 {vdd}", "vvref vref_src 0 {vref}", "rvref vref_src vref 1k", ""]
+    turn_on = 30.0e-9
+    out += [f"vhon hon_src 0 pwl(0 0 {ns(turn_on)} 0 {ns(turn_on + 0.08e-9)} {{vdd}})",
+            "rhon hon_src hon_in 1k", "xhon header_on hon_in vddb 0 sg13g2_buf_1",
+            "xhdr header_on vvdd vdd 0 power_header", ".ic v(vvdd)=0", ""]
+    out += stored_row(0, "ml0", "01x1" * 4, "0", "0", supply="vrow")
+    out += ["xsense ml0 ml1 vref 0 0 vpair match0 match1 vvdd vpair 0 sense_pair",
+            "cml1 ml1 0 13f", "clm0 match0 0 10f", "clm1 match1 0 10f",
+            "vsleep sleep_src 0 {vdd}", "rsleep sleep_src sleep 1k",
+            "xctrl vddb 0 0 sleep c_hon c_ready c_sp c_wp c_cap c_clamp c_awake vctl 0 "
+            "demkey_controller"]
+    flop = "xctrl.xsleep_flop"
+    out += [f".ic v({flop}.net6)=0 v({flop}.net4)={{vdd}} v({flop}.net5)={{vdd}} v({flop}.net2)=0"]
+    signals = ["v(header_on)", "v(vvdd)", "i(vhdr)", "i(vrow)", "i(vpair)", "i(vctl)"]
+    return out + deck_tail(turn_on + 10.0e-9, signals, "header")
+
+
+def run_deck(env, name, lines):
+    work = Path(env["dir"])
+    (work / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True,
+                            text=True, timeout=SIM_SECONDS)
+    log = result.stdout + result.stderr
+    (work / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice {name}.sp exited with {result.returncode}; see {name}.log")
+    for pattern in (r"^Error", r"simulation\(s\) aborted", r"Timestep too small",
+                    r"doAnalyses: .*failed", r"could not find", r"unknown subckt"):
+        found = re.search(pattern, log, flags=re.M | re.I)
+        if found:
+            raise BenchError(f"ngspice {name}.sp: '{found.group(0)}'; see {name}.log")
+    return read_waveforms(work / f"{name}.dat")
+
+
+def measure_clock(columns, vdd):
+    half = vdd / 2
+    edge = RISE[1] - 0.2e-9
+    time = columns["time"]
+    clk_rise = crossing(time, signal(columns, "v(clk)"), half, "rise", edge)
+    clk_fall = crossing(time, signal(columns, "v(clk)"), half, "fall", clk_rise)
+    gate = delay(columns, "v(clk)", "rise", "v(xctrl.gate_clock)", "rise", half, edge)
+    se_to_go = delay(columns, "v(se)", "rise", "v(xctrl.search_go)", "rise", half, 0.0)
+    d_to_q = delay(columns, "v(d_in)", "rise", "v(q_in)", "rise", half, RISE[0] + 1.0e-9)
+    len_close = delay(columns, "v(clk)", "rise", "v(len)", "fall", half, edge)
+    cycle = {}
+    for name, start in (("search", 1), ("idle", 2), ("write", 3)):
+        begin = crossing(time, signal(columns, "v(clk)"), half, "rise", RISE[start] - 0.2e-9)
+        end = crossing(time, signal(columns, "v(clk)"), half, "rise", RISE[start + 1] - 0.2e-9)
+        cycle[name] = vdd * (charge(time, signal(columns, "i(vdd)"), begin, end)
+                             + charge(time, signal(columns, "i(vvdd)"), begin, end))
+    return {
+        "clk_to_search": crossing(time, signal(columns, "v(sp)"), half, "rise", clk_rise) - clk_rise,
+        "clk_to_sae": crossing(time, signal(columns, "v(sae)"), half, "rise", clk_fall) - clk_fall,
+        "clk_to_capture": crossing(time, signal(columns, "v(capture)"), half, "rise", clk_fall)
+        - clk_fall,
+        "input_hold": len_close,
+        "input_setup": max(0.0, d_to_q - len_close),
+        "control_hold": gate,
+        "control_setup": max(0.0, se_to_go - gate),
+        "energy_cycle_clock": cycle["idle"],
+        "energy_search": cycle["search"] - cycle["idle"],
+        "energy_write": cycle["write"] - cycle["idle"],
+    }
+
+
+def measure_searchline(columns, vdd):
+    half = vdd / 2
+    time = columns["time"]
+    drive = max(delay(columns, "v(sp)", "rise", "v(sla)", "rise", half, RISE[1]),
+                delay(columns, "v(sp)", "rise", "v(slba)", "rise", half, RISE[2]))
+    begin, end = RISE[1], RISE[2]
+    return {
+        "search_line": drive,
+        "energy_column": vdd * charge(time, signal(columns, "i(vsla)"), begin, end),
+        "energy_masked_column": vdd * charge(time, signal(columns, "i(vslm)"), begin, end),
+    }
+
+
+def measure_sense(columns, vdd):
+    half = vdd / 2
+    time = columns["time"]
+    first, second = RISE[1], RISE[2]
+    rise_decided = crossing(time, signal(columns, "v(xsense.outb1)"), half, "fall",
+                            first + PERIOD / 2)
+    fall_decided = crossing(time, signal(columns, "v(xsense.out0)"), half, "fall",
+                            second + PERIOD / 2)
+    sae_first = crossing(time, signal(columns, "v(sae)"), half, "rise", first + 0.5e-9)
+    sae_second = crossing(time, signal(columns, "v(sae)"), half, "rise", second + 0.5e-9)
+    match_rise = crossing(time, signal(columns, "v(match1)"), half, "rise", rise_decided)
+    match_fall = crossing(time, signal(columns, "v(match0)"), half, "fall", fall_decided)
+    energy = {}
+    for name, start in (("rise", 1), ("mismatch", 2), ("idle", 3)):
+        begin = RISE[start]
+        end = begin + PERIOD
+        energy[name] = vdd * (charge(time, signal(columns, "i(vdd)"), begin, end)
+                              + charge(time, signal(columns, "i(vvdd)"), begin, end))
+    return {
+        "discharge": delay(columns, "v(slb0)", "rise", "v(ml0)", "fall", half, second),
+        "resolve_rise": rise_decided - sae_first,
+        "resolve_fall": fall_decided - sae_second,
+        "output_rise": match_rise - rise_decided,
+        "output_fall": match_fall - fall_decided,
+        "settle_rise": crossing(time, signal(columns, "v(match1)"), 0.9 * vdd, "rise", match_rise)
+        - match_rise,
+        "settle_fall": crossing(time, signal(columns, "v(match0)"), 0.1 * vdd, "fall", match_fall)
+        - match_fall,
+        "energy_pair_idle": energy["idle"],
+        "energy_mismatch": energy["mismatch"] - energy["idle"],
+        "energy_rise": (energy["rise"] - energy["idle"]) / 2,
+    }
+
+
+def measure_header(columns, vdd):
+    """Sleep current of the whole macro from one row and one pair, and the turn-on."""
+    time = columns["time"]
+    start, end = 20.0e-9, 29.0e-9
+    current = {name: charge(time, signal(columns, f"i(v{name})"), start, end) / (end - start)
+               for name in ("hdr", "row", "pair", "ctl")}
+    on = crossing(time, signal(columns, "v(header_on)"), vdd / 2, "rise", end)
+    up = crossing(time, signal(columns, "v(vvdd)"), 0.95 * vdd, "rise", on)
+    return {"sleep_current": 16 * current["row"] + 8 * current["pair"] + current["hdr"]
+            + current["ctl"], "header_on": up - on}
+
+
+def measure_chain(columns, vdd):
+    """Transistor latency from the clk pin to the settled match of each edge."""
+    half = vdd / 2
+    time = columns["time"]
+    latency = {}
+    for name, node, edge, level, start in (("rise", "v(match0)", "rise", 0.9, 1),
+                                           ("fall", "v(match0)", "fall", 0.1, 2)):
+        clk = crossing(time, signal(columns, "v(clk)"), half, "rise", RISE[start] - 0.2e-9)
+        latency[name] = crossing(time, signal(columns, node), level * vdd, edge, clk,
+                                 clk + PERIOD) - clk
+    return latency
+
+
+# -----------------------------------------------------------------------------
+# Parameter set
+# -----------------------------------------------------------------------------
+
+PARAMETERS = (
+    ("SUPPLY_V",                "supply of the corner, V",                                "vdd", 1.0),
+    ("CLK_TO_SEARCH_NS",        "clk pin rise to search_phase, controller and its buffer", "clk_to_search", 1e9),
+    ("SEARCH_LINE_NS",          "search_phase to sl or slb of a full column",             "search_line", 1e9),
+    ("DISCHARGE_NS",            "slb to a one-bit-mismatch match line, against the keeper", "discharge", 1e9),
+    ("CLK_TO_SAE_NS",           "clk pin fall to sae, clock driver",                      "clk_to_sae", 1e9),
+    ("CLK_TO_CAPTURE_NS",       "clk pin fall to capture, controller",                    "clk_to_capture", 1e9),
+    ("RESOLVE_RISE_NS",         "sae to the decision of a matching line",                 "resolve_rise", 1e9),
+    ("RESOLVE_FALL_NS",         "sae to the decision of a mismatching line",              "resolve_fall", 1e9),
+    ("OUTPUT_RISE_NS",          "decision to match rising through half supply",           "output_rise", 1e9),
+    ("OUTPUT_FALL_NS",          "decision to match falling through half supply",          "output_fall", 1e9),
+    ("SETTLE_RISE_NS",          "match from half supply to 90 %",                          "settle_rise", 1e9),
+    ("SETTLE_FALL_NS",          "match from half supply to 10 %",                          "settle_fall", 1e9),
+    ("INPUT_SETUP_NS",          "input latch D to Q less its closing delay",              "input_setup", 1e9),
+    ("INPUT_HOLD_NS",           "clk pin rise to len low, input latches closed",          "input_hold", 1e9),
+    ("CONTROL_SETUP_NS",        "se to search_go less the gate clock delay",              "control_setup", 1e9),
+    ("CONTROL_HOLD_NS",         "clk pin rise to the gate clock, lgcp latches closed",    "control_hold", 1e9),
+    ("HEADER_ON_NS",            "header_on to VVDD at 95 % from 0 V",                      "header_on", 1e9),
+    ("ENERGY_CYCLE_PJ",         "awake cycle without an operation, clock path and 8 sense pairs", "energy_cycle", 1e12),
+    ("ENERGY_SEARCH_PJ",        "added by an admitted search in the clock path",          "energy_search", 1e12),
+    ("ENERGY_COLUMN_PJ",        "one unmasked search-line driver a search",               "energy_column", 1e12),
+    ("ENERGY_MASKED_COLUMN_PJ", "one masked search-line driver a search",                 "energy_masked_column", 1e12),
+    ("ENERGY_MISMATCH_PJ",      "one mismatching line, its restore and falling output",   "energy_mismatch", 1e12),
+    ("ENERGY_RISE_PJ",          "one rising output",                                      "energy_rise", 1e12),
+    ("ENERGY_WRITE_PJ",         "added by a write in the clock path only",                "energy_write", 1e12),
+    ("SLEEP_CURRENT_UA",        "16 rows, 8 sense pairs, header and controller in sleep", "sleep_current", 1e6),
+)
+
+
+def parameter_text(values, corner, source):
+    width = max(len(name) for name, *_ in PARAMETERS)
+    lines = [f"// Generated by tools/model_bench.py from {source}; do not edit.",
+             "// " + "-" * 75,
+             f"// demkey_timing.svh    Timed model parameters, corner {corner}",
+             "// " + "-" * 75, ""]
+    for name, meaning, key, scale in PARAMETERS:
+        if key not in values:
+            raise BenchError(f"parameter {name} has no measured value")
+        lines.append(f"localparam real {name:<{width}} = {values[key] * scale:10.5f};  // {meaning}")
+    return "\n".join(lines) + "\n"
+
+
+def parameters(clock, searchline, sense, header, vdd):
+    values = {"vdd": vdd}
+    for part in (clock, searchline, sense, header):
+        values.update(part)
+    values["energy_cycle"] = clock["energy_cycle_clock"] + 8 * sense["energy_pair_idle"]
+    return values
+
+
+# -----------------------------------------------------------------------------
+# Timed model in Icarus
+# -----------------------------------------------------------------------------
+
+def run_model(env, timing):
+    work = Path(env["dir"])
+    for path in (ICARUS_CELLS, ROOT / "rtl" / "demkey_controller.sv"):
+        if not path.is_file():
+            raise BenchError(f"{path}: missing (make controller icarus-cells)")
+    command = ["iverilog", "-g2012", f"-DDEMKEY_TIMING=\"{timing}\"", "-o",
+               str(work / "model.vvp"), str(ROOT / "benches" / "model_tb.sv"),
+               str(ROOT / "model" / "demkey.sv"), str(ROOT / "rtl" / "demkey_controller.sv"),
+               str(ICARUS_CELLS)]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=SIM_SECONDS)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    result = subprocess.run(["vvp", "-n", str(work / "model.vvp")], cwd=work,
+                            capture_output=True, text=True, timeout=SIM_SECONDS)
+    (work / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"vvp exited with {result.returncode}; see model.log")
+    figures = printed_figures(result.stdout, ["model_tb.rise_ns", "model_tb.fall_ns",
+                                              "model_tb.wake_ns", "model_tb.search_pj",
+                                              "model_tb.errors"])
+    if figures["model_tb.errors"] != 0:
+        raise BenchError(f"the model bench found {figures['model_tb.errors']:.0f} errors; "
+                         "see model.log")
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+
+def environment():
+    names = {"dir": "SIGNOFF_DIR", "header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST",
+             "corner": "SIGNOFF_CORNER", "vdd": "SIGNOFF_VDD"}
+    env = {}
+    for key, name in names.items():
+        if not os.environ.get(name):
+            raise BenchError(f"{name} is not set")
+        env[key] = os.environ[name]
+    for key in ("header", "netlist"):
+        if not Path(env[key]).is_file():
+            raise BenchError(f"{env[key]}: missing")
+    env["vdd"] = float(env["vdd"])
+    return env
+
+
+def keep(source, destination, run):
+    """Copy a run's parameter set into the project under the name of that run."""
+    lines = Path(source).read_text().splitlines(keepends=True)
+    if not lines or not lines[0].startswith("// Generated by tools/model_bench.py"):
+        raise BenchError(f"{source}: not a parameter set of this bench")
+    lines[0] = f"// Generated by tools/model_bench.py from {run}; do not edit.\n"
+    Path(destination).write_text("".join(lines))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--keep", nargs=2, metavar=("RUN_FILE", "PROJECT_FILE"),
+                        help="copy the parameter set of a finished run into the project")
+    parser.add_argument("--run", help="name of that run, for the first line")
+    arguments = parser.parse_args()
+
+    if arguments.keep:
+        if not arguments.run:
+            print("model bench: --keep needs --run", file=sys.stderr)
+            return 2
+        try:
+            keep(*arguments.keep, arguments.run)
+        except (BenchError, OSError) as problem:
+            print(f"model bench: {problem}", file=sys.stderr)
+            return 1
+        return 0
+
+    try:
+        env = environment()
+        work = Path(env["dir"])
+        (work / "kit_cells.spice").write_text("\n".join(kit_cells(env["netlist"])) + "\n")
+        if not CONTROLLER.is_file():
+            raise BenchError(f"{CONTROLLER}: missing (make controller)")
+        env["controller"] = CONTROLLER
+        vdd = env["vdd"]
+
+        clock_lines = clock_deck(env)
+        clock_lines.insert(4, f".include {CONTROLLER}")
+        chain_lines = clock_deck(env, chained=True)
+        chain_lines.insert(4, f".include {CONTROLLER}")
+        header_lines = header_deck(env)
+        header_lines.insert(4, f".include {CONTROLLER}")
+
+        clock = measure_clock(run_deck(env, "clock", clock_lines), vdd)
+        searchline = measure_searchline(run_deck(env, "searchline", searchline_deck(env)), vdd)
+        sense = measure_sense(run_deck(env, "sense", sense_deck(env)), vdd)
+        header = measure_header(run_deck(env, "header", header_lines), vdd)
+        values = parameters(clock, searchline, sense, header, vdd)
+
+        text = parameter_text(values, env["corner"], f"the model bench at corner {env['corner']}")
+        timing = work / "demkey_timing.svh"
+        timing.write_text(text)
+
+        model = run_model(env, timing)
+        reference = measure_chain(run_deck(env, "chain", chain_lines), vdd)
+        error = worst_error_pct({"rise": model["model_tb.rise_ns"],
+                                 "fall": model["model_tb.fall_ns"]},
+                                {name: value * 1e9 for name, value in reference.items()})
+    except (BenchError, MeasureError, OSError, subprocess.TimeoutExpired) as problem:
+        print(f"model bench: {problem}", file=sys.stderr)
+        return 1
+
+    print(f"latency_error_pct = {error:.3f}")
+    print(f"latency_ns = {max(model['model_tb.rise_ns'], model['model_tb.fall_ns']):.4f}")
+    print(f"reference_ns = {max(reference.values()) * 1e9:.4f}")
+    print(f"reference_rise_ns = {reference['rise'] * 1e9:.4f}")
+    print(f"reference_fall_ns = {reference['fall'] * 1e9:.4f}")
+    print(f"rise_ns = {model['model_tb.rise_ns']:.4f}")
+    print(f"fall_ns = {model['model_tb.fall_ns']:.4f}")
+    print(f"wake_ns = {model['model_tb.wake_ns']:.4f}")
+    print(f"search_pj = {model['model_tb.search_pj']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
