@@ -420,6 +420,28 @@ names were not recorded.
        4.32 ns, while wider or longer latch PMOS did not help (4.42 ns and
        4.45 ns). That leaves about 0.1 ns to the limit, too little to land
        without the sense core redrawn around a smaller latch.
+   * - The controller RTL with the kit cell models from ``make
+       icarus-cells`` kept sleep_q, ready and search_phase at x in Icarus
+       (first model run, 2026-12-26).
+     - The kit's flip-flops and latches take their inputs through
+       ``delayed_`` nets that only the ``$setuphold`` and ``$recrem`` checks
+       of the specify blocks drive, so stripping the blocks left them
+       floating.
+     - ``tools/strip_specify.py`` ties each ``delayed_`` net to its own pin
+       where it is declared, with a test on a small flop.
+   * - The first sense run of the model bench searched the wrong key: the
+       key pin changed 0.2 ns after the search edge and drove slb instead of
+       sl (``signoff sim`` model run at tt, 2026-12-26).
+     - The search-line driver took the key pin directly, without the input
+       latch that holds it through the high phase.
+     - The model bench changes key in the low phase before its search
+       edge, as the input latch hands it on.
+   * - In the timed model only the last of several output bits of one
+       search took its new value in Icarus 13.
+     - Output bits were driven by ``fork ... join_none`` from an automatic
+       task, and the forked calls shared their arguments.
+     - One process per output bit, started by a request and dropped when a
+       later request takes the bit over.
 
 
 4 Run times
