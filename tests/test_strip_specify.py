@@ -55,3 +55,48 @@ def test_missing_model_file_fails(tmp_path):
     assert result.returncode != 0
     assert "not a file" in result.stderr
     assert not (tmp_path / "out.v").exists()
+
+
+FLOP = """module flop (Q, CLK, D);
+	output Q;
+	input CLK, D;
+	reg notifier;
+	wire delayed_D, delayed_CLK;
+	dff_model (Q, notifier, delayed_CLK, delayed_D);
+	specify
+		(posedge CLK => (Q : D)) = (0.0,0.0);
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D);
+	endspecify
+endmodule
+"""
+
+
+def test_delayed_pins_assigned_once():
+    text, blocks = strip_specify(FLOP)
+    assert blocks == 1
+    assert text.count("assign delayed_CLK = CLK;") == 1
+    assert text.count("assign delayed_D = D;") == 1
+    assert "$setuphold" not in text
+
+
+def test_undriven_delayed_wire_fails():
+    lone = FLOP.replace("wire delayed_D, delayed_CLK;", "wire delayed_D, delayed_CLK, delayed_R;")
+    lone = lone.replace("dff_model (Q, notifier, delayed_CLK, delayed_D);",
+                        "dff_model (Q, notifier, delayed_CLK, delayed_D, delayed_R);")
+    with pytest.raises(StripError, match="delayed_R undriven"):
+        strip_specify(lone)
+
+
+def test_delayed_wire_on_two_pins_fails():
+    crossed = FLOP.replace("(posedge CLK, negedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D)",
+                           "(posedge CLK, negedge E, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D)")
+    with pytest.raises(StripError, match="follows both D and E"):
+        strip_specify(crossed)
+
+
+def test_garbled_timing_check_fails():
+    garbled = FLOP.replace("notifier,,, delayed_CLK, delayed_D);\n\t\t$setuphold (posedge CLK, negedge",
+                           "notifier, delayed_CLK);\n\t\t$setuphold (posedge CLK, negedge", 1)
+    with pytest.raises(StripError, match="expected 9"):
+        strip_specify(garbled)
