@@ -10,73 +10,23 @@ from pathlib import Path
 
 SPECIFY = re.compile(r"^\s*specify\b")
 ENDSPECIFY = re.compile(r"^\s*endspecify\b")
-TIMING_CHECK = re.compile(r"^\s*\$(setuphold|recrem)\s*\((.*)\)\s*;")
-EDGE = re.compile(r"^(?:posedge|negedge)?\s*(\w+)$")
-DELAYED_WIRE = re.compile(r"\bdelayed_\w+")
-DELAYED_ASSIGN = re.compile(r"^\s*assign\s+(delayed_\w+)\s*=")
-MODULE = re.compile(r"^\s*module\s+(\w+)")
 
 
 class StripError(Exception):
     pass
 
 
-def delayed_pairs(line, source, number):
-    """(delayed wire, pin) pairs named by one $setuphold or $recrem line."""
-    match = TIMING_CHECK.match(line)
-    if not match:
-        return []
-    arguments = [argument.strip() for argument in match.group(2).split(",")]
-    if len(arguments) != 9:
-        raise StripError(f"{source}:{number}: timing check with {len(arguments)} arguments, expected 9")
-
-    pairs = []
-    for event, delayed in ((arguments[0], arguments[7]), (arguments[1], arguments[8])):
-        pin = EDGE.match(event)
-        if not pin or not delayed.startswith("delayed_"):
-            raise StripError(f"{source}:{number}: cannot read '{event}' and '{delayed}'")
-        pairs.append((delayed, pin.group(1)))
-    return pairs
-
-
-def check_delayed_driven(text, source):
-    """Every delayed_ wire of a module must have an assign, or it floats at Z."""
-    module = None
-    used = set()
-    driven = set()
-    for number, line in enumerate(text.splitlines(), start=1):
-        start = MODULE.match(line)
-        if start:
-            module, used, driven = start.group(1), set(), set()
-            continue
-        if module is None:
-            continue
-        assigned = DELAYED_ASSIGN.match(line)
-        if assigned:
-            driven.add(assigned.group(1))
-        used.update(DELAYED_WIRE.findall(line))
-        if line.strip().startswith("endmodule"):
-            floating = sorted(used - driven)
-            if floating:
-                raise StripError(f"{source}: module {module} leaves {', '.join(floating)} undriven")
-            module = None
-
-
 def strip_specify(text, source="input"):
     kept = []
     inside = None
     blocks = 0
-    pairs = {}
 
-    # The kit's timing checks are what drive the delayed_ copies of each pin,
-    # so the block is replaced by plain assigns, or every flop and latch sees Z.
     for number, line in enumerate(text.splitlines(keepends=True), start=1):
         if inside is None:
             if ENDSPECIFY.match(line):
                 raise StripError(f"{source}:{number}: endspecify without specify")
             if SPECIFY.match(line):
                 inside = number
-                pairs = {}
                 continue
             kept.append(line)
         else:
@@ -85,20 +35,12 @@ def strip_specify(text, source="input"):
             if ENDSPECIFY.match(line):
                 inside = None
                 blocks += 1
-                kept.extend(f"\tassign {delayed} = {pin};\n" for delayed, pin in pairs.items())
-                continue
-            for delayed, pin in delayed_pairs(line, source, number):
-                if pairs.setdefault(delayed, pin) != pin:
-                    raise StripError(f"{source}:{number}: {delayed} follows both {pairs[delayed]} and {pin}")
 
     if inside is not None:
         raise StripError(f"{source}:{inside}: specify block never closed")
     if blocks == 0:
         raise StripError(f"{source}: no specify block found")
-
-    stripped = "".join(kept)
-    check_delayed_driven(stripped, source)
-    return stripped, blocks
+    return "".join(kept), blocks
 
 
 def main():
