@@ -173,36 +173,53 @@ module logic_bench;
     // Glitches
     // ------------------------------------------------------------------------
 
-    // Each match bit may change at most once a cycle, and only in a cycle
-    // that searched or cleared.
-    logic [15:0] changed_this_cycle = '0;
-    logic [15:0] changed_twice      = '0;
-    logic [15:0] match_seen         = '0;
+    // Each match bit may settle at most once a cycle, on the other rail from
+    // where the cycle began, and moves only in a cycle that searched or
+    // cleared. An X between the rails is the model's transition, so a bit
+    // settles when it reaches 0 or 1 from X or from the other rail. match is
+    // read 1 ps after each event, because the model passes through X within
+    // one time step when clamp rises, which no real output can do.
+    logic [15:0] match_seen    = 'x;
+    logic [15:0] cycle_start   = 'x;
+    logic [15:0] moved         = '0;
+    logic [15:0] settled       = '0;
+    logic [15:0] settled_twice = '0;
+    logic [15:0] came_back     = '0;
 
     always @(match) begin
-        changed_twice      |= changed_this_cycle & (match ^ match_seen);
-        changed_this_cycle |= match ^ match_seen;
-        match_seen          = match;
+        #0.001;
+        for (int word = 0; word < WORDS; word++)
+            if (match[word] !== match_seen[word]) begin
+                moved[word] = 1'b1;
+                if (match[word] === 1'b0 || match[word] === 1'b1) begin
+                    if (settled[word]) settled_twice[word] = 1'b1;
+                    if (match[word] === cycle_start[word]) came_back[word] = 1'b1;
+                    settled[word] = 1'b1;
+                end
+                match_seen[word] = match[word];
+            end
     end
+
+    task automatic expect_none(input string what, input logic [15:0] bits);
+        checks++;
+        if (bits !== '0) begin
+            failures++;
+            if (failures <= SHOWN)
+                $display("fail: %0t, edge %0d, match bits %h %s", $realtime, edge_count, bits, what);
+        end
+    endtask
 
     always @(posedge clk) begin
         #(PERIOD - 0.05);
-        checks++;
-        if (changed_twice != '0) begin
-            failures++;
-            if (failures <= SHOWN)
-                $display("fail: %0t, edge %0d, match bits %h changed twice in the cycle", $realtime,
-                         edge_count, changed_twice);
-        end
-        checks++;
-        if (changed_this_cycle != '0 && !admitted[ADMIT_SEARCH] && ready_now) begin
-            failures++;
-            if (failures <= SHOWN)
-                $display("fail: %0t, edge %0d, match bits %h changed in a cycle without a search",
-                         $realtime, edge_count, changed_this_cycle);
-        end
-        changed_this_cycle = '0;
-        changed_twice      = '0;
+        expect_none("settled twice in the cycle", settled_twice);
+        expect_none("left their rail and came back", came_back);
+        if (ready_now && !admitted[ADMIT_SEARCH])
+            expect_none("moved in a cycle without a search", moved);
+        moved         = '0;
+        settled       = '0;
+        settled_twice = '0;
+        came_back     = '0;
+        cycle_start   = match;
     end
 
     // ------------------------------------------------------------------------

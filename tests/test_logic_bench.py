@@ -73,10 +73,10 @@ def test_fatal_line_fails():
 # Whole runs in Icarus
 # ---------------------------------------------------------------------------
 
-def run_bench(tmp_path, source, top):
+def run_bench(tmp_path, source, top, *options):
     return subprocess.run(
         [sys.executable, str(TOOL), "case", str(source), "--top", top,
-         "--figure", "failures", "--figure", "checks", "--nonzero", "checks"],
+         "--figure", "failures", "--figure", "checks", "--nonzero", "checks", *options],
         capture_output=True, text=True, cwd=tmp_path, env={"PATH": "/usr/bin:/bin:/usr/local/bin",
                                                             "SIGNOFF_DIR": str(tmp_path / "run")})
 
@@ -105,6 +105,12 @@ def test_missing_source_fails(tmp_path):
     result = run_bench(tmp_path, CASES / "absent.sv", "absent")
     assert result.returncode != 0
     assert "not a file" in result.stderr
+
+
+def test_missing_include_folder_fails(tmp_path):
+    result = run_bench(tmp_path, CASES / "bench_complete.sv", "bench_complete", "--include", "absent")
+    assert result.returncode != 0
+    assert "not a folder" in result.stderr
 
 
 # ---------------------------------------------------------------------------

@@ -86,10 +86,13 @@ def run(command, seconds, log, step):
     return result.stdout
 
 
-def simulate(bench, top, sources, folder, defines):
+def simulate(bench, top, sources, folder, defines, includes=()):
     for source in sources:
         if not source.is_file():
             raise BenchError(f"{source}: not a file")
+    for include in includes:
+        if not include.is_dir():
+            raise BenchError(f"{include}: not a folder")
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{bench}.vvp"
     if image.exists():
@@ -97,6 +100,7 @@ def simulate(bench, top, sources, folder, defines):
 
     compile_command = ["iverilog", "-g2012", "-o", str(image), "-s", top]
     compile_command += [f"-D{define}" for define in defines]
+    compile_command += [f"-I{include}" for include in includes]
     compile_command += [str(source) for source in sources]
 
     with open(folder / f"{bench}.log", "w") as log:
@@ -115,6 +119,7 @@ def main():
     parser.add_argument("--figure", action="append", required=True)
     parser.add_argument("--nonzero", action="append", default=[])
     parser.add_argument("--define", action="append", default=[])
+    parser.add_argument("--include", action="append", default=[], type=Path)
     arguments = parser.parse_args()
 
     for name in [arguments.bench] + arguments.figure:
@@ -123,7 +128,8 @@ def main():
 
     folder = Path(os.environ.get("SIGNOFF_DIR", f"build/icarus/{arguments.bench}"))
     try:
-        output = simulate(arguments.bench, arguments.top, arguments.sources, folder, arguments.define)
+        output = simulate(arguments.bench, arguments.top, arguments.sources, folder, arguments.define,
+                          arguments.include)
         results = read_results(output, arguments.top, arguments.figure, arguments.nonzero)
     except BenchError as error:
         print(f"icarus_bench: {arguments.bench}: {error}", file=sys.stderr)
