@@ -421,6 +421,44 @@ names were not recorded.
        4.45 ns). That leaves about 0.1 ns to the limit, too little to land
        without the sense core redrawn around a smaller latch.
 
+   * - Every flop and latch of the controller stayed at X in Icarus, with
+       the kit's cell models stripped of their specify blocks.
+     - The kit's cells read their pins through ``delayed_`` nets that only
+       the timing checks of the specify block drive, so without it they
+       float.
+     - The stripper ties each ``delayed_`` net to its pin
+       (``tools/strip_specify.py``).
+   * - The reference package of the logic bench did not compile in Icarus
+       13 (syntax errors at a struct-typed parameter and at struct
+       arguments).
+     - Icarus does not take packed structs as function arguments or a named
+       assignment pattern for a parameter.
+     - The reference uses plain functions of vectors and integers.
+   * - A first test of the reference expected a search at an edge where we
+       was high.
+     - The test was wrong: a write wins over a search at that edge.
+     - The test requests the write one edge later.
+   * - The logic bench counted two failures (awake and header_on) at the
+       sleep release 2.3 ns after an edge (run with a stand-in of the model,
+       written for the bench before the model existed and not kept).
+     - The release and a sample of the controller fell on the same instant,
+       so the order of the two processes decided the result.
+     - The release is at 2.2 ns; no release falls on a sample time.
+   * - The match glitch check of the logic bench passed while match went
+       through X.
+     - A comparison with an X bit is unknown, and an ``if`` on an unknown
+       condition takes the else branch, so no failure was counted.
+     - The check counts per bit with ``===``, and a bit settles when it
+       reaches 0 or 1.
+   * - With that fixed, the logic bench counted eleven "left the rail"
+       failures, one at power-up and one at each sleep entry (run with the
+       timed model and a typed-in parameter set, before the model's
+       parameters were committed).
+     - The timed model drives match to X and back to 0 within one time step
+       when clamp rises. No time passes, so no real output does this.
+     - The bench reads match 1 ps after each event. At power-up the check
+       starts from X, because the outputs are unknown before the first
+       edge.
 
 4 Run times
 ===========
