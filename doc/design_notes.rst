@@ -442,19 +442,11 @@ names were not recorded.
        task, and the forked calls shared their arguments.
      - One process per output bit, started by a request and dropped when a
        later request takes the bit over.
-
-   * - Every flop and latch of the controller stayed at X in Icarus, with
-       the kit's cell models stripped of their specify blocks.
-     - The kit's cells read their pins through ``delayed_`` nets that only
-       the timing checks of the specify block drive, so without it they
-       float.
-     - The stripper ties each ``delayed_`` net to its pin
-       (``tools/strip_specify.py``).
    * - The reference package of the logic bench did not compile in Icarus
        13 (syntax errors at a struct-typed parameter and at struct
        arguments).
-     - Icarus does not take packed structs as function arguments or a named
-       assignment pattern for a parameter.
+     - Icarus 13 stopped at a named assignment pattern for a struct
+       parameter and at struct-typed function ports in a package.
      - The reference uses plain functions of vectors and integers.
    * - A first test of the reference expected a search at an edge where we
        was high.
@@ -465,22 +457,23 @@ names were not recorded.
        written for the bench before the model existed and not kept).
      - The release and a sample of the controller fell on the same instant,
        so the order of the two processes decided the result.
-     - The release is at 2.2 ns; no release falls on a sample time.
+     - The release is at 2.2 ns, and no release falls on a sample time.
    * - The match glitch check of the logic bench passed while match went
        through X.
      - A comparison with an X bit is unknown, and an ``if`` on an unknown
        condition takes the else branch, so no failure was counted.
      - The check counts per bit with ``===``, and a bit settles when it
        reaches 0 or 1.
-   * - With that fixed, the logic bench counted eleven "left the rail"
-       failures, one at power-up and one at each sleep entry (run with the
-       timed model and a typed-in parameter set, before the model's
-       parameters were committed).
+   * - With that fixed, the logic bench counted a "left their rail and came
+       back" failure at each of the ten sleep entries (Icarus run of the
+       logic bench with the committed tt parameter set and match read at
+       each event). A first version also counted one at power-up.
      - The timed model drives match to X and back to 0 within one time step
-       when clamp rises. No time passes, so no real output does this.
-     - The bench reads match 1 ps after each event. At power-up the check
-       starts from X, because the outputs are unknown before the first
+       when clamp rises. No time passes, so no real output does this. At
+       power-up the check started from 0, while match is X until the first
        edge.
+     - The bench reads match 1 ps after each event, and its first cycle
+       starts from X.
 
 4 Run times
 ===========
