@@ -477,7 +477,38 @@ names were not recorded.
        task, and the forked calls shared their arguments.
      - One process per output bit, started by a request and dropped when a
        later request takes the bit over.
-
+   * - The reference package of the logic bench did not compile in Icarus
+       13 (syntax errors at a struct-typed parameter and at struct
+       arguments).
+     - Icarus 13 stopped at a named assignment pattern for a struct
+       parameter and at struct-typed function ports in a package.
+     - The reference uses plain functions of vectors and integers.
+   * - A first test of the reference expected a search at an edge where we
+       was high.
+     - The test was wrong: a write wins over a search at that edge.
+     - The test requests the write one edge later.
+   * - The logic bench counted two failures (awake and header_on) at the
+       sleep release 2.3 ns after an edge (run with a stand-in of the model,
+       written for the bench before the model existed and not kept).
+     - The release and a sample of the controller fell on the same instant,
+       so the order of the two processes decided the result.
+     - The release is at 2.2 ns, and no release falls on a sample time.
+   * - The match glitch check of the logic bench passed while match went
+       through X.
+     - A comparison with an X bit is unknown, and an ``if`` on an unknown
+       condition takes the else branch, so no failure was counted.
+     - The check counts per bit with ``===``, and a bit settles when it
+       reaches 0 or 1.
+   * - With that fixed, the logic bench counted a "left their rail and came
+       back" failure at each of the ten sleep entries (Icarus run of the
+       logic bench with the committed tt parameter set and match read at
+       each event). A first version also counted one at power-up.
+     - The timed model drives match to X and back to 0 within one time step
+       when clamp rises. No time passes, so no real output does this. At
+       power-up the check started from 0, while match is X until the first
+       edge.
+     - The bench reads match 1 ps after each event, and its first cycle
+       starts from X.
 
 4 Run times
 ===========
