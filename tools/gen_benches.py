@@ -127,6 +127,11 @@ def supply():
     return ["let supply = mean(v(vdd))", "let half = 0.5 * supply"]
 
 
+def waves(name, nodes):
+    """Columns under one time scale, with a header line, into the run's own folder."""
+    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {name} " + " ".join(nodes)]
+
+
 # -----------------------------------------------------------------------------
 # Latency
 # -----------------------------------------------------------------------------
@@ -156,11 +161,17 @@ def latency_bench():
     out.append(".control")
     column = next(c for c in range(ref.BITS) if not (cycles[timed[0]].mask >> c) & 1)
     line = f"sl{column}" if (cycles[timed[0]].key >> column) & 1 else f"slb{column}"
+    rising = next(w for w in range(ref.WORDS) if (outcomes[timed[0]].match >> w) & 1)
+    missing = next(w for w in range(ref.WORDS) if not (outcomes[timed[0]].match >> w) & 1)
+    plotted = ["v(clk)", f"v(xdut.{line})", "v(xdut.sae)", f"v(xdut.ml{rising})",
+               f"v(xdut.ml{missing})", f"v(match{rising})", f"v(match{missing})"]
     saved = ["v(vdd)", "v(clk)", f"v(xdut.{line})", "v(xdut.sae)"]
+    saved += [f"v(xdut.ml{rising})", f"v(xdut.ml{missing})"]
     saved += [f"v(match{word})" for word in range(ref.WORDS)]
     saved += [f"v({node})" for node in sense_nodes()]
     out.append("save " + " ".join(saved))
     out.append("run")
+    out += waves("latency_waves.txt", plotted)
     out += supply()
     out.append("")
 
@@ -237,8 +248,11 @@ def wake_bench():
     out.append(".control")
     saved = ["v(vdd)", "v(sleep)", "v(ready)", "v(xdut.vvdd)", "v(xdut.sae)", "i(vmacro)"]
     saved += [f"v(match{word})" for word in range(ref.WORDS)]
+    shown = next(word for word in range(ref.WORDS) if (match >> word) & 1)
     out.append("save " + " ".join(saved))
     out.append("run")
+    out += waves("wake_waves.txt", ["v(sleep)", "v(xdut.vvdd)", "v(ready)", f"v(match{shown})",
+                                    "i(vmacro)"])
     out += supply()
     out.append("")
 
