@@ -111,11 +111,30 @@ CROSSING_CORES ?= 3
 crossings: controller
 	signoff run crossings/crossings.toml -j $(CROSSING_CORES)
 
-# pytest and klayout are fetched on first use, so that a new checkout passes its tests
-test:
+# pytest, klayout and matplotlib are fetched on first use, so that a new checkout passes its tests
+test: plot-package
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q klayout
 	$(PYTHON) -m pytest -q tests
+
+.PHONY: plot-package
+plot-package:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+
+# -----------------------------------------------------------------------------
+# Datasheet tables and plots
+# -----------------------------------------------------------------------------
+
+# From a finished sign-off of both configurations, outside all and CI:
+#   make datasheet RUN="CI 1a2b3c4" BUILD=build
+RUN   ?=
+BUILD ?= build
+
+.PHONY: datasheet
+datasheet: plot-package
+	@test -n "$(RUN)" || { echo "datasheet: name the run, as in RUN=\"CI 1a2b3c4\""; exit 2; }
+	$(PYTHON) tools/datasheet_tables.py --run "$(RUN)" --build $(BUILD)
+	$(PYTHON) tools/plot_datasheet.py --run "$(RUN)" --build $(BUILD)
 
 clean:
 	rm -rf build

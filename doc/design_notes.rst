@@ -35,7 +35,7 @@ and the match line at VDD, which is the sleep state of a cell. All figures of
 this section are from the schematic. The deck was run with ngspice when the
 array was sized, and that run was given no name and not kept. The
 whole-macro sleep current that it was a budget for is measured by the sleep
-bench (section 3 and the README, run CI 87c46da).
+bench (section 3 and the datasheet).
 
 .. list-table::
    :header-rows: 1

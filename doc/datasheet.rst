@@ -1,0 +1,418 @@
+.. ============================================================================
+.. datasheet.rst       Demkey ternary CAM macro datasheet
+.. ============================================================================
+
+=====================================
+Demkey 16 x 16 ternary CAM datasheet
+=====================================
+
+1 Description
+=============
+
+Demkey is a 16-entry by 16-bit ternary CAM macro for the packet classifier of
+a network switch chip, on IHP SG13G2 with the 1.2 V ``sg13_lv`` devices. Every
+200 MHz cycle it compares a masked 16-bit key with all sixteen stored words and
+returns one match bit per word, latched within 4.5 ns of the search edge. The
+array of 16T NOR cells and the controller sit on the main rail VDD. The rest
+of the periphery sits on the virtual rail VVDD behind a PMOS header, which is
+turned off between search bursts. The stored words survive sleep.
+
+Each match line is sensed by a clocked regenerative latch whose threshold,
+Vt + (W2/W1)(VREF - Vt), is set by ratioed triode input devices against the
+fixed reference VREF, after the built-in-threshold comparator of Lecture 400,
+"Discrete-Time Comparators (Latches)", Fig. 8.5-6. Each line's precharge is
+released by the completion of its own latch.
+
+The block diagram shows the signal flow of one search.
+
+::
+
+    key mask wvalue wcare waddr      se  we   clk  sleep                   vref
+     |    |    |      |     |         |   |    |     |                       |
+    +v----v----v------v-----v-+      +v---v----v-----v----+                  |
+    | input_latch x68 (VVDD)  |      | demkey_controller  |--> ready         |
+    +--+----------+--------+--+      | (sg13g2 cells, VDD)|                  |
+       |          |        |         +-+-----+------+-----+                  |
+       |          |        |  header_on|  clamp|  search_phase, write_phase,  |
+       |          |        |           |       |  capture, awake              |
+    +--v-------+ +v-------+ +v---------+  +---v----+ +v-------------+         |
+    |searchline| |bitline | |row_decoder|  |power_  | |clock_driver  |         |
+    |driver x16| |drv x16 | |wordline_  |  |header  | |sae, latch    |         |
+    +--+-------+ +-+------+ |driver x16 |  +---+----+ |enable        |         |
+       | sl, slb   | bl     +-+---------+      | VVDD +-+------------+         |
+    +--v-----------v----------v------+         v        | sae                   |
+    | tcam_array 16 x 16 tcam_cell   | ml[15:0]   +-----v-------------------+   |
+    | (VDD)                          |----------->| sense_pair x8           |<--+
+    +--------------------------------+            | (VVDD, output gate VDD) |--> match[15:0]
+                                                  +-------------------------+
+
+Every block is a transistor netlist in ngspice. The sense core of two match
+lines (``sense_pair``) is also drawn with the kit's PCells and signed off on
+its own, clean in DRC and LVS, with its regeneration row simulated on the
+extracted netlist. Section 4 states for every figure whether it comes from the
+model, the schematic or an extracted layout.
+
+2 Pins
+======
+
+The macro has the pins below. Every input is sampled at the rising edge of clk
+and is expected from a flip-flop clocked by clk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - clk
+     - input
+     - search clock, 200 MHz, 50 % duty
+   * - key[15:0]
+     - input
+     - search key
+   * - mask[15:0]
+     - input
+     - a 1 masks that key bit, which then never mismatches
+   * - wvalue[15:0]
+     - input
+     - value written into the addressed entry
+   * - wcare[15:0]
+     - input
+     - a 0 writes a don't-care into that bit
+   * - waddr[3:0]
+     - input
+     - addressed entry of a write
+   * - we
+     - input
+     - write enable
+   * - se
+     - input
+     - search enable
+   * - sleep
+     - input
+     - sampled high, it turns the periphery off from that edge on; its fall
+       wakes the macro at once
+   * - vref
+     - input
+     - fixed 0.8 V reference of the match-line threshold
+   * - match[15:0]
+     - output
+     - a 1 marks an entry that matched the last admitted search; all low in
+       sleep
+   * - ready
+     - output
+     - searches and writes are admitted while it is high
+   * - vdd, vss
+     - supply
+     - main rail, 1.08 V to 1.32 V
+
+Each cell stores two bits D0 and D1, and the search lines follow the key and
+mask as the next table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 30 10 10
+
+   * - Stored
+     - D0
+     - D1
+     - Key bit and mask
+     - sl
+     - slb
+   * - 0
+     - 1
+     - 0
+     - 0, unmasked
+     - 0
+     - 1
+   * - 1
+     - 0
+     - 1
+     - 1, unmasked
+     - 1
+     - 0
+   * - X (don't-care)
+     - 0
+     - 0
+     - any, masked
+     - 0
+     - 0
+
+A write stores D0 = wcare & ~wvalue and D1 = wcare & wvalue, so the pair
+D0 = D1 = 1 is never written.
+
+3 Operation and timing
+======================
+
+3.1 Search cycle
+----------------
+
+A search is admitted when se, ready and ~sleep are high and we is low. The
+decision is taken in the low phase and held in a latch-type clock gate, so the
+gated clock search_phase is stable across both of its edges. At the rising
+edge the input latches close, the sense latches reset and every precharge
+turns off. The search lines then drive, and each mismatching cell discharges
+its match line against the line's weak keeper.
+
+At the falling edge search_phase falls and sae rises. Each latch compares its
+line with its built-in threshold and regenerates. The completion gate
+(done = NAND of the latch outputs) turns the precharge back on, so the line is
+restored before the next rising edge. The output latch takes the decision of
+an admitted search while clk is low, and match holds that vector for the next
+cycle. A bit that keeps its value does not move.
+
+.. include:: datasheet_plots.rst
+   :start-after: .. plot-latency-start
+   :end-before: .. plot-latency-end
+
+3.2 Write
+---------
+
+A write is admitted like a search, when we, ready and ~sleep are high, into
+its own clock gate write_phase. One word line rises for the high phase, and
+the bitlines of every column hold their values until the replica word line has
+fallen below about 0.2 V. When we and se are both high the write is done and
+the search is refused, so match holds. The input latches reopen only in the
+low phase with both replica lines low.
+
+3.3 Sleep and wake
+------------------
+
+sleep is sampled at a rising edge like every other input, so the operation
+admitted at that edge completes. The header then turns off, the word-line
+clamps on VDD hold every word line low, ready falls, and VDD gates hold every
+match pin low. Nothing inside the macro toggles in sleep, although the clock
+may keep running.
+
+The fall of sleep turns the header on at once, without waiting for an edge.
+At the next rising edge (E0) the controller starts a wait of one cycle. The
+senses at the falling edges of E0 and E1 restore every match line from 0 V,
+ready rises at E1, and the first search is admitted at E2. Searches and writes
+before ready are refused, and match reads zero until the first search has
+resolved. Power-up with sleep high reaches the sleep state at the first clock
+edge.
+
+.. include:: datasheet_plots.rst
+   :start-after: .. plot-wake-start
+   :end-before: .. plot-wake-end
+
+3.4 Timing parameters
+---------------------
+
+The timing parameters of the macro are the figures below. Each is measured by
+the bench named beside it, and its value at the worst corner is given under
+its row name in section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 14 14 12
+
+   * - Parameter
+     - Definition
+     - Row
+     - Bench
+     - Limit
+   * - Input hold
+     - earliest launched pin change after the input latches have closed
+     - ``input_hold``
+     - function
+     - at least 0 ps
+   * - Control hold
+     - earliest change of se, we or sleep at a controller sampling element
+       after it has closed
+     - ``control_hold``
+     - function
+     - at least 0 ps
+   * - Latency
+     - rising search edge at the clk pin to the last match output settled at
+       90 % of VDD
+     - ``latency``
+     - latency
+     - at most 4.5 ns
+   * - Wake
+     - fall of sleep at the pin to the settled, correct match vector of the
+       first admitted search
+     - ``wake``
+     - wake
+     - at most 20 ns
+   * - Write bitline hold
+     - written word line below 0.2 V to the first high bitline leaving 90 %
+       of VDD
+     - ``write_bitline_hold``
+     - write
+     - at least 0 ps
+
+The function bench launches every input from an ``sg13g2_dfrbp_1`` on the
+bench clock, so both hold figures include a real flip-flop's clock-to-Q. No
+bench measures a setup time. Every bench changes its inputs about 0.15 ns after
+a rising edge at the clk pin, so the macro is shown to work with inputs that
+are stable from that point of the cycle before the sampling edge, and no
+earlier arrival is claimed. The hold figures are taken with the synthesised,
+unrouted controller.
+
+4 Results
+=========
+
+The figures come from the two sign-off configurations: the whole macro, whose
+rows are simulated on transistor netlists of every block at the corners of the
+specification, and the drawn sense core alone. The corners are tt (1.20 V,
+27 C), ss (1.08 V, -40 C, slow passives), ff (1.32 V, 85 C, fast passives), sf
+(1.08 V, -40 C) and fs (1.08 V, 85 C). A row without its own corners holds at
+all five, and the margin rows hold over ten fixed-seed mismatch samples at each
+corner.
+
+The Source column follows from the configuration. A row is "extracted layout"
+when its bench instantiates a cell that has a layout in its configuration, and
+the rest of such a bench is still schematic. A row is "schematic" when every
+block of its bench is a transistor netlist from ``spice/`` with estimated wire
+loads and the controller comes from synthesis as kit cells. The rows of the
+model bench are "model", those of the controller bench and reset test "RTL",
+and those of the stock flow "routed netlist".
+
+.. include:: datasheet_results.rst
+   :start-after: .. results-rows-start
+   :end-before: .. results-rows-end
+
+.. include:: datasheet_plots.rst
+   :start-after: .. plot-margin-start
+   :end-before: .. plot-margin-end
+
+5 Stretch rows
+==============
+
+Two rows of the specification are stretch goals: a search energy of at most
+3 pJ and a sleep current of at most 1 uA. They are measured in the same runs
+as their binding rows and printed in section 4 with the status "stretch", and
+they gate nothing. A missed stretch row is not listed as an open item.
+
+6 Sleep current and search energy
+=================================
+
+6.1 Sleep current
+-----------------
+
+The sleep current is measured on the whole macro at ff, 1.32 V, 85 C, with the
+array retaining and VVDD settled at its sleep level. The bench cells have their
+own supply, so the figure is the current of the macro's vdd pin alone. The
+parts below come from the leakage block deck ``benches/blocks/leakage.sp`` at
+the same corner. That run was made when the array was sized and was given no
+name and not kept, and its figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Part
+     - Each
+     - Total
+   * - tcam_cell holding 0, 1 or X (256)
+     - 2.41 nA
+     - 0.62 uA
+   * - ``sg13g2_dfrbp_1``, clock held, Q = 0 and Q = 1
+     - 20.9 nA and 32.2 nA
+     - about 0.20 uA for the controller
+   * - VDD output gate, VVDD at 0 V (16)
+     - 3.64 nA
+     - 0.06 uA
+   * - header off current
+     - not measured apart
+     -
+
+In run CI bd6af20 the sleep bench read 0.836 uA with the clock running and
+0.409 uA with it held low, with VVDD at 14 mV in sleep. The running clock
+therefore costs about 0.43 uA in the controller's clock gates. Note that the
+block figures add up to 0.88 uA, more than the whole macro draws with the clock
+held, so the split above is an upper estimate and has not been confirmed by a
+measurement of each part on a supply of its own in the macro.
+
+6.2 Search energy
+-----------------
+
+The search energy is the vdd charge of eight searches of a mixed pattern at
+tt, 1.2 V, 27 C, times VDD and divided by eight, on the schematic with
+estimated wire loads (0.2 fF/um). In run CI bd6af20 it was 3.20 pJ, and VVDD
+drooped by at most 102 mV below VDD. No block run has split the energy by
+part. The plan's budget, an estimate made before the design, is given next
+for comparison only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 20 25
+
+   * - Part (budget, not measured)
+     - Charge
+     - Energy
+   * - sixteen active search lines, about 17 fF each
+     - 0.33 pC
+     - 0.40 pJ
+   * - half the match lines restored, about 25 fF each
+     - 0.24 pC
+     - 0.29 pJ
+   * - sense latches, sae and completion gates
+     - 0.25 pC
+     - 0.30 pJ
+   * - input latches and clock buffers
+     - 0.35 pC
+     - 0.42 pJ
+   * - controller and leakage
+     - 0.2 pC
+     - 0.25 pJ
+   * - total
+     - 1.4 pC
+     - 1.7 pJ
+
+The measured energy is about 1.5 pJ above the budget, and which part carries
+the difference has not been measured.
+
+7 Area
+======
+
+Only the sense core is drawn, so its area is measured on the layout and the
+area of the macro is estimated.
+
+.. include:: datasheet_results.rst
+   :start-after: .. results-area-start
+   :end-before: .. results-area-end
+
+The sum is a lower bound. The input latches, the search-line and bitline
+drivers, the decoder and word-line drivers, the clock driver, the header with
+its 8 pF of MOS decoupling and the 1 pF MIM capacitor on vref have no layout
+and no pitch in the plan, so they are not estimated, and the controller's cell
+area leaves out its placement and wiring. Note that a drawn sense core is much
+taller than the two array rows that it serves (6.0 um), so the cores cannot
+sit on the row pitch as drawn, and the floorplan of the macro is still open.
+
+.. figure:: sense_pair_layout.png
+   :width: 70%
+
+   The drawn sense core of two match lines, drawn by ``make layout-png`` from
+   the GDS that ``make layout`` writes.
+
+8 Planted faults
+================
+
+Each planted fault is a patch applied to a copy of the project, whose first
+lines say that it is a deliberate test bug. signoff reruns the row that the
+fault names at every corner of that row, or the layout check it names, and the
+fault must make it fail. The two faults built so far are a sae buffer PMOS of
+``clock_driver`` at 0.80 um instead of 8.00 um, aimed at the latency row, and
+the Via1 of one W2 finger gate of line 0 left out of the layout script, aimed
+at LVS of the drawn core.
+
+.. include:: datasheet_results.rst
+   :start-after: .. results-faults-start
+   :end-before: .. results-faults-end
+
+A circuit fault that moves a figure of the model and a fault in the controller
+logic are not built yet and are listed in section 9.
+
+9 Open items
+============
+
+A figure or part not yet met is listed in ``signoff/pending`` and printed at
+the end of every CI run. No release is cut while one stands.
+
+.. include:: datasheet_results.rst
+   :start-after: .. results-open-start
+   :end-before: .. results-open-end
