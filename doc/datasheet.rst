@@ -243,13 +243,12 @@ its row name in section 4.
      - write
      - at least 0 ps
 
-The function bench launches every input from an ``sg13g2_dfrbp_1`` on the
-bench clock, so both hold figures include a real flip-flop's clock-to-Q. No
-bench measures a setup time. Every bench changes its inputs about 0.15 ns after
-a rising edge at the clk pin, so the macro is shown to work with inputs that
-are stable from that point of the cycle before the sampling edge, and no
-earlier arrival is claimed. The hold figures are taken with the synthesised,
-unrouted controller.
+The function bench launches the pins whose hold it measures from an
+``sg13g2_dfrbp_1`` on the bench clock, so both hold figures include a real
+flip-flop's clock-to-Q. No bench measures a setup time. Every bench changes
+its inputs about 0.15 ns after a rising edge at the clk pin, so the macro is
+shown to work with inputs that are stable from that point of the cycle before
+the sampling edge, and no later arrival is claimed.
 
 4 Results
 =========
@@ -311,20 +310,21 @@ name and not kept, and its figures are from the schematic.
      - 0.62 uA
    * - ``sg13g2_dfrbp_1``, clock held, Q = 0 and Q = 1
      - 20.9 nA and 32.2 nA
-     - about 0.20 uA for the controller
+     - about 0.20 uA for the controller (four flip-flops and about eleven
+       gates, estimated)
    * - VDD output gate, VVDD at 0 V (16)
      - 3.64 nA
      - 0.06 uA
    * - header off current
      - not measured apart
-     -
+     - not measured
 
 In run CI bd6af20 the sleep bench read 0.836 uA with the clock running and
 0.409 uA with it held low, with VVDD at 14 mV in sleep. The running clock
-therefore costs about 0.43 uA in the controller's clock gates. Note that the
+therefore costs about 0.43 uA in the gates on VDD that clk enters. Note that the
 block figures add up to 0.88 uA, more than the whole macro draws with the clock
-held, so the split above is an upper estimate and has not been confirmed by a
-measurement of each part on a supply of its own in the macro.
+held, so at least one of them does not hold in the macro. The split has not
+been confirmed by a measurement of each part on a supply of its own.
 
 6.2 Search energy
 -----------------

@@ -200,17 +200,21 @@ def margin_plot(folder, run, png, source):
                         label="one-bit mismatch" if position == 0 else None)
         axes[0].scatter(spread, [match[where] for where in here], marker="^", color="C1",
                         label="match" if position == 0 else None)
-        for line, colour in ((0, "C2"), (1, "C3")):
-            axes[1].scatter(spread, [trips[where][f"trip{line}_mv"] for where in here], color=colour, s=14,
+        # a cross over a ring, so that equal trip points of the two latches both show
+        for line, style in ((0, {"marker": "o", "facecolors": "none", "edgecolors": "C2"}),
+                            (1, {"marker": "x", "color": "C3"})):
+            axes[1].scatter(spread, [trips[where][f"trip{line}_mv"] for where in here], s=30, **style,
                             label=f"latch {line}" if position == 0 else None)
     axes[0].axhline(150, color="0.3", linestyle="--", linewidth=0.8)
-    axes[0].annotate("150 mV limit", (-0.4, 150), xytext=(0, 3), textcoords="offset points", fontsize=8)
+    axes[0].text(0.02, 150, " 150 mV limit", transform=axes[0].get_yaxis_transform(), va="bottom", fontsize=8)
+    axes[0].set_ylim(bottom=0)
     axes[0].set_ylabel("margin at sense enable (mV)")
     axes[1].set_ylabel("trip point (mV)")
     for axis in axes:
         axis.set_xticks(range(len(corners)), corners)
+        axis.set_xlim(-0.5, len(corners) - 0.5)
         axis.set_xlabel("corner, one point per mismatch sample")
-        axis.legend(fontsize=8)
+        axis.legend(loc="lower right", fontsize=8)
         axis.grid(alpha=0.3)
     stamp(figure, "Sense margins and trip points, untrimmed", run, source)
     figure.tight_layout(rect=(0, 0.02, 1, 0.93))

@@ -56,9 +56,10 @@ The diagram shows the signal flow of one search.
 
 ## 2 Datasheet
 
-The figures of every row, the corner where each is worst, its source (model,
-schematic or extracted layout), the area, the planted faults and the open
-items are in the datasheet, `doc/datasheet.rst`. Its tables and plots are
+The pins, the operation and timing, the figures of every row with the corner
+where each is worst and its source (model, schematic or extracted layout), the
+area, the planted faults and the open items are in the datasheet,
+`doc/datasheet.rst`. Its tables and plots are
 generated from a finished sign-off by
 
 ```
@@ -70,51 +71,7 @@ which runs `tools/datasheet_tables.py` and `tools/plot_datasheet.py` on
 part of `make` or CI. The design notes (`doc/design_notes.rst`) keep every
 design failure, the run times and the crossing runs.
 
-## 3 Pins
-
-The macro has the pins below. Every input is sampled at the rising edge of
-clk and comes from a flip-flop clocked by clk.
-
-| Pin          | Direction | Description                                                         |
-|--------------|-----------|---------------------------------------------------------------------|
-| clk          | input     | search clock, 200 MHz, 50 % duty                                    |
-| key[15:0]    | input     | search key                                                          |
-| mask[15:0]   | input     | a 1 masks that key bit, which then never mismatches                 |
-| wvalue[15:0] | input     | value written into the addressed entry                              |
-| wcare[15:0]  | input     | a 0 writes a don't-care into that bit                               |
-| waddr[3:0]   | input     | addressed entry of a write                                          |
-| we           | input     | write enable                                                        |
-| se           | input     | search enable                                                       |
-| sleep        | input     | sampled high, the periphery is off from that edge on; its fall wakes the macro at once |
-| vref         | input     | fixed 0.8 V reference of the match-line threshold                   |
-| match[15:0]  | output    | a 1 marks an entry that matched the last admitted search; all low in sleep |
-| ready        | output    | searches and writes are admitted while it is high                   |
-| vdd, vss     | supply    | main rail, 1.08 V to 1.32 V                                         |
-
-A write stores D0 = wcare & ~wvalue and D1 = wcare & wvalue, so a stored 0 is
-D0 = 1, a stored 1 is D1 = 1 and a don't-care is both low. A search drives
-sl = key & ~mask and slb = ~key & ~mask.
-
-## 4 Operation
-
-Search lines are driven on the rising edge and discharge every mismatching
-match line against its keeper. On the falling edge sense enable fires, the
-search lines return low and each latch resolves. The output latch on VVDD
-holds the result for the next cycle, and a VDD gate forces match low while the
-periphery sleeps. Each precharge stays off until its own latch has resolved
-(done = NAND of the latch outputs) and restores its line before the next
-rising edge.
-
-A write is admitted like a search into its own clock gate. One word line rises
-for the high phase, and the bitlines keep their write values until the replica
-word line has fallen below about 0.2 V. The input latches reopen only in the
-low phase with both replica lines low.
-
-The sleep flop samples sleep at a rising edge and turns the header off. The
-fall of sleep clears it at once, the header turns on, and after one cycle of
-wait ready rises. The first search is admitted at the edge after ready.
-
-## 5 Building and running
+## 3 Building and running
 
 The project needs the tools below on the path. The kit is read from
 `$PDK_ROOT/ihp-sg13g2`.
@@ -153,7 +110,7 @@ sense core into `build/layout/sense_pair.gds` and prints its LU.b tie distance
 and wide-metal spacing figures (`tools/rule_check.py`). The
 whole sign-off, as CI runs it, is `.ci/run`.
 
-## 6 Files
+## 4 Files
 
 The folders hold the following.
 
