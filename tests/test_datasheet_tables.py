@@ -94,6 +94,22 @@ def test_pending_row_prints_pending(case):
     assert "``own_item``" in output.read_text()
 
 
+def test_pending_row_without_a_bench_prints_pending(case):
+    config = case / "signoff" / "tiny.toml"
+    text = config.read_text()
+    config.write_text(text.replace('[[bench]]\nname       = "logic"', '[[bench]]\nname       = "unused"'))
+    status, output = run(case)
+    assert status == 0
+    assert table_rows(output)["logic_bench"][3:] == ["pending", "not measured", "no bench yet",
+                                                     "pending: the controller bench is not built yet"]
+
+
+def test_row_without_a_bench_and_not_pending_fails(case):
+    config = case / "signoff" / "tiny.toml"
+    config.write_text(config.read_text().replace('name = "speed"', 'name = "other"'))
+    assert run(case)[0] == 1
+
+
 def test_drawn_cell_makes_its_benches_extracted(case):
     config = case / "signoff" / "tiny.toml"
     config.write_text(config.read_text() + '\n[[cell]]\nname   = "sense_pair"\nlayout = "layout/sense_pair.gds"\n')

@@ -264,7 +264,11 @@ def judge_row(root, config, report, values, pending, row):
     found = values.get(name, [])
     items = [item for item in report["checks"]["spec"]["items"] if item.get("name") == name]
     reason = pending_reason(pending, config["name"], name)
-    source = row_source(root, config, row)
+    benches = [one.get("name") for one in config.get("bench", [])]
+    if reason is not None and not found and row["figure"].rpartition(".")[0] not in benches:
+        source = "no bench yet"
+    else:
+        source = row_source(root, config, row)
     line = {"name": name, "figure": row["figure"], "limit": limit_text(row), "source": source,
             "stretch": bool(row.get("stretch"))}
 
