@@ -125,6 +125,8 @@ module model_tb;
     real wake_ns = -1.0;
     real energy_before;
     real search_pj;
+    real energy_written;
+    real write_pj;
     int  seed = 11;
 
     initial begin
@@ -230,6 +232,13 @@ module model_tb;
         search_pj = (dut.energy_now_pj() - energy_before) / 16.0;
         repeat (2) next_edge();
 
+        // one write against one idle cycle; entry 3 changes in 9 storage bits
+        energy_before = dut.energy_now_pj();
+        write_word(3, 16'h5a0c, 16'h7fff);
+        energy_written = dut.energy_now_pj();
+        next_edge();
+        write_pj = 2.0 * energy_written - energy_before - dut.energy_now_pj();
+
         if (worst_rise < 0.0 || worst_fall < 0.0 || wake_ns < 0.0) begin
             errors++;
             $display("model_tb: no rising or falling output or no wake was seen");
@@ -238,6 +247,7 @@ module model_tb;
         $display("model_tb.fall_ns = %0.4f", worst_fall);
         $display("model_tb.wake_ns = %0.4f", wake_ns);
         $display("model_tb.search_pj = %0.4f", search_pj);
+        $display("model_tb.write_pj = %0.4f", write_pj);
         $display("model_tb.searches = %0d", dut.searches);
         $display("model_tb.errors = %0d", errors);
         $finish;

@@ -336,10 +336,27 @@ module demkey (
         if (awake === 1'b1)
             energy_pj += ENERGY_CYCLE_PJ;
 
-    always @(posedge write_phase) begin
-        energy_pj += ENERGY_WRITE_PJ;
+    // A storage bit whose old value is unknown counts as changed.
+    task automatic count_write(input logic [3:0] address, input logic [BITS-1:0] value,
+                               input logic [BITS-1:0] care);
+        logic [BITS-1:0] old0;
+        logic [BITS-1:0] old1;
+        int flips;
+        old0 = d0[address];
+        old1 = d1[address];
+        flips = 0;
+        for (int column = 0; column < BITS; column++) begin
+            if (old0[column] !== (care[column] & ~value[column]))
+                flips++;
+            if (old1[column] !== (care[column] & value[column]))
+                flips++;
+        end
+        energy_pj += ENERGY_WRITE_PJ + flips * ENERGY_WRITE_FLIP_PJ;
         writes++;
-    end
+    endtask
+
+    always @(posedge write_phase)
+        count_write(waddr, wvalue, wcare);
 
     // The sleep integral is brought up to date at every change of awake; read
     // it through sleep_charge_now() in between.

@@ -116,6 +116,141 @@ def test_charge_of_a_supply():
         charge(time, current, 0.0, 6.0e-9)
 
 
+def write_run(row_pc=0.30, column_pc=0.05, flip_pc=0.02, idle_pc=0.01, step=5e-12,
+              flipped=True):
+    """Write deck output with square supply pulses of known charge in pC.
+
+    Each supply draws idle_pc in every cycle; in the write cycle the row adds
+    row_pc, both columns column_pc and column c two flips of flip_pc each.
+    """
+    rise = model_bench.RISE
+    stop = rise[4] + 0.1e-9
+    count = int(round(stop / step)) + 1
+    time = [index * step for index in range(count)]
+    width = 0.5e-9
+
+    def pulses(extra):
+        values = []
+        for at in time:
+            current = 0.0
+            for start in rise[:4]:
+                if start + 0.5e-9 <= at < start + 0.5e-9 + width:
+                    current -= idle_pc * 1e-12 / width
+            if rise[3] + 1.0e-9 <= at < rise[3] + 1.0e-9 + width:
+                current -= extra * 1e-12 / width
+            values.append(current)
+        return values
+
+    def level(before, after, at_time=rise[3] + 0.5e-9):
+        return [VDD * (before if at < at_time else after) for at in time]
+
+    wl = [VDD if rise[3] + 0.4e-9 <= at < rise[3] + 2.8e-9 else 0.0 for at in time]
+    return {"time": time, "v(wl)": wl,
+            "v(xcellc.d0)": level(1, 0 if flipped else 1),
+            "v(xcellc.d1)": level(0, 1 if flipped else 0),
+            "v(xcells.d0)": level(0, 0), "v(xcells.d1)": level(1, 1),
+            "i(vrow)": pulses(row_pc), "i(vcols)": pulses(column_pc),
+            "i(vcolc)": pulses(column_pc + 2 * flip_pc)}
+
+
+def test_write_energy_of_known_charges():
+    energy = model_bench.measure_write(write_run(), VDD)
+    assert energy["energy_write_row"] == pytest.approx(VDD * 0.30e-12, rel=2e-2)
+    assert energy["energy_write_column"] == pytest.approx(VDD * 0.05e-12, rel=2e-2)
+    assert energy["energy_write_flip"] == pytest.approx(VDD * 0.02e-12, rel=2e-2)
+
+
+def test_write_energy_takes_out_two_idle_cycles():
+    # a larger idle charge must leave the added charge where it was
+    energy = model_bench.measure_write(write_run(idle_pc=0.10), VDD)
+    assert energy["energy_write_row"] == pytest.approx(VDD * 0.30e-12, rel=2e-2)
+    assert energy["energy_write_flip"] == pytest.approx(VDD * 0.02e-12, rel=2e-2)
+
+
+def test_write_energy_keeps_the_columns_apart():
+    # unequal column and flip charges in both orders
+    for column_pc, flip_pc in ((0.05, 0.02), (0.02, 0.05)):
+        energy = model_bench.measure_write(write_run(column_pc=column_pc, flip_pc=flip_pc), VDD)
+        assert energy["energy_write_column"] == pytest.approx(VDD * column_pc * 1e-12, rel=2e-2)
+        assert energy["energy_write_flip"] == pytest.approx(VDD * flip_pc * 1e-12, rel=2e-2)
+
+
+def test_write_energy_with_swapped_columns_fails():
+    columns = write_run()
+    columns["i(vcolc)"], columns["i(vcols)"] = columns["i(vcols)"], columns["i(vcolc)"]
+    with pytest.raises(MeasureError, match="energy_write_flip"):
+        model_bench.measure_write(columns, VDD)
+
+
+def test_write_that_did_not_land_fails():
+    with pytest.raises(MeasureError, match="xcellc.d0"):
+        model_bench.measure_write(write_run(flipped=False), VDD)
+
+
+def test_write_without_a_word_line_fails():
+    columns = write_run()
+    columns["v(wl)"] = [0.0] * len(columns["time"])
+    with pytest.raises(MeasureError, match="no rise"):
+        model_bench.measure_write(columns, VDD)
+
+
+def test_write_run_missing_a_supply_fails():
+    columns = write_run()
+    del columns["i(vcolc)"]
+    with pytest.raises(MeasureError, match="no signal i\\(vcolc\\)"):
+        model_bench.measure_write(columns, VDD)
+
+
+@pytest.mark.parametrize("script, error", [
+    ("exit 0", MeasureError),
+    ("printf 'time v(wl)\\n0 0\\n1e-9 nan\\n2e-9 0\\n' > write.dat", MeasureError),
+    ("echo 'Error: unknown subckt: bitline_driver'", model_bench.BenchError),
+])
+def test_write_deck_without_good_output_fails(tmp_path, monkeypatch, script, error):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text(f"#!/bin/sh\n{script}\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    with pytest.raises(error):
+        columns = model_bench.run_deck({"dir": str(tmp_path)}, "write", ["title", ".end"])
+        model_bench.measure_write(columns, VDD)
+
+
+def test_write_timing_from_the_clock_run():
+    # clk pin rises at 16.05 ns; wp 0.30 ns later until 0.10 ns after the fall,
+    # blen 0.35 ns later until 0.60 ns after the fall, len falls 0.08 ns later
+    # and opens again 0.90 ns after the fall
+    start = model_bench.RISE[3] + 0.05e-9
+    fall = start + 2.5e-9
+    columns = ramp_columns({
+        "v(clk)": [(start - 5.0e-9, True, 0.02e-9), (fall - 5.0e-9, False, 0.02e-9),
+                   (start, True, 0.02e-9), (fall, False, 0.02e-9)],
+        "v(wp)": [(start + 0.30e-9, True, 0.02e-9), (fall + 0.10e-9, False, 0.02e-9)],
+        "v(blen)": [(start + 0.35e-9, True, 0.02e-9), (fall + 0.60e-9, False, 0.02e-9)],
+        "v(len)": [(start - 5.0e-9 + 0.08e-9, False, 0.02e-9),
+                   (fall - 5.0e-9 + 0.90e-9, True, 0.02e-9),
+                   (start + 0.08e-9, False, 0.02e-9), (fall + 0.90e-9, True, 0.02e-9)]},
+        stop=25e-9)
+    timing = model_bench.write_timing(columns, VDD)
+    for name, wanted in (("wp_rise", 0.30), ("wp_fall", 2.60), ("blen_rise", 0.35),
+                         ("blen_fall", 3.10), ("len_fall", 0.08), ("len_rise", 3.40)):
+        assert timing[name] == pytest.approx(wanted * 1e-9, abs=3e-12), name
+
+
+def test_write_timing_out_of_order_fails():
+    start = model_bench.RISE[3] + 0.05e-9
+    fall = start + 2.5e-9
+    columns = ramp_columns({
+        "v(clk)": [(start, True, 0.02e-9), (fall, False, 0.02e-9)],
+        "v(wp)": [(start + 0.30e-9, True, 0.02e-9), (fall + 0.10e-9, False, 0.02e-9)],
+        "v(blen)": [(start + 0.35e-9, True, 0.02e-9), (fall + 1.20e-9, False, 0.02e-9)],
+        "v(len)": [(start + 0.08e-9, False, 0.02e-9), (fall + 0.90e-9, True, 0.02e-9)]},
+        stop=25e-9)
+    with pytest.raises(MeasureError, match="out of order"):
+        model_bench.write_timing(columns, VDD)
+
+
 # -----------------------------------------------------------------------------
 # Comparison
 # -----------------------------------------------------------------------------
@@ -220,6 +355,17 @@ def test_parameter_units():
     assert lines["SLEEP_CURRENT_UA"] == pytest.approx(0.8)
 
 
+def test_write_parameter_adds_sixteen_columns():
+    parts = [{"energy_cycle_clock": 1.0e-12, "energy_write_clock": 0.4e-12}, {},
+             {"energy_pair_idle": 0.1e-12}, {},
+             {"energy_write_row": 0.2e-12, "energy_write_column": 0.03e-12,
+              "energy_write_flip": 0.01e-12}]
+    values = model_bench.parameters(*parts, VDD)
+    assert values["energy_write"] == pytest.approx(0.4e-12 + 0.2e-12 + 16 * 0.03e-12)
+    assert values["energy_write_flip"] == pytest.approx(0.01e-12)
+    assert values["energy_cycle"] == pytest.approx(1.8e-12)
+
+
 def test_parameter_missing_fails():
     values = full_values()
     del values["discharge"]
@@ -243,7 +389,7 @@ def run_model(tmp_path, timing):
                             text=True, check=True)
     return printed_figures(result.stdout, ["model_tb.rise_ns", "model_tb.fall_ns",
                                            "model_tb.wake_ns", "model_tb.search_pj",
-                                           "model_tb.errors"])
+                                           "model_tb.write_pj", "model_tb.errors"])
 
 
 def test_model_latency_wake_and_energy(tmp_path):
@@ -255,6 +401,20 @@ def test_model_latency_wake_and_energy(tmp_path):
     # released 0.2 ns after an edge: 4.8 to E0, 5 to ready, 5 to the search, then its rise
     assert figures["model_tb.wake_ns"] == pytest.approx(4.8 + 10.0 + 3.05, abs=1e-3)
     # cycle 1.0, search 0.5, and 15 unmasked columns on average at 0.1
+    assert figures["model_tb.search_pj"] == pytest.approx(3.0, abs=1e-3)
+    # write 0.40 and nine changed storage bits at 0.03
+    assert figures["model_tb.write_pj"] == pytest.approx(0.40 + 9 * 0.03, abs=1e-3)
+
+
+def test_model_write_energy_follows_its_parameters(tmp_path):
+    text = (ROOT / "tests" / "cases" / "model_timing.svh").read_text()
+    text = re.sub(r"(ENERGY_WRITE_PJ\s*=\s*)0\.40", r"\g<1>0.90", text)
+    text = re.sub(r"(ENERGY_WRITE_FLIP_PJ\s*=\s*)0\.03", r"\g<1>0.05", text)
+    assert "0.90" in text and "0.05" in text
+    timing = tmp_path / "write_energy.svh"
+    timing.write_text(text)
+    figures = run_model(tmp_path, timing)
+    assert figures["model_tb.write_pj"] == pytest.approx(0.90 + 9 * 0.05, abs=1e-3)
     assert figures["model_tb.search_pj"] == pytest.approx(3.0, abs=1e-3)
 
 

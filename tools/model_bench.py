@@ -128,6 +128,9 @@ SAE_LOAD = dict(nmos=3.30, pmos=0.90)      # sae gates of one sense line
 CAPTURE_LOAD = dict(nmos=0.30, pmos=0.30)  # capn inverter of one sense pair
 CLAMP_LOAD = dict(nmos=0.80, pmos=1.30)    # output latch and output gate of one line
 SP_LOAD = dict(nmos=2.00, pmos=1.00)       # sp gates of one search-line driver
+BLEN_LOAD = dict(nmos=2.00, pmos=1.60)     # blen gates of one bitline driver
+COLUMNS = 16
+OTHER_ROWS = 15
 
 
 def controller_ic():
@@ -200,7 +203,7 @@ def clock_deck(env, chained=False):
     out += ["xlready lo_ready ready vddb 0 sg13g2_inv_1", "clready ready 0 10f"]
     out += gate_load("wp", "wp", "vvdd", 0.0, 0.0, 0, 10)
     out += [f"xwpl{k} wpl{k} wp vvdd vvdd vvdd 0 sg13g2_nand3_1" for k in range(4)]
-    out += gate_load("blen", "blen", "vvdd", 0.30, 0.60, 16, 30)
+    out += gate_load("blen", "blen", "vvdd", BLEN_LOAD["nmos"], BLEN_LOAD["pmos"], COLUMNS, 30)
     out += gate_load("clamp", "clamp", "vdd", CLAMP_LOAD["nmos"], CLAMP_LOAD["pmos"], 16, 20)
     out += gate_load("wlclamp", "clamp", "vdd", 0.30, 0.0, 16, 0)
     out += gate_load("cap", "capture", "vvdd", CAPTURE_LOAD["nmos"], CAPTURE_LOAD["pmos"],
@@ -218,7 +221,8 @@ def clock_deck(env, chained=False):
                 "xlatch0 d_in len q_in vvdd 0 input_latch"]
         out += [f"xlatch{k} 0 len q{k} vvdd 0 input_latch" for k in range(1, 68)]
     signals = ["v(clk)", "v(sp)", "v(sae)", "v(capture)", "v(len)", "v(xctrl.gate_clock)",
-               "v(se)", "v(xctrl.search_go)", "v(d_in)", "v(q_in)", "i(vdd)", "i(vvdd)"]
+               "v(se)", "v(xctrl.search_go)", "v(d_in)", "v(q_in)", "v(wp)", "v(blen)",
+               "i(vdd)", "i(vvdd)"]
 
     if chained:
         out += ["", "* search path: column 0 driven, two sensed rows and fourteen load rows",
@@ -336,6 +340,86 @@ def header_deck(env):
     return out + deck_tail(turn_on + 10.0e-9, signals, "header")
 
 
+def level_source(name, node, changes, start):
+    """A bench pin from level start, with each (time, level) in changes as a 50 ps edge."""
+    points = [(0.0, start)]
+    level = start
+    for at, new in changes:
+        if new != level:
+            points += [(at - 0.025e-9, level), (at + 0.025e-9, new)]
+            level = new
+    text = " ".join(f"{ns(t)} {'{vdd}' if v else '0'}" for t, v in points)
+    return [f"v{name} {name}_src 0 pwl({text})", f"r{name} {name}_src {name}_in 1k",
+            f"x{name} {node} {name}_in vddb 0 sg13g2_buf_4"]
+
+
+def write_deck(env, timing):
+    """Write blocks of one row, E1 idle and a write at E3 after new pins in E2."""
+    out = deck_head("Demkey model bench, write", env)
+    out = [line for line in out if "tcam_loadrow" not in line]
+    out += ["vrow vrow 0 {vdd}", "vcolc vcolc 0 {vdd}", "vcols vcols 0 {vdd}",
+            "vbench vddb 0 {vdd}", ""]
+
+    # len, wp and blen at the offsets that the clock run measured; len
+    # starts open so that the operating point takes the latch states from
+    # the pins
+    write = RISE[3]
+    len_changes = [(RISE[0] + timing["len_fall"], 0)]
+    for rise in RISE[:-1]:
+        len_changes += [(rise + timing["len_rise"], 1), (rise + PERIOD + timing["len_fall"], 0)]
+    out += level_source("len", "len", len_changes, 1)
+    out += level_source("wp", "wp", [(write + timing["wp_rise"], 1),
+                                     (write + timing["wp_fall"], 0)], 0)
+    out += level_source("blen", "blen", [(write + timing["blen_rise"], 1),
+                                         (write + timing["blen_fall"], 0)], 0)
+    out += gate_load("blen", "blen", "vddb", BLEN_LOAD["nmos"], BLEN_LOAD["pmos"],
+                     COLUMNS - 2, 30)
+
+    # the address moves from 0 to 5 in E2, so row 5 is written at E3
+    out += ["", "* address latches, decoder and the word line of row 5"]
+    for bit in range(4):
+        out += pin_source(f"waddr{bit}", [0, 0, 0, (5 >> bit) & 1, (5 >> bit) & 1])
+        out.append(f"xlwaddr{bit} waddr{bit} len waddr_l{bit} vrow 0 input_latch")
+    out += ["xdec waddr_l0 waddr_l1 waddr_l2 waddr_l3 wp " +
+            " ".join(f"dec{row}" for row in range(16)) + " vrow 0 row_decoder",
+            "xwld dec5 0 wl vrow 0 wordline_driver"]
+
+    # Column c changes from 0 to 1, which flips both of its storage bits, and
+    # column s writes the 1 it holds again. Column s stands for each of the 16
+    # columns and column c adds what a change costs; the code multiplies.
+    # The other 14 cells of the row load the word line only, with bitlines
+    # held at their stored 0 from the bench supply. The other 15 rows load
+    # each bitline as one off access device of their summed size and wire.
+    for column, before, after in (("c", 0, 1), ("s", 1, 1)):
+        supply = f"vcol{column}"
+        out += ["", f"* column {column}"]
+        out += pin_source(f"wvalue{column}", [before, before, before, after, after])
+        out += pin_source(f"wcare{column}", [1] * 5)
+        out += [f"xlwvalue{column} wvalue{column} len wvalue_l{column} {supply} 0 input_latch",
+                f"xlwcare{column} wcare{column} len wcare_l{column} {supply} 0 input_latch",
+                f"xbld{column} wvalue_l{column} wcare_l{column} blen bl0{column} bl0b{column} "
+                f"bl1{column} bl1b{column} {supply} 0 bitline_driver",
+                f"xcell{column} mlw 0 0 wl bl0{column} bl0b{column} bl1{column} bl1b{column} "
+                f"{supply} 0 tcam_cell"]
+        for net in (f"bl0{column}", f"bl0b{column}", f"bl1{column}", f"bl1b{column}"):
+            out += [f"xj{net} {net} 0 0 0 sg13_lv_nmos w={OTHER_ROWS * 0.15:.2f}u l=0.13u ng=1 "
+                    f"ad={OTHER_ROWS * 0.051:.3f}p as={OTHER_ROWS * 0.051:.3f}p "
+                    f"pd={OTHER_ROWS * 0.98:.2f}u ps={OTHER_ROWS * 0.98:.2f}u",
+                    f"cw{net} {net} 0 {OTHER_ROWS * 0.6:.1f}f"]
+        d1 = "{vdd}" if before else "0"
+        d0 = "0" if before else "{vdd}"
+        out.append(f".ic v(xcell{column}.d0)={d0} v(xcell{column}.d0b)={d1} "
+                   f"v(xcell{column}.d1)={d1} v(xcell{column}.d1b)={d0}")
+    out += ["", "* rest of the row", "rmlw mlw vddb 1k"]
+    for column in range(COLUMNS - 2):
+        cell = f"xload{column}"
+        out += [f"{cell} mlw 0 0 wl vddb 0 0 vddb vddb 0 tcam_cell",
+                f".ic v({cell}.d0)={{vdd}} v({cell}.d0b)=0 v({cell}.d1)=0 v({cell}.d1b)={{vdd}}"]
+    signals = ["v(len)", "v(blen)", "v(wl)", "v(xcellc.d0)", "v(xcellc.d1)", "v(xcells.d0)",
+               "v(xcells.d1)", "i(vrow)", "i(vcolc)", "i(vcols)"]
+    return out + deck_tail(RISE[4] + 0.1e-9, signals, "write")
+
+
 def run_deck(env, name, lines):
     work = Path(env["dir"])
     (work / f"{name}.sp").write_text("\n".join(lines) + "\n")
@@ -380,7 +464,7 @@ def measure_clock(columns, vdd):
         "control_setup": max(0.0, se_to_go - gate),
         "energy_cycle_clock": cycle["idle"],
         "energy_search": cycle["search"] - cycle["idle"],
-        "energy_write": cycle["write"] - cycle["idle"],
+        "energy_write_clock": cycle["write"] - cycle["idle"],
     }
 
 
@@ -443,6 +527,56 @@ def measure_header(columns, vdd):
             + current["ctl"], "header_on": up - on}
 
 
+def write_timing(columns, vdd):
+    """Offsets of len, wp and blen from the clk pin rise of the write at E3."""
+    half = vdd / 2
+    time = columns["time"]
+    clk = crossing(time, signal(columns, "v(clk)"), half, "rise", RISE[3] - 0.2e-9)
+    clk_fall = crossing(time, signal(columns, "v(clk)"), half, "fall", clk)
+    timing = {"len_fall": crossing(time, signal(columns, "v(len)"), half, "fall", clk - 0.1e-9),
+              "len_rise": crossing(time, signal(columns, "v(len)"), half, "rise", clk_fall)}
+    for name in ("wp", "blen"):
+        wave = signal(columns, f"v({name})")
+        rise = crossing(time, wave, half, "rise", clk, clk + PERIOD)
+        timing[f"{name}_rise"] = rise
+        timing[f"{name}_fall"] = crossing(time, wave, half, "fall", rise, clk + PERIOD)
+    timing = {name: at - clk for name, at in timing.items()}
+    if not timing["wp_fall"] <= timing["blen_fall"] < timing["len_rise"] < PERIOD:
+        raise MeasureError(f"write timing out of order: {timing}")
+    return timing
+
+
+def measure_write(columns, vdd):
+    """Write energy of the row parts, one column and one flipped storage bit."""
+    time = columns["time"]
+    idle = (RISE[1], RISE[2])
+    write = (RISE[2], RISE[4])
+    wl = signal(columns, "v(wl)")
+    if max(wl[index] for index, at in enumerate(time) if idle[0] <= at < idle[1]) > 0.2 * vdd:
+        raise MeasureError("the word line moved in the idle cycle")
+    crossing(time, wl, 0.9 * vdd, "rise", RISE[3], RISE[4])
+    crossing(time, wl, 0.1 * vdd, "fall", RISE[3], RISE[4])
+    for node, before, after in (("xcellc.d0", 1, 0), ("xcellc.d1", 0, 1),
+                                ("xcells.d0", 0, 0), ("xcells.d1", 1, 1)):
+        wave = signal(columns, f"v({node})")
+        start = wave[max(index for index, at in enumerate(time) if at <= RISE[3])]
+        for value, wanted, when in ((start, before, "before"), (wave[-1], after, "after")):
+            if abs(value - wanted * vdd) > 0.1 * vdd:
+                raise MeasureError(f"{node} is at {value:.3f} V {when} the write, "
+                                   f"{wanted * vdd:.2f} V expected")
+
+    added = {}
+    for name in ("row", "colc", "cols"):
+        current = signal(columns, f"i(v{name})")
+        added[name] = vdd * (charge(time, current, *write) - 2 * charge(time, current, *idle))
+    energy = {"energy_write_row": added["row"], "energy_write_column": added["cols"],
+              "energy_write_flip": (added["colc"] - added["cols"]) / 2}
+    for name, value in energy.items():
+        if value <= 0.0:
+            raise MeasureError(f"{name} is {value:.4g} J; a write must draw charge")
+    return energy
+
+
 def measure_chain(columns, vdd):
     """Transistor latency from the clk pin to the settled match of each edge."""
     half = vdd / 2
@@ -484,7 +618,8 @@ PARAMETERS = (
     ("ENERGY_MASKED_COLUMN_PJ", "one masked search-line driver a search",                 "energy_masked_column", 1e12),
     ("ENERGY_MISMATCH_PJ",      "one mismatching line, its restore and falling output",   "energy_mismatch", 1e12),
     ("ENERGY_RISE_PJ",          "one rising output",                                      "energy_rise", 1e12),
-    ("ENERGY_WRITE_PJ",         "added by a write in the clock path only",                "energy_write", 1e12),
+    ("ENERGY_WRITE_PJ",         "added by a write that changes no stored bit",            "energy_write", 1e12),
+    ("ENERGY_WRITE_FLIP_PJ",    "one storage bit (d0 or d1) that a write changes",        "energy_write_flip", 1e12),
     ("SLEEP_CURRENT_UA",        "16 rows, 8 sense pairs, header and controller in sleep", "sleep_current", 1e6),
 )
 
@@ -502,11 +637,13 @@ def parameter_text(values, corner, source):
     return "\n".join(lines) + "\n"
 
 
-def parameters(clock, searchline, sense, header, vdd):
+def parameters(clock, searchline, sense, header, write, vdd):
     values = {"vdd": vdd}
-    for part in (clock, searchline, sense, header):
+    for part in (clock, searchline, sense, header, write):
         values.update(part)
     values["energy_cycle"] = clock["energy_cycle_clock"] + 8 * sense["energy_pair_idle"]
+    values["energy_write"] = (clock["energy_write_clock"] + write["energy_write_row"]
+                              + COLUMNS * write["energy_write_column"])
     return values
 
 
@@ -533,7 +670,7 @@ def run_model(env, timing):
         raise BenchError(f"vvp exited with {result.returncode}; see model.log")
     figures = printed_figures(result.stdout, ["model_tb.rise_ns", "model_tb.fall_ns",
                                               "model_tb.wake_ns", "model_tb.search_pj",
-                                              "model_tb.errors"])
+                                              "model_tb.write_pj", "model_tb.errors"])
     if figures["model_tb.errors"] != 0:
         raise BenchError(f"the model bench found {figures['model_tb.errors']:.0f} errors; "
                          "see model.log")
@@ -602,11 +739,14 @@ def main():
         header_lines = header_deck(env)
         header_lines.insert(4, f".include {CONTROLLER}")
 
-        clock = measure_clock(run_deck(env, "clock", clock_lines), vdd)
+        clock_columns = run_deck(env, "clock", clock_lines)
+        clock = measure_clock(clock_columns, vdd)
+        write = measure_write(run_deck(env, "write", write_deck(env, write_timing(clock_columns,
+                                                                                  vdd))), vdd)
         searchline = measure_searchline(run_deck(env, "searchline", searchline_deck(env)), vdd)
         sense = measure_sense(run_deck(env, "sense", sense_deck(env)), vdd)
         header = measure_header(run_deck(env, "header", header_lines), vdd)
-        values = parameters(clock, searchline, sense, header, vdd)
+        values = parameters(clock, searchline, sense, header, write, vdd)
 
         text = parameter_text(values, env["corner"], f"the model bench at corner {env['corner']}")
         timing = work / "demkey_timing.svh"
@@ -630,6 +770,9 @@ def main():
     print(f"fall_ns = {model['model_tb.fall_ns']:.4f}")
     print(f"wake_ns = {model['model_tb.wake_ns']:.4f}")
     print(f"search_pj = {model['model_tb.search_pj']:.4f}")
+    print(f"write_pj = {model['model_tb.write_pj']:.4f}")
+    print(f"write_fixed_pj = {values['energy_write'] * 1e12:.4f}")
+    print(f"write_flip_pj = {values['energy_write_flip'] * 1e12:.4f}")
     return 0
 
 

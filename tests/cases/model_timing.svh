@@ -26,4 +26,5 @@ localparam real ENERGY_MASKED_COLUMN_PJ = 0.00;
 localparam real ENERGY_MISMATCH_PJ      = 0.00;
 localparam real ENERGY_RISE_PJ          = 0.00;
 localparam real ENERGY_WRITE_PJ         = 0.40;
+localparam real ENERGY_WRITE_FLIP_PJ    = 0.03;
 localparam real SLEEP_CURRENT_UA        = 1.00;
