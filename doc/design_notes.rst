@@ -509,6 +509,18 @@ names were not recorded.
        edge.
      - The bench reads match 1 ps after each event, and its first cycle
        starts from X.
+   * - The timed model's write energy covered the clock path alone, and
+       that part read 0.378 pJ at tt (parameter set of commit 27b010f).
+     - The model bench simulated no write block, and its clock run loaded
+       blen with 0.30 um NMOS and 0.60 um PMOS a column, a quarter of the
+       gate width of the four enable gates of a bitline driver (2.00 um NMOS
+       and 1.60 um PMOS).
+     - The clock run loads blen with the bitline driver's widths (0.478 pJ),
+       and a write deck adds the address latches, decoder and word line
+       (0.189 pJ) and sixteen columns of latches, bitline driver, cell and
+       the bitline load of the other rows (0.076 pJ each), 1.884 pJ in all
+       with 6.9 fJ for each storage bit that changes (``signoff sim`` model
+       run at tt on commit c0cc7ea, 2026-12-26).
 
 4 Run times
 ===========
