@@ -183,7 +183,9 @@ def first_latched(cycles, k, buses):
     for bus, width in buses:
         latched += [f"xdut.{bus}_l{index}" for index in changed(cycles, k, bus, width)[:6]]
     names = [f"moved{k}_{index}" for index in range(len(latched))]
-    out = [crossing(name, node, k, before=0.0, after=PERIOD) for name, node in zip(names, latched)]
+    # The latches stay open until len falls after the next edge, so a change
+    # can land just past it at the slow corner.
+    out = [crossing(name, node, k, before=0.0, after=PERIOD + 1.0) for name, node in zip(names, latched)]
     out += earliest(f"moved{k}", names)
     out.append(f"let gap{k} = moved{k} - shut{k}")
     return out, latched

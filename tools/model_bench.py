@@ -274,8 +274,8 @@ def sense_deck(env):
             "vvref vref_src 0 {vref}", "rvref vref_src vref 1k",
             "xref vref 0 cap_cmim w=26u l=26u", ""]
 
-    # sp, sae and capture follow a clock whose rising edges are at RISE
-    sp, sae, capture = ["0 0"], ["0 0"], ["0 0"]
+    # sp and capture follow a clock whose rising edges are at RISE
+    sp, capture = ["0 0"], ["0 0"]
     for k, rise in enumerate(RISE):
         fall = rise + PERIOD / 2
         if k in (1, 2):
@@ -283,19 +283,22 @@ def sense_deck(env):
                    f"{ns(fall + 0.1e-9)} {{vdd}}", f"{ns(fall + 0.15e-9)} 0"]
             capture += [f"{ns(fall)} 0", f"{ns(fall + 0.05e-9)} {{vdd}}",
                         f"{ns(rise + PERIOD)} {{vdd}}", f"{ns(rise + PERIOD + 0.05e-9)} 0"]
-    for fall, rise in zip(falls(), RISE):
-        sae += [f"{ns(fall + 0.1e-9)} 0", f"{ns(fall + 0.15e-9)} {{vdd}}",
-                f"{ns(rise)} {{vdd}}", f"{ns(rise + 0.05e-9)} 0"]
+    out += clock_source()
     out += [f"vsp sp_src 0 pwl({' '.join(sp)})", "rsp sp_src sp_in 1k",
             "xsp1 sp_b sp_in vddb 0 sg13g2_buf_2", "xsp2 sp sp_b vddb 0 sg13g2_buf_8",
-            f"vsae sae_src 0 pwl({' '.join(sae)})", "rsae sae_src sae_in 1k",
-            "xsae sae sae_in vddb 0 sg13g2_buf_8",
             f"vcap cap_src 0 pwl({' '.join(capture)})", "rcap cap_src cap_in 1k",
             "xcap capture cap_in vddb 0 sg13g2_buf_2",
             f"vclamp clamp_src 0 pwl(0 {{vdd}} {ns(RISE[1] - 0.8e-9)} {{vdd}} "
             f"{ns(RISE[1] - 0.75e-9)} 0)", "rclamp clamp_src clamp_in 1k",
             "xclamp clamp clamp_in vddb 0 sg13g2_buf_1"]
-    out += gate_load("sae", "sae", "vddb", SAE_LOAD["nmos"], SAE_LOAD["pmos"], 14, 40)
+    # sae comes from the clock driver itself, so that the slope of its edge,
+    # not only its delay, reaches the resolve time; the driver has a supply of
+    # its own, because the clock run already counts its energy
+    out += ["vclkdrv vcd 0 {vdd}", "vawake awake 0 {vdd}",
+            "xclkdrv clk awake sp 0 sae len blen vcd 0 clock_driver"]
+    out += gate_load("sae", "sae", "vcd", SAE_LOAD["nmos"], SAE_LOAD["pmos"], 14, 40)
+    out += gate_load("len", "len", "vcd", 0.30, 0.45, 68, 60)
+    out += gate_load("blen", "blen", "vcd", BLEN_LOAD["nmos"], BLEN_LOAD["pmos"], COLUMNS, 30)
     out += gate_load("sp", "sp", "vddb", SP_LOAD["nmos"], SP_LOAD["pmos"], 15, 13)
     out += ["", "vmask0 mask0 0 0"]
     out += latched_source("key0", [0, 1, 0, 0, 0])
