@@ -521,6 +521,52 @@ names were not recorded.
        the bitline load of the other rows (0.076 pJ each), 1.884 pJ in all
        with 6.9 fJ for each storage bit that changes (``signoff sim`` model
        run at tt on commit c0cc7ea, 2026-12-26).
+   * - With the extracted core, the fault sae_buffer_narrow (the sae buffer
+       PMOS at 0.80 um) left every match output unsettled within the cycle
+       at ss, so the latency bench gave no figure at -40 C or 85 C (latency
+       runs on patched copies, 2026-12-26 06:05 UTC). signoff takes a run
+       without a figure as a crash, which does not catch a fault.
+     - The drawn core resolves later than the schematic one, so the same
+       slip now pushes the decision past the end of the capture window.
+     - The sense-enable pull-down at 0.16 um (saen_pulldown_narrow) is aimed
+       at the latency row and gives 4.634 ns at -40 C and 4.595 ns at 85 C.
+       The sae buffer PMOS is drawn at 1.60 um in its patch (the width of the
+       NMOS above it) and aimed at the model's latency row.
+   * - The model did not follow sae faults: with the sae buffer PMOS at
+       2.40 um or 1.60 um the transistor reference at ss read 4.41 ns and
+       4.66 ns, the model 4.15 ns and 4.29 ns (errors 5.9 % and 8.0 %), and
+       the sense-enable pull-down at 0.16 um moved the model from 3.98 ns to
+       4.24 ns only (model runs on patched copies, 2026-12-26 06:10 UTC).
+     - The sense deck of the model bench drove sae from a kit buffer, so a
+       slower sae edge of the clock driver reached CLK_TO_SAE_NS but never
+       the resolve time.
+     - The sense deck takes sae from clock_driver on a supply of its own. At
+       ss the model reads 4.00 ns against 4.04 ns (0.95 %), and with the
+       sae buffer PMOS at 1.60 um 4.618 ns against 4.660 ns (1.04 %), which
+       misses the model latency row.
+   * - The function bench at ss with the extracted core gave 0 errors but no
+       figures: the measure of the latched waddr3 after the write of cycle
+       26 found nothing in its window of one period (run on a copy,
+       2026-12-26 05:46 UTC, 25.8 CPU minutes).
+     - At ss the written word line falls below 0.2 V 3.55 ns after the edge
+       and the input latches open about 1.3 ns later, so the latched write
+       pins change 0.07 ns to 0.15 ns before the next edge, and one bit just
+       after it. The latches stay transparent until len falls about 0.38 ns
+       after that edge, so the change still lands.
+     - The window of the latched-change measures reaches 1 ns past the next
+       edge. Note that at ss the latched write pins reach the decoder only
+       about 0.1 ns before the next edge; the back-to-back writes of the
+       bench pass at every corner.
+   * - The search energy rose from 3.20 pJ on the schematic core to
+       4.569 pJ with the extracted core and the wider output path, with
+       VVDD drooping by up to 131 mV (energy bench at tt on a copy,
+       2026-12-26 06:30 UTC, 8.2 CPU minutes). The row (at most 5 pJ) is met
+       and the stretch row (3 pJ) is missed, as before.
+     - Every cycle the sense core charges about 167 fF of extracted wiring
+       on sae, out, outb, done and pren, and the output latch and capn
+       inverter are three to five times wider than in the first cut.
+     - Not mended. The margin to the row is 0.43 pJ.
+
 
 4 Run times
 ===========
