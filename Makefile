@@ -11,6 +11,11 @@ CORNER  ?= tt
 
 CONTROLLER_V     := build/controller/demkey_controller.v
 CONTROLLER_SPICE := build/controller/demkey_controller.spice
+CONTROLLER_PORTS := clk,se,we,sleep,header_on,ready,search_phase,write_phase,capture,clamp,awake
+FLOW_RESULTS     := build/flow/results/ihp-sg13g2/demkey_controller/base
+ROUTED_V         := $(FLOW_RESULTS)/6_final.v
+ROUTED_SPEF      := $(FLOW_RESULTS)/6_final.spef
+FLOW_SOURCES     := rtl/demkey_controller.sv $(wildcard flow/*.mk flow/*.tcl flow/*.sdc flow/*.sh)
 
 GENERATED := spice/tcam_row.spice spice/tcam_array.spice spice/demkey.spice \
              spice/tcam_loadrow.spice spice/demkey_slice.spice \
@@ -19,7 +24,7 @@ GENERATED := spice/tcam_row.spice spice/tcam_array.spice spice/demkey.spice \
 
 export TMPDIR := /tmp
 
-.PHONY: all controller generate check-generated sim signoff test clean
+.PHONY: all controller flow synthesis generate check-generated sim signoff test clean
 
 all: controller icarus-cells check-generated layout rules
 
@@ -27,14 +32,22 @@ all: controller icarus-cells check-generated layout rules
 # Controller netlist
 # -----------------------------------------------------------------------------
 
+# The benches simulate the routed controller with its wire capacitance.
 controller: $(CONTROLLER_SPICE)
+
+synthesis: $(CONTROLLER_V)
 
 $(CONTROLLER_V): rtl/demkey_controller.sv syn/synth.tcl
 	mkdir -p build/controller
 	yosys -q -c syn/synth.tcl -l build/controller/synth.log
 
-$(CONTROLLER_SPICE): $(CONTROLLER_V) tools/netlist_to_spice.py
-	$(PYTHON) tools/netlist_to_spice.py $(CONTROLLER_V) \
+flow: $(ROUTED_V)
+
+$(ROUTED_V) $(ROUTED_SPEF) &: $(FLOW_SOURCES)
+	NUM_CORES=2 flow/run_flow.sh
+
+$(CONTROLLER_SPICE): $(ROUTED_V) $(ROUTED_SPEF) tools/netlist_to_spice.py
+	$(PYTHON) tools/netlist_to_spice.py $(ROUTED_V) --spef $(ROUTED_SPEF) --ports $(CONTROLLER_PORTS) \
 	  --cells $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice -o $@
 
 # -----------------------------------------------------------------------------
@@ -56,7 +69,7 @@ $(ICARUS_CELLS): tools/strip_specify.py
 # Generated netlists and benches
 # -----------------------------------------------------------------------------
 
-generate:
+generate: controller
 	$(PYTHON) tools/gen_array.py
 	$(PYTHON) tools/gen_top.py
 	$(PYTHON) tools/gen_slice.py

@@ -100,16 +100,19 @@ cl_ready ready 0 10f
 * the controller starts awake and ready with no search pending, and the header on
 .ic v(xdut.xctrl.xsleep_flop.net5)=0 v(xdut.xctrl.xsleep_flop.net4)=0 v(xdut.xctrl.xsleep_flop.net6)={vdd} v(xdut.xctrl.xsleep_flop.net2)={vdd}
 .ic v(xdut.xctrl.xsleep_flop.net1)={vdd} v(xdut.xctrl.xsleep_flop.clkneg)=0 v(xdut.xctrl.xsleep_flop.clkpos)={vdd}
-.ic v(xdut.xctrl.x_09_.net5)={vdd} v(xdut.xctrl.x_09_.net4)={vdd} v(xdut.xctrl.x_09_.net6)=0 v(xdut.xctrl.x_09_.net2)=0
-.ic v(xdut.xctrl.x_09_.net1)=0 v(xdut.xctrl.x_09_.Db)=0 v(xdut.xctrl.x_09_.clkneg)=0 v(xdut.xctrl.x_09_.clkpos)={vdd}
-.ic v(xdut.xctrl.x_10_.net5)={vdd} v(xdut.xctrl.x_10_.net4)={vdd} v(xdut.xctrl.x_10_.net6)=0 v(xdut.xctrl.x_10_.net2)=0
-.ic v(xdut.xctrl.x_10_.net1)=0 v(xdut.xctrl.x_10_.Db)=0 v(xdut.xctrl.x_10_.clkneg)=0 v(xdut.xctrl.x_10_.clkpos)={vdd}
+.ic v(xdut.xctrl.xwait_stage_1__waited_flop.net5)={vdd} v(xdut.xctrl.xwait_stage_1__waited_flop.net4)={vdd} v(xdut.xctrl.xwait_stage_1__waited_flop.net6)=0 v(xdut.xctrl.xwait_stage_1__waited_flop.net2)=0
+.ic v(xdut.xctrl.xwait_stage_1__waited_flop.net1)=0 v(xdut.xctrl.xwait_stage_1__waited_flop.Db)=0 v(xdut.xctrl.xwait_stage_1__waited_flop.clkneg)=0 v(xdut.xctrl.xwait_stage_1__waited_flop.clkpos)={vdd}
+.ic v(xdut.xctrl.xready_flop.net5)={vdd} v(xdut.xctrl.xready_flop.net4)={vdd} v(xdut.xctrl.xready_flop.net6)=0 v(xdut.xctrl.xready_flop.net2)=0
+.ic v(xdut.xctrl.xready_flop.net1)=0 v(xdut.xctrl.xready_flop.Db)=0 v(xdut.xctrl.xready_flop.clkneg)=0 v(xdut.xctrl.xready_flop.clkpos)={vdd}
 .ic v(xdut.xctrl.xcapture_latch.qint)=0 v(xdut.xctrl.xcapture_latch.qint_b)={vdd} v(xdut.xctrl.xcapture_latch.GATE_B)=0 v(xdut.xctrl.xcapture_latch.GATE_BB)={vdd}
 .ic v(xdut.xctrl.xsearch_gate.int_GATE)=0 v(xdut.xctrl.xsearch_gate.net1)={vdd} v(xdut.xctrl.xsearch_gate.net3)={vdd} v(xdut.xctrl.xsearch_gate.CLKB)=0 v(xdut.xctrl.xsearch_gate.CLKBB)={vdd}
 .ic v(xdut.xctrl.xwrite_gate.int_GATE)=0 v(xdut.xctrl.xwrite_gate.net1)={vdd} v(xdut.xctrl.xwrite_gate.net3)={vdd} v(xdut.xctrl.xwrite_gate.CLKB)=0 v(xdut.xctrl.xwrite_gate.CLKBB)={vdd}
-.ic v(xdut.xctrl.xgate_clock_gate.net4)=0 v(xdut.xctrl.xcapture_gate.B)={vdd} v(xdut.xctrl.x_11_.net1)=0 v(xdut.xctrl.xsearch_drive.net1)={vdd} v(xdut.xctrl.xwrite_drive.net1)={vdd}
-.ic v(xdut.xctrl.sleep_q)=0 v(xdut.awake)={vdd} v(xdut.header_on)={vdd} v(ready)={vdd} v(xdut.clamp)=0 v(xdut.xctrl.waited)={vdd} v(xdut.xctrl._03_)=0
-.ic v(xdut.xctrl.flop_clock)={vdd} v(xdut.xctrl.gate_clock)={vdd} v(xdut.xctrl.search_clock)=0 v(xdut.xctrl.write_clock)=0 v(xdut.xctrl.searched)=0 v(xdut.capture)=0 v(xdut.xctrl._02_)={vdd} v(xdut.xctrl.search_go)=0 v(xdut.xctrl._01_)={vdd} v(xdut.xctrl._00_)={vdd} v(xdut.sp)=0 v(xdut.wp)=0
+.ic v(xdut.xctrl.xgate_clock_gate.net4)=0 v(xdut.xctrl.xcapture_gate.B)={vdd}
+.ic v(xdut.awake)={vdd} v(xdut.header_on)={vdd} v(ready)={vdd} v(xdut.clamp)=0 v(xdut.capture)=0 v(xdut.sp)=0 v(xdut.wp)=0
+.ic v(xdut.xctrl._0_)={vdd} v(xdut.xctrl.flop_clock)={vdd} v(xdut.xctrl.gate_clock)={vdd} v(xdut.xctrl.net1)=0 v(xdut.xctrl.ready_next)={vdd}
+.ic v(xdut.xctrl.search_clock)=0 v(xdut.xctrl.search_go)=0 v(xdut.xctrl.searched)=0 v(xdut.xctrl.sleep_q)=0 v(xdut.xctrl.wait_stage_1__waited_next)={vdd}
+.ic v(xdut.xctrl.waited_1_)={vdd} v(xdut.xctrl.waited_n)=0 v(xdut.xctrl.write_clock)=0 v(xdut.xctrl.write_go)=0 v(xdut.xctrl.x_6_.net1)=0
+.ic v(xdut.xctrl.xplace1.net1)={vdd} v(xdut.xctrl.xsearch_drive.net1)={vdd} v(xdut.xctrl.xwrite_drive.net1)={vdd}
 .ic v(xdut.xhdr.g1)=0 v(xdut.xhdr.g2)={vdd} v(xdut.xhdr.hg)=0 v(xdut.vvdd)={vdd}
 .ic v(vdd)={vdd} v(vddb)={vdd} v(ck_src)={vdd} v(vref_src)={vref}
 .ic v(clk)={vdd} v(ck_in)={vdd} v(vref)={vref} v(xdut.xcref.1)={vref}

@@ -48,11 +48,11 @@ xhigh clk se we sleep hdr_h rdy_h sp_h wp_h cap_h clp_h awk_h vdd 0 demkey_contr
 
 .ic v(xlow.xsleep_flop.net5)=0      v(xlow.xsleep_flop.net4)=0      v(xlow.xsleep_flop.net6)={vdd} v(xlow.xsleep_flop.net2)={vdd}
 .ic v(xhigh.xsleep_flop.net5)={vdd} v(xhigh.xsleep_flop.net4)={vdd} v(xhigh.xsleep_flop.net6)=0    v(xhigh.xsleep_flop.net2)=0
-.ic v(xlow.x_09_.net5)={vdd}  v(xlow.x_09_.net4)={vdd}  v(xlow.x_09_.net6)=0  v(xlow.x_09_.net2)=0
-.ic v(xlow.x_10_.net5)={vdd}  v(xlow.x_10_.net4)={vdd}  v(xlow.x_10_.net6)=0  v(xlow.x_10_.net2)=0
+.ic v(xlow.xwait_stage_1__waited_flop.net5)={vdd}  v(xlow.xwait_stage_1__waited_flop.net4)={vdd}  v(xlow.xwait_stage_1__waited_flop.net6)=0  v(xlow.xwait_stage_1__waited_flop.net2)=0
+.ic v(xlow.xready_flop.net5)={vdd}  v(xlow.xready_flop.net4)={vdd}  v(xlow.xready_flop.net6)=0  v(xlow.xready_flop.net2)=0
 .ic v(xlow.xcapture_latch.qint)={vdd} v(xlow.xcapture_latch.qint_b)=0
-.ic v(xhigh.x_09_.net5)={vdd} v(xhigh.x_09_.net4)={vdd} v(xhigh.x_09_.net6)=0 v(xhigh.x_09_.net2)=0
-.ic v(xhigh.x_10_.net5)={vdd} v(xhigh.x_10_.net4)={vdd} v(xhigh.x_10_.net6)=0 v(xhigh.x_10_.net2)=0
+.ic v(xhigh.xwait_stage_1__waited_flop.net5)={vdd} v(xhigh.xwait_stage_1__waited_flop.net4)={vdd} v(xhigh.xwait_stage_1__waited_flop.net6)=0 v(xhigh.xwait_stage_1__waited_flop.net2)=0
+.ic v(xhigh.xready_flop.net5)={vdd} v(xhigh.xready_flop.net4)={vdd} v(xhigh.xready_flop.net6)=0 v(xhigh.xready_flop.net2)=0
 .ic v(xhigh.xcapture_latch.qint)={vdd} v(xhigh.xcapture_latch.qint_b)=0
 
 * ----------------------------------------------------------------------------

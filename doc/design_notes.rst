@@ -420,6 +420,58 @@ names were not recorded.
        4.32 ns, while wider or longer latch PMOS did not help (4.42 ns and
        4.45 ns). That leaves about 0.1 ns to the limit, too little to land
        without the sense core redrawn around a smaller latch.
+   * - The stock flow's clock tree step put twelve buffers, two dummy loads
+       and seven delay buffers on clk, flop_clock and gate_clock, around the
+       named clock gates (the first ``make flow`` run that passed the tree
+       step).
+     - The tree builder treats the three gates on clk and the flops and lgcp
+       cells behind them as sinks to balance, although no net has more than
+       three sinks.
+     - The builder is given only ``search_clock`` (``CTS_ARGS`` in
+       ``flow/config.mk``), a net of one sink that it leaves alone, so the
+       clock network stays as the RTL places it.
+   * - The clock tree step stopped with ODB-0370 on a dont-touch cell, and the
+       repair after it with ODB-0445 (the first ``make flow`` runs).
+     - The builder must reconnect clock pins of the named cells, and the
+       non-default routing rule that it applies has no undo in the repair.
+     - ``flow/release.tcl`` lifts the dont-touch mark for the tree step alone
+       and ``flow/post_cts.tcl`` sets it again; the tree is built with
+       ``-apply_ndr none``.
+   * - Without a dont-touch mark the flow resized the sleep flop to
+       ``sg13g2_dfrbp_2``, which the platform lists as don't-use.
+     - Not traced. The platform's don't-use list did not stop the swap.
+     - Every cell that the RTL places by name keeps a dont-touch mark outside
+       the tree step (``flow/preserve.tcl``).
+   * - With only the inferred clock-gating check on the gate clock's and2
+       disabled, the routed controller missed setup by 0.864 ns at slow:
+       awake from the sleep flop reached search_phase through the and2's B
+       pin at 1.214 ns against 0.35 ns (``flow/sta.tcl`` run alone on that
+       run's routed result). With nothing disabled, hold is -1.990 ns at
+       slow and -2.281 ns at fast on the and2's gating check, and setup
+       -0.676 ns at slow (``flow/sta.tcl`` run alone, with the disable line
+       removed from a copy of the constraints, on the routed result that the
+       benches use).
+     - OpenSTA has no command that disables the gating check alone, and the
+       same change of awake is a late gated-clock edge to the outputs. Both
+       are the truncated pulse of the architecture's exception.
+     - The timing from B to X of ``gate_clock_gate`` is disabled in
+       ``flow/constraint.sdc`` with its reason beside it. Nothing else is
+       waived.
+   * - The first output budgets, written against the falling edge for
+       capture and against the rising edge for both transitions of
+       search_phase, failed by 4.5 ns.
+     - search_phase, write_phase and capture are clocks to the analog
+       blocks, so one budget per port paired the falling-edge transition with
+       the wrong edge.
+     - Each port's rising and falling transitions get budgets of their own
+       against the rising edge (``output_budget`` in ``flow/constraint.sdc``).
+   * - The routed netlist lists the controller's ports alphabetically, so a
+       plain conversion would have joined the macro's clk to the
+       controller's awake pin.
+     - OpenROAD's ``write_verilog`` sorts the ports; the macro instantiates
+       the controller in the RTL order.
+     - ``tools/netlist_to_spice.py --ports`` writes the subcircuit in the
+       RTL order and refuses a list that does not name every port.
 
 
 4 Run times

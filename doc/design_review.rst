@@ -238,9 +238,14 @@ design are in the README (run CI 87c46da) and the design notes.
      - OpenSTA infers a clock-gating check on ``sg13g2_and2_1`` of clk and
        awake, which fails by about 2.3 ns at fast.
      - medium
-     - The flow's constraints disable that check, because awake changes only
-       at edges where both clock-gate enables are already 0.
-     - flow hold row (the flow is pending)
+     - The flow's constraints disable the timing from awake through that one
+       and2 (``set_disable_timing -from B -to X`` on ``gate_clock_gate``),
+       which removes the gating check and the late gated-clock edge that the
+       same change of awake gives, because awake changes only at edges where
+       both clock-gate enables are already 0. OpenSTA has no command for the
+       gating check alone. Nothing else is waived.
+     - ``flow_hold`` (flow bench, OpenSTA at slow and fast with 5 % derate);
+       powerup and function benches for the sequences
    * - L9
      - The time budgets did not follow from the measured run times.
      - medium

@@ -62,20 +62,37 @@ module demkey_controller #(
     // Wake wait and ready
     // ------------------------------------------------------------------------
 
-    logic [WAIT_CYCLES:1] waited;
-    logic [WAIT_CYCLES:0] wait_chain;
+    // The wait stages and ready are placed by name, like the sleep flop, so
+    // that benches can start them by name in the synthesised and the routed
+    // netlist alike. Reset by awake clears them all through sleep.
+    logic [WAIT_CYCLES:0] waited;
+    logic [WAIT_CYCLES:1] waited_n;
+    logic                 ready_next;
 
-    assign wait_chain = {waited, 1'b1};
+    assign waited[0]  = 1'b1;
+    assign ready_next = ~sleep & waited[WAIT_CYCLES];
 
-    always_ff @(posedge flop_clock or negedge awake)
-        if (!awake) waited <= '0;
-        else         waited <= sleep ? '0 : wait_chain[WAIT_CYCLES-1:0];
+    for (genvar stage = 1; stage <= WAIT_CYCLES; stage++) begin : wait_stage
+        logic waited_next;
 
-    always_ff @(posedge flop_clock or negedge awake)
-        if (!awake) ready <= 1'b0;
-        else         ready <= ~sleep & waited[WAIT_CYCLES];
+        assign waited_next = ~sleep & waited[stage-1];
 
-    assign clamp = ~ready;
+        sg13g2_dfrbp_1 waited_flop (
+            .Q       (waited[stage]),
+            .Q_N     (waited_n[stage]),
+            .CLK     (flop_clock),
+            .D       (waited_next),
+            .RESET_B (awake)
+        );
+    end
+
+    sg13g2_dfrbp_1 ready_flop (
+        .Q       (ready),
+        .Q_N     (clamp),
+        .CLK     (flop_clock),
+        .D       (ready_next),
+        .RESET_B (awake)
+    );
 
     // ------------------------------------------------------------------------
     // Admission

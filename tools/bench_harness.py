@@ -9,6 +9,8 @@ The other pins are PWL sources through 1 kohm whose 80 ps edges start about
 clock source by about 50 ps through the bench's sg13g2_buf_8.
 """
 
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -216,6 +218,120 @@ def harness(title, cycles, macro=MACRO, flopped=(), nodeset=True):
 # -----------------------------------------------------------------------------
 
 CONTROLLER = "xdut.xctrl"
+CONTROLLER_NETLIST = Path(__file__).resolve().parents[1] / "build/controller/demkey_controller.spice"
+WAITED_FLOP = "xwait_stage_1__waited_flop"
+READY_FLOP = "xready_flop"
+MACRO_NODES = {"clk": "clk", "se": "se", "we": "we", "sleep": "sleep", "header_on": "xdut.header_on",
+               "ready": "ready", "search_phase": "xdut.sp", "write_phase": "xdut.wp",
+               "capture": "xdut.capture", "clamp": "xdut.clamp", "awake": "xdut.awake"}
+
+
+# -----------------------------------------------------------------------------
+# Controller netlist
+# -----------------------------------------------------------------------------
+
+def liberty_functions():
+    """Output pin functions of every kit cell, from the typical Liberty file."""
+    path = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / \
+        "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    try:
+        text = path.read_text()
+    except OSError:
+        raise SystemExit(f"bench_harness: cannot read {path}; set PDK_ROOT")
+    functions = {}
+    for match in re.finditer(r"\bcell\s*\(\s*\"?(\w+)\"?\s*\)", text):
+        cell = match.group(1)
+        end = text.find("\n  cell", match.end())
+        body = text[match.end():end if end > 0 else len(text)]
+        for pin in re.finditer(r"pin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{([^{}]*?function\s*:\s*\"([^\"]+)\")", body):
+            functions.setdefault(cell, {})[pin.group(1)] = pin.group(3)
+    return functions
+
+
+def evaluate(function, levels):
+    expression = function.replace("!", " not ").replace("*", " and ").replace("+", " or ").replace("^", " != ")
+    expression = re.sub(r"\b([A-Z][A-Z0-9_]*)\b", lambda m: f"levels[{m.group(1)!r}]", expression)
+    return int(bool(eval(expression, {"levels": levels})))
+
+
+def controller_instances(path=CONTROLLER_NETLIST):
+    """(name, cell, {pin: node}) of every cell in the controller subcircuit, and its ports."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise SystemExit(f"bench_harness: cannot read {path}; run make controller first")
+    cells_path = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / \
+        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    pin_order = {}
+    for line in re.sub(r"\n\+", " ", cells_path.read_text()).splitlines():
+        fields = line.split()
+        if len(fields) > 2 and fields[0].lower() == ".subckt":
+            pin_order[fields[1]] = [f for f in fields[2:] if "=" not in f]
+    instances, ports = [], None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            ports = fields[2:]
+        elif fields[0][0] in "xX":
+            cell = fields[-1]
+            if cell not in pin_order:
+                raise SystemExit(f"bench_harness: unknown cell {cell} in {path}")
+            instances.append((fields[0], cell, dict(zip(pin_order[cell], fields[1:-1]))))
+    if ports is None:
+        raise SystemExit(f"bench_harness: no subcircuit in {path}")
+    return instances, ports
+
+
+def controller_levels(inputs, state):
+    """Every controller node's level for the port inputs and the named
+    sequential cells' outputs, found by evaluating the combinational cells."""
+    instances, ports = controller_instances()
+    functions = liberty_functions()
+    levels = {"vdd": 1, "vss": 0}
+    levels.update(inputs)
+    for (instance, pin), level in state.items():
+        match = [pins for name, _, pins in instances if name == instance]
+        if len(match) != 1:
+            raise SystemExit(f"bench_harness: no instance {instance} in the controller netlist")
+        levels[match[0][pin]] = level
+    pending = [(name, cell, pins) for name, cell, pins in instances
+               if not any(pins.get(pin) in levels for pin in functions.get(cell, {}))
+               or cell.startswith("sg13g2_buf")]
+    for _ in range(len(instances) + 1):
+        progress = False
+        for name, cell, pins in list(pending):
+            outputs = functions.get(cell)
+            if not outputs:
+                raise SystemExit(f"bench_harness: {name} ({cell}) has no known state or function")
+            inputs_known = {pin: levels.get(node) for pin, node in pins.items()
+                            if pin not in outputs and pin not in ("VDD", "VSS")}
+            if None in inputs_known.values():
+                continue
+            for pin, function in outputs.items():
+                levels[pins[pin]] = evaluate(function, inputs_known)
+            pending.remove((name, cell, pins))
+            progress = True
+        if not progress:
+            break
+    if pending:
+        raise SystemExit("bench_harness: controller levels undecided at "
+                         + ", ".join(name for name, _, _ in pending))
+    inner = {}
+    for name, cell, pins in instances:
+        if cell.startswith("sg13g2_buf"):
+            inner[f"{name}.net1"] = 1 - levels[pins["A"]]
+    return levels, inner, ports
+
+
+def controller_ic(inputs, state):
+    """.ic lines for every inner controller net and buffer stage."""
+    levels, inner, ports = controller_levels(inputs, state)
+    settings = [f"v({CONTROLLER}.{node})={'{vdd}' if level else 0}"
+                for node, level in sorted(levels.items()) if node not in ports and node not in ("vdd", "vss")]
+    settings += [f"v({CONTROLLER}.{node})={'{vdd}' if level else 0}" for node, level in sorted(inner.items())]
+    return [".ic " + " ".join(settings[start:start + 5]) for start in range(0, len(settings), 5)]
 
 
 def flop_ic(instance, q):
@@ -224,6 +340,15 @@ def flop_ic(instance, q):
     flop = f"{CONTROLLER}.{instance}"
     return (f".ic v({flop}.net5)={high} v({flop}.net4)={high} "
             f"v({flop}.net6)={low} v({flop}.net2)={low}")
+
+
+def awake_state(awake):
+    """Outputs of the controller's sequential cells, awake and ready or asleep."""
+    level = 1 if awake else 0
+    return {("xsleep_flop", "Q"): 1 - level, ("xsleep_flop", "Q_N"): level,
+            (WAITED_FLOP, "Q"): level, (WAITED_FLOP, "Q_N"): 1 - level,
+            (READY_FLOP, "Q"): level, (READY_FLOP, "Q_N"): 1 - level,
+            ("xcapture_latch", "Q"): 0, ("xsearch_gate", "GCLK"): 0, ("xwrite_gate", "GCLK"): 0}
 
 
 def awake_ic(pairs):
@@ -236,7 +361,7 @@ def awake_ic(pairs):
     out.append(flop_ic("xsleep_flop", 0))
     out.append(f".ic v({c}.xsleep_flop.net1)={{vdd}} v({c}.xsleep_flop.clkneg)=0 "
                f"v({c}.xsleep_flop.clkpos)={{vdd}}")
-    for flop in ("x_09_", "x_10_"):
+    for flop in (WAITED_FLOP, READY_FLOP):
         out.append(flop_ic(flop, 1))
         out.append(f".ic v({c}.{flop}.net1)=0 v({c}.{flop}.Db)=0 "
                    f"v({c}.{flop}.clkneg)=0 v({c}.{flop}.clkpos)={{vdd}}")
@@ -245,14 +370,10 @@ def awake_ic(pairs):
     for gate in ("xsearch_gate", "xwrite_gate"):
         out.append(f".ic v({c}.{gate}.int_GATE)=0 v({c}.{gate}.net1)={{vdd}} "
                    f"v({c}.{gate}.net3)={{vdd}} v({c}.{gate}.CLKB)=0 v({c}.{gate}.CLKBB)={{vdd}}")
-    out.append(f".ic v({c}.xgate_clock_gate.net4)=0 v({c}.xcapture_gate.B)={{vdd}} "
-               f"v({c}.x_11_.net1)=0 v({c}.xsearch_drive.net1)={{vdd}} "
-               f"v({c}.xwrite_drive.net1)={{vdd}}")
-    out.append(f".ic v({c}.sleep_q)=0 v(xdut.awake)={{vdd}} v(xdut.header_on)={{vdd}} v(ready)={{vdd}} "
-               f"v(xdut.clamp)=0 v({c}.waited)={{vdd}} v({c}._03_)=0")
-    out.append(f".ic v({c}.flop_clock)={{vdd}} v({c}.gate_clock)={{vdd}} v({c}.search_clock)=0 "
-               f"v({c}.write_clock)=0 v({c}.searched)=0 v(xdut.capture)=0 v({c}._02_)={{vdd}} "
-               f"v({c}.search_go)=0 v({c}._01_)={{vdd}} v({c}._00_)={{vdd}} v(xdut.sp)=0 v(xdut.wp)=0")
+    out.append(f".ic v({c}.xgate_clock_gate.net4)=0 v({c}.xcapture_gate.B)={{vdd}}")
+    out.append(".ic v(xdut.awake)={vdd} v(xdut.header_on)={vdd} v(ready)={vdd} v(xdut.clamp)=0 "
+               "v(xdut.capture)=0 v(xdut.sp)=0 v(xdut.wp)=0")
+    out += controller_ic({"clk": 1, "se": 0, "we": 0, "sleep": 0}, awake_state(awake=True))
     out.append(".ic v(xdut.xhdr.g1)=0 v(xdut.xhdr.g2)={vdd} v(xdut.xhdr.hg)=0 v(xdut.vvdd)={vdd}")
     out.append(".ic v(vdd)={vdd} v(vddb)={vdd} v(ck_src)={vdd} v(vref_src)={vref}")
     out.append(".ic v(clk)={vdd} v(ck_in)={vdd} v(vref)={vref} v(xdut.xcref.1)={vref}")
@@ -278,7 +399,7 @@ def asleep_ic(sleep_source="p_sleep_src"):
     out.append(flop_ic("xsleep_flop", 1))
     out.append(f".ic v({c}.xsleep_flop.net1)=0 v({c}.xsleep_flop.Db)=0 "
                f"v({c}.xsleep_flop.clkneg)=0 v({c}.xsleep_flop.clkpos)={{vdd}}")
-    for flop in ("x_09_", "x_10_"):
+    for flop in (WAITED_FLOP, READY_FLOP):
         out.append(flop_ic(flop, 0))
         out.append(f".ic v({c}.{flop}.net1)={{vdd}} v({c}.{flop}.Db)={{vdd}} "
                    f"v({c}.{flop}.clkneg)=0 v({c}.{flop}.clkpos)={{vdd}}")
@@ -287,14 +408,9 @@ def asleep_ic(sleep_source="p_sleep_src"):
     for gate in ("xsearch_gate", "xwrite_gate"):
         out.append(f".ic v({c}.{gate}.int_GATE)=0 v({c}.{gate}.net1)={{vdd}} "
                    f"v({c}.{gate}.net3)={{vdd}} v({c}.{gate}.CLKB)={{vdd}} v({c}.{gate}.CLKBB)=0")
-    out.append(f".ic v({c}.xgate_clock_gate.net4)={{vdd}} v({c}.xcapture_gate.B)={{vdd}} "
-               f"v({c}.x_11_.net1)={{vdd}} v({c}.xsearch_drive.net1)={{vdd}} "
-               f"v({c}.xwrite_drive.net1)={{vdd}}")
-    out.append(f".ic v({c}.sleep_q)={{vdd}} v(xdut.awake)=0 v(xdut.header_on)=0 v(ready)=0 "
-               f"v(xdut.clamp)={{vdd}} v({c}.waited)=0 v({c}._03_)={{vdd}}")
-    out.append(f".ic v({c}.flop_clock)={{vdd}} v({c}.gate_clock)=0 v({c}.search_clock)=0 "
-               f"v({c}.write_clock)=0 v({c}.searched)=0 v(xdut.capture)=0 v({c}._02_)={{vdd}} "
-               f"v({c}.search_go)=0")
+    out.append(f".ic v({c}.xgate_clock_gate.net4)={{vdd}} v({c}.xcapture_gate.B)={{vdd}}")
+    out.append(".ic v(xdut.awake)=0 v(xdut.header_on)=0 v(ready)=0 v(xdut.clamp)={vdd} v(xdut.capture)=0")
+    out += controller_ic({"clk": 1, "se": 0, "we": 0, "sleep": 1}, awake_state(awake=False))
     out.append(".ic v(xdut.xhdr.g1)={vdd} v(xdut.xhdr.g2)=0 v(xdut.xhdr.hg)={vdd}")
     out.append("* supplies and sources at their t = 0 values, and the vref MIM charged, so that")
     out.append("* no step couples into the drained rail")

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_reference as ref  # noqa: E402
 from bench_harness import (  # noqa: E402
     BASE, CHECK_AT, MAX_STEP, PERIOD, STEP, asleep_ic, drained_ic, edge, harness, pattern_ic, pin_bits,
-    with_start)
+    READY_FLOP, WAITED_FLOP, with_start)
 
 LOW, HIGH = 0x00FF, 0xFF00
 COMPLEMENT = ~BASE & ref.FULL
@@ -271,9 +271,9 @@ def control_events(cycles, outcomes):
         events.append((k, f"{ctrl}.xsleep_flop.db", f"{ctrl}.xsleep_flop.clkpos"))
         if now.sleep:
             continue
-        events.append((k, f"{ctrl}.x_09_.db", f"{ctrl}.x_09_.clkpos"))
+        events.append((k, f"{ctrl}.{WAITED_FLOP}.db", f"{ctrl}.{WAITED_FLOP}.clkpos"))
         if waited_before == waited_after and waited_before:
-            events.append((k, f"{ctrl}.x_10_.db", f"{ctrl}.x_10_.clkpos"))
+            events.append((k, f"{ctrl}.{READY_FLOP}.db", f"{ctrl}.{READY_FLOP}.clkpos"))
     return events
 
 

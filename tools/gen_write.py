@@ -15,7 +15,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_reference as ref  # noqa: E402
 from bench_harness import (MAX_STEP, PERIOD, STEP, bench_sources, edge,  # noqa: E402
-                           flop_ic, pin_pwl)
+                           READY_FLOP, WAITED_FLOP, flop_ic, pin_pwl)
 from gen_top import bitlines, bus, core_blocks, fold as fold_text  # noqa: E402
 
 BITS = ref.BITS
@@ -198,7 +198,7 @@ def bench():
     # from 0 V with uic stopped a mismatch sample with "timestep too small" in
     # the wake ramp. Wake is run by the function and wake benches.
     out.append("* the controller starts awake and ready: sleep flop at 0, waited and ready at 1")
-    for flop, q in (("xsleep_flop", 0), ("x_09_", 1), ("x_10_", 1)):
+    for flop, q in (("xsleep_flop", 0), (WAITED_FLOP, 1), (READY_FLOP, 1)):
         out.append(flop_ic(flop, q))
     out.append(".ic v(xdut.vvdd)={vdd}")
     out.append("* power-up contents: the complement of the first write")

@@ -15,6 +15,12 @@ RAIL_OF_CONSTANT = {"0": "vss", "1": "vdd"}
 RESERVED_NODES = {"0", "gnd", "vdd", "vss"}
 LINE_LIMIT = 100
 
+# Physical-only cells of the kit: fill and decap carry no signal and are
+# left out, because the benches do not model the rails' own capacitance.
+# Antenna diodes are kept as kit subcircuits, since they load their net.
+PHYSICAL_ONLY = re.compile(r"sg13g2_(fill|decap)_\d+$")
+CAP_UNITS = {"F": 1.0, "PF": 1e-12, "FF": 1e-15, "NF": 1e-9, "UF": 1e-6}
+
 
 class ConversionError(Exception):
     pass
@@ -350,6 +356,84 @@ def read_cells(path):
 
 
 # ---------------------------------------------------------------------------
+# Parasitics
+# ---------------------------------------------------------------------------
+
+def spef_name(text):
+    return re.sub(r"\\(.)", r"\1", text)
+
+
+def read_spef(path):
+    """Total capacitance of every net in farads, by unescaped net name."""
+    text = read_text(path, "parasitics")
+    unit = None
+    names = {}
+    totals = {}
+    section = None
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("//"):
+            continue
+        keyword = fields[0]
+        if keyword == "*C_UNIT":
+            if len(fields) != 3 or fields[2].upper() not in CAP_UNITS:
+                raise ConversionError(f"{path} line {number}: unreadable *C_UNIT")
+            try:
+                unit = float(fields[1]) * CAP_UNITS[fields[2].upper()]
+            except ValueError:
+                raise ConversionError(f"{path} line {number}: unreadable *C_UNIT") from None
+        elif keyword == "*NAME_MAP":
+            section = "names"
+        elif keyword == "*D_NET":
+            section = "net"
+            if len(fields) != 3:
+                raise ConversionError(f"{path} line {number}: *D_NET needs a net and a capacitance")
+            if unit is None:
+                raise ConversionError(f"{path} line {number}: *D_NET before *C_UNIT")
+            net = fields[1]
+            if net.startswith("*"):
+                if net not in names:
+                    raise ConversionError(f"{path} line {number}: {net} is not in the name map")
+                net = names[net]
+            try:
+                capacitance = float(fields[2])
+            except ValueError:
+                raise ConversionError(f"{path} line {number}: capacitance {fields[2]!r} is not a number") from None
+            if capacitance < 0:
+                raise ConversionError(f"{path} line {number}: negative capacitance on {net}")
+            name = spef_name(net)
+            if name in totals:
+                raise ConversionError(f"{path} line {number}: net {name} appears twice")
+            totals[name] = capacitance * unit
+        elif keyword == "*END":
+            section = None
+        elif section == "names" and keyword.startswith("*") and keyword[1:].isdigit():
+            if len(fields) != 2:
+                raise ConversionError(f"{path} line {number}: unreadable name map entry")
+            names[keyword] = fields[1]
+        elif keyword.startswith("*") and section == "names" and keyword[1:2].isalpha():
+            section = None
+    if not totals:
+        raise ConversionError(f"no *D_NET found in {path}")
+    return totals
+
+
+def net_bit(module, name):
+    """The netlist bit that a parasitics net name refers to."""
+    if name in module.nets:
+        net = module.nets[name]
+        if net.msb is None:
+            return ("net", name, None)
+    match = re.fullmatch(r"(.+)\[(\d+)\]", name)
+    if match and match.group(1) in module.nets:
+        net = module.nets[match.group(1)]
+        index = int(match.group(2))
+        if net.msb is not None and index in net.indices():
+            return ("net", match.group(1), index)
+    raise ConversionError(f"parasitics net {name} is not in the netlist")
+
+
+# ---------------------------------------------------------------------------
 # Node names
 # ---------------------------------------------------------------------------
 
@@ -453,10 +537,17 @@ def wrap(fields):
     return lines
 
 
-def convert(netlist_path, cells_path):
+def convert(netlist_path, cells_path, spef_path=None, port_order=None):
     module = Parser(tokenize(read_text(netlist_path, "netlist"))).parse()
+    if port_order:
+        if sorted(port_order) != sorted(module.ports):
+            raise ConversionError(
+                f"port order {' '.join(port_order)} does not name exactly the ports of {module.name} "
+                f"({' '.join(module.ports)})")
+        module.ports = list(port_order)
     cells = read_cells(cells_path)
     nodes = Nodes(module)
+    totals = read_spef(spef_path) if spef_path else {}
 
     owners = {}
 
@@ -479,7 +570,11 @@ def convert(netlist_path, cells_path):
     # Instances
     lines = []
     instance_names = set()
+    skipped = 0
     for instance in module.instances:
+        if PHYSICAL_ONLY.match(instance.cell):
+            skipped += 1
+            continue
         pins = cells.get(instance.cell)
         if pins is None:
             raise ConversionError(f"line {instance.line}: unknown cell {instance.cell} (instance {instance.name})")
@@ -503,10 +598,24 @@ def convert(netlist_path, cells_path):
         instance_names.add(name.lower())
         lines += wrap([name] + connections + [instance.cell])
 
+    # Wire capacitance to vss, one capacitor a net
+    wires = {}
+    for name, capacitance in totals.items():
+        node = nodes.node(net_bit(module, name))
+        if node in ("vdd", "vss"):
+            continue
+        wires[node] = wires.get(node, 0.0) + capacitance
+    for index, node in enumerate(sorted(wires)):
+        lines.append(f"cwire{index} {node} vss {wires[node] * 1e15:.4f}f")
+
     header = [
         f"* generated by tools/netlist_to_spice.py from {netlist_path}",
         "* ports in module order, then vdd vss",
     ]
+    if spef_path:
+        header.append(f"* wire capacitance to vss from {spef_path}, {len(wires)} nets")
+    if skipped:
+        header.append(f"* {skipped} fill and decap cells left out")
     return "\n".join(header + wrap([".subckt", module.name] + port_nodes + ["vdd", "vss"]) + lines
                      + [f".ends {module.name}", ""])
 
@@ -532,13 +641,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write a Yosys gate-level netlist as a SPICE subcircuit of kit cells.")
     parser.add_argument("netlist", help="gate-level Verilog with one module")
     parser.add_argument("-c", "--cells", default=default_cells, help="cell SPICE library (pin order)")
+    parser.add_argument("--ports", help="port order of the subcircuit, comma separated (default: the module's)")
+    parser.add_argument("-p", "--spef", help="parasitics whose net capacitance is added to vss")
     parser.add_argument("-o", "--output", required=True, help="SPICE file to write")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.cells is None:
             raise ConversionError("no cell library: give --cells or set PDK_ROOT")
-        text = convert(arguments.netlist, arguments.cells)
+        order = arguments.ports.split(",") if arguments.ports else None
+        text = convert(arguments.netlist, arguments.cells, arguments.spef, order)
     except ConversionError as error:
         print(f"netlist_to_spice: error: {error}", file=sys.stderr)
         return 1
