@@ -523,6 +523,19 @@ The CPU minutes of one run, read from ``time``, were:
      - 36 ns
      - 1.6 to 1.7
      - 10
+   * - flow (``make flow``, the stock OpenROAD flow on the controller with
+       two threads; the flow bench's two OpenSTA runs add 1 s)
+     - none
+     - 0.77 (46 s, 40 s wall)
+     - 5
+
+The flow row is from ``make flow`` on 2026-12-26 at 06:16 UTC, timed with
+``time`` while one function run shared the cores. A second run gave the same
+routed netlist and the same wire capacitance. Its resizer warns that it could
+not repair setup (RSZ-0062) at every repair step. The only endpoint below its
+margin is the capture latch's data pin, at 0 ns, where the latch borrows time
+as designed. Signoff's own STA of the routed result is not run for this
+configuration (kind models); the slack figures are those of the flow bench.
 
 The latency figure of the two-search bench is from ``signoff sim
 signoff/demkey.toml latency --corner ss --at temp=-40`` on 2026-12-26, with

@@ -24,6 +24,6 @@ make -C "$FLOW_HOME" \
     WORK_HOME="$work" \
     NUM_CORES="$cores" \
     finish > "$work/flow.log" 2>&1 && status=0 || status=$?
-grep -E '^\[(ERROR|WARNING (GRT|DRT|RSZ|CTS))|^Error' "$work/flow.log" || true
+grep -E '^\[(ERROR|WARNING (GRT|DRT|RSZ|CTS))|^Error' "$work/flow.log" | grep -v 'DRT-0349' || true
 echo "flow: exit $status after $(( $(date +%s) - start )) s, log in $work/flow.log"
 exit "$status"

@@ -221,9 +221,6 @@ CONTROLLER = "xdut.xctrl"
 CONTROLLER_NETLIST = Path(__file__).resolve().parents[1] / "build/controller/demkey_controller.spice"
 WAITED_FLOP = "xwait_stage_1__waited_flop"
 READY_FLOP = "xready_flop"
-MACRO_NODES = {"clk": "clk", "se": "se", "we": "we", "sleep": "sleep", "header_on": "xdut.header_on",
-               "ready": "ready", "search_phase": "xdut.sp", "write_phase": "xdut.wp",
-               "capture": "xdut.capture", "clamp": "xdut.clamp", "awake": "xdut.awake"}
 
 
 # -----------------------------------------------------------------------------
@@ -296,9 +293,9 @@ def controller_levels(inputs, state):
         if len(match) != 1:
             raise SystemExit(f"bench_harness: no instance {instance} in the controller netlist")
         levels[match[0][pin]] = level
+    # cells whose outputs the state already gives are not evaluated
     pending = [(name, cell, pins) for name, cell, pins in instances
-               if not any(pins.get(pin) in levels for pin in functions.get(cell, {}))
-               or cell.startswith("sg13g2_buf")]
+               if not any(pins.get(pin) in levels for pin in functions.get(cell, {}))]
     for _ in range(len(instances) + 1):
         progress = False
         for name, cell, pins in list(pending):
@@ -310,7 +307,11 @@ def controller_levels(inputs, state):
             if None in inputs_known.values():
                 continue
             for pin, function in outputs.items():
-                levels[pins[pin]] = evaluate(function, inputs_known)
+                try:
+                    levels[pins[pin]] = evaluate(function, inputs_known)
+                except (KeyError, SyntaxError):
+                    raise SystemExit(f"bench_harness: cannot evaluate {cell} {pin} = {function} "
+                                     f"at {name}; give its state") from None
             pending.remove((name, cell, pins))
             progress = True
         if not progress:
