@@ -32,8 +32,9 @@ all: controller icarus-cells check-generated layout rules
 # Controller netlist
 # -----------------------------------------------------------------------------
 
-# The benches simulate the routed controller with its wire capacitance.
-controller: $(CONTROLLER_SPICE)
+# The benches simulate the routed controller with its wire capacitance. The
+# synthesised netlist stays for the logic simulations.
+controller: $(CONTROLLER_SPICE) $(CONTROLLER_V)
 
 synthesis: $(CONTROLLER_V)
 
