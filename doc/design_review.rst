@@ -243,8 +243,9 @@ design are in the datasheet and the design notes.
        and2 (``set_disable_timing -from B -to X`` on ``gate_clock_gate``),
        which removes the gating check and the late gated-clock edge that the
        same change of awake gives, because awake changes only at edges where
-       both clock-gate enables are already 0. OpenSTA has no command for the
-       gating check alone. Nothing else is waived.
+       both clock-gate enables are already 0. Disabling the inferred gating
+       check alone would leave that late edge to search_phase (1.28 ns
+       against 0.6 ns at slow). Nothing else is waived.
      - ``flow_hold`` (flow bench, OpenSTA at slow and fast with 5 % derate);
        powerup and function benches for the sequences
    * - L9

@@ -85,8 +85,10 @@ output_budget [get_ports {ready clamp header_on awake}] [expr {$period / 2}] [ex
 # is disabled, and nothing else is waived. awake changes about 0.2 ns after a
 # rising edge, inside the high phase, so the inferred clock-gating check there
 # fails by about 2.3 ns, and the same change reaches search_phase and
-# write_phase as a late gated-clock edge. Neither is real: awake changes only
-# at edges where both lgcp enables are already 0 (at sleep entry they need
-# ~sleep, at wake ready is still 0), so the truncated pulse reaches no lgcp
-# output. OpenSTA has no command for the gating check alone.
+# write_phase through the lgcp cells as a late gated-clock edge (1.28 ns
+# against the 0.6 ns budget at the slow corner). Neither is real: awake
+# changes only at edges where both lgcp enables are already 0 (at sleep entry
+# they need ~sleep, at wake ready is still 0), so the truncated pulse reaches
+# no lgcp output. set_disable_inferred_clock_gating would drop the gating
+# check alone and leave the second path, so the arc from B is disabled.
 set_disable_timing -from B -to X [get_cells gate_clock_gate]
