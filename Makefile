@@ -5,6 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/demkey.toml
 BENCHES := function latency margin wake energy sleep powerup write
+COMMANDS := model flow logic reset
 CORNERS := tt ss ff sf fs
 BENCH   ?= function
 CORNER  ?= tt
@@ -123,9 +124,9 @@ layout-png: $(SENSE_GDS)
 # Benches
 # -----------------------------------------------------------------------------
 
-sim: controller
-	@case " $(BENCHES) " in *" $(BENCH) "*) ;; \
-	  *) echo "unknown bench '$(BENCH)'; choose one of: $(BENCHES)"; exit 2;; esac
+sim: controller icarus-cells
+	@case " $(BENCHES) $(COMMANDS) " in *" $(BENCH) "*) ;; \
+	  *) echo "unknown bench '$(BENCH)'; choose one of: $(BENCHES) $(COMMANDS)"; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "unknown corner '$(CORNER)'; choose one of: $(CORNERS)"; exit 2;; esac
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -18,14 +18,14 @@ fixed reference VREF, after the built-in-threshold comparator of Lecture 400,
 "Discrete-Time Comparators (Latches)", Fig. 8.5-6. Each line's precharge is
 released by the completion of its own latch.
 
-Every block is transistors and the whole macro runs in ngspice with the
-synthesised controller. The sense core of two match lines is drawn by
+Every block is transistors, and the whole macro runs in ngspice with the
+controller as it comes out of the kit's stock OpenROAD flow, with its routed
+wire capacitance. The sense core of two match lines is drawn by
 `layout/sense_pair.py` from the kit's PCells. It is clean in DRC and LVS, and
-its regeneration row is met on the extracted netlist in
-`signoff/sense_pair.toml`. The whole-macro benches still simulate the
-schematic of the sense core, because with the extracted core the macro misses
-the latency row at the slow corner (design notes, section 3), so the latency
-and margin rows are met on the schematic sense core only.
+every bench that holds a sense core simulates its extracted netlist. A timed
+SystemVerilog model of the macro (`model/demkey.sv`) serves the switch chip's
+simulations. Its timing and energy come from block runs at each corner, and
+its latency is held to the transistors of the same path at every corner.
 
 ![Drawn sense core, from tools/plot_layout.py](doc/sense_pair_layout.png)
 
@@ -83,6 +83,8 @@ The project needs the tools below on the path. The kit is read from
 | yosys     | synthesis of the controller to `sg13g2_stdcell` (read_slang)           |
 | python3   | the netlist scripts in `tools/`, the tests and the datasheet plots (pytest, klayout, matplotlib, fetched by `make test`) |
 | klayout   | the layout script of the sense core, with the kit's PCells             |
+| openroad, sta | the stock flow of the controller (OpenROAD-flow-scripts in `$FLOW_HOME`) and its timing at the slow and fast corners |
+| iverilog, vvp | the timed model, the controller bench and the reset test            |
 | make, git | the build and the check that generated files match their scripts      |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
@@ -103,8 +105,11 @@ make test
 ```
 
 `make sim` takes any bench of `signoff/demkey.toml` (function, latency, margin,
-wake, energy, sleep, powerup, write) and any corner (tt, ss, ff, sf, fs). `make` alone
-synthesises the controller, converts it to SPICE under `build/`, checks that
+wake, energy, sleep, powerup, write, model, flow, logic, reset) and any corner
+(tt, ss, ff, sf, fs). `make` alone takes the controller through the stock flow
+(`flow/run_flow.sh`, under a minute), converts the routed netlist with its wire
+capacitance to SPICE under `build/`, strips the kit's cell models of their
+specify blocks for Icarus, checks that
 every generated netlist and bench equals what its script writes now, draws the
 sense core into `build/layout/sense_pair.gds` and prints its LU.b tie distance
 and wide-metal spacing figures (`tools/rule_check.py`). The
@@ -118,7 +123,9 @@ The folders hold the following.
 |------------|-----------------------------------------------------------------------|
 | spice/     | one hand-written subcircuit a leaf block; row, array, slices and top typed out by `tools/` |
 | rtl/       | the controller in SystemVerilog                                       |
-| syn/       | the Yosys script                                                      |
+| model/     | the timed model of the macro and its generated typical parameter set  |
+| flow/      | the stock-flow script of the controller, its settings and constraints |
+| syn/       | the Yosys script of the stand-alone synthesis                         |
 | benches/   | the sign-off benches; `benches/blocks/` holds the block benches used for sizing |
 | tools/     | netlist and bench generators, the controller netlist converter, the cycle reference model, the datasheet table and plot scripts |
 | tests/     | pytest tests of the measurements and the converter; inputs in `tests/cases/`, planted faults in `tests/faults/` |
