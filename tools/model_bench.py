@@ -133,6 +133,28 @@ COLUMNS = 16
 OTHER_ROWS = 15
 
 
+def search_path():
+    """Column 0 driven into fourteen load rows and two stored rows with their
+    sense pair and output loads.
+
+    Row 0 holds 1 in column 0, so it matches the key 1 of E1 and mismatches
+    the key 0 of E2; row 1 holds a don't-care there and matches both. match1
+    therefore rises in E1 and stays; match0 rises in E1 and falls in E2.
+    """
+    out = ["vmask0 mask0 0 0"]
+    out += latched_source("key0", [0, 1, 0, 0, 0])
+    out += ["xsld key0 mask0 sp sl0 slb0 vsl 0 searchline_driver"]
+    out += search_column("load", "sl0", "slb0", 14)
+    out += stored_row(0, "ml0", "1" + "0" * 15, "sl0", "slb0")
+    out += stored_row(1, "ml1", "x" + "0" * 15, "sl0", "slb0")
+    out += ["xsense ml0 ml1 vref sae capture clamp match0 match1 vvdd vdd 0 sense_pair",
+            ".ic v(xsense.q0)=0 v(xsense.qb0)={vdd} v(xsense.q1)=0 v(xsense.qb1)={vdd}",
+            ".nodeset v(ml0)={vdd} v(ml1)={vdd}",
+            "xlm0 lo_m0 match0 vddb 0 sg13g2_inv_1", "clm0 match0 0 10f",
+            "xlm1 lo_m1 match1 vddb 0 sg13g2_inv_1", "clm1 match1 0 10f"]
+    return out
+
+
 def controller_ic():
     """The controller awake and ready with no search pending, as the latency bench starts it."""
     if not LATENCY_DECK.is_file():
@@ -226,18 +248,8 @@ def clock_deck(env, chained=False):
 
     if chained:
         out += ["", "* search path: column 0 driven, two sensed rows and fourteen load rows",
-                "vsl vsl 0 {vdd}", "vmask0 mask0 0 0"]
-        out += latched_source("key0", [0, 1, 0, 0, 0])
-        out += ["xsld key0 mask0 sp sl0 slb0 vsl 0 searchline_driver"]
-        out += search_column("load", "sl0", "slb0", 14)
-        out += stored_row(0, "ml0", "1" + "0" * 15, "sl0", "slb0")
-        out += stored_row(1, "ml1", "x" + "0" * 15, "sl0", "slb0")
-        out += ["xsense ml0 ml1 vref sae capture clamp match0 match1 vvdd vdd 0 sense_pair",
-                "xref vref 0 cap_cmim w=26u l=26u",
-                ".ic v(xsense.q0)=0 v(xsense.qb0)={vdd} v(xsense.q1)=0 v(xsense.qb1)={vdd}",
-                ".nodeset v(ml0)={vdd} v(ml1)={vdd}"]
-        out += ["xlm0 lo_m0 match0 vddb 0 sg13g2_inv_1", "clm0 match0 0 10f",
-                "xlm1 lo_m1 match1 vddb 0 sg13g2_inv_1", "clm1 match1 0 10f"]
+                "vsl vsl 0 {vdd}", "xref vref 0 cap_cmim w=26u l=26u"]
+        out += search_path()
         signals = ["v(clk)", "v(match0)", "v(match1)", "v(sl0)", "v(slb0)", "v(ml0)",
                    "v(ml1)", "v(sae)"]
         return out + deck_tail(RISE[2] + PERIOD - 0.2e-9, signals, "chain")
@@ -300,21 +312,7 @@ def sense_deck(env):
     out += gate_load("len", "len", "vcd", 0.30, 0.45, 68, 60)
     out += gate_load("blen", "blen", "vcd", BLEN_LOAD["nmos"], BLEN_LOAD["pmos"], COLUMNS, 30)
     out += gate_load("sp", "sp", "vddb", SP_LOAD["nmos"], SP_LOAD["pmos"], 15, 13)
-    out += ["", "vmask0 mask0 0 0"]
-    out += latched_source("key0", [0, 1, 0, 0, 0])
-    out += ["xsld key0 mask0 sp sl0 slb0 vsl 0 searchline_driver"]
-    out += search_column("load", "sl0", "slb0", 14)
-
-    # row 0 holds 1 in column 0, so it matches the key 1 of E1 and mismatches
-    # the key 0 of E2; row 1 holds a don't-care there and matches both.
-    # match1 therefore rises in E1 and stays; match0 rises in E1 and falls in E2.
-    out += stored_row(0, "ml0", "1" + "0" * 15, "sl0", "slb0")
-    out += stored_row(1, "ml1", "x" + "0" * 15, "sl0", "slb0")
-    out += ["xsense ml0 ml1 vref sae capture clamp match0 match1 vvdd vdd 0 sense_pair",
-            ".ic v(xsense.q0)=0 v(xsense.qb0)={vdd} v(xsense.q1)=0 v(xsense.qb1)={vdd}",
-            ".nodeset v(ml0)={vdd} v(ml1)={vdd}",
-            "xlm0 lo_m0 match0 vddb 0 sg13g2_inv_1", "clm0 match0 0 10f",
-            "xlm1 lo_m1 match1 vddb 0 sg13g2_inv_1", "clm1 match1 0 10f"]
+    out += [""] + search_path()
     signals = ["v(sae)", "v(slb0)", "v(ml0)", "v(xsense.out0)", "v(xsense.outb1)",
                "v(match0)", "v(match1)", "v(capture)", "i(vdd)", "i(vvdd)"]
     return out + deck_tail(RISE[3] + PERIOD + 0.2e-9, signals, "sense")
