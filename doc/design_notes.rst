@@ -12,9 +12,12 @@ Demkey design notes
 Demkey is built as first-cut transistors on the ``sg13_lv`` devices of
 IHP SG13G2. Every leaf block is one hand-written subcircuit in ``spice/``. The
 row, the array, the two-row slice and the macro top are typed out by scripts
-in ``tools/`` and committed beside them. The controller is synthesised from
-``rtl/demkey_controller.sv`` to ``sg13g2_stdcell`` and converted to SPICE under
-``build/`` by ``tools/netlist_to_spice.py``.
+in ``tools/`` and committed beside them. The controller is taken from
+``rtl/demkey_controller.sv`` through the kit's stock OpenROAD flow
+(``flow/run_flow.sh``), and its routed netlist is converted to SPICE under
+``build/`` by ``tools/netlist_to_spice.py``, with each net's extracted
+capacitance. The sense core is drawn by ``layout/sense_pair.py``, and every
+bench that holds it simulates its extracted netlist.
 
 The write bench runs a slice of its own, ``spice/demkey_writeslice.spice``
 from ``tools/gen_write.py``: the controller, the clock driver, the header, all
