@@ -183,9 +183,11 @@ def first_latched(cycles, k, buses):
     for bus, width in buses:
         latched += [f"xdut.{bus}_l{index}" for index in changed(cycles, k, bus, width)[:6]]
     names = [f"moved{k}_{index}" for index in range(len(latched))]
-    # The latches stay open until len falls after the next edge, so a change
-    # can land just past it at the slow corner.
-    out = [crossing(name, node, k, before=0.0, after=PERIOD + 1.0) for name, node in zip(names, latched)]
+    # At the slow corner the latches of a write cycle open late in the low
+    # phase and stay open until len falls about 0.4 ns after the next edge, so
+    # an operand can land just after an edge. The window therefore runs from
+    # 0.5 ns after edge k, once the latches have closed, to 1 ns past the next.
+    out = [crossing(name, node, k, before=-0.5, after=PERIOD + 1.0) for name, node in zip(names, latched)]
     out += earliest(f"moved{k}", names)
     out.append(f"let gap{k} = moved{k} - shut{k}")
     return out, latched
