@@ -233,7 +233,7 @@ set lo0 = 0.45
 set hi0 = 0.85
 set lo1 = 0.45
 set hi1 = 0.85
-repeat 6
+repeat 5
   let mid0 = ($lo0 + $hi0) / 2
   set mid0 = "$&mid0"
   alter vlevel0 dc = $mid0

@@ -435,7 +435,7 @@ def sleep_bench():
 # -----------------------------------------------------------------------------
 
 SLICE_WORD = 0x96C3
-TRIP_STEPS = 6
+TRIP_STEPS = 5          # 12.5 mV of trip resolution, against margins of hundreds of mV
 TRIP_LOW = 0.45       # V, bisection range of the trip point
 TRIP_HIGH = 0.85
 TRIP_STOP = 5.0       # ns, the sense of the falling edge at 3.5 ns decides
