@@ -395,17 +395,36 @@ sit on the row pitch as drawn, and the floorplan of the macro is still open.
 Each planted fault is a patch applied to a copy of the project, whose first
 lines say that it is a deliberate test bug. signoff reruns the row that the
 fault names at every corner of that row, or the layout check it names, and the
-fault must make it fail. The two faults built so far are a sae buffer PMOS of
-``clock_driver`` at 0.80 um instead of 8.00 um, aimed at the latency row, and
-the Via1 of one W2 finger gate of line 0 left out of the layout script, aimed
-at LVS of the drawn core.
+fault must make it fail. The four faults are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 50 24
+
+   * - Fault
+     - Slip
+     - Row it must fail
+   * - ``saen_pulldown_narrow``
+     - pull-down NMOS of the first sense-enable buffer stage in
+       ``clock_driver`` at 0.16 um instead of 1.60 um
+     - ``latency`` (whole macro)
+   * - ``sae_buffer_narrow``
+     - output PMOS of the sense-enable buffer in ``clock_driver`` at 1.60 um
+       instead of 8.00 um
+     - ``model_latency`` (timed model)
+   * - ``admission_without_sleep``
+     - search and write admission in the controller RTL without ~sleep
+     - ``logic_bench``
+   * - ``w2_finger_missing``
+     - the Via1 of one W2 finger gate of line 0 left out of the layout
+       script
+     - LVS of the drawn core
+
+The figures with which each was caught in the named run are the following.
 
 .. include:: datasheet_results.rst
    :start-after: .. results-faults-start
    :end-before: .. results-faults-end
-
-A circuit fault that moves a figure of the model and a fault in the controller
-logic are not built yet and are listed in section 9.
 
 9 Open items
 ============

@@ -623,6 +623,18 @@ names were not recorded.
      - ``tools/netlist_to_spice.py --ports`` writes the subcircuit in the
        RTL order and refuses a list that does not name every port.
 
+   * - The first CI run with the extracted core ended SIGNOFF FAIL on the
+       function rows at tt and sf: ngspice had not finished after the bench's
+       35-minute time-out (run CI 93bf6a3). The three other function runs
+       took about 34 minutes each.
+     - The time-out was set from 25 to 28 CPU minutes measured with part of
+       the machine idle. With all eight cores busy a run slows by about a
+       quarter, and one more function run was sharing the cores.
+     - The function time-out is 45 minutes. The margin trip search takes
+       five bisection steps instead of six (12.5 mV of resolution), and the
+       two sign-off configurations run side by side in ``.ci/run``, so that
+       the run stays under 60 minutes.
+
 
 4 Run times
 ===========
@@ -726,6 +738,17 @@ latency fault at both temperatures (287 s) and ``signoff/sense_pair.toml``
 (about a minute, with its layout fault in 4 s). ``signoff/demkey.toml`` ended
 SIGNOFF OPEN with every failure on the open list, and
 ``signoff/sense_pair.toml`` ended SIGNOFF PASS.
+
+The first CI run with the extracted core, the routed controller, the model
+bench and the four faults (``.ci/run`` on a clean clone of commit 93bf6a3,
+started 2026-12-26 06:53 UTC, run CI 93bf6a3) took 3,542 s, 59 minutes, with
+one more function run of the same design sharing the cores for its first 30
+minutes. It ended SIGNOFF FAIL: the function runs took about 34 minutes each
+with every core busy, and those at tt and sf reached their 35-minute time-out.
+Every other row was met and all three faults of ``signoff/demkey.toml`` were
+caught (faults 348 s); ``signoff/sense_pair.toml`` did not run, because the
+script stops at the first failing configuration. The run used 367 CPU
+minutes.
 
 
 5 Crossings
