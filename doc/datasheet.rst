@@ -265,7 +265,9 @@ The Source column follows from the configuration. A row is "extracted layout"
 when its bench instantiates a cell that has a layout in its configuration, and
 the rest of such a bench is still schematic. A row is "schematic" when every
 block of its bench is a transistor netlist from ``spice/`` with estimated wire
-loads and the controller comes from synthesis as kit cells. The rows of the
+loads. In every bench of the whole macro the controller is the routed
+netlist of the stock flow, as kit cells with the extracted capacitance of
+each net. The rows of the
 model bench are "model", those of the controller bench and reset test "RTL",
 and those of the stock flow "routed netlist".
 
@@ -319,20 +321,25 @@ name and not kept, and its figures are from the schematic.
      - not measured apart
      - not measured
 
-In run CI bd6af20 the sleep bench read 0.836 uA with the clock running and
-0.409 uA with it held low, with VVDD at 14 mV in sleep. The running clock
-therefore costs about 0.43 uA in the gates on VDD that clk enters. Note that the
-block figures add up to 0.88 uA, more than the whole macro draws with the clock
-held, so at least one of them does not hold in the macro. The split has not
-been confirmed by a measurement of each part on a supply of its own.
+In run CI f4bd069 the sleep bench read 0.894 uA with the clock running and
+0.847 uA with it held low, with VVDD at 14 mV in sleep. In run CI bd6af20,
+with the synthesised controller and the schematic sense core, it read
+0.836 uA and 0.409 uA. The current with the clock held has doubled since, and
+the part that the running clock adds has fallen from about 0.43 uA to
+0.05 uA. Which cells of the routed controller and of the wider output gates
+carry the change has not been measured. Note that the block figures above
+add up to 0.88 uA, and that the split has not been confirmed by a
+measurement of each part on a supply of its own.
 
 6.2 Search energy
 -----------------
 
 The search energy is the vdd charge of eight searches of a mixed pattern at
-tt, 1.2 V, 27 C, times VDD and divided by eight, on the schematic with
-estimated wire loads (0.2 fF/um). In run CI bd6af20 it was 3.20 pJ, and VVDD
-drooped by at most 102 mV below VDD. No block run has split the energy by
+tt, 1.2 V, 27 C, times VDD and divided by eight, with estimated wire loads
+(0.2 fF/um) on every schematic block and the extracted wiring of the sense
+core. In run CI f4bd069 it was 4.58 pJ, and VVDD drooped by at most 130 mV
+below VDD. In run CI bd6af20, with the schematic sense core and its narrower
+output path, it was 3.20 pJ. No block run has split the energy by
 part. The plan's budget, an estimate made before the design, is given next
 for comparison only.
 
@@ -362,8 +369,12 @@ for comparison only.
      - 1.4 pC
      - 1.7 pJ
 
-The measured energy is about 1.5 pJ above the budget, and which part carries
-the difference has not been measured.
+The measured energy is about 2.9 pJ above the budget. About 1.4 pJ of it
+came with the extracted sense core, whose 167 fF of wiring a pair and wider
+output path are charged every cycle; which part carries the rest has not been
+measured. The timed model gives 5.33 pJ for its own mixed pattern at tt in
+the same run (model bench, ``model.search_pj``), so it overstates the
+transistor figure by about 16 %.
 
 7 Area
 ======

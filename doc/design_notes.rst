@@ -635,6 +635,23 @@ names were not recorded.
        two sign-off configurations run side by side in ``.ci/run``, so that
        the run stays under 60 minutes.
 
+   * - In run CI f4bd069 the sleep bench read 0.847 uA with the clock held,
+       against 0.409 uA in run CI bd6af20, while the figure with the clock
+       running moved only from 0.836 uA to 0.894 uA (both rows still met).
+     - Not measured. Between the two runs the controller became the routed
+       netlist of the stock flow, with its buffers and wire capacitance, and
+       the VDD output gates of the sense core became 1.5 times (PMOS) and
+       twice (NMOS) as wide.
+     - Not mended. Each part must be measured on a supply of its own before
+       the split in the datasheet can be trusted.
+   * - The timed model gives 5.33 pJ a search at tt against 4.58 pJ from the
+       energy bench (run CI f4bd069), 16 % high.
+     - The model adds its per-cycle and per-column energies for its own mixed
+       pattern, which is not the energy bench's pattern; the parts have not
+       been compared one by one.
+     - Not mended. No row holds the model's energy; the datasheet gives both
+       figures.
+
 
 4 Run times
 ===========
@@ -654,15 +671,16 @@ The CPU minutes of one run, read from ``time``, were:
      - Time-out (``minutes``)
    * - function (whole macro, 39 cycles)
      - 196 ns
-     - 25.4 to 27.6
-     - 35
+     - 25.4 to 27.6 (about 34 with every core of a CI run busy)
+     - 45
    * - latency (whole macro, one run a temperature; two searches since
        2026-12-26, three before)
      - 16.2 ns (21.2 ns before)
      - 5.5 (8.4 before)
      - 10
-   * - margin (two-row slice, one search run and six trip runs a sample)
-     - 14.5 ns and 6 x 5 ns
+   * - margin (two-row slice, one search run and five trip runs a sample;
+       six before 2026-12-26 08:00 UTC)
+     - 14.5 ns and 5 x 5 ns
      - 2.1 to 2.5
      - 10
    * - wake (whole macro, drained start)
@@ -749,6 +767,14 @@ Every other row was met and all three faults of ``signoff/demkey.toml`` were
 caught (faults 348 s); ``signoff/sense_pair.toml`` did not run, because the
 script stops at the first failing configuration. The run used 367 CPU
 minutes.
+
+The CI run of this design (``.ci/run`` on a clean clone of commit f4bd069,
+eight cores, empty HOME, started 2026-12-26 07:54 UTC, run CI f4bd069) took
+2,846 s, 47 minutes, and used 335 CPU minutes. Both configurations ended
+SIGNOFF PASS: every row of ``signoff/demkey.toml`` was met (spec 2,444 s) and
+its three faults were caught (343 s), and ``signoff/sense_pair.toml``, run
+beside it, passed with its layout fault caught. The five function runs took
+about 33 minutes each.
 
 
 5 Crossings

@@ -123,6 +123,24 @@ def test_drawn_cell_makes_its_benches_extracted(case):
     assert rows["logic_bench"][5] == "RTL"
 
 
+def test_area_of_a_drawn_cell_comes_from_its_own_sign_off(case):
+    config = case / "signoff" / "tiny.toml"
+    config.write_text(config.read_text() + '\n[[cell]]\nname   = "sense_pair"\nlayout = "layout/sense_pair.gds"\n')
+    status, output = run(case)
+    assert status == 0
+    assert "512 um2" in output.read_text()
+
+
+def test_drawn_cell_without_an_area_in_any_report_fails(case):
+    drawn = case / "reports" / "signoff" / "tiny_drawn" / "report.json"
+    report = json.loads(drawn.read_text())
+    del report["figures"]["sense_pair.area_um2"]
+    drawn.write_text(json.dumps(report))
+    status, output = run(case)
+    assert status == 1
+    assert not output.exists()
+
+
 def test_area_estimate(case):
     status, output = run(case)
     assert status == 0
@@ -200,6 +218,15 @@ def test_unknown_corner_in_a_place_fails(case):
     assert run(case)[0] == 1
 
 
+def test_empty_open_list_is_stated(tmp_path):
+    output = tmp_path / "results.rst"
+    datasheet_tables.write(output, "test 2", ["signoff/tiny.toml"], [], [], [], [], [])
+    text = output.read_text()
+    assert "held no item" in text
+    assert "held the items below" not in text
+
+
 def test_the_project_open_list_reads():
+    # an empty list is valid: every row met and every part built
     pending = datasheet_tables.read_pending(ROOT / "signoff" / "pending")
-    assert pending and all(re.fullmatch(r"[\w:*./-]+", key) for key, _ in pending)
+    assert all(re.fullmatch(r"[\w:*./-]+", key) for key, _ in pending)

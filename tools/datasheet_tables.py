@@ -330,7 +330,14 @@ def judge_fault(config, report, fault):
 
 
 def collect(root, build, run_configs, pending):
+    """Rows and faults of every configuration, and the area of every drawn cell.
+
+    A drawn cell's area comes from the configuration that signs its layout
+    off; a configuration that only simulates its extracted netlist (kind
+    models) reports no area for it.
+    """
     rows, areas, faults = [], [], []
+    drawn, measured = set(), set()
     for relative in run_configs:
         config = load_config(root, relative)
         folder = build / "signoff" / config["name"]
@@ -340,10 +347,13 @@ def collect(root, build, run_configs, pending):
             rows.append(judge_row(root, config, report, values, pending, row))
         faults += [judge_fault(config, report, fault) for fault in config.get("fault", [])]
         for cell in drawn_cells(config):
+            drawn.add(cell)
             key = f"{cell}.area_um2"
-            if not isinstance(report["figures"].get(key), (int, float)):
-                raise DatasheetError(f"{config['name']}: the report has no figure {key}")
-            areas.append((cell, config["name"], report["figures"][key]))
+            if isinstance(report["figures"].get(key), (int, float)) and cell not in measured:
+                measured.add(cell)
+                areas.append((cell, config["name"], report["figures"][key]))
+    for cell in sorted(drawn - measured):
+        raise DatasheetError(f"no report has the figure {cell}.area_um2")
     return rows, areas, faults
 
 
@@ -424,9 +434,13 @@ def write(path, run, configs, rows, areas, estimate, faults, pending):
                       [[f"``{fault['name']}``", f"``{fault['patch']}``", f"``{fault['aimed']}``", fault["outcome"]]
                        for fault in faults], (18, 30, 14, 38))
     out += ["", ".. results-faults-end", "", ".. results-open-start", ""]
-    out.append(f"When these tables were written from run {run}, ``signoff/pending`` held the items below.")
-    out.append("")
-    out += list_table(["Item", "Reason"], [[f"``{key}``", reason] for key, reason in pending], (30, 70))
+    if pending:
+        out.append(f"When these tables were written from run {run}, ``signoff/pending`` held the items below.")
+        out.append("")
+        out += list_table(["Item", "Reason"], [[f"``{key}``", reason] for key, reason in pending], (30, 70))
+    else:
+        out.append(f"When these tables were written from run {run}, ``signoff/pending`` held no item: "
+                   "every row was met and every part of the specification was built.")
     out += ["", ".. results-open-end", ""]
     Path(path).write_text("\n".join(out))
 
