@@ -776,6 +776,12 @@ its three faults were caught (343 s), and ``signoff/sense_pair.toml``, run
 beside it, passed with its layout fault caught. The five function runs took
 about 33 minutes each.
 
+The commit that generated the datasheet from that run and emptied the open
+list was run once more (``.ci/run`` on a clean clone of commit 77dc9dd,
+started 2026-12-26 08:47 UTC, run CI 77dc9dd). It took 3,052 s, 51 minutes,
+and 352 CPU minutes, ended SIGNOFF PASS for both configurations, and gave a
+results table identical to that of run CI f4bd069.
+
 
 5 Crossings
 ===========
