@@ -297,8 +297,9 @@ The sleep current is measured on the whole macro at ff, 1.32 V, 85 C, with the
 array retaining and VVDD settled at its sleep level. The bench cells have their
 own supply, so the figure is the current of the macro's vdd pin alone. The
 parts below come from the leakage block deck ``benches/blocks/leakage.sp`` at
-the same corner. That run was made when the array was sized and was given no
-name and not kept, and its figures are from the schematic.
+the same corner, run by hand on the cell netlists of run CI 77dc9dd (the
+extracted sense core, the others schematic) on 2026-12-26 at 09:50 UTC,
+named run leak_ff here. The deck takes 3 s.
 
 .. list-table::
    :header-rows: 1
@@ -315,8 +316,8 @@ name and not kept, and its figures are from the schematic.
      - about 0.20 uA for the controller (four flip-flops and about eleven
        gates, estimated)
    * - VDD output gate, VVDD at 0 V (16)
-     - 3.64 nA
-     - 0.06 uA
+     - 5.04 nA
+     - 0.08 uA
    * - header off current
      - not measured apart
      - not measured
@@ -328,8 +329,10 @@ with the synthesised controller and the schematic sense core, it read
 the part that the running clock adds has fallen from about 0.43 uA to
 0.05 uA. Which cells of the routed controller and of the wider output gates
 carry the change has not been measured. Note that the block figures above
-add up to 0.88 uA, and that the split has not been confirmed by a
-measurement of each part on a supply of its own.
+add up to about 0.90 uA, close to the macro's 0.847 uA with the clock held,
+but the controller's share is an estimate and the header's is not measured,
+so the split has not been confirmed by a measurement of each part on a
+supply of its own.
 
 6.2 Search energy
 -----------------

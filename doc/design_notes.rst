@@ -54,6 +54,11 @@ bench (section 3 and the datasheet).
    * - VDD output gate (VVDD at 0 V, clamp high)
      - 3.64 nA
 
+The deck was run again at ff on the cell netlists of run CI 77dc9dd, with the
+extracted sense core (run leak_ff, by hand on 2026-12-26 at 09:50 UTC). The
+cell and the flip-flop read as above, and the output gate, now 1.5 um PMOS and
+1.0 um NMOS, reads 5.04 nA.
+
 The off current of a 0.15 um wide device against its length at the same
 corner (Vgs = 0, Vds = 1.32 V) is given next. The NMOS leaks more as it is
 lengthened, because its threshold falls with length in this kit, so every
