@@ -124,7 +124,8 @@ layout-png: $(SENSE_GDS)
 # Benches
 # -----------------------------------------------------------------------------
 
-sim: controller icarus-cells
+# Everything that the configuration reads, the drawn core included
+sim: controller icarus-cells layout
 	@case " $(BENCHES) $(COMMANDS) " in *" $(BENCH) "*) ;; \
 	  *) echo "unknown bench '$(BENCH)'; choose one of: $(BENCHES) $(COMMANDS)"; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -142,7 +143,7 @@ crossings: controller
 	signoff run crossings/crossings.toml -j $(CROSSING_CORES)
 
 # pytest, klayout and matplotlib are fetched on first use, so that a new checkout passes its tests
-test: plot-package
+test: plot-package controller icarus-cells
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q klayout
 	$(PYTHON) -m pytest -q tests

@@ -658,6 +658,105 @@ names were not recorded.
        figures.
 
 
+Free-line trip point
+--------------------
+
+The margin bench and the regeneration deck found the trip point on a match
+line forced through 1 to 10 ohm. In a search the line is free: only its
+keeper holds a matching line, and the sense latch's kickback and the rising
+sae move it while the latch decides. Both decks now hold the line at the
+forced level and let it go 0.2 ns before sae, and the trip is the line's
+level at sae, which is the level that the margins compare with it. The
+search lines of the slice start to fall (90 % of VDD) only 0.30 ns after sae
+at tt and 0.48 ns after it at ss, so the release cannot wait for them
+(``searchline_lag_ps``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Trip, forced line
+     - Trip, free line
+   * - ``lead_margin_tt0`` and ``lead_margin_tt6`` (margin bench)
+     - tt
+     - 656.3 mV
+     - 647.1 mV
+   * - ``lead_regen_ss2`` (regeneration deck)
+     - ss
+     - 696 mV (design review)
+     - 681.6 mV
+
+At sae the free-line trip lies 9 to 15 mV below the forced one. The larger
+differences of the design review (49 mV at ss, 56 mV at tt) compare the
+levels at which the line was let go, before the keeper lifts it by about
+80 mV/ns. Regeneration at ss is unchanged at 0.430 ns (``lead_regen_ss2``).
+
+Each margin sample also checks the decisions of its two real searches
+(``margin.decision_errors``, row ``margin_decision``): the latch of the
+matching line must read high and that of the one-bit mismatch low, 3.5 ns
+after the search edge.
+
+Two failures came up on the way:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the trip runs cut to a clock that falls 0.8 ns after E0
+       (``lead_margin_tt4``), the trip read 790 mV at tt, 140 mV above the
+       655 mV of a run that senses 2.5 ns after E0; with no start-up edges
+       at all (``lead_margin_tt3``) every latch decided low up to 0.84 V.
+     - Not found. The trip depends on how long the latch and its inputs
+       have had since the rising edge.
+     - The trip runs sense at the same falling edge after E0 as the search
+       run does.
+   * - At ss every trip run after the first collapsed on 0.65 V
+       (``lead_margin_ss2``): the bench took a latch still undecided at its
+       read as lying within a few millivolts of its trip.
+     - On a free line a latch near its trip holds both outputs near 0.46 V
+       for over a nanosecond (``out0`` 0.45 V, ``outb0`` 0.48 V 0.8 ns after
+       sae, parted only 1.5 ns after it), while the keeper lifts the line.
+     - Each trip run decides by the sign of out - outb at its read, 1.0 ns
+       after the falling edge, and the bisection always takes its five steps.
+
+Margin sample run time
+----------------------
+
+A margin sample must take at most 1.2 CPU minutes. It took 2.55 minutes at
+tt (``lead_margin_tt0``), of which about 49 s went to the search run, 17 s to
+each of the five trip runs and 21 s to reading the netlist and models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Attempt
+     - Run
+     - CPU minutes at tt
+   * - The fourteen load rows of the slice, alike in every node, become one
+       row of kit devices with m = 14 and fourteen times the wire load, the
+       same circuit. In hand runs of the tt deck (``lead_slice_a`` before,
+       ``lead_slice_b`` after) the search run fell from 49 s to 36 s and a
+       trip run from 17 s to 13 s.
+     - ``lead_slice_a``, ``lead_slice_b``
+     - about 2.0
+   * - The first search is admitted in the low phase before E0, which takes
+       the idle cycle out of the search run (9.55 ns instead of 14.5 ns).
+     - ``lead_margin_tt5``
+     - 1.49
+   * - Trip runs cut to fall 0.8 ns after E0, or with no start-up edges.
+     - ``lead_margin_tt4``, ``lead_margin_tt3``
+     - 1.40 and 1.27, with wrong trips (above)
+
+With the free line and five steps a sample takes 1.49 CPU minutes at tt
+(``lead_margin_tt6``) and 1.55 at ss (``lead_margin_ss3``), with four other
+simulations on the machine. The target of 1.2 minutes is missed after three
+attempts; the open list carries it.
+
 4 Run times
 ===========
 

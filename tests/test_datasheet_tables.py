@@ -230,3 +230,41 @@ def test_the_project_open_list_reads():
     # an empty list is valid: every row met and every part built
     pending = datasheet_tables.read_pending(ROOT / "signoff" / "pending")
     assert all(re.fullmatch(r"[\w:*./-]+", key) for key, _ in pending)
+
+
+# -----------------------------------------------------------------------------
+# README headline table
+# -----------------------------------------------------------------------------
+
+def run_readme(case, text):
+    readme = case / "README.md"
+    readme.write_text(text)
+    status = datasheet_tables.main(["--run", "test 1", "--root", str(case), "--build", "reports",
+                                    "--config", "signoff/tiny.toml", "--config", "signoff/tiny_drawn.toml",
+                                    "--output", str(case / "results.rst"), "--readme", str(readme)])
+    return status, readme
+
+
+def test_readme_holds_the_binding_rows_only(case):
+    status, readme = run_readme(case, "# Tiny\n\nintro\n\n<!-- headline-start -->\nold\n<!-- headline-end -->\n\ntail\n")
+    assert status == 0
+    text = readme.read_text()
+    assert text.startswith("# Tiny\n\nintro\n\n<!-- headline-start -->\n")
+    assert text.endswith("<!-- headline-end -->\n\ntail\n")
+    assert "old" not in text
+    rows = [line for line in text.splitlines() if line.startswith("| ") and not line.startswith("| Row")]
+    names = [line.split("|")[1].strip() for line in rows]
+    assert names == ["delay", "margin", "logic_bench"]
+    assert rows[0].split("|")[2:6] == [" at most 4.5 ns ", " 3.9 ns ", " ss, 85 C ", " schematic "]
+    assert "run test 1" in text
+
+
+def test_readme_without_markers_fails(case):
+    status, readme = run_readme(case, "# Tiny\n\nno table here\n")
+    assert status == 1
+    assert readme.read_text() == "# Tiny\n\nno table here\n"
+
+
+def test_readme_with_markers_swapped_fails(case):
+    status, _ = run_readme(case, "<!-- headline-end -->\n<!-- headline-start -->\n")
+    assert status == 1

@@ -352,10 +352,11 @@ def awake_state(awake):
             ("xcapture_latch", "Q"): 0, ("xsearch_gate", "GCLK"): 0, ("xwrite_gate", "GCLK"): 0}
 
 
-def awake_ic(pairs):
+def awake_ic(pairs, se=0):
     """Controller awake and ready with no search pending, header on, clk high.
 
-    The same conditions serve an operating point and a uic start.
+    The same conditions serve an operating point and a uic start. With se
+    high from the start, the low phase before E0 admits a search at E0.
     """
     c = CONTROLLER
     out = ["* the controller starts awake and ready with no search pending, and the header on"]
@@ -374,7 +375,7 @@ def awake_ic(pairs):
     out.append(f".ic v({c}.xgate_clock_gate.net4)=0 v({c}.xcapture_gate.B)={{vdd}}")
     out.append(".ic v(xdut.awake)={vdd} v(xdut.header_on)={vdd} v(ready)={vdd} v(xdut.clamp)=0 "
                "v(xdut.capture)=0 v(xdut.sp)=0 v(xdut.wp)=0")
-    out += controller_ic({"clk": 1, "se": 0, "we": 0, "sleep": 0}, awake_state(awake=True))
+    out += controller_ic({"clk": 1, "se": se, "we": 0, "sleep": 0}, awake_state(awake=True))
     out.append(".ic v(xdut.xhdr.g1)=0 v(xdut.xhdr.g2)={vdd} v(xdut.xhdr.hg)=0 v(xdut.vvdd)={vdd}")
     out.append(".ic v(vdd)={vdd} v(vddb)={vdd} v(ck_src)={vdd} v(vref_src)={vref}")
     out.append(".ic v(clk)={vdd} v(ck_in)={vdd} v(vref)={vref} v(xdut.xcref.1)={vref}")

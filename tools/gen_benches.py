@@ -436,9 +436,12 @@ def sleep_bench():
 
 SLICE_WORD = 0x96C3
 TRIP_STEPS = 5          # 12.5 mV of trip resolution, against margins of hundreds of mV
-TRIP_LOW = 0.45       # V, bisection range of the trip point
+TRIP_LOW = 0.45         # V, bisection range of the forced level
 TRIP_HIGH = 0.85
-TRIP_STOP = 5.0       # ns, the sense of the falling edge at 3.5 ns decides
+TRIP_FALL = FIRST_EDGE + PERIOD / 2  # ns, falling clock edge of a trip run at the source
+TRIP_READ = 1.0         # ns after that edge, latch outputs of a trip run read
+RELEASE_LEAD = 0.2      # ns, line let go this long before sae in a trip run
+DECISION_READ = 3.5     # ns after a search edge, latch outputs of the search read
 
 
 def slice_ic(words):
@@ -449,84 +452,136 @@ def slice_ic(words):
 
 def margin_bench():
     row0, row1 = SLICE_WORD, SLICE_WORD ^ 0x8000
-    cycles = [ref.Pins(label="idle, awake and ready"),
-              ref.Pins(se=1, key=row0, label="row 0 matches, row 1 one-bit mismatch"),
+    cycles = [ref.Pins(se=1, key=row0, label="row 0 matches, row 1 one-bit mismatch"),
               ref.Pins(se=1, key=row1, label="row 1 matches, row 0 one-bit mismatch")]
-    searches = ((1, (0, 1)), (2, (1, 0)))
-    stop = edge(len(cycles) - 1) + 3.5
+    searches = ((0, (0, 1)), (1, (1, 0)))
+    stop = edge(len(cycles) - 1) + DECISION_READ + 0.05
+    trip_stop = TRIP_FALL + TRIP_READ + 0.05
     measures = Measures("margin")
 
     out = harness("Demkey sense margin bench, two-row slice", cycles, SLICE)
-    out = with_start(out, awake_ic(1))
+    # the first search is admitted in the low phase before E0
+    out = with_start(out, awake_ic(1, se=1))
     out += slice_ic((row0, row1))
     out.append("")
-    out.append("* trip forcing, open during the search run")
+    out.append("* trip forcing: open through the search run; in a trip run it holds the")
+    out.append(f"* line until {RELEASE_LEAD} ns before sae, so that the latch decides on a free line")
     out.append("vlevel0 level0 0 0")
     out.append("vlevel1 level1 0 0")
-    out.append("rforce0 level0 xdut.ml0 1e12")
-    out.append("rforce1 level1 xdut.ml1 1e12")
+    out.append("vrelease release 0 pwl(0 0 1n 0)")
+    out.append("sforce0 level0 xdut.ml0 release 0 forcing")
+    out.append("sforce1 level1 xdut.ml1 release 0 forcing")
+    out.append(".model forcing sw vt=0.5 vh=0.1 ron=1 roff=1e13")
     out.append(f".tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n")
     out.append("")
     out.append(".control")
-    out.append("save v(vdd) v(xdut.ml0) v(xdut.ml1) v(xdut.sae) " + " ".join(
-        f"v(xdut.xsense0.{node}{line})" for line in (0, 1) for node in ("out", "outb")))
+    rising = {k: f"xdut.sl{next(c for c in range(ref.BITS) if (cycles[k].key >> c) & 1)}"
+              for k, _ in searches}
+    saved = ["v(vdd)", "v(clk)", "v(xdut.ml0)", "v(xdut.ml1)", "v(xdut.sae)"]
+    saved += [f"v({node})" for node in sorted(set(rising.values()))]
+    saved += [f"v(xdut.xsense0.{node}{line})" for line in (0, 1) for node in ("out", "outb")]
+    out.append("save " + " ".join(saved))
     out.append("run")
     out += supply()
     for k, (matching, missing) in searches:
+        read = f"{edge(k) + DECISION_READ:.3f}n"
         out += measures(f"sense{k}", f"when v(xdut.sae)=0.5*supply rise=1 from={edge(k):.3f}n")
         out += measures(f"high{k}", f"find v(xdut.ml{matching}) at=$&sense{k}")
         out += measures(f"low{k}", f"find v(xdut.ml{missing}) at=$&sense{k}")
+        out += measures(f"slfall{k}", f"when v({rising[k]})=0.9*supply fall=1 from={edge(k):.3f}n")
+        for line in (0, 1):
+            for node in ("out", "outb"):
+                out += measures(f"s{k}{node}{line}", f"find v(xdut.xsense0.{node}{line}) at={read}")
     out += measures.check()
+    out.append("")
+
+    out.append("* decisions of the real searches: the matching line must read high")
+    out.append("let decision_errors = 0")
+    for k, (matching, missing) in searches:
+        out.append(f"let decision_errors = decision_errors + ((s{k}out{matching} - s{k}outb{matching}) "
+                   "lt 0.5 * supply)")
+        out.append(f"let decision_errors = decision_errors + ((s{k}outb{missing} - s{k}out{missing}) "
+                   "lt 0.5 * supply)")
+    out.append("")
+
+    out.append("* first release from the sae of the search at E0, which a trip run shares;")
+    out.append("* later ones from the sae of the trip run before")
+    (k0, _), (k1, _) = searches
+    out.append(f"let release = sense{k0} - {RELEASE_LEAD}e-9")
+    out.append("let release_off = release + 10e-12")
+    out.append("* the search lines fall this long after sae")
+    out.append(f"let searchline_lag_ps = ((slfall{k0} - sense{k0}) + (slfall{k1} - sense{k1})) "
+               "/ 2 * 1e12")
     out.append("* every figure is kept in a variable, because each trip run opens a new plot")
     for k, _ in searches:
         for name in (f"high{k}", f"low{k}"):
             out.append(f"set {name} = \"$&{name}\"")
-    out.append("set half = \"$&half\"")
-    out.append("set measured = \"$&measured\"")
+    for name in ("half", "measured", "supply", "release", "release_off", "decision_errors",
+                 "searchline_lag_ps"):
+        out.append(f"set {name} = \"$&{name}\"")
     out.append("")
 
-    out.append("* trip point of each latch by bisection, both latches in the same runs")
-    out.append("alter rforce0 resistance = 1")
-    out.append("alter rforce1 resistance = 1")
+    out.append("* trip point of each latch by bisection on the released level, both")
+    out.append("* latches in the same runs; se low, so that E0 is an idle cycle. They sense")
+    out.append("* at the falling edge after E0, as the search run does, because a trip run")
+    out.append("* cut to sense 0.8 ns after E0 tripped about 140 mV high.")
+    out.append("alter @vp_se[pwl] = [ 0 0 1n 0 ]")
     for line in (0, 1):
         out.append(f"set lo{line} = {TRIP_LOW}")
         out.append(f"set hi{line} = {TRIP_HIGH}")
+        out.append(f"set losense{line} = {TRIP_LOW}")
+        out.append(f"set hisense{line} = {TRIP_HIGH}")
     out.append(f"repeat {TRIP_STEPS}")
+    out.append("  alter @vrelease[pwl] = [ 0 1 $release 1 $release_off 0 ]")
     for line in (0, 1):
         out.append(f"  let mid{line} = ($lo{line} + $hi{line}) / 2")
         out.append(f"  set mid{line} = \"$&mid{line}\"")
         out.append(f"  alter vlevel{line} dc = $mid{line}")
     # from the awake initial conditions, so that a trip run costs no operating point
-    out.append(f"  tran {STEP}n {TRIP_STOP}n 0 {MAX_STEP}n uic")
-    out.append("  let supply = mean(v(vdd))")
+    out.append(f"  tran {STEP}n {trip_stop:.3f}n 0 {MAX_STEP}n uic")
+    out.append(f"  let tsense = {UNSET}")
+    out.append(f"  meas tran tsense when v(xdut.sae)=$half rise=1 from={TRIP_FALL - 0.2:.3f}n")
+    out.append("  if tsense ge 1e29")
+    out.append("    echo \"margin: no sae in a trip run\"")
+    out.append("    set measured = 0")
+    out.append("    let void = no_such_vector")
+    out.append("  end")
+    out.append("  let lead = tsense - $release")
+    out.append("  set release_lead_ps = \"$&lead\"")
+    out.append(f"  let release = tsense - {RELEASE_LEAD}e-9")
+    out.append("  let release_off = release + 10e-12")
+    out.append("  set release = \"$&release\"")
+    out.append("  set release_off = \"$&release_off\"")
     for line in (0, 1):
+        out.append(f"  let atsense{line} = {UNSET}")
+        out.append(f"  meas tran atsense{line} find v(xdut.ml{line}) at=$&tsense")
         for node in ("out", "outb"):
             out.append(f"  let {node}{line} = {UNSET}")
-            out.append(f"  meas tran {node}{line} find v(xdut.xsense0.{node}{line}) at={TRIP_STOP - 0.2}n")
-    # a latch forced to within a few millivolts of its trip may still be near
-    # metastable when it is read; that level is then taken as its trip point
+            out.append(f"  meas tran {node}{line} find v(xdut.xsense0.{node}{line}) "
+                       f"at={TRIP_FALL + TRIP_READ:.3f}n")
+    # Near its trip a latch on a free line leaves both outputs near 0.46 V for
+    # over a nanosecond before it parts them, so the sign of out - outb at the
+    # read decides; it is that of the final decision once the outputs part.
     for line in (0, 1):
         out.append(f"  let decided{line} = out{line} - outb{line}")
-        out.append(f"  if (out{line} ge 1e29) or (outb{line} ge 1e29)")
-        out.append(f"    echo \"margin: latch {line} outputs not measured in a trip run\"")
+        out.append(f"  if (out{line} ge 1e29) or (outb{line} ge 1e29) or (atsense{line} ge 1e29)")
+        out.append(f"    echo \"margin: latch {line} not measured in a trip run\"")
         out.append("    set measured = 0")
         out.append("    let void = no_such_vector")
         out.append("  else")
-        out.append(f"    if abs(decided{line}) lt 0.5 * supply")
-        out.append(f"      echo \"margin: latch {line} undecided at $mid{line} V, taken as its trip point\"")
-        out.append(f"      set lo{line} = \"$mid{line}\"")
+        out.append(f"    set sensed{line} = \"$&atsense{line}\"")
+        out.append(f"    if decided{line} gt 0")
         out.append(f"      set hi{line} = \"$mid{line}\"")
-        out.append(f"    else")
-        out.append(f"      if decided{line} gt 0")
-        out.append(f"        set hi{line} = \"$mid{line}\"")
-        out.append("      else")
-        out.append(f"        set lo{line} = \"$mid{line}\"")
-        out.append("      end")
+        out.append(f"      set hisense{line} = \"$sensed{line}\"")
+        out.append("    else")
+        out.append(f"      set lo{line} = \"$mid{line}\"")
+        out.append(f"      set losense{line} = \"$sensed{line}\"")
         out.append("    end")
         out.append("  end")
     out.append("end")
+    out.append("* the trip is the line's level at sense enable, as the margins read it")
     for line in (0, 1):
-        out.append(f"let trip{line} = ($lo{line} + $hi{line}) / 2")
+        out.append(f"let trip{line} = ($losense{line} + $hisense{line}) / 2")
         out.append(f"set trip{line} = \"$&trip{line}\"")
     out.append("* a trip at either end of the search range was never bracketed")
     for line in (0, 1):
@@ -544,8 +599,12 @@ def margin_bench():
     out.append("let match_mv = ((a lt b) ? a : b) * 1e3")
     out.append("let trip0_mv = $trip0 * 1e3")
     out.append("let trip1_mv = $trip1 * 1e3")
+    out.append("let decision_errors = $decision_errors")
+    out.append("let release_lead_ps = $release_lead_ps * 1e12")
+    out.append("let searchline_lag_ps = $searchline_lag_ps")
     out.append("let measured = $measured")
-    out += figures(("mismatch_mv", "match_mv", "trip0_mv", "trip1_mv"))
+    out += figures(("mismatch_mv", "match_mv", "trip0_mv", "trip1_mv", "decision_errors",
+                    "release_lead_ps", "searchline_lag_ps"))
     out.append(".endc")
     out.append(".end")
     return "\n".join(out) + "\n"

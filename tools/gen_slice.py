@@ -4,9 +4,11 @@
 # =============================================================================
 """Writes spice/tcam_loadrow.spice and spice/demkey_slice.spice.
 
-The load row holds only the compare stacks of a row storing don't-cares, taken
-device by device from spice/tcam_cell.spice, so the search lines of the slice
-carry the load of all sixteen rows.
+The load row holds only the compare stacks of the fourteen rows that store
+don't-cares, taken device by device from spice/tcam_cell.spice, so the search
+lines of the slice carry the load of all sixteen rows. The fourteen rows are
+alike in every node, so each kit device stands for all of them with m = 14 and
+each wire load is fourteen times the cell's.
 """
 
 import sys
@@ -47,13 +49,22 @@ def compare_devices(cell_text):
     return lines
 
 
+def scaled(words, copies):
+    """One kit device or wire load standing for copies alike in every node."""
+    if words[0][0].lower() == "c":
+        value = words[3]
+        number = value.rstrip("fpnu")
+        return words[:3] + [f"{float(number) * copies:g}{value[len(number):]}"] + words[4:]
+    return words + [f"m={copies}"]
+
+
 def load_cell(cell_text):
-    out = banner("tcam_loadrow.spice", "compare stacks of a don't-care row")
+    out = banner("tcam_loadrow.spice", "compare stacks of the don't-care rows")
     pins = [f"sl{c}" for c in range(BITS)] + [f"slb{c}" for c in range(BITS)] + ["ml", "vss"]
     out.append(".subckt tcam_loadcell sl slb ml vss")
     rename = {"d0": "vss", "d1": "vss"}
     for words in compare_devices(cell_text):
-        out.append(" ".join(rename.get(word, word) for word in words))
+        out.append(" ".join(scaled([rename.get(word, word) for word in words], LOAD_ROWS)))
     out.append(".ends tcam_loadcell")
     out.append("")
     out.append(".subckt tcam_loadrow " + " ".join(pins))
@@ -81,10 +92,9 @@ def slice_top():
         out.append(f"xsld{c} key_l{c} mask_l{c} sp sl{c} slb{c} vvdd vss searchline_driver")
     out.append("")
     out.append("* fourteen rows of compare stacks between the drivers and the sensed rows")
-    for row in range(LOAD_ROWS):
-        out.append(f"xload{row} " + " ".join(sls + slbs) + f" mlload{row} vss tcam_loadrow")
-        out.append(f"xkeepload{row} mlload{row} vss vdd vdd sg13_lv_pmos w=0.15u l=0.13u "
-                   "ad=0.051p as=0.051p pd=0.98u ps=0.98u")
+    out.append("xload " + " ".join(sls + slbs) + " mlload vss tcam_loadrow")
+    out.append("xkeepload mlload vss vdd vdd sg13_lv_pmos w=0.15u l=0.13u "
+               f"ad=0.051p as=0.051p pd=0.98u ps=0.98u m={LOAD_ROWS}")
     out.append("")
     out.append("* two sensed rows; word lines held by their drivers, bitlines low")
     for row in range(2):
