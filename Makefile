@@ -164,7 +164,7 @@ BUILD ?= build
 .PHONY: datasheet
 datasheet: plot-package controller
 	@test -n "$(RUN)" || { echo "datasheet: name the run, as in RUN=\"CI 1a2b3c4\""; exit 2; }
-	$(PYTHON) tools/datasheet_tables.py --run "$(RUN)" --build $(BUILD)
+	$(PYTHON) tools/datasheet_tables.py --run "$(RUN)" --build $(BUILD) --readme README.md
 	$(PYTHON) tools/plot_datasheet.py --run "$(RUN)" --build $(BUILD)
 
 clean:

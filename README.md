@@ -54,7 +54,12 @@ The diagram shows the signal flow of one search.
                                                +-------------------------+
 ```
 
-## 2 Datasheet
+## 2 Results
+
+<!-- headline-start -->
+<!-- headline-end -->
+
+## 3 Datasheet
 
 The pins, the operation and timing, the figures of every row with the corner
 where each is worst and its source (model, schematic or extracted layout), the
@@ -67,11 +72,12 @@ make datasheet RUN="CI 1a2b3c4" BUILD=build
 ```
 
 which runs `tools/datasheet_tables.py` and `tools/plot_datasheet.py` on
-`build/signoff/demkey/` and `build/signoff/sense_pair/`. The target is not
+`build/signoff/demkey/` and `build/signoff/sense_pair/`, and writes the
+results table above from the same run. The target is not
 part of `make` or CI. The design notes (`doc/design_notes.rst`) keep every
 design failure, the run times and the crossing runs.
 
-## 3 Building and running
+## 4 Building and running
 
 The project needs the tools below on the path. The kit is read from
 `$PDK_ROOT/ihp-sg13g2`.
@@ -106,7 +112,9 @@ make test
 
 `make sim` takes any bench of `signoff/demkey.toml` (function, latency, margin,
 wake, energy, sleep, powerup, write, model, flow, logic, reset) and any corner
-(tt, ss, ff, sf, fs). `make` alone takes the controller through the stock flow
+(tt, ss, ff, sf, fs), and first builds what the configuration reads: the
+routed controller, the Icarus cell models and the drawn sense core. `make`
+alone takes the controller through the stock flow
 (`flow/run_flow.sh`, under a minute), converts the routed netlist with its wire
 capacitance to SPICE under `build/`, strips the kit's cell models of their
 specify blocks for Icarus, checks that
@@ -115,7 +123,7 @@ sense core into `build/layout/sense_pair.gds` and prints its LU.b tie distance
 and wide-metal spacing figures (`tools/rule_check.py`). The
 whole sign-off, as CI runs it, is `.ci/run`.
 
-## 4 Files
+## 5 Files
 
 The folders hold the following.
 
