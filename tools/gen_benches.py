@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_reference as ref  # noqa: E402
 from bench_harness import (  # noqa: E402
     BASE, CHECK_AT, EDGE, FIRST_EDGE, MAX_STEP, PERIOD, PIN_DELAY, SLICE, STEP, asleep_ic,
-    awake_ic, drained_ic, edge, harness, pattern_ic, stored_pattern, with_start)
+    awake_ic, drained_ic, edge, generated, harness, pattern_ic, stored_pattern, with_start)
 
 UNSET = "1e30"
 RELEASE = edge(0) + PIN_DELAY
@@ -616,7 +616,7 @@ def main(argv):
     benches = {"latency": latency_bench, "wake": wake_bench,
                "energy": energy_bench, "sleep": sleep_bench, "margin": margin_bench}
     for name, build in benches.items():
-        (root / "benches" / f"{name}.sp").write_text(build())
+        (root / "benches" / f"{name}.sp").write_text(generated(build(), "tools/gen_benches.py"))
     return 0
 
 

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_reference as ref  # noqa: E402
 from bench_harness import (  # noqa: E402
     BASE, CHECK_AT, MAX_STEP, PERIOD, STEP, asleep_ic, drained_ic, edge, harness, pattern_ic, pin_bits,
-    READY_FLOP, WAITED_FLOP, with_start)
+    READY_FLOP, WAITED_FLOP, generated, with_start)
 
 LOW, HIGH = 0x00FF, 0xFF00
 COMPLEMENT = ~BASE & ref.FULL
@@ -416,7 +416,7 @@ def function_bench():
 def main(argv):
     root = Path(argv[1]) if len(argv) > 1 else Path(".")
     (root / "benches").mkdir(exist_ok=True)
-    (root / "benches" / "function.sp").write_text(function_bench())
+    (root / "benches" / "function.sp").write_text(generated(function_bench(), "tools/gen_function.py"))
     return 0
 
 
