@@ -73,14 +73,15 @@ $(ICARUS_CELLS): tools/strip_specify.py
 
 # The committed parameter set, for simulations that name no corner, comes from
 # one tt run of the model bench; MODEL_RUN names that run in its first line.
-MODEL_RUN    ?= signoff sim of the model bench at tt
+MODEL_RUN    ?= signoff sim of the model bench at tt (run model_timing_tt)
+MODEL_OUT    := build/sim/model_timing_tt
 MODEL_TIMING := model/demkey_timing.svh
 
 .PHONY: model-timing
-model-timing: controller icarus-cells
-	signoff sim $(CONFIG) model --corner tt
+model-timing: controller icarus-cells layout
+	signoff sim $(CONFIG) model --corner tt -j 1 --out $(MODEL_OUT)
 	$(PYTHON) tools/model_bench.py --run "$(MODEL_RUN)" \
-	  --keep build/signoff/demkey.sim.model/spec/model/tt/demkey_timing.svh $(MODEL_TIMING)
+	  --keep $(MODEL_OUT)/spec/model/tt/demkey_timing.svh $(MODEL_TIMING)
 
 # -----------------------------------------------------------------------------
 # Generated netlists and benches

@@ -114,6 +114,115 @@ module model_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    // Pattern of the whole-macro reference
+    // ------------------------------------------------------------------------
+
+    // The file holds sixteen lines of stored value and care, then one line of
+    // key and mask for each search, all in hex. The entries are loaded into
+    // the storage directly, as the reference deck sets its cells, and the
+    // searches follow each other at every edge after one idle edge.
+    task automatic run_pattern(input string path);
+        int          file;
+        int          count;
+        logic [15:0] value;
+        logic [15:0] care;
+        logic [15:0] keys  [8];
+        logic [15:0] masks [8];
+        logic [15:0] previous;
+        logic [15:0] wanted;
+        real         energy_start;
+        real         rise_ns;
+        real         fall_ns;
+        real         last_pj;
+
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            $display("model_tb: cannot open pattern %s", path);
+            errors++;
+            return;
+        end
+        repeat (2) next_edge();
+        sleep = 1'b0;
+        wait (ready === 1'b1);
+        next_edge();
+        for (int word = 0; word < 16; word++) begin
+            if ($fscanf(file, "%h %h\n", value, care) != 2) begin
+                $display("model_tb: pattern %s: entry %0d unreadable", path, word);
+                errors++;
+                return;
+            end
+            stored_value[word] = value;
+            stored_care[word]  = care;
+            dut.d0[word] = care & ~value;
+            dut.d1[word] = care & value;
+        end
+        count = 0;
+        while (count < 8 && $fscanf(file, "%h %h\n", keys[count], masks[count]) == 2)
+            count++;
+        if (count < 2 || !$feof(file)) begin
+            $display("model_tb: pattern %s: %0d searches read, 2 to 8 expected", path, count);
+            errors++;
+            return;
+        end
+        $fclose(file);
+
+        // idle edge, then one search at each edge; energy is read on the
+        // falling edges between them, and the last search's is printed
+        rise_ns = -1.0;
+        fall_ns = -1.0;
+        last_pj = 0.0;
+        key  = keys[0];
+        mask = masks[0];
+        se   = 1'b1;
+        for (int search = 0; search <= count; search++) begin
+            @(negedge clk);
+            if (search > 0)
+                last_pj = dut.energy_now_pj() - energy_start;
+            energy_start = dut.energy_now_pj();
+            @(posedge clk);
+            #(0.001);
+            if (search > 0) begin
+                for (int word = 0; word < 16; word++) begin
+                    if (previous[word] === 1'b0 && wanted[word]
+                            && rise_settled[word] - edge_at > rise_ns)
+                        rise_ns = rise_settled[word] - edge_at;
+                    if (previous[word] === 1'b1 && !wanted[word]
+                            && fall_settled[word] - edge_at > fall_ns)
+                        fall_ns = fall_settled[word] - edge_at;
+                end
+                if (match !== wanted) begin
+                    errors++;
+                    $display("model_tb: pattern search %0d gave %b, expected %b", search - 1,
+                             match, wanted);
+                end
+            end
+            if (search == count)
+                break;
+            previous = match;
+            wanted   = expected(keys[search], masks[search]);
+            edge_at  = $realtime - 0.001;
+            for (int word = 0; word < 16; word++) begin
+                rise_settled[word] = -1.0;
+                fall_settled[word] = -1.0;
+            end
+            #(PIN_DELAY - 0.001);
+            if (search + 1 < count) begin
+                key  = keys[search + 1];
+                mask = masks[search + 1];
+            end else
+                se = 1'b0;
+        end
+
+        if (rise_ns < 0.0 || fall_ns < 0.0) begin
+            errors++;
+            $display("model_tb: the pattern made no rising or no falling output");
+        end
+        $display("model_tb.pattern_rise_ns = %0.4f", rise_ns);
+        $display("model_tb.pattern_fall_ns = %0.4f", fall_ns);
+        $display("model_tb.pattern_pj = %0.4f", last_pj);
+    endtask
+
+    // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
 
@@ -129,10 +238,18 @@ module model_tb;
     real write_pj;
     int  seed = 11;
 
+    string pattern;
+
     initial begin
         for (int word = 0; word < 16; word++) begin
             stored_value[word] = 'x;
             stored_care[word]  = 'x;
+        end
+
+        if ($value$plusargs("pattern=%s", pattern)) begin
+            run_pattern(pattern);
+            $display("model_tb.errors = %0d", errors);
+            $finish;
         end
 
         // power-up asleep, then wake and wait for ready

@@ -13,8 +13,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import model_bench  # noqa: E402
-from model_measure import (MeasureError, charge, crossing, delay, printed_figures,  # noqa: E402
-                           read_waveforms, worst_error_pct)
+from model_measure import (MeasureError, charge, crossing, delay, error_pct,  # noqa: E402
+                           last_crossing, printed_figures, read_waveforms, value_at,
+                           worst_error_pct)
 
 VDD = 1.2
 
@@ -75,31 +76,107 @@ def test_missing_edge_fails():
         crossing(columns["time"], columns["a"], VDD / 2, "rise", after=2.0e-9)
 
 
-def test_chain_latency_to_settled_levels():
-    # clk pin rises at 6.05 ns and 11.05 ns; match0 reaches 90 % 3.2 ns after
-    # the first and 10 % 3.6 ns after the second
-    clk = [(0.5e-9, False, 0.1e-9), (6.0e-9, True, 0.1e-9), (8.5e-9, False, 0.1e-9),
-           (11.0e-9, True, 0.1e-9), (13.5e-9, False, 0.1e-9)]
-    match = [(6.05e-9 + 3.2e-9 - 0.9 * 0.25e-9, True, 0.25e-9),
-             (11.05e-9 + 3.6e-9 - 0.9 * 0.25e-9, False, 0.25e-9)]
-    columns = ramp_columns({"v(clk)": clk, "v(match0)": match})
-    latency = model_bench.measure_chain(columns, VDD)
-    assert latency["rise"] == pytest.approx(3.2e-9, abs=2e-12)
-    assert latency["fall"] == pytest.approx(3.6e-9, abs=2e-12)
+def test_last_crossing_of_a_bouncing_signal():
+    # rises at 1 ns, falls back at 2 ns and rises for good at 3 ns
+    columns = ramp_columns({"a": [(1.0e-9, True, 0.1e-9), (2.0e-9, False, 0.1e-9),
+                                  (3.0e-9, True, 0.1e-9)]})
+    time = columns["time"]
+    assert last_crossing(time, columns["a"], 0.9 * VDD, "rise", 0.0, 10e-9) == \
+        pytest.approx(3.09e-9, rel=1e-3)
+    assert last_crossing(time, columns["a"], 0.9 * VDD, "rise", 0.0, 2.5e-9) == \
+        pytest.approx(1.09e-9, rel=1e-3)
+    with pytest.raises(MeasureError, match="no fall"):
+        last_crossing(time, columns["a"], 0.1 * VDD, "fall", 2.5e-9, 10e-9)
 
 
-def test_search_line_takes_the_slower_line_in_both_orders():
-    for sla_delay, slba_delay in ((0.10e-9, 0.25e-9), (0.25e-9, 0.10e-9)):
-        sp = [(6.2e-9, True, 0.05e-9), (8.7e-9, False, 0.05e-9),
-              (11.2e-9, True, 0.05e-9), (13.7e-9, False, 0.05e-9)]
-        columns = ramp_columns({
-            "v(sp)": sp,
-            "v(sla)": [(6.2e-9 + sla_delay, True, 0.05e-9), (8.8e-9, False, 0.05e-9)],
-            "v(slba)": [(11.2e-9 + slba_delay, True, 0.05e-9), (13.8e-9, False, 0.05e-9)]})
-        columns["i(vsla)"] = [0.0] * len(columns["time"])
-        columns["i(vslm)"] = [0.0] * len(columns["time"])
-        measured = model_bench.measure_searchline(columns, VDD)
-        assert measured["search_line"] == pytest.approx(0.25e-9, rel=1e-3)
+def test_value_between_samples():
+    time, values = [0.0, 1.0e-9, 2.0e-9], [0.0, 1.2, 0.0]
+    assert value_at(time, values, 0.25e-9) == pytest.approx(0.3)
+    assert value_at(time, values, 1.5e-9) == pytest.approx(0.6)
+    with pytest.raises(MeasureError, match="outside"):
+        value_at(time, values, 3.0e-9)
+
+
+RISE_AT = {word: 3.20e-9 + 0.02e-9 * word for word in range(16)}   # after E0 or E1
+FALL_AT = {word: 3.50e-9 + 0.01e-9 * word for word in range(8)}    # after E1
+
+
+def reference_run(rise_at=None, fall_at=None, currents=(1.0e-3, 2.0e-3), skip=None):
+    """Reference deck output: clk pin 50 ps after each source edge, lines 0 to
+    7 settle rising at E0 + rise_at and falling at E1 + fall_at, lines 8 to 15
+    settle rising at E1 + rise_at; the supply draws currents[k] in cycle k."""
+    rise_at = rise_at or RISE_AT
+    fall_at = fall_at or FALL_AT
+    rise = model_bench.RISE
+    ramp = 0.2e-9
+    edges = {"v(clk)": []}
+    for k in range(3):
+        edges["v(clk)"] += [(rise[k] + 0.05e-9 - 0.05e-9, True, 0.1e-9)]
+        if k < 2:
+            edges["v(clk)"].append((rise[k] + 2.55e-9 - 0.05e-9, False, 0.1e-9))
+    edges["v(clk)"].insert(0, (0.5e-9, False, 0.1e-9))
+    for word in range(16):
+        clk = rise[0 if word < 8 else 1] + 0.05e-9
+        changes = [(clk + rise_at[word] - 0.9 * ramp, True, ramp)]
+        if word < 8:
+            changes.append((rise[1] + 0.05e-9 + fall_at[word] - 0.9 * ramp, False, ramp))
+        if word != skip:
+            edges[f"v(match{word})"] = changes
+        else:
+            edges[f"v(match{word})"] = [(30e-9, True, ramp)]
+    columns = ramp_columns(edges, stop=rise[2] + 0.1e-9)
+    columns["i(vmacro)"] = [-(currents[0] if at < rise[1] else currents[1])
+                            for at in columns["time"]]
+    return columns
+
+
+def test_reference_latency_and_energy():
+    measured = model_bench.measure_reference(reference_run(), VDD)
+    assert measured["rise"] == pytest.approx(RISE_AT[15], abs=3e-12)
+    assert measured["fall"] == pytest.approx(FALL_AT[7], abs=3e-12)
+    # 1 mA and 2 mA for 5 ns from the 1.2 V supply
+    assert measured["energy"][0] == pytest.approx(6.0e-12, rel=2e-2)
+    assert measured["energy"][1] == pytest.approx(12.0e-12, rel=2e-2)
+
+
+def test_reference_takes_the_last_output_in_both_orders():
+    for slow_rise, slow_fall in ((2, 5), (12, 1)):
+        rise_at = dict(RISE_AT)
+        fall_at = dict(FALL_AT)
+        rise_at[slow_rise] = 3.9e-9
+        fall_at[slow_fall] = 4.1e-9
+        measured = model_bench.measure_reference(reference_run(rise_at, fall_at), VDD)
+        assert measured["rise"] == pytest.approx(3.9e-9, abs=3e-12)
+        assert measured["fall"] == pytest.approx(4.1e-9, abs=3e-12)
+
+
+def test_reference_with_a_wrong_output_fails():
+    with pytest.raises(MeasureError, match="match9 reads"):
+        model_bench.measure_reference(reference_run(skip=9), VDD)
+
+
+def test_reference_without_its_supply_fails():
+    columns = reference_run()
+    del columns["i(vmacro)"]
+    with pytest.raises(MeasureError, match="no signal i\\(vmacro\\)"):
+        model_bench.measure_reference(columns, VDD)
+
+
+def test_reference_deck_is_the_latency_bench_start(tmp_path):
+    env = {"header": "header.spice", "netlist": "cells.spice", "dir": str(tmp_path)}
+    deck = model_bench.reference_deck(env)
+    text = "\n".join(deck)
+    assert deck[1:3] == [".include header.spice", ".include cells.spice"]
+    assert "$ROOT" not in text and "xdut.xctrl.search_go)={vdd}" in text
+    assert ".ic v(xdut.key_l0)={vdd}" in text
+    assert ".tran 0.01n 11.100n 0 0.2n" in text
+
+
+def test_error_of_the_model():
+    assert error_pct(3.3, 3.0) == pytest.approx(10.0)
+    assert error_pct(2.7, 3.0) == pytest.approx(10.0)
+    with pytest.raises(MeasureError, match="positive"):
+        error_pct(3.0, 0.0)
 
 
 # -----------------------------------------------------------------------------
@@ -356,7 +433,7 @@ def test_parameter_units():
 
 
 def test_write_parameter_adds_sixteen_columns():
-    parts = [{"energy_cycle_clock": 1.0e-12, "energy_write_clock": 0.4e-12}, {},
+    parts = [{"energy_cycle_clock": 1.0e-12, "energy_write_clock": 0.4e-12},
              {"energy_pair_idle": 0.1e-12}, {},
              {"energy_write_row": 0.2e-12, "energy_write_column": 0.03e-12,
               "energy_write_flip": 0.01e-12}]
@@ -428,3 +505,185 @@ def test_model_latency_follows_capture(tmp_path):
     figures = run_model(tmp_path, timing)
     assert figures["model_tb.rise_ns"] == pytest.approx(2.5 + 0.6 + 0.2 + 0.05, abs=1e-3)
     assert figures["model_tb.fall_ns"] == pytest.approx(2.5 + 0.6 + 0.25 + 0.15, abs=1e-3)
+
+
+def run_pattern(tmp_path, timing, pattern_text):
+    cells = ROOT / "build" / "icarus" / "sg13g2_stdcell.v"
+    assert cells.is_file(), "run make icarus-cells first"
+    (tmp_path / "pattern.txt").write_text(pattern_text)
+    command = ["iverilog", "-g2012", f"-DDEMKEY_TIMING=\"{timing}\"", "-o",
+               str(tmp_path / "model.vvp"), str(ROOT / "benches" / "model_tb.sv"),
+               str(ROOT / "model" / "demkey.sv"), str(ROOT / "rtl" / "demkey_controller.sv"),
+               str(cells)]
+    subprocess.run(command, check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(tmp_path / "model.vvp"),
+                             f"+pattern={tmp_path / 'pattern.txt'}"], capture_output=True,
+                            text=True, check=True)
+    return result.stdout
+
+
+def test_model_on_the_reference_pattern(tmp_path):
+    output = run_pattern(tmp_path, ROOT / "tests" / "cases" / "model_timing.svh",
+                         model_bench.pattern_text())
+    figures = printed_figures(output, model_bench.PATTERN_FIGURES)
+    assert figures["model_tb.errors"] == 0
+    assert figures["model_tb.pattern_rise_ns"] == pytest.approx(3.05, abs=1e-3)
+    assert figures["model_tb.pattern_fall_ns"] == pytest.approx(3.40, abs=1e-3)
+    # cycle 1.0, search 0.5 and eight unmasked columns at 0.1 in each search
+    assert figures["model_tb.pattern_pj"] == pytest.approx(2.3, abs=1e-3)
+
+
+def test_model_pattern_energy_counts_lines(tmp_path):
+    # 0.02 for each mismatching line (8 a search) and 0.01 for each rising one (8)
+    text = (ROOT / "tests" / "cases" / "model_timing.svh").read_text()
+    text = re.sub(r"(ENERGY_MISMATCH_PJ\s*=\s*)0\.00", r"\g<1>0.02", text)
+    text = re.sub(r"(ENERGY_RISE_PJ\s*=\s*)0\.00", r"\g<1>0.01", text)
+    timing = tmp_path / "lines.svh"
+    timing.write_text(text)
+    figures = printed_figures(run_pattern(tmp_path, timing, model_bench.pattern_text()),
+                              model_bench.PATTERN_FIGURES)
+    assert figures["model_tb.pattern_pj"] == pytest.approx(2.3 + 8 * 0.02 + 8 * 0.01, abs=1e-3)
+
+
+def test_pattern_file_holds_entries_then_searches():
+    lines = model_bench.pattern_text().splitlines()
+    assert len(lines) == 18
+    assert lines[0] == "c3a4 fffd" and lines[15] == "43a4 fffe"
+    assert lines[16:] == ["c3a5 00ff", "c3a5 ff00"]
+
+
+@pytest.mark.parametrize("text", ["", "c3a4 fffd\n" * 16 + "c3a5 00ff\n",
+                                  "c3a4 fffd\n" * 15 + "zz\n" + "c3a5 00ff\n" * 2])
+def test_short_or_garbled_pattern_fails(tmp_path, text):
+    output = run_pattern(tmp_path, ROOT / "tests" / "cases" / "model_timing.svh", text)
+    assert "model_tb.errors = 1" in output
+    with pytest.raises(MeasureError):
+        printed_figures(output, model_bench.PATTERN_FIGURES)
+
+
+# -----------------------------------------------------------------------------
+# Sense run on the header
+# -----------------------------------------------------------------------------
+
+def sense_run(slow_rise=9, slow_fall=2, pair_ma=((0.1, 0.9, 1.7), (0.1, 1.7, 0.9)),
+              drive_ma=((0.02, 0.6), (0.6, 0.02)), slow_column=3):
+    """Sense deck output for the E2 search (key c3a5, mask ff00).
+
+    sae rises 0.18 ns after the clk pin falls and sp 0.30 ns after the edge;
+    the search line of column c rises 0.10 ns after sp and line c (0 to 7)
+    falls through half supply 0.60 ns later. Lines decide 0.14 ns (match) or
+    0.20 ns (mismatch) after sae, outputs pass half supply 0.48 ns or 0.60 ns
+    later and ramp in 0.25 ns, so they settle 0.10 ns after half supply. The
+    slow lines take 0.30 ns more to their output, and the search line of the
+    slow column 0.05 ns more. pair_ma gives the current of the low and high
+    pairs in E0, E1 and E2, drive_ma that of the low and high search-line
+    drivers in E1 and E2.
+    """
+    rise = model_bench.RISE
+    ramp = 0.25e-9
+    edge = 0.1e-9
+    clk_fall = rise[2] + 2.55e-9
+    sae = clk_fall + 0.18e-9
+    sp = rise[2] + 0.30e-9
+    edges = {"v(clk)": [(rise[1] + 0.05e-9 - edge / 2, True, edge),
+                        (rise[1] + 2.55e-9 - edge / 2, False, edge),
+                        (rise[2] + 0.05e-9 - edge / 2, True, edge),
+                        (clk_fall - edge / 2, False, edge)],
+             "v(sae)": [(sae - edge / 2, True, edge)],
+             "v(sp)": [(sp - edge / 2, True, edge)]}
+    for column in range(16):
+        line = "sl" if (0xc3a5 >> column) & 1 else "slb"
+        late = 0.05e-9 if column == slow_column else 0.0
+        edges[f"v({line}{column})"] = [(sp + 0.10e-9 + late - edge / 2, True, edge)] \
+            if column < 8 else []
+        edges[f"v({'slb' if line == 'sl' else 'sl'}{column})"] = []
+    for word in range(16):
+        pair, half = word // 2, word % 2
+        extra = 0.30e-9 if word in (slow_rise, slow_fall) else 0.0
+        if word < 8:
+            decided = sae + 0.20e-9
+            middle = decided + 0.60e-9 + extra
+            late = 0.05e-9 if word == slow_column else 0.0
+            edges[f"v(ml{word})"] = [(sp + 0.70e-9 + late - edge / 2, False, edge)]
+            edges[f"v(xsense{pair}.out{half})"] = [(decided - edge / 2, False, edge)]
+            edges[f"v(xsense{pair}.outb{half})"] = [(30e-9, False, edge)]
+            edges[f"v(match{word})"] = [(1.0e-9, True, edge), (middle - ramp / 2, False, ramp)]
+        else:
+            decided = sae + 0.14e-9
+            middle = decided + 0.48e-9 + extra
+            edges[f"v(ml{word})"] = [(30e-9, False, edge)]
+            edges[f"v(xsense{pair}.out{half})"] = [(30e-9, False, edge)]
+            edges[f"v(xsense{pair}.outb{half})"] = [(decided - edge / 2, False, edge)]
+            edges[f"v(match{word})"] = [(middle - ramp / 2, True, ramp)]
+    columns = ramp_columns({name: changes for name, changes in edges.items() if changes},
+                           stop=rise[3] + 0.1e-9)
+    count = len(columns["time"])
+    for name, changes in edges.items():
+        if not changes:
+            columns[name] = [0.0] * count
+    for group, currents in zip(("low", "high"), pair_ma):
+        columns[f"i(vi{group})"] = [-currents[sum(at >= start for start in rise[1:3])] * 1e-3
+                                    for at in columns["time"]]
+        columns[f"i(vi{group}out)"] = [-0.05e-3 if group == "low" else 0.0] * count
+    for group, currents in zip(("low", "high"), drive_ma):
+        columns[f"i(vis{group})"] = [-(currents[0] if rise[1] <= at < rise[2] else
+                                       currents[1] if rise[2] <= at < rise[3] else 0.0) * 1e-3
+                                     for at in columns["time"]]
+    return columns
+
+
+SENSE_MATCHES = [0x0000, 0x00ff, 0xff00]
+
+
+def test_sense_times_of_the_last_line():
+    measured = model_bench.measure_sense(sense_run(), VDD, SENSE_MATCHES)
+    wanted = {"clk_to_sae": 0.18, "search_line": 0.15, "discharge": 0.60, "resolve_rise": 0.14,
+              "resolve_fall": 0.20, "output_rise": 0.78, "output_fall": 0.90,
+              "settle_rise": 0.10, "settle_fall": 0.10}
+    for name, value in wanted.items():
+        assert measured[name] == pytest.approx(value * 1e-9, abs=3e-12), name
+
+
+def test_sense_takes_the_last_line_in_both_orders():
+    for slow_rise, slow_fall, slow_column in ((9, 2, 1), (14, 6, 6)):
+        measured = model_bench.measure_sense(
+            sense_run(slow_rise, slow_fall, slow_column=slow_column), VDD, SENSE_MATCHES)
+        assert measured["output_rise"] == pytest.approx(0.78e-9, abs=3e-12)
+        assert measured["output_fall"] == pytest.approx(0.90e-9, abs=3e-12)
+        assert measured["search_line"] == pytest.approx(0.15e-9, abs=3e-12)
+
+
+def test_search_line_energy_of_searched_and_masked_columns():
+    # searched columns draw 0.6 mA and masked ones 0.02 mA for 5 ns, eight of each
+    measured = model_bench.measure_sense(sense_run(), VDD, SENSE_MATCHES)
+    assert measured["energy_column"] == pytest.approx(VDD * 0.6e-3 * 5e-9 / 8, rel=2e-2)
+    assert measured["energy_masked_column"] == pytest.approx(VDD * 0.02e-3 * 5e-9 / 8, rel=2e-2)
+    with pytest.raises(MeasureError, match="search-line drive"):
+        model_bench.measure_sense(sense_run(drive_ma=((0.6, 0.02), (0.02, 0.6))), VDD,
+                                  SENSE_MATCHES)
+
+
+def test_sense_energy_of_rises_and_mismatches():
+    # low pairs: eight rises in E1 (0.8 mA) and eight mismatches in E2 (1.6 mA)
+    # above 0.1 mA idle, the high pairs the other way round, for 5 ns at 1.2 V
+    measured = model_bench.measure_sense(sense_run(), VDD, SENSE_MATCHES)
+    assert measured["energy_rise"] == pytest.approx(VDD * 0.8e-3 * 5e-9 / 8, rel=2e-2)
+    assert measured["energy_mismatch"] == pytest.approx(VDD * 1.6e-3 * 5e-9 / 8, rel=2e-2)
+    assert measured["energy_pair_idle"] == pytest.approx(VDD * 0.25e-3 * 5e-9 / 8, rel=2e-2)
+
+
+def test_sense_energy_with_swapped_groups_fails():
+    with pytest.raises(MeasureError, match="drew no charge"):
+        model_bench.measure_sense(sense_run(pair_ma=((0.1, 0.9, 0.05), (0.1, 1.7, 0.9))), VDD,
+                                  SENSE_MATCHES)
+
+
+def test_sense_run_without_a_decision_fails():
+    columns = sense_run()
+    columns["v(xsense5.outb0)"] = [VDD] * len(columns["time"])
+    with pytest.raises(MeasureError, match="no fall"):
+        model_bench.measure_sense(columns, VDD, SENSE_MATCHES)
+
+
+def test_sense_outcomes_of_the_reference_searches():
+    assert model_bench.sense_outcomes() == SENSE_MATCHES

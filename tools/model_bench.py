@@ -11,8 +11,14 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from model_measure import (MeasureError, charge, crossing, delay, printed_figures,  # noqa: E402
-                           read_waveforms, signal, worst_error_pct)
+import tcam_reference as ref  # noqa: E402
+from bench_harness import (MAX_STEP, STEP, awake_ic, awake_state, harness,  # noqa: E402
+                           pattern_ic, stored_pattern, with_start)
+from bench_harness import controller_ic as controller_levels_ic  # noqa: E402
+from gen_benches import LATENCY_KEYS, run_awake  # noqa: E402
+from model_measure import (MeasureError, charge, crossing, delay, error_pct,  # noqa: E402
+                           last_crossing, printed_figures, read_waveforms, signal, value_at,
+                           worst_error_pct)
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / \
@@ -133,28 +139,6 @@ COLUMNS = 16
 OTHER_ROWS = 15
 
 
-def search_path():
-    """Column 0 driven into fourteen load rows and two stored rows with their
-    sense pair and output loads.
-
-    Row 0 holds 1 in column 0, so it matches the key 1 of E1 and mismatches
-    the key 0 of E2; row 1 holds a don't-care there and matches both. match1
-    therefore rises in E1 and stays; match0 rises in E1 and falls in E2.
-    """
-    out = ["vmask0 mask0 0 0"]
-    out += latched_source("key0", [0, 1, 0, 0, 0])
-    out += ["xsld key0 mask0 sp sl0 slb0 vsl 0 searchline_driver"]
-    out += search_column("load", "sl0", "slb0", 14)
-    out += stored_row(0, "ml0", "1" + "0" * 15, "sl0", "slb0")
-    out += stored_row(1, "ml1", "x" + "0" * 15, "sl0", "slb0")
-    out += ["xsense ml0 ml1 vref sae capture clamp match0 match1 vvdd vdd 0 sense_pair",
-            ".ic v(xsense.q0)=0 v(xsense.qb0)={vdd} v(xsense.q1)=0 v(xsense.qb1)={vdd}",
-            ".nodeset v(ml0)={vdd} v(ml1)={vdd}",
-            "xlm0 lo_m0 match0 vddb 0 sg13g2_inv_1", "clm0 match0 0 10f",
-            "xlm1 lo_m1 match1 vddb 0 sg13g2_inv_1", "clm1 match1 0 10f"]
-    return out
-
-
 def controller_ic():
     """The controller awake and ready with no search pending, as the latency bench starts it."""
     if not LATENCY_DECK.is_file():
@@ -202,16 +186,15 @@ def deck_tail(stop, signals, name):
 # Decks
 # -----------------------------------------------------------------------------
 
-def clock_deck(env, chained=False):
-    """Controller and clock driver from the clk pin; chained adds the search path."""
-    out = deck_head("Demkey model bench, " + ("search path" if chained else "clock path"), env)
-    if not chained:
-        out = [line for line in out if "tcam_loadrow" not in line]
+def clock_deck(env):
+    """Controller and clock driver from the clk pin."""
+    out = deck_head("Demkey model bench, clock path", env)
+    out = [line for line in out if "tcam_loadrow" not in line]
     out += ["vdd vdd 0 {vdd}", "vvdd vvdd 0 {vdd}", "vbench vddb 0 {vdd}",
             "vvref vref_src 0 {vref}", "rvref vref_src vref 1k", ""]
     out += clock_source()
     # E0 idle, E1 search, E2 search or idle, E3 write
-    out += pin_source("se", [0, 1, 1 if chained else 0, 0, 0])
+    out += pin_source("se", [0, 1, 0, 0, 0])
     out += pin_source("we", [0, 0, 0, 1, 0])
     out += pin_source("sleep", [0, 0, 0, 0, 0])
     out += ["",
@@ -229,68 +212,75 @@ def clock_deck(env, chained=False):
     out += gate_load("clamp", "clamp", "vdd", CLAMP_LOAD["nmos"], CLAMP_LOAD["pmos"], 16, 20)
     out += gate_load("wlclamp", "clamp", "vdd", 0.30, 0.0, 16, 0)
     out += gate_load("cap", "capture", "vvdd", CAPTURE_LOAD["nmos"], CAPTURE_LOAD["pmos"],
-                     7 if chained else 8, 20)
+                     8, 20)
     out += gate_load("sae", "sae", "vvdd", SAE_LOAD["nmos"], SAE_LOAD["pmos"],
-                     14 if chained else 16, 40)
+                     16, 40)
     out += gate_load("sp", "sp", "vvdd", SP_LOAD["nmos"], SP_LOAD["pmos"],
-                     15 if chained else 16, 13)
-    # 68 input latches on len, one of them with a changing input; the
-    # chained run keeps only their enable gates, which is all the clock sees
-    if chained:
-        out += gate_load("len", "len", "vvdd", 0.30, 0.45, 68, 60)
-    else:
-        out += ["vpd d_src 0 pwl(0 0 4.500n 0 4.580n {vdd})", "rpd d_src d_in 1k",
-                "xlatch0 d_in len q_in vvdd 0 input_latch"]
-        out += [f"xlatch{k} 0 len q{k} vvdd 0 input_latch" for k in range(1, 68)]
+                     16, 13)
+    # 68 input latches on len, one of them with a changing input
+    out += ["vpd d_src 0 pwl(0 0 4.500n 0 4.580n {vdd})", "rpd d_src d_in 1k",
+            "xlatch0 d_in len q_in vvdd 0 input_latch"]
+    out += [f"xlatch{k} 0 len q{k} vvdd 0 input_latch" for k in range(1, 68)]
     signals = ["v(clk)", "v(sp)", "v(sae)", "v(capture)", "v(len)", "v(xctrl.gate_clock)",
                "v(se)", "v(xctrl.search_go)", "v(d_in)", "v(q_in)", "v(wp)", "v(blen)",
                "i(vdd)", "i(vvdd)"]
 
-    if chained:
-        out += ["", "* search path: column 0 driven, two sensed rows and fourteen load rows",
-                "vsl vsl 0 {vdd}", "xref vref 0 cap_cmim w=26u l=26u"]
-        out += search_path()
-        signals = ["v(clk)", "v(match0)", "v(match1)", "v(sl0)", "v(slb0)", "v(ml0)",
-                   "v(ml1)", "v(sae)"]
-        return out + deck_tail(RISE[2] + PERIOD - 0.2e-9, signals, "chain")
+
     return out + deck_tail(RISE[4] + 0.5e-9, signals, "clock")
 
 
-def searchline_deck(env):
-    """Search-line drivers into a full column, sp through kit buffers."""
-    out = deck_head("Demkey model bench, search-line drive", env)
-    out += ["vvdd vvdd 0 {vdd}", "vbench vddb 0 {vdd}", "vsla vsla 0 {vdd}",
-            "vslm vslm 0 {vdd}", ""]
-    points = ["0 0"]
-    for rise in RISE[1:3]:
-        points += [f"{ns(rise + 0.2e-9)} 0", f"{ns(rise + 0.25e-9)} {{vdd}}",
-                   f"{ns(rise + 2.7e-9)} {{vdd}}", f"{ns(rise + 2.75e-9)} 0"]
-    out += [f"vsp sp_src 0 pwl({' '.join(points)})", "rsp sp_src sp_in 1k",
-            "xsp1 sp_b sp_in vddb 0 sg13g2_buf_2", "xsp2 sp sp_b vddb 0 sg13g2_buf_8"]
-    out += gate_load("sp", "sp", "vvdd", SP_LOAD["nmos"], SP_LOAD["pmos"], 14, 13)
-    # one driver searches a 1 in E1 and a 0 in E2; one is masked
-    out += latched_source("keya", [0, 1, 0, 0, 0])
-    out += ["vmaska maska 0 0", "vkeym keym 0 0", "vmaskm maskm 0 {vdd}",
-            "xsla keya maska sp sla slba vsla 0 searchline_driver",
-            "xslm keym maskm sp slm slbm vslm 0 searchline_driver"]
-    out += search_column("a", "sla", "slba", 16)
-    out += search_column("m", "slm", "slbm", 16)
-    signals = ["v(sp)", "v(sla)", "v(slba)", "i(vsla)", "i(vslm)"]
-    return out + deck_tail(RISE[3], signals, "searchline")
+SENSE_KEYS = LATENCY_KEYS
+
+
+def compare_rows(entries):
+    """The compare stacks of every cell, with the stored-bit devices on the
+    rails that the stored pattern gives their gates."""
+    out = []
+    for row, (value, care) in enumerate(entries):
+        for column in range(COLUMNS):
+            cared, bit = (care >> column) & 1, (value >> column) & 1
+            cell = f"r{row}c{column}"
+            for half, stored, line in ((0, cared and not bit, "sl"), (1, cared and bit, "slb")):
+                out.append(device(f"x{cell}d{half}", "nmos", f"ml{row}", "vdd" if stored else "0",
+                                  f"{cell}m{half}", 0.15))
+                out.append(device(f"x{cell}s{half}", "nmos", f"{cell}m{half}", f"{line}{column}",
+                                  "0", 0.15))
+        out.append(f"cml{row} ml{row} 0 {COLUMNS * 0.8:.1f}f")
+    for column in range(COLUMNS):
+        rows = len(entries)
+        out += [f"csl{column} sl{column} 0 {rows * 0.6:.1f}f",
+                f"cslb{column} slb{column} 0 {rows * 0.6:.1f}f"]
+    return out
 
 
 def sense_deck(env):
-    """Two stored rows, their sense pair and its outputs into the bench load."""
-    out = deck_head("Demkey model bench, discharge, sense and output", env)
-    out += ["vdd vdd 0 {vdd}", "vvdd vvdd 0 {vdd}", "vbench vddb 0 {vdd}", "vsl vsl 0 {vdd}",
-            "vvref vref_src 0 {vref}", "rvref vref_src vref 1k",
-            "xref vref 0 cap_cmim w=26u l=26u", ""]
+    """Sense, restore and output of all sixteen lines on a VVDD from the power
+    header, loaded as in the macro: clock driver, 68 input latches, sixteen
+    search-line columns and eight sense pairs. E0 is idle, and E1 and E2 are
+    the reference's searches."""
+    entries = stored_pattern()
+    out = deck_head("Demkey model bench, sense and restore on the header", env)
+    out = [line for line in out if "tcam_loadrow" not in line]
+    out += ["vdd vdd 0 {vdd}", "vbench vddb 0 {vdd}", "vvref vref_src 0 {vref}",
+            "rvref vref_src vref 1k", "xref vref 0 cap_cmim w=26u l=26u", ""]
 
-    # sp and capture follow a clock whose rising edges are at RISE
+    # header on the main rail, turned on by a kit buffer as the controller does
+    out += ["vhon hon_src 0 {vdd}", "rhon hon_src hon_in 1k",
+            "xhon header_on hon_in vddb 0 sg13g2_buf_1", "xhdr header_on vvdd vdd 0 power_header",
+            ".ic v(vvdd)={vdd}"]
+    # 0 V sources read the supply current of the pairs of lines 0 to 7 and of
+    # lines 8 to 15 apart, because the two halves trade places in E2
+    out += ["vilow vvdd_low vvdd 0", "vihigh vvdd_high vvdd 0",
+            "vilowout vdd_low vdd 0", "vihighout vdd_high vdd 0"]
+    # and of the search-line drivers of columns 0 to 7 and 8 to 15, each
+    # half masked in one search and searched in the other
+    out += ["vislow vsl_low vvdd 0", "vishigh vsl_high vvdd 0", ""]
+
+    # sp and capture follow the clock; search edges E1 and E2
     sp, capture = ["0 0"], ["0 0"]
     for k, rise in enumerate(RISE):
         fall = rise + PERIOD / 2
-        if k in (1, 2):
+        if 1 <= k <= len(SENSE_KEYS):
             sp += [f"{ns(rise + 0.2e-9)} 0", f"{ns(rise + 0.25e-9)} {{vdd}}",
                    f"{ns(fall + 0.1e-9)} {{vdd}}", f"{ns(fall + 0.15e-9)} 0"]
             capture += [f"{ns(fall)} 0", f"{ns(fall + 0.05e-9)} {{vdd}}",
@@ -300,22 +290,50 @@ def sense_deck(env):
             "xsp1 sp_b sp_in vddb 0 sg13g2_buf_2", "xsp2 sp sp_b vddb 0 sg13g2_buf_8",
             f"vcap cap_src 0 pwl({' '.join(capture)})", "rcap cap_src cap_in 1k",
             "xcap capture cap_in vddb 0 sg13g2_buf_2",
-            f"vclamp clamp_src 0 pwl(0 {{vdd}} {ns(RISE[1] - 0.8e-9)} {{vdd}} "
-            f"{ns(RISE[1] - 0.75e-9)} 0)", "rclamp clamp_src clamp_in 1k",
-            "xclamp clamp clamp_in vddb 0 sg13g2_buf_1"]
-    # sae comes from the clock driver itself, so that the slope of its edge,
-    # not only its delay, reaches the resolve time; the driver has a supply of
-    # its own, because the clock run already counts its energy
-    out += ["vclkdrv vcd 0 {vdd}", "vawake awake 0 {vdd}",
-            "xclkdrv clk awake sp 0 sae len blen vcd 0 clock_driver"]
-    out += gate_load("sae", "sae", "vcd", SAE_LOAD["nmos"], SAE_LOAD["pmos"], 14, 40)
-    out += gate_load("len", "len", "vcd", 0.30, 0.45, 68, 60)
-    out += gate_load("blen", "blen", "vcd", BLEN_LOAD["nmos"], BLEN_LOAD["pmos"], COLUMNS, 30)
-    out += gate_load("sp", "sp", "vddb", SP_LOAD["nmos"], SP_LOAD["pmos"], 15, 13)
-    out += [""] + search_path()
-    signals = ["v(sae)", "v(slb0)", "v(ml0)", "v(xsense.out0)", "v(xsense.outb1)",
-               "v(match0)", "v(match1)", "v(capture)", "i(vdd)", "i(vvdd)"]
-    return out + deck_tail(RISE[3] + PERIOD + 0.2e-9, signals, "sense")
+            "vclamp clamp_src 0 0", "rclamp clamp_src clamp_in 1k",
+            "xclamp clamp clamp_in vddb 0 sg13g2_buf_1",
+            "vawake awake_src 0 {vdd}", "rawake awake_src awake 1k",
+            "xclkdrv clk awake sp 0 sae len blen vvdd 0 clock_driver"]
+    out += gate_load("blen", "blen", "vvdd", BLEN_LOAD["nmos"], BLEN_LOAD["pmos"], COLUMNS, 0)
+
+    # key and mask pins through their latches to the search-line drivers
+    out += ["", "* input latches and search-line drivers"]
+    for column in range(COLUMNS):
+        for name, word in (("key", 0), ("mask", 1)):
+            levels = [0] + [(keys[word] >> column) & 1 for keys in SENSE_KEYS] + [0]
+            levels[0] = levels[1]
+            out += pin_source(f"{name}{column}", levels)
+            out.append(f"xl{name}{column} {name}{column} len {name}_l{column} vvdd 0 input_latch")
+        group = "low" if column < COLUMNS // 2 else "high"
+        out.append(f"xsld{column} key_l{column} mask_l{column} sp sl{column} slb{column} "
+                   f"vsl_{group} 0 searchline_driver")
+    # enables of the 36 write latches, whose inputs stay low
+    out += gate_load("len", "len", "vvdd", 0.30, 0.45, 68 - 2 * COLUMNS, 0)
+
+    out += ["", "* stored pattern"] + compare_rows(entries)
+    out += ["", "* sense pairs and output loads"]
+    for pair in range(COLUMNS // 2):
+        a, b = 2 * pair, 2 * pair + 1
+        group = "low" if pair < COLUMNS // 4 else "high"
+        out += [f"xsense{pair} ml{a} ml{b} vref sae capture clamp match{a} match{b} vvdd_{group} "
+                f"vdd_{group} 0 sense_pair",
+                f".ic v(xsense{pair}.q0)=0 v(xsense{pair}.qb0)={{vdd}} "
+                f"v(xsense{pair}.q1)=0 v(xsense{pair}.qb1)={{vdd}}"]
+    for line in range(len(entries)):
+        out += [f"xlm{line} lo_m{line} match{line} vddb 0 sg13g2_inv_1",
+                f"clm{line} match{line} 0 10f", f".nodeset v(ml{line})={{vdd}}"]
+
+    signals = ["v(clk)", "v(sp)", "v(sae)", "i(vilow)", "i(vihigh)", "i(vilowout)",
+               "i(vihighout)", "i(vislow)", "i(vishigh)"]
+    signals += [f"v(ml{line})" for line in range(len(entries))]
+    signals += [f"v(match{line})" for line in range(len(entries))]
+    signals += [f"v({name}{column})" for column in range(COLUMNS) for name in ("sl", "slb")]
+    signals += [f"v(xsense{line // 2}.{name}{line % 2})" for line in range(len(entries))
+                for name in ("out", "outb")]
+    stop = RISE[len(SENSE_KEYS) + 1] + 0.1e-9
+    return out + ["", f".tran {STEP}n {ns(stop)} 0 {MAX_STEP}n", ".control",
+                  "save " + " ".join(signals), "run", "set wr_singlescale", "set wr_vecnames",
+                  f"wrdata sense.dat {' '.join(signals)}", "quit", ".endc", ".end"]
 
 
 def header_deck(env):
@@ -421,6 +439,85 @@ def write_deck(env, timing):
     return out + deck_tail(RISE[4] + 0.1e-9, signals, "write")
 
 
+# -----------------------------------------------------------------------------
+# Whole-macro reference
+# -----------------------------------------------------------------------------
+
+def reference_cycles():
+    """The latency bench's searches, from E0: outputs rise, then fall and rise."""
+    return [ref.Pins(se=1, key=key, mask=mask, label="outputs rise and fall")
+            for key, mask in LATENCY_KEYS]
+
+
+def searching_ic(first):
+    """The latency bench's awake start, with se high and the input latches
+    already holding the key and mask of the search at E0."""
+    idle = controller_levels_ic({"clk": 1, "se": 0, "we": 0, "sleep": 0}, awake_state(awake=True))
+    searching = controller_levels_ic({"clk": 1, "se": 1, "we": 0, "sleep": 0},
+                                     awake_state(awake=True))
+    lines = awake_ic(ref.WORDS // 2)
+    start = lines.index(idle[0])
+    if lines[start:start + len(idle)] != idle:
+        raise BenchError("the awake start no longer holds the idle controller levels")
+    lines[start:start + len(idle)] = searching
+    latched = [f"v(xdut.{name}_l{column})={'{vdd}' if (word >> column) & 1 else 0}"
+               for name, word in (("key", first.key), ("mask", first.mask))
+               for column in range(ref.BITS)]
+    return lines + [".ic " + " ".join(latched[start:start + 8])
+                    for start in range(0, len(latched), 8)]
+
+
+def reference_deck(env):
+    """The whole macro from the awake start, timed and metered as the latency
+    and energy benches do."""
+    cycles = reference_cycles()
+    lines = harness("Demkey model bench, whole-macro reference", cycles)
+    lines = with_start(lines, searching_ic(cycles[0]))
+    lines += pattern_ic(stored_pattern())
+    lines = [line.replace("$ROOT", str(ROOT)) for line in lines]
+    out = [lines[0], f".include {env['header']}", f".include {env['netlist']}",
+           f".include {env['dir']}/kit_cells.spice"] + lines[1:]
+    stop = RISE[len(cycles)] + 0.1e-9
+    signals = ["v(clk)"] + [f"v(match{word})" for word in range(ref.WORDS)] + ["i(vmacro)"]
+    return out + ["", f".tran {STEP}n {ns(stop)} 0 {MAX_STEP}n", ".control",
+                  "save " + " ".join(signals), "run", "set wr_singlescale", "set wr_vecnames",
+                  f"wrdata reference.dat {' '.join(signals)}", "quit", ".endc", ".end"]
+
+
+def measure_reference(columns, vdd, cycles=None):
+    """Latency from the clk pin rise to the last output settled (90 % rising,
+    10 % falling) of each search, and the supply energy of each search cycle."""
+    cycles = cycles or reference_cycles()
+    outcomes = run_awake(cycles, stored_pattern())
+    time = columns["time"]
+    clk_wave = signal(columns, "v(clk)")
+    latency = {"rise": None, "fall": None}
+    energy = []
+    for k in range(len(cycles)):
+        if not cycles[k].se:
+            continue
+        clk = crossing(time, clk_wave, vdd / 2, "rise", RISE[k] - 0.5e-9, RISE[k] + 0.5e-9)
+        before, after = outcomes[k - 1].match if k else 0, outcomes[k].match
+        for word in range(ref.WORDS):
+            wave = signal(columns, f"v(match{word})")
+            wanted = (after >> word) & 1
+            settled = value_at(time, wave, RISE[k] + 4.5e-9)
+            if (settled > vdd / 2) != bool(wanted):
+                raise MeasureError(f"match{word} reads {settled:.3f} V at E{k} + 4.5 ns, "
+                                   f"{wanted} expected")
+            if not ((before ^ after) >> word) & 1:
+                continue
+            name, level = ("rise", 0.9) if wanted else ("fall", 0.1)
+            at = last_crossing(time, wave, level * vdd, name, RISE[k], RISE[k + 1]) - clk
+            if latency[name] is None or at > latency[name]:
+                latency[name] = at
+        energy.append(vdd * charge(time, signal(columns, "i(vmacro)"), RISE[k], RISE[k + 1]))
+    for name, value in latency.items():
+        if value is None:
+            raise MeasureError(f"no output of the reference searches makes a {name}")
+    return {"rise": latency["rise"], "fall": latency["fall"], "energy": energy}
+
+
 def run_deck(env, name, lines):
     work = Path(env["dir"])
     (work / f"{name}.sp").write_text("\n".join(lines) + "\n")
@@ -469,50 +566,109 @@ def measure_clock(columns, vdd):
     }
 
 
-def measure_searchline(columns, vdd):
-    half = vdd / 2
-    time = columns["time"]
-    drive = max(delay(columns, "v(sp)", "rise", "v(sla)", "rise", half, RISE[1]),
-                delay(columns, "v(sp)", "rise", "v(slba)", "rise", half, RISE[2]))
-    begin, end = RISE[1], RISE[2]
-    return {
-        "search_line": drive,
-        "energy_column": vdd * charge(time, signal(columns, "i(vsla)"), begin, end),
-        "energy_masked_column": vdd * charge(time, signal(columns, "i(vslm)"), begin, end),
-    }
+def sense_outcomes():
+    cycles = [ref.Pins(label="idle")] + [ref.Pins(se=1, key=key, mask=mask)
+                                         for key, mask in SENSE_KEYS]
+    return [outcome.match for outcome in run_awake(cycles, stored_pattern())]
 
 
-def measure_sense(columns, vdd):
+def latest_line(columns, vdd, lines, rising, sae, start, end):
+    """Of the lines whose output rises (or falls) in one search, the one that
+    settles last, with its decision, half-supply and settled times."""
     half = vdd / 2
     time = columns["time"]
-    first, second = RISE[1], RISE[2]
-    rise_decided = crossing(time, signal(columns, "v(xsense.outb1)"), half, "fall",
-                            first + PERIOD / 2)
-    fall_decided = crossing(time, signal(columns, "v(xsense.out0)"), half, "fall",
-                            second + PERIOD / 2)
-    sae_first = crossing(time, signal(columns, "v(sae)"), half, "rise", first + 0.5e-9)
-    sae_second = crossing(time, signal(columns, "v(sae)"), half, "rise", second + 0.5e-9)
-    match_rise = crossing(time, signal(columns, "v(match1)"), half, "rise", rise_decided)
-    match_fall = crossing(time, signal(columns, "v(match0)"), half, "fall", fall_decided)
+    latest = None
+    for line in lines:
+        node = "outb" if rising else "out"
+        decided = crossing(time, signal(columns, f"v(xsense{line // 2}.{node}{line % 2})"), half,
+                           "fall", sae, end)
+        wave = signal(columns, f"v(match{line})")
+        edge = "rise" if rising else "fall"
+        middle = crossing(time, wave, half, edge, decided, end)
+        settled = last_crossing(time, wave, (0.9 if rising else 0.1) * vdd, edge, start, end)
+        if latest is None or settled > latest[3]:
+            latest = (line, decided, middle, settled)
+    if latest is None:
+        raise MeasureError(f"no line {'rises' if rising else 'falls'} in the sense run")
+    return latest
+
+
+def measure_sense(columns, vdd, matches=None):
+    """Times of the E2 search, the reference's second, and the energy of the
+    sense pairs in the idle cycle E0 and in each search."""
+    half = vdd / 2
+    time = columns["time"]
+    matches = matches or sense_outcomes()
+    second = RISE[2]
+    clk_fall = crossing(time, signal(columns, "v(clk)"), half, "fall", second)
+    sae = crossing(time, signal(columns, "v(sae)"), half, "rise", clk_fall)
+    sp = crossing(time, signal(columns, "v(sp)"), half, "rise", second)
+    changed = matches[2] ^ matches[1]
+    rising = [line for line in range(ref.WORDS) if (changed & matches[2]) >> line & 1]
+    falling = [line for line in range(ref.WORDS) if (changed & ~matches[2]) >> line & 1]
+    _, rise_decided, rise_middle, rise_settled = latest_line(columns, vdd, rising, True, sae,
+                                                             second, RISE[3])
+    _, fall_decided, fall_middle, fall_settled = latest_line(columns, vdd, falling, False, sae,
+                                                             second, RISE[3])
+
+    # each falling line mismatches in one column, whose search line rises at E2
+    key, mask = SENSE_KEYS[1]
+    search_line, discharge = 0.0, 0.0
+    for line in falling:
+        value, care = stored_pattern()[line]
+        differ = [column for column in range(COLUMNS)
+                  if (care & ~mask & (value ^ key)) >> column & 1]
+        for column in differ:
+            name = f"v(sl{column})" if key >> column & 1 else f"v(slb{column})"
+            raised = crossing(time, signal(columns, name), half, "rise", second)
+            search_line = max(search_line, raised - sp)
+            fell = crossing(time, signal(columns, f"v(ml{line})"), half, "fall", raised)
+            discharge = max(discharge, fell - raised)
+    if not falling or discharge <= 0.0:
+        raise MeasureError("no mismatching line was timed in the sense run")
+
+    # lines 0 to 7 rise in E1 and fall in E2, lines 8 to 15 mismatch in E1
+    # and rise in E2; E0 is idle
     energy = {}
-    for name, start in (("rise", 1), ("mismatch", 2), ("idle", 3)):
-        begin = RISE[start]
-        end = begin + PERIOD
-        energy[name] = vdd * (charge(time, signal(columns, "i(vdd)"), begin, end)
-                              + charge(time, signal(columns, "i(vvdd)"), begin, end))
+    drive = {}
+    for group in ("low", "high"):
+        for start in range(3):
+            begin, end = RISE[start], RISE[start + 1]
+            energy[group, start] = vdd * (charge(time, signal(columns, f"i(vi{group})"), begin, end)
+                                          + charge(time, signal(columns, f"i(vi{group}out)"),
+                                                   begin, end))
+            drive[group, start] = vdd * charge(time, signal(columns, f"i(vis{group})"), begin, end)
+    # columns 0 to 7 are masked in E1 and searched in E2, 8 to 15 the other way
+    column_energy = (drive["low", 2] + drive["high", 1]) / COLUMNS
+    masked_energy = (drive["low", 1] + drive["high", 2]) / COLUMNS
+    if not column_energy > masked_energy > 0.0:
+        raise MeasureError(f"search-line drive of {column_energy:.4g} J a searched column and "
+                           f"{masked_energy:.4g} J a masked one")
+    lines = ref.WORDS // 2
+    rise_energy = (energy["low", 1] - energy["low", 0] + energy["high", 2]
+                   - energy["high", 0]) / (2 * lines)
+    mismatch_energy = (energy["high", 1] - energy["high", 0] + energy["low", 2]
+                       - energy["low", 0]) / (2 * lines)
+    for group, start, meaning in (("low", 1, "rise"), ("high", 2, "rise"),
+                                  ("high", 1, "mismatch"), ("low", 2, "mismatch")):
+        if energy[group, start] <= energy[group, 0]:
+            raise MeasureError(f"the {meaning} of lines {group} in E{start} drew no charge "
+                               "above the idle cycle")
     return {
-        "discharge": delay(columns, "v(slb0)", "rise", "v(ml0)", "fall", half, second),
-        "resolve_rise": rise_decided - sae_first,
-        "resolve_fall": fall_decided - sae_second,
-        "output_rise": match_rise - rise_decided,
-        "output_fall": match_fall - fall_decided,
-        "settle_rise": crossing(time, signal(columns, "v(match1)"), 0.9 * vdd, "rise", match_rise)
-        - match_rise,
-        "settle_fall": crossing(time, signal(columns, "v(match0)"), 0.1 * vdd, "fall", match_fall)
-        - match_fall,
-        "energy_pair_idle": energy["idle"],
-        "energy_mismatch": energy["mismatch"] - energy["idle"],
-        "energy_rise": (energy["rise"] - energy["idle"]) / 2,
+        "clk_to_sae": sae - clk_fall,
+        "search_line": search_line,
+        "discharge": discharge,
+        "resolve_rise": rise_decided - sae,
+        "resolve_fall": fall_decided - sae,
+        "output_rise": rise_middle - rise_decided,
+        "output_fall": fall_middle - fall_decided,
+        "settle_rise": rise_settled - rise_middle,
+        "settle_fall": fall_settled - fall_middle,
+        "energy_pair_idle": (energy["low", 0] + energy["high", 0]) / (ref.WORDS // 2),
+        "energy_mismatch": mismatch_energy,
+        "energy_rise": rise_energy,
+        "energy_column": column_energy,
+        "energy_masked_column": masked_energy,
     }
 
 
@@ -578,19 +734,6 @@ def measure_write(columns, vdd):
     return energy
 
 
-def measure_chain(columns, vdd):
-    """Transistor latency from the clk pin to the settled match of each edge."""
-    half = vdd / 2
-    time = columns["time"]
-    latency = {}
-    for name, node, edge, level, start in (("rise", "v(match0)", "rise", 0.9, 1),
-                                           ("fall", "v(match0)", "fall", 0.1, 2)):
-        clk = crossing(time, signal(columns, "v(clk)"), half, "rise", RISE[start] - 0.2e-9)
-        latency[name] = crossing(time, signal(columns, node), level * vdd, edge, clk,
-                                 clk + PERIOD) - clk
-    return latency
-
-
 # -----------------------------------------------------------------------------
 # Parameter set
 # -----------------------------------------------------------------------------
@@ -600,7 +743,7 @@ PARAMETERS = (
     ("CLK_TO_SEARCH_NS",        "clk pin rise to search_phase, controller and its buffer", "clk_to_search", 1e9),
     ("SEARCH_LINE_NS",          "search_phase to sl or slb of a full column",             "search_line", 1e9),
     ("DISCHARGE_NS",            "slb to a one-bit-mismatch match line, against the keeper", "discharge", 1e9),
-    ("CLK_TO_SAE_NS",           "clk pin fall to sae, clock driver",                      "clk_to_sae", 1e9),
+    ("CLK_TO_SAE_NS",           "clk pin fall to sae, clock driver on the header",        "clk_to_sae", 1e9),
     ("CLK_TO_CAPTURE_NS",       "clk pin fall to capture, controller",                    "clk_to_capture", 1e9),
     ("RESOLVE_RISE_NS",         "sae to the decision of a matching line",                 "resolve_rise", 1e9),
     ("RESOLVE_FALL_NS",         "sae to the decision of a mismatching line",              "resolve_fall", 1e9),
@@ -617,7 +760,7 @@ PARAMETERS = (
     ("ENERGY_SEARCH_PJ",        "added by an admitted search in the clock path",          "energy_search", 1e12),
     ("ENERGY_COLUMN_PJ",        "one unmasked search-line driver a search",               "energy_column", 1e12),
     ("ENERGY_MASKED_COLUMN_PJ", "one masked search-line driver a search",                 "energy_masked_column", 1e12),
-    ("ENERGY_MISMATCH_PJ",      "one mismatching line, its restore and falling output",   "energy_mismatch", 1e12),
+    ("ENERGY_MISMATCH_PJ",      "one mismatching line and its restore, output falling or low", "energy_mismatch", 1e12),
     ("ENERGY_RISE_PJ",          "one rising output",                                      "energy_rise", 1e12),
     ("ENERGY_WRITE_PJ",         "added by a write that changes no stored bit",            "energy_write", 1e12),
     ("ENERGY_WRITE_FLIP_PJ",    "one storage bit (d0 or d1) that a write changes",        "energy_write_flip", 1e12),
@@ -638,9 +781,9 @@ def parameter_text(values, corner, source):
     return "\n".join(lines) + "\n"
 
 
-def parameters(clock, searchline, sense, header, write, vdd):
+def parameters(clock, sense, header, write, vdd):
     values = {"vdd": vdd}
-    for part in (clock, searchline, sense, header, write):
+    for part in (clock, sense, header, write):
         values.update(part)
     values["energy_cycle"] = clock["energy_cycle_clock"] + 8 * sense["energy_pair_idle"]
     values["energy_write"] = (clock["energy_write_clock"] + write["energy_write_row"]
@@ -652,7 +795,21 @@ def parameters(clock, searchline, sense, header, write, vdd):
 # Timed model in Icarus
 # -----------------------------------------------------------------------------
 
-def run_model(env, timing):
+MODEL_FIGURES = ["model_tb.rise_ns", "model_tb.fall_ns", "model_tb.wake_ns", "model_tb.search_pj",
+                 "model_tb.write_pj", "model_tb.errors"]
+PATTERN_FIGURES = ["model_tb.pattern_rise_ns", "model_tb.pattern_fall_ns", "model_tb.pattern_pj",
+                   "model_tb.errors"]
+
+
+def pattern_text():
+    """Stored entries and the reference's searches, for the model bench."""
+    lines = [f"{value:04x} {care:04x}" for value, care in stored_pattern()]
+    lines += [f"{pins.key:04x} {pins.mask:04x}" for pins in reference_cycles() if pins.se]
+    return "\n".join(lines) + "\n"
+
+
+def run_model(env, timing, pattern=None):
+    """The model bench in Icarus, on its own sequence or on a pattern file."""
     work = Path(env["dir"])
     for path in (ICARUS_CELLS, ROOT / "rtl" / "demkey_controller.sv"):
         if not path.is_file():
@@ -664,17 +821,17 @@ def run_model(env, timing):
     result = subprocess.run(command, capture_output=True, text=True, timeout=SIM_SECONDS)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
-    result = subprocess.run(["vvp", "-n", str(work / "model.vvp")], cwd=work,
+    name = "model_pattern" if pattern else "model"
+    arguments = [f"+pattern={pattern}"] if pattern else []
+    result = subprocess.run(["vvp", "-n", str(work / "model.vvp")] + arguments, cwd=work,
                             capture_output=True, text=True, timeout=SIM_SECONDS)
-    (work / "model.log").write_text(result.stdout + result.stderr)
+    (work / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError(f"vvp exited with {result.returncode}; see model.log")
-    figures = printed_figures(result.stdout, ["model_tb.rise_ns", "model_tb.fall_ns",
-                                              "model_tb.wake_ns", "model_tb.search_pj",
-                                              "model_tb.write_pj", "model_tb.errors"])
+        raise BenchError(f"vvp exited with {result.returncode}; see {name}.log")
+    figures = printed_figures(result.stdout, PATTERN_FIGURES if pattern else MODEL_FIGURES)
     if figures["model_tb.errors"] != 0:
         raise BenchError(f"the model bench found {figures['model_tb.errors']:.0f} errors; "
-                         "see model.log")
+                         f"see {name}.log")
     return figures
 
 
@@ -735,8 +892,6 @@ def main():
 
         clock_lines = clock_deck(env)
         clock_lines.insert(4, f".include {CONTROLLER}")
-        chain_lines = clock_deck(env, chained=True)
-        chain_lines.insert(4, f".include {CONTROLLER}")
         header_lines = header_deck(env)
         header_lines.insert(4, f".include {CONTROLLER}")
 
@@ -744,31 +899,44 @@ def main():
         clock = measure_clock(clock_columns, vdd)
         write = measure_write(run_deck(env, "write", write_deck(env, write_timing(clock_columns,
                                                                                   vdd))), vdd)
-        searchline = measure_searchline(run_deck(env, "searchline", searchline_deck(env)), vdd)
         sense = measure_sense(run_deck(env, "sense", sense_deck(env)), vdd)
         header = measure_header(run_deck(env, "header", header_lines), vdd)
-        values = parameters(clock, searchline, sense, header, write, vdd)
+        values = parameters(clock, sense, header, write, vdd)
 
         text = parameter_text(values, env["corner"], f"the model bench at corner {env['corner']}")
         timing = work / "demkey_timing.svh"
         timing.write_text(text)
 
         model = run_model(env, timing)
-        reference = measure_chain(run_deck(env, "chain", chain_lines), vdd)
-        error = worst_error_pct({"rise": model["model_tb.rise_ns"],
-                                 "fall": model["model_tb.fall_ns"]},
-                                {name: value * 1e9 for name, value in reference.items()})
+        (work / "pattern.txt").write_text(pattern_text())
+        pattern = run_model(env, timing, work / "pattern.txt")
+        macro = measure_reference(run_deck(env, "reference", reference_deck(env)), vdd)
+
+        latency = max(pattern["model_tb.pattern_rise_ns"], pattern["model_tb.pattern_fall_ns"])
+        macro_latency = max(macro["rise"], macro["fall"]) * 1e9
+        # the first search starts from the operating point, whose settling
+        # draws charge of its own, so energy is compared on the last one
+        macro_energy = macro["energy"][-1] * 1e12
+        error = error_pct(latency, macro_latency)
+        edge_error = worst_error_pct({"rise": pattern["model_tb.pattern_rise_ns"],
+                                      "fall": pattern["model_tb.pattern_fall_ns"]},
+                                     {name: macro[name] * 1e9 for name in ("rise", "fall")})
+        energy_error = error_pct(pattern["model_tb.pattern_pj"], macro_energy)
     except (BenchError, MeasureError, OSError, subprocess.TimeoutExpired) as problem:
         print(f"model bench: {problem}", file=sys.stderr)
         return 1
 
     print(f"latency_error_pct = {error:.3f}")
-    print(f"latency_ns = {max(model['model_tb.rise_ns'], model['model_tb.fall_ns']):.4f}")
-    print(f"reference_ns = {max(reference.values()) * 1e9:.4f}")
-    print(f"reference_rise_ns = {reference['rise'] * 1e9:.4f}")
-    print(f"reference_fall_ns = {reference['fall'] * 1e9:.4f}")
-    print(f"rise_ns = {model['model_tb.rise_ns']:.4f}")
-    print(f"fall_ns = {model['model_tb.fall_ns']:.4f}")
+    print(f"latency_ns = {latency:.4f}")
+    print(f"macro_latency_ns = {macro_latency:.4f}")
+    print(f"edge_error_pct = {edge_error:.3f}")
+    print(f"rise_ns = {pattern['model_tb.pattern_rise_ns']:.4f}")
+    print(f"fall_ns = {pattern['model_tb.pattern_fall_ns']:.4f}")
+    print(f"macro_rise_ns = {macro['rise'] * 1e9:.4f}")
+    print(f"macro_fall_ns = {macro['fall'] * 1e9:.4f}")
+    print(f"energy_error_pct = {energy_error:.3f}")
+    print(f"pattern_pj = {pattern['model_tb.pattern_pj']:.4f}")
+    print(f"macro_pattern_pj = {macro_energy:.4f}")
     print(f"wake_ns = {model['model_tb.wake_ns']:.4f}")
     print(f"search_pj = {model['model_tb.search_pj']:.4f}")
     print(f"write_pj = {model['model_tb.write_pj']:.4f}")

@@ -74,6 +74,34 @@ def crossing(time, values, level, edge, after=0.0, before=math.inf):
     raise MeasureError(f"no {edge} through {level:.4g} between {after:.4g} and {before:.4g}")
 
 
+def last_crossing(time, values, level, edge, after, before):
+    """Last time between `after` and `before` that `values` crosses `level` in the
+    direction `edge`, so that a bit that bounces is timed where it settles."""
+    last = None
+    start = after
+    while True:
+        try:
+            start = crossing(time, values, level, edge, start, before)
+        except MeasureError:
+            break
+        last = start
+    if last is None:
+        raise MeasureError(f"no {edge} through {level:.4g} between {after:.4g} and {before:.4g}")
+    return last
+
+
+def value_at(time, values, at):
+    """values at time `at`, interpolated between samples."""
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"time {at:.4g} is outside the run")
+    for index in range(1, len(time)):
+        if time[index] >= at:
+            left, right = time[index - 1], time[index]
+            share = (at - left) / (right - left)
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
 def delay(columns, start, start_edge, end, end_edge, level, after=0.0, end_level=None,
           before=math.inf):
     """Time from a crossing of `start` to the next crossing of `end`, in seconds."""
@@ -125,6 +153,13 @@ def worst_error_pct(model, reference):
         error = abs(model[name] - reference[name]) / reference[name] * 100.0
         worst = error if worst is None else max(worst, error)
     return worst
+
+
+def error_pct(model, reference):
+    """|model - reference| / reference, in percent."""
+    if reference <= 0.0 or model <= 0.0:
+        raise MeasureError(f"figures must be positive (model {model}, reference {reference})")
+    return abs(model - reference) / reference * 100.0
 
 
 def printed_figures(text, names):
