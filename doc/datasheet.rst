@@ -425,7 +425,7 @@ fault must make it fail. The four faults are listed below.
    * - ``sae_buffer_narrow``
      - output PMOS of the sense-enable buffer in ``clock_driver`` at 1.60 um
        instead of 8.00 um
-     - ``model_latency`` (timed model)
+     - ``model_latency_slow`` (timed model at ss)
    * - ``admission_without_sleep``
      - search and write admission in the controller RTL without ~sleep
      - ``logic_bench``

@@ -567,11 +567,13 @@ def test_short_or_garbled_pattern_fails(tmp_path, text):
 
 def sense_run(slow_rise=9, slow_fall=2, pair_ma=((0.1, 0.9, 1.7), (0.1, 1.7, 0.9)),
               drive_ma=((0.02, 0.6), (0.6, 0.02)), slow_column=3):
-    """Sense deck output for the E2 search (key c3a5, mask ff00).
+    """Sense deck output for the searches of E1 (key c3a5, mask 00ff: lines 0
+    to 7 rise) and E2 (mask ff00: lines 0 to 7 fall, 8 to 15 rise).
 
-    sae rises 0.18 ns after the clk pin falls and sp 0.30 ns after the edge;
-    the search line of column c rises 0.10 ns after sp and line c (0 to 7)
-    falls through half supply 0.60 ns later. Lines decide 0.14 ns (match) or
+    The clk pin rises 50 ps after each source edge and stays high for 2.5 ns;
+    sae rises 0.18 ns after it falls and sp 0.30 ns after the edge. In E2 the
+    search line of column c rises 0.10 ns after sp and line c (0 to 7) falls
+    through half supply 0.60 ns later. Lines decide 0.14 ns (match) or
     0.20 ns (mismatch) after sae, outputs pass half supply 0.48 ns or 0.60 ns
     later and ramp in 0.25 ns, so they settle 0.10 ns after half supply. The
     slow lines take 0.30 ns more to their output, and the search line of the
@@ -582,15 +584,15 @@ def sense_run(slow_rise=9, slow_fall=2, pair_ma=((0.1, 0.9, 1.7), (0.1, 1.7, 0.9
     rise = model_bench.RISE
     ramp = 0.25e-9
     edge = 0.1e-9
-    clk_fall = rise[2] + 2.55e-9
-    sae = clk_fall + 0.18e-9
+    clk = [rise[k] + 0.05e-9 for k in range(4)]
+    sae = [at + 2.5e-9 + 0.18e-9 for at in clk]
     sp = rise[2] + 0.30e-9
-    edges = {"v(clk)": [(rise[1] + 0.05e-9 - edge / 2, True, edge),
-                        (rise[1] + 2.55e-9 - edge / 2, False, edge),
-                        (rise[2] + 0.05e-9 - edge / 2, True, edge),
-                        (clk_fall - edge / 2, False, edge)],
-             "v(sae)": [(sae - edge / 2, True, edge)],
-             "v(sp)": [(sp - edge / 2, True, edge)]}
+    edges = {"v(clk)": [(0.5e-9, False, edge)], "v(sae)": [], "v(sp)": []}
+    for k in range(3):
+        edges["v(clk)"] += [(clk[k] - edge / 2, True, edge), (clk[k] + 2.5e-9 - edge / 2, False, edge)]
+        edges["v(sae)"] += [(sae[k] - edge / 2, True, edge), (clk[k + 1] - edge / 2, False, edge)]
+        edges["v(sp)"] += [(rise[k] + 0.30e-9 - edge / 2, True, edge),
+                           (clk[k] + 2.6e-9 - edge / 2, False, edge)]
     for column in range(16):
         line = "sl" if (0xc3a5 >> column) & 1 else "slb"
         late = 0.05e-9 if column == slow_column else 0.0
@@ -599,22 +601,25 @@ def sense_run(slow_rise=9, slow_fall=2, pair_ma=((0.1, 0.9, 1.7), (0.1, 1.7, 0.9
         edges[f"v({'slb' if line == 'sl' else 'sl'}{column})"] = []
     for word in range(16):
         pair, half = word // 2, word % 2
-        extra = 0.30e-9 if word in (slow_rise, slow_fall) else 0.0
+        late_rise = 0.30e-9 if word == slow_rise else 0.0
+        late_fall = 0.30e-9 if word == slow_fall else 0.0
         if word < 8:
-            decided = sae + 0.20e-9
-            middle = decided + 0.60e-9 + extra
+            rise_decided = sae[1] + 0.14e-9
+            fall_decided = sae[2] + 0.20e-9
             late = 0.05e-9 if word == slow_column else 0.0
             edges[f"v(ml{word})"] = [(sp + 0.70e-9 + late - edge / 2, False, edge)]
-            edges[f"v(xsense{pair}.out{half})"] = [(decided - edge / 2, False, edge)]
-            edges[f"v(xsense{pair}.outb{half})"] = [(30e-9, False, edge)]
-            edges[f"v(match{word})"] = [(1.0e-9, True, edge), (middle - ramp / 2, False, ramp)]
+            edges[f"v(xsense{pair}.outb{half})"] = [(rise_decided - edge / 2, False, edge),
+                                                    (clk[2] - edge / 2, True, edge)]
+            edges[f"v(xsense{pair}.out{half})"] = [(fall_decided - edge / 2, False, edge)]
+            edges[f"v(match{word})"] = [
+                (rise_decided + 0.48e-9 + late_rise - ramp / 2, True, ramp),
+                (fall_decided + 0.60e-9 + late_fall - ramp / 2, False, ramp)]
         else:
-            decided = sae + 0.14e-9
-            middle = decided + 0.48e-9 + extra
+            decided = sae[2] + 0.14e-9
             edges[f"v(ml{word})"] = [(30e-9, False, edge)]
             edges[f"v(xsense{pair}.out{half})"] = [(30e-9, False, edge)]
             edges[f"v(xsense{pair}.outb{half})"] = [(decided - edge / 2, False, edge)]
-            edges[f"v(match{word})"] = [(middle - ramp / 2, True, ramp)]
+            edges[f"v(match{word})"] = [(decided + 0.48e-9 + late_rise - ramp / 2, True, ramp)]
     columns = ramp_columns({name: changes for name, changes in edges.items() if changes},
                            stop=rise[3] + 0.1e-9)
     count = len(columns["time"])
@@ -645,7 +650,8 @@ def test_sense_times_of_the_last_line():
 
 
 def test_sense_takes_the_last_line_in_both_orders():
-    for slow_rise, slow_fall, slow_column in ((9, 2, 1), (14, 6, 6)):
+    # the slow rising line in E1 (line 3) or in E2 (line 14)
+    for slow_rise, slow_fall, slow_column in ((3, 2, 1), (14, 6, 6)):
         measured = model_bench.measure_sense(
             sense_run(slow_rise, slow_fall, slow_column=slow_column), VDD, SENSE_MATCHES)
         assert measured["output_rise"] == pytest.approx(0.78e-9, abs=3e-12)

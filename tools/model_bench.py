@@ -266,8 +266,11 @@ def sense_deck(env):
 
     # header on the main rail, turned on by a kit buffer as the controller does
     out += ["vhon hon_src 0 {vdd}", "rhon hon_src hon_in 1k",
-            "xhon header_on hon_in vddb 0 sg13g2_buf_1", "xhdr header_on vvdd vdd 0 power_header",
-            ".ic v(vvdd)={vdd}"]
+            "xhon header_on hon_in vddb 0 sg13g2_buf_1", "xhdr header_on vvdd vdd 0 power_header"]
+    # start state as in the macro benches: header on, clk high, senses in reset
+    out += [".ic v(xhdr.g1)=0 v(xhdr.g2)={vdd} v(xhdr.hg)=0 v(vvdd)={vdd} v(header_on)={vdd}",
+            ".ic v(vref_src)={vref} v(vref)={vref} v(xref.1)={vref}",
+            ".ic v(clk)={vdd} v(ck_in)={vdd} v(ck_src)={vdd} v(sae)=0"]
     # 0 V sources read the supply current of the pairs of lines 0 to 7 and of
     # lines 8 to 15 apart, because the two halves trade places in E2
     out += ["vilow vvdd_low vvdd 0", "vihigh vvdd_high vvdd 0",
@@ -304,6 +307,8 @@ def sense_deck(env):
             levels[0] = levels[1]
             out += pin_source(f"{name}{column}", levels)
             out.append(f"xl{name}{column} {name}{column} len {name}_l{column} vvdd 0 input_latch")
+            high, low = ("{vdd}", "0") if levels[0] else ("0", "{vdd}")
+            out.append(f".ic v({name}_l{column})={high} v(xl{name}{column}.x)={low}")
         group = "low" if column < COLUMNS // 2 else "high"
         out.append(f"xsld{column} key_l{column} mask_l{column} sp sl{column} slb{column} "
                    f"vsl_{group} 0 searchline_driver")
@@ -319,9 +324,13 @@ def sense_deck(env):
                 f"vdd_{group} 0 sense_pair",
                 f".ic v(xsense{pair}.q0)=0 v(xsense{pair}.qb0)={{vdd}} "
                 f"v(xsense{pair}.q1)=0 v(xsense{pair}.qb1)={{vdd}}"]
+        for half in (0, 1):
+            out.append(f".ic v(xsense{pair}.out{half})={{vdd}} v(xsense{pair}.outb{half})={{vdd}} "
+                       f"v(xsense{pair}.done{half})=0 v(xsense{pair}.pren{half})={{vdd}}")
     for line in range(len(entries)):
         out += [f"xlm{line} lo_m{line} match{line} vddb 0 sg13g2_inv_1",
                 f"clm{line} match{line} 0 10f", f".nodeset v(ml{line})={{vdd}}"]
+    out += [f".nodeset v(sl{column})=0 v(slb{column})=0" for column in range(COLUMNS)]
 
     signals = ["v(clk)", "v(sp)", "v(sae)", "i(vilow)", "i(vihigh)", "i(vilowout)",
                "i(vihighout)", "i(vislow)", "i(vishigh)"]
@@ -572,44 +581,54 @@ def sense_outcomes():
     return [outcome.match for outcome in run_awake(cycles, stored_pattern())]
 
 
-def latest_line(columns, vdd, lines, rising, sae, start, end):
-    """Of the lines whose output rises (or falls) in one search, the one that
-    settles last, with its decision, half-supply and settled times."""
+def latest_line(columns, vdd, matches, rising):
+    """Of the lines whose output rises (or falls) in E1 or E2, the one that
+    settles last after its own clk pin rise: its search, clk pin rise, sae,
+    decision, half-supply and settled times."""
     half = vdd / 2
     time = columns["time"]
     latest = None
-    for line in lines:
-        node = "outb" if rising else "out"
-        decided = crossing(time, signal(columns, f"v(xsense{line // 2}.{node}{line % 2})"), half,
-                           "fall", sae, end)
-        wave = signal(columns, f"v(match{line})")
-        edge = "rise" if rising else "fall"
-        middle = crossing(time, wave, half, edge, decided, end)
-        settled = last_crossing(time, wave, (0.9 if rising else 0.1) * vdd, edge, start, end)
-        if latest is None or settled > latest[3]:
-            latest = (line, decided, middle, settled)
+    for search in (1, 2):
+        changed = matches[search] ^ matches[search - 1]
+        wanted = changed & matches[search] if rising else changed & ~matches[search]
+        lines = [line for line in range(ref.WORDS) if wanted >> line & 1]
+        if not lines:
+            continue
+        begin, end = RISE[search], RISE[search + 1]
+        clk = crossing(time, signal(columns, "v(clk)"), half, "rise", begin - 0.5e-9, begin + 0.5e-9)
+        sae = crossing(time, signal(columns, "v(sae)"), half, "rise", clk + 0.25 * PERIOD, end)
+        for line in lines:
+            node = "outb" if rising else "out"
+            decided = crossing(time, signal(columns, f"v(xsense{line // 2}.{node}{line % 2})"),
+                               half, "fall", sae, end)
+            wave = signal(columns, f"v(match{line})")
+            edge = "rise" if rising else "fall"
+            middle = crossing(time, wave, half, edge, decided, end)
+            settled = last_crossing(time, wave, (0.9 if rising else 0.1) * vdd, edge, begin, end)
+            if latest is None or settled - clk > latest[5] - latest[1]:
+                latest = (search, clk, sae, decided, middle, settled)
     if latest is None:
         raise MeasureError(f"no line {'rises' if rising else 'falls'} in the sense run")
     return latest
 
 
 def measure_sense(columns, vdd, matches=None):
-    """Times of the E2 search, the reference's second, and the energy of the
-    sense pairs in the idle cycle E0 and in each search."""
+    """Times of the lines that settle last in the reference's two searches, and
+    the energy of the sense pairs in the idle cycle E0 and in each search.
+
+    The model's clock is high for exactly half a period, so sae is timed from
+    the clk pin rise less half a period, and each decision from that sae.
+    """
     half = vdd / 2
     time = columns["time"]
     matches = matches or sense_outcomes()
     second = RISE[2]
-    clk_fall = crossing(time, signal(columns, "v(clk)"), half, "fall", second)
-    sae = crossing(time, signal(columns, "v(sae)"), half, "rise", clk_fall)
     sp = crossing(time, signal(columns, "v(sp)"), half, "rise", second)
     changed = matches[2] ^ matches[1]
-    rising = [line for line in range(ref.WORDS) if (changed & matches[2]) >> line & 1]
     falling = [line for line in range(ref.WORDS) if (changed & ~matches[2]) >> line & 1]
-    _, rise_decided, rise_middle, rise_settled = latest_line(columns, vdd, rising, True, sae,
-                                                             second, RISE[3])
-    _, fall_decided, fall_middle, fall_settled = latest_line(columns, vdd, falling, False, sae,
-                                                             second, RISE[3])
+    rise = latest_line(columns, vdd, matches, True)
+    fall = latest_line(columns, vdd, matches, False)
+    clk_to_sae = max(rise[2] - rise[1], fall[2] - fall[1]) - PERIOD / 2
 
     # each falling line mismatches in one column, whose search line rises at E2
     key, mask = SENSE_KEYS[1]
@@ -655,15 +674,15 @@ def measure_sense(columns, vdd, matches=None):
             raise MeasureError(f"the {meaning} of lines {group} in E{start} drew no charge "
                                "above the idle cycle")
     return {
-        "clk_to_sae": sae - clk_fall,
+        "clk_to_sae": clk_to_sae,
         "search_line": search_line,
         "discharge": discharge,
-        "resolve_rise": rise_decided - sae,
-        "resolve_fall": fall_decided - sae,
-        "output_rise": rise_middle - rise_decided,
-        "output_fall": fall_middle - fall_decided,
-        "settle_rise": rise_settled - rise_middle,
-        "settle_fall": fall_settled - fall_middle,
+        "resolve_rise": rise[3] - rise[1] - PERIOD / 2 - clk_to_sae,
+        "resolve_fall": fall[3] - fall[1] - PERIOD / 2 - clk_to_sae,
+        "output_rise": rise[4] - rise[3],
+        "output_fall": fall[4] - fall[3],
+        "settle_rise": rise[5] - rise[4],
+        "settle_fall": fall[5] - fall[4],
         "energy_pair_idle": (energy["low", 0] + energy["high", 0]) / (ref.WORDS // 2),
         "energy_mismatch": mismatch_energy,
         "energy_rise": rise_energy,
@@ -743,7 +762,7 @@ PARAMETERS = (
     ("CLK_TO_SEARCH_NS",        "clk pin rise to search_phase, controller and its buffer", "clk_to_search", 1e9),
     ("SEARCH_LINE_NS",          "search_phase to sl or slb of a full column",             "search_line", 1e9),
     ("DISCHARGE_NS",            "slb to a one-bit-mismatch match line, against the keeper", "discharge", 1e9),
-    ("CLK_TO_SAE_NS",           "clk pin fall to sae, clock driver on the header",        "clk_to_sae", 1e9),
+    ("CLK_TO_SAE_NS",           "half a period after the clk pin rise to sae, on the header", "clk_to_sae", 1e9),
     ("CLK_TO_CAPTURE_NS",       "clk pin fall to capture, controller",                    "clk_to_capture", 1e9),
     ("RESOLVE_RISE_NS",         "sae to the decision of a matching line",                 "resolve_rise", 1e9),
     ("RESOLVE_FALL_NS",         "sae to the decision of a mismatching line",              "resolve_fall", 1e9),
