@@ -510,9 +510,10 @@ def measure_reference(columns, vdd, cycles=None):
         for word in range(ref.WORDS):
             wave = signal(columns, f"v(match{word})")
             wanted = (after >> word) & 1
-            settled = value_at(time, wave, RISE[k] + 4.5e-9)
+            # read before the next edge, so that a late output is timed, not refused
+            settled = value_at(time, wave, RISE[k + 1] - 0.05e-9)
             if (settled > vdd / 2) != bool(wanted):
-                raise MeasureError(f"match{word} reads {settled:.3f} V at E{k} + 4.5 ns, "
+                raise MeasureError(f"match{word} reads {settled:.3f} V at E{k + 1} - 0.05 ns, "
                                    f"{wanted} expected")
             if not ((before ^ after) >> word) & 1:
                 continue
