@@ -275,6 +275,27 @@ and those of the stock flow "routed netlist".
    :start-after: .. results-rows-start
    :end-before: .. results-rows-end
 
+The timed model is compared with the whole transistor macro inside the model
+bench, on the latency bench's stored pattern and two searches, each corner at
+its own temperature. Latency runs from the clk pin rise to the last output
+settled (90 % rising, 10 % falling). The figures below are
+``model.macro_latency_ns``, ``model.latency_ns`` and
+``model.latency_error_pct`` of the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Whole macro (ns)
+     - Timed model (ns)
+     - Error (%)
+     - Run
+@@MODEL_ROWS@@
+
+At tt the model gives @@MODEL_PJ@@ pJ for the second search, against
+@@MACRO_PJ@@ pJ drawn from vdd by the whole macro in the same run, an error of
+@@ENERGY_PCT@@ % (``model.energy_error_pct``, row ``model_energy``).
+
 .. include:: datasheet_plots.rst
    :start-after: .. plot-margin-start
    :end-before: .. plot-margin-end

@@ -657,6 +657,93 @@ names were not recorded.
      - Not mended. No row holds the model's energy; the datasheet gives both
        figures.
 
+3.1 Timed model against the whole macro
+---------------------------------------
+
+The model bench simulates the whole macro as its reference: the latency
+bench's stored pattern and two searches, at E0 and E1, from the latency
+bench's awake start with se already high and the key and mask latches holding
+the first search. The model runs the same pattern in Icarus. The sense deck
+that gives the model its sense, restore and output parameters has the power
+header with its driver and decoupling, and on VVDD the clock driver, all 68
+input latch enables, sixteen search-line drivers into columns of compare
+stacks that hold the stored pattern, and all eight sense pairs. The runs of
+this section are ``signoff sim signoff/demkey.toml model --corner CORNER -j 1``
+on 2026-12-26, named ``model_ref_CORNER``, ``model_fault_ss`` and
+``model_timing_tt``, and hand runs of single decks on copies (``scratch``),
+whose folders were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model read 3.414 ns at tt against 3.553 ns for the whole macro on
+       the same searches, 3.9 % fast (attempt 1, parameters from the block
+       decks of commit 411b87a, run model_base_tt, against the reference of
+       run model_ref_tt).
+     - The sense deck had an ideal VVDD and one driven column, and the sae
+       load was gate capacitance and wire. No line restored and no other
+       column drew current while the lines decided.
+     - Attempt 2: the sense deck on the power header with the full VVDD
+       load. 0.136 % at tt (run model_ref_tt, commit a10193d).
+   * - Attempt 2's sense deck found no operating point at ss, -40 C
+       (``Transient op failed, timestep too small`` in the first
+       model_ref_ss run).
+     - The header gate, vref, the sense outputs, done and pren and the input
+       latches had no start state.
+     - The deck starts them as the macro benches do, and its latches hold the
+       first search's key and mask.
+   * - With attempt 2, the model read 4.267 ns at ss against 4.405 ns for the
+       macro, 3.1 % fast (scratch decks of commit a10193d).
+     - The rising outputs of the first search settle 0.33 ns later than those
+       of the second (4.405 ns and 4.070 ns in the macro, 4.349 ns and
+       4.055 ns in the sense deck), and attempt 2 timed the second search
+       alone. Why the first search rises later was not traced.
+     - Attempt 3: the rising and falling parameters come from the line that
+       settles last in either search, and sae is timed from the clk pin rise
+       less half a period, because the model's clock is high for exactly
+       half a period. @@ATTEMPT3@@
+   * - The first search of the reference drew 4.73 pJ against 4.42 pJ for
+       the second at tt (scratch reference deck of commit a10193d).
+     - The first search starts from the operating point, and its window
+       holds the settling of the start state.
+     - Energy is compared on the second search. The model gives @@MODEL_PJ@@ pJ
+       against @@MACRO_PJ@@ pJ at tt (@@ENERGY_PCT@@ %, run model_timing_tt).
+   * - The fault sae_buffer_narrow, with the sae buffer PMOS at 1.60 um, gave
+       no figure at ss: sae rose 0.75 ns after the clk pin fall and the
+       rising outputs of the sense deck's first search missed their cycle
+       (model bench on a patched copy).
+     - The sense deck now drives all eight sense pairs from the clock
+       driver on a drooping VVDD, where the old deck drove one pair and gate
+       loads from an ideal rail.
+     - The patch draws the PMOS at 2.40 um, the width of the NMOS beside
+       it. @@FAULT@@
+   * - The model bench takes @@CPU@@ CPU minutes a corner, against an aim of
+       6.
+     - The reference deck takes 4.3 CPU minutes at tt, 2.6 of them in its
+       operating point, which ngspice reaches by gmin stepping after a
+       singular matrix at a bitline-driver node (the scratch deck stopped at
+       0.3 ns). Neither ``rshunt=1e12``, nor source stepping, nor a start
+       state for every input latch made it shorter (three scratch runs). The
+       sense deck takes 2.0 to 3.7 minutes, also mostly in gmin stepping.
+     - Not mended. The bench's time-out is set from the measured time.
+
+The model's latency against the macro at each corner, after attempt 3, is
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Macro (ns)
+     - Model (ns)
+     - Error (%)
+     - Run
+@@MODEL_ROWS@@
+
 
 4 Run times
 ===========

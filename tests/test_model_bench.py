@@ -124,7 +124,7 @@ def reference_run(rise_at=None, fall_at=None, currents=(1.0e-3, 2.0e-3), skip=No
             edges[f"v(match{word})"] = changes
         else:
             edges[f"v(match{word})"] = [(30e-9, True, ramp)]
-    columns = ramp_columns(edges, stop=rise[2] + 0.1e-9)
+    columns = ramp_columns(edges, stop=rise[2] + model_bench.LATE)
     columns["i(vmacro)"] = [-(currents[0] if at < rise[1] else currents[1])
                             for at in columns["time"]]
     return columns
@@ -150,6 +150,16 @@ def test_reference_takes_the_last_output_in_both_orders():
         assert measured["fall"] == pytest.approx(4.1e-9, abs=3e-12)
 
 
+def test_reference_times_outputs_after_the_next_edge():
+    # line 3 settles 5.2 ns after E0 and line 12 5.3 ns after E1, both past
+    # the next edge
+    for word, late in ((3, 5.2e-9), (12, 5.3e-9)):
+        rise_at = dict(RISE_AT)
+        rise_at[word] = late
+        measured = model_bench.measure_reference(reference_run(rise_at), VDD)
+        assert measured["rise"] == pytest.approx(late, abs=3e-12)
+
+
 def test_reference_with_a_wrong_output_fails():
     with pytest.raises(MeasureError, match="match9 reads"):
         model_bench.measure_reference(reference_run(skip=9), VDD)
@@ -169,7 +179,7 @@ def test_reference_deck_is_the_latency_bench_start(tmp_path):
     assert deck[1:3] == [".include header.spice", ".include cells.spice"]
     assert "$ROOT" not in text and "xdut.xctrl.search_go)={vdd}" in text
     assert ".ic v(xdut.key_l0)={vdd}" in text
-    assert ".tran 0.01n 11.100n 0 0.2n" in text
+    assert ".tran 0.01n 12.500n 0 0.2n" in text
 
 
 def test_error_of_the_model():
@@ -566,11 +576,11 @@ def test_short_or_garbled_pattern_fails(tmp_path, text):
 # -----------------------------------------------------------------------------
 
 def sense_run(slow_rise=9, slow_fall=2, pair_ma=((0.1, 0.9, 1.7), (0.1, 1.7, 0.9)),
-              drive_ma=((0.02, 0.6), (0.6, 0.02)), slow_column=3):
+              drive_ma=((0.02, 0.6), (0.6, 0.02)), slow_column=3, high=2.5e-9):
     """Sense deck output for the searches of E1 (key c3a5, mask 00ff: lines 0
     to 7 rise) and E2 (mask ff00: lines 0 to 7 fall, 8 to 15 rise).
 
-    The clk pin rises 50 ps after each source edge and stays high for 2.5 ns;
+    The clk pin rises 50 ps after each source edge and stays high for high;
     sae rises 0.18 ns after it falls and sp 0.30 ns after the edge. In E2 the
     search line of column c rises 0.10 ns after sp and line c (0 to 7) falls
     through half supply 0.60 ns later. Lines decide 0.14 ns (match) or
@@ -585,11 +595,11 @@ def sense_run(slow_rise=9, slow_fall=2, pair_ma=((0.1, 0.9, 1.7), (0.1, 1.7, 0.9
     ramp = 0.25e-9
     edge = 0.1e-9
     clk = [rise[k] + 0.05e-9 for k in range(4)]
-    sae = [at + 2.5e-9 + 0.18e-9 for at in clk]
+    sae = [at + high + 0.18e-9 for at in clk]
     sp = rise[2] + 0.30e-9
     edges = {"v(clk)": [(0.5e-9, False, edge)], "v(sae)": [], "v(sp)": []}
     for k in range(3):
-        edges["v(clk)"] += [(clk[k] - edge / 2, True, edge), (clk[k] + 2.5e-9 - edge / 2, False, edge)]
+        edges["v(clk)"] += [(clk[k] - edge / 2, True, edge), (clk[k] + high - edge / 2, False, edge)]
         edges["v(sae)"] += [(sae[k] - edge / 2, True, edge), (clk[k + 1] - edge / 2, False, edge)]
         edges["v(sp)"] += [(rise[k] + 0.30e-9 - edge / 2, True, edge),
                            (clk[k] + 2.6e-9 - edge / 2, False, edge)]
@@ -647,6 +657,15 @@ def test_sense_times_of_the_last_line():
               "settle_rise": 0.10, "settle_fall": 0.10}
     for name, value in wanted.items():
         assert measured[name] == pytest.approx(value * 1e-9, abs=3e-12), name
+
+
+def test_sense_enable_counts_a_long_high_phase():
+    # a clk pin high for 2.52 ns puts sae 0.20 ns after the model's falling edge,
+    # and the decisions keep their own times after sae
+    measured = model_bench.measure_sense(sense_run(high=2.52e-9), VDD, SENSE_MATCHES)
+    assert measured["clk_to_sae"] == pytest.approx(0.20e-9, abs=3e-12)
+    assert measured["resolve_rise"] == pytest.approx(0.14e-9, abs=3e-12)
+    assert measured["resolve_fall"] == pytest.approx(0.20e-9, abs=3e-12)
 
 
 def test_sense_takes_the_last_line_in_both_orders():

@@ -339,7 +339,7 @@ def sense_deck(env):
     signals += [f"v({name}{column})" for column in range(COLUMNS) for name in ("sl", "slb")]
     signals += [f"v(xsense{line // 2}.{name}{line % 2})" for line in range(len(entries))
                 for name in ("out", "outb")]
-    stop = RISE[len(SENSE_KEYS) + 1] + 0.1e-9
+    stop = RISE[len(SENSE_KEYS) + 1] + LATE
     return out + ["", f".tran {STEP}n {ns(stop)} 0 {MAX_STEP}n", ".control",
                   "save " + " ".join(signals), "run", "set wr_singlescale", "set wr_vecnames",
                   f"wrdata sense.dat {' '.join(signals)}", "quit", ".endc", ".end"]
@@ -452,6 +452,19 @@ def write_deck(env, timing):
 # Whole-macro reference
 # -----------------------------------------------------------------------------
 
+# An output that settles after the next edge is still timed, so that a slow
+# circuit gives a figure: a search's window runs 0.4 period past the next edge,
+# before the outputs of the next search can move, and the last search's runs
+# to LATE past it.
+LATE = 1.5e-9
+
+
+def window_end(search, searches):
+    if search + 1 < searches:
+        return RISE[search + 1] + 0.4 * PERIOD
+    return RISE[search + 1] + LATE - 0.05e-9
+
+
 def reference_cycles():
     """The latency bench's searches, from E0: outputs rise, then fall and rise."""
     return [ref.Pins(se=1, key=key, mask=mask, label="outputs rise and fall")
@@ -486,7 +499,7 @@ def reference_deck(env):
     lines = [line.replace("$ROOT", str(ROOT)) for line in lines]
     out = [lines[0], f".include {env['header']}", f".include {env['netlist']}",
            f".include {env['dir']}/kit_cells.spice"] + lines[1:]
-    stop = RISE[len(cycles)] + 0.1e-9
+    stop = RISE[len(cycles)] + LATE
     signals = ["v(clk)"] + [f"v(match{word})" for word in range(ref.WORDS)] + ["i(vmacro)"]
     return out + ["", f".tran {STEP}n {ns(stop)} 0 {MAX_STEP}n", ".control",
                   "save " + " ".join(signals), "run", "set wr_singlescale", "set wr_vecnames",
@@ -510,15 +523,15 @@ def measure_reference(columns, vdd, cycles=None):
         for word in range(ref.WORDS):
             wave = signal(columns, f"v(match{word})")
             wanted = (after >> word) & 1
-            # read before the next edge, so that a late output is timed, not refused
-            settled = value_at(time, wave, RISE[k + 1] - 0.05e-9)
+            settled = value_at(time, wave, window_end(k, len(cycles)))
             if (settled > vdd / 2) != bool(wanted):
-                raise MeasureError(f"match{word} reads {settled:.3f} V at E{k + 1} - 0.05 ns, "
-                                   f"{wanted} expected")
+                raise MeasureError(f"match{word} reads {settled:.3f} V at the end of the "
+                                   f"window of E{k}, {wanted} expected")
             if not ((before ^ after) >> word) & 1:
                 continue
             name, level = ("rise", 0.9) if wanted else ("fall", 0.1)
-            at = last_crossing(time, wave, level * vdd, name, RISE[k], RISE[k + 1]) - clk
+            at = last_crossing(time, wave, level * vdd, name, RISE[k],
+                               window_end(k, len(cycles))) - clk
             if latency[name] is None or at > latency[name]:
                 latency[name] = at
         energy.append(vdd * charge(time, signal(columns, "i(vmacro)"), RISE[k], RISE[k + 1]))
@@ -595,7 +608,7 @@ def latest_line(columns, vdd, matches, rising):
         lines = [line for line in range(ref.WORDS) if wanted >> line & 1]
         if not lines:
             continue
-        begin, end = RISE[search], RISE[search + 1]
+        begin, end = RISE[search], window_end(search, len(SENSE_KEYS) + 1)
         clk = crossing(time, signal(columns, "v(clk)"), half, "rise", begin - 0.5e-9, begin + 0.5e-9)
         sae = crossing(time, signal(columns, "v(sae)"), half, "rise", clk + 0.25 * PERIOD, end)
         for line in lines:
