@@ -444,7 +444,7 @@ fault must make it fail. The four faults are listed below.
        ``clock_driver`` at 0.16 um instead of 1.60 um
      - ``latency`` (whole macro)
    * - ``sae_buffer_narrow``
-     - output PMOS of the sense-enable buffer in ``clock_driver`` at 1.60 um
+     - output PMOS of the sense-enable buffer in ``clock_driver`` at 3.00 um
        instead of 8.00 um
      - ``model_latency_slow`` (timed model at ss)
    * - ``admission_without_sleep``

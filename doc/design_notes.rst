@@ -719,8 +719,15 @@ whose folders were not kept.
      - The sense deck now drives all eight sense pairs from the clock
        driver on a drooping VVDD, where the old deck drove one pair and gate
        loads from an ideal rail.
-     - The patch draws the PMOS at 2.40 um, the width of the NMOS beside
-       it. @@FAULT@@
+     - At 2.40 um the first search's outputs still missed their cycle at
+       ss (model bench on a patched copy), and the bench refused outputs
+       that settled after the next edge. The patch draws the PMOS at 3.00 um,
+       the width of the first sae stage's PMOS, and the reference and sense
+       runs time an output until 0.4 period past the next edge (1.45 ns for
+       the last search). With the fault the model reads 4.718 ns at ss
+       against 4.578 ns for the macro, so ``model_latency_slow`` (at most
+       4.5 ns) fails (run model_fault_ss); without it the row reads 4.349 ns
+       (run model_ref_ss).
    * - The model bench takes @@CPU@@ CPU minutes a corner, against an aim of
        6.
      - The reference deck takes 4.3 CPU minutes at tt, 2.6 of them in its

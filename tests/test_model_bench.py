@@ -189,6 +189,20 @@ def test_error_of_the_model():
         error_pct(3.0, 0.0)
 
 
+def test_search_line_takes_the_slower_line_in_both_orders():
+    for sla_delay, slba_delay in ((0.10e-9, 0.25e-9), (0.25e-9, 0.10e-9)):
+        sp = [(6.2e-9, True, 0.05e-9), (8.7e-9, False, 0.05e-9),
+              (11.2e-9, True, 0.05e-9), (13.7e-9, False, 0.05e-9)]
+        columns = ramp_columns({
+            "v(sp)": sp,
+            "v(sla)": [(6.2e-9 + sla_delay, True, 0.05e-9), (8.8e-9, False, 0.05e-9)],
+            "v(slba)": [(11.2e-9 + slba_delay, True, 0.05e-9), (13.8e-9, False, 0.05e-9)]})
+        columns["i(vsla)"] = [0.0] * len(columns["time"])
+        columns["i(vslm)"] = [0.0] * len(columns["time"])
+        measured = model_bench.measure_searchline(columns, VDD)
+        assert measured["search_line"] == pytest.approx(0.25e-9, rel=1e-3)
+
+
 # -----------------------------------------------------------------------------
 # Supply charge
 # -----------------------------------------------------------------------------
@@ -443,7 +457,7 @@ def test_parameter_units():
 
 
 def test_write_parameter_adds_sixteen_columns():
-    parts = [{"energy_cycle_clock": 1.0e-12, "energy_write_clock": 0.4e-12},
+    parts = [{"energy_cycle_clock": 1.0e-12, "energy_write_clock": 0.4e-12}, {},
              {"energy_pair_idle": 0.1e-12}, {},
              {"energy_write_row": 0.2e-12, "energy_write_column": 0.03e-12,
               "energy_write_flip": 0.01e-12}]
@@ -576,7 +590,7 @@ def test_short_or_garbled_pattern_fails(tmp_path, text):
 # -----------------------------------------------------------------------------
 
 def sense_run(slow_rise=9, slow_fall=2, pair_ma=((0.1, 0.9, 1.7), (0.1, 1.7, 0.9)),
-              drive_ma=((0.02, 0.6), (0.6, 0.02)), slow_column=3, high=2.5e-9):
+              slow_column=3, high=2.5e-9):
     """Sense deck output for the searches of E1 (key c3a5, mask 00ff: lines 0
     to 7 rise) and E2 (mask ff00: lines 0 to 7 fall, 8 to 15 rise).
 
@@ -588,8 +602,7 @@ def sense_run(slow_rise=9, slow_fall=2, pair_ma=((0.1, 0.9, 1.7), (0.1, 1.7, 0.9
     later and ramp in 0.25 ns, so they settle 0.10 ns after half supply. The
     slow lines take 0.30 ns more to their output, and the search line of the
     slow column 0.05 ns more. pair_ma gives the current of the low and high
-    pairs in E0, E1 and E2, drive_ma that of the low and high search-line
-    drivers in E1 and E2.
+    pairs in E0, E1 and E2.
     """
     rise = model_bench.RISE
     ramp = 0.25e-9
@@ -599,7 +612,8 @@ def sense_run(slow_rise=9, slow_fall=2, pair_ma=((0.1, 0.9, 1.7), (0.1, 1.7, 0.9
     sp = rise[2] + 0.30e-9
     edges = {"v(clk)": [(0.5e-9, False, edge)], "v(sae)": [], "v(sp)": []}
     for k in range(3):
-        edges["v(clk)"] += [(clk[k] - edge / 2, True, edge), (clk[k] + high - edge / 2, False, edge)]
+        edges["v(clk)"] += [(clk[k] - edge / 2, True, edge),
+                            (clk[k] + high - edge / 2, False, edge)]
         edges["v(sae)"] += [(sae[k] - edge / 2, True, edge), (clk[k + 1] - edge / 2, False, edge)]
         edges["v(sp)"] += [(rise[k] + 0.30e-9 - edge / 2, True, edge),
                            (clk[k] + 2.6e-9 - edge / 2, False, edge)]
@@ -640,10 +654,6 @@ def sense_run(slow_rise=9, slow_fall=2, pair_ma=((0.1, 0.9, 1.7), (0.1, 1.7, 0.9
         columns[f"i(vi{group})"] = [-currents[sum(at >= start for start in rise[1:3])] * 1e-3
                                     for at in columns["time"]]
         columns[f"i(vi{group}out)"] = [-0.05e-3 if group == "low" else 0.0] * count
-    for group, currents in zip(("low", "high"), drive_ma):
-        columns[f"i(vis{group})"] = [-(currents[0] if rise[1] <= at < rise[2] else
-                                       currents[1] if rise[2] <= at < rise[3] else 0.0) * 1e-3
-                                     for at in columns["time"]]
     return columns
 
 
@@ -676,16 +686,6 @@ def test_sense_takes_the_last_line_in_both_orders():
         assert measured["output_rise"] == pytest.approx(0.78e-9, abs=3e-12)
         assert measured["output_fall"] == pytest.approx(0.90e-9, abs=3e-12)
         assert measured["search_line"] == pytest.approx(0.15e-9, abs=3e-12)
-
-
-def test_search_line_energy_of_searched_and_masked_columns():
-    # searched columns draw 0.6 mA and masked ones 0.02 mA for 5 ns, eight of each
-    measured = model_bench.measure_sense(sense_run(), VDD, SENSE_MATCHES)
-    assert measured["energy_column"] == pytest.approx(VDD * 0.6e-3 * 5e-9 / 8, rel=2e-2)
-    assert measured["energy_masked_column"] == pytest.approx(VDD * 0.02e-3 * 5e-9 / 8, rel=2e-2)
-    with pytest.raises(MeasureError, match="search-line drive"):
-        model_bench.measure_sense(sense_run(drive_ma=((0.6, 0.02), (0.02, 0.6))), VDD,
-                                  SENSE_MATCHES)
 
 
 def test_sense_energy_of_rises_and_mismatches():

@@ -229,6 +229,29 @@ def clock_deck(env):
     return out + deck_tail(RISE[4] + 0.5e-9, signals, "clock")
 
 
+def searchline_deck(env):
+    """Search-line drivers into a full column, sp through kit buffers."""
+    out = deck_head("Demkey model bench, search-line drive", env)
+    out += ["vvdd vvdd 0 {vdd}", "vbench vddb 0 {vdd}", "vsla vsla 0 {vdd}",
+            "vslm vslm 0 {vdd}", ""]
+    points = ["0 0"]
+    for rise in RISE[1:3]:
+        points += [f"{ns(rise + 0.2e-9)} 0", f"{ns(rise + 0.25e-9)} {{vdd}}",
+                   f"{ns(rise + 2.7e-9)} {{vdd}}", f"{ns(rise + 2.75e-9)} 0"]
+    out += [f"vsp sp_src 0 pwl({' '.join(points)})", "rsp sp_src sp_in 1k",
+            "xsp1 sp_b sp_in vddb 0 sg13g2_buf_2", "xsp2 sp sp_b vddb 0 sg13g2_buf_8"]
+    out += gate_load("sp", "sp", "vvdd", SP_LOAD["nmos"], SP_LOAD["pmos"], 14, 13)
+    # one driver searches a 1 in E1 and a 0 in E2; one is masked
+    out += latched_source("keya", [0, 1, 0, 0, 0])
+    out += ["vmaska maska 0 0", "vkeym keym 0 0", "vmaskm maskm 0 {vdd}",
+            "xsla keya maska sp sla slba vsla 0 searchline_driver",
+            "xslm keym maskm sp slm slbm vslm 0 searchline_driver"]
+    out += search_column("a", "sla", "slba", 16)
+    out += search_column("m", "slm", "slbm", 16)
+    signals = ["v(sp)", "v(sla)", "v(slba)", "i(vsla)", "i(vslm)"]
+    return out + deck_tail(RISE[3], signals, "searchline")
+
+
 SENSE_KEYS = LATENCY_KEYS
 
 
@@ -275,9 +298,7 @@ def sense_deck(env):
     # lines 8 to 15 apart, because the two halves trade places in E2
     out += ["vilow vvdd_low vvdd 0", "vihigh vvdd_high vvdd 0",
             "vilowout vdd_low vdd 0", "vihighout vdd_high vdd 0"]
-    # and of the search-line drivers of columns 0 to 7 and 8 to 15, each
-    # half masked in one search and searched in the other
-    out += ["vislow vsl_low vvdd 0", "vishigh vsl_high vvdd 0", ""]
+    out.append("")
 
     # sp and capture follow the clock; search edges E1 and E2
     sp, capture = ["0 0"], ["0 0"]
@@ -309,11 +330,10 @@ def sense_deck(env):
             out.append(f"xl{name}{column} {name}{column} len {name}_l{column} vvdd 0 input_latch")
             high, low = ("{vdd}", "0") if levels[0] else ("0", "{vdd}")
             out.append(f".ic v({name}_l{column})={high} v(xl{name}{column}.x)={low}")
-        group = "low" if column < COLUMNS // 2 else "high"
-        out.append(f"xsld{column} key_l{column} mask_l{column} sp sl{column} slb{column} "
-                   f"vsl_{group} 0 searchline_driver")
-    # enables of the 36 write latches, whose inputs stay low
-    out += gate_load("len", "len", "vvdd", 0.30, 0.45, 68 - 2 * COLUMNS, 0)
+        out.append(f"xsld{column} key_l{column} mask_l{column} sp sl{column} slb{column} vvdd 0 "
+                   "searchline_driver")
+    # the 36 write latches, whose inputs stay low
+    out += [f"xlatch{k} 0 len q{k} vvdd 0 input_latch" for k in range(68 - 2 * COLUMNS)]
 
     out += ["", "* stored pattern"] + compare_rows(entries)
     out += ["", "* sense pairs and output loads"]
@@ -333,7 +353,7 @@ def sense_deck(env):
     out += [f".nodeset v(sl{column})=0 v(slb{column})=0" for column in range(COLUMNS)]
 
     signals = ["v(clk)", "v(sp)", "v(sae)", "i(vilow)", "i(vihigh)", "i(vilowout)",
-               "i(vihighout)", "i(vislow)", "i(vishigh)"]
+               "i(vihighout)"]
     signals += [f"v(ml{line})" for line in range(len(entries))]
     signals += [f"v(match{line})" for line in range(len(entries))]
     signals += [f"v({name}{column})" for column in range(COLUMNS) for name in ("sl", "slb")]
@@ -589,6 +609,19 @@ def measure_clock(columns, vdd):
     }
 
 
+def measure_searchline(columns, vdd):
+    half = vdd / 2
+    time = columns["time"]
+    drive = max(delay(columns, "v(sp)", "rise", "v(sla)", "rise", half, RISE[1]),
+                delay(columns, "v(sp)", "rise", "v(slba)", "rise", half, RISE[2]))
+    begin, end = RISE[1], RISE[2]
+    return {
+        "search_line": drive,
+        "energy_column": vdd * charge(time, signal(columns, "i(vsla)"), begin, end),
+        "energy_masked_column": vdd * charge(time, signal(columns, "i(vslm)"), begin, end),
+    }
+
+
 def sense_outcomes():
     cycles = [ref.Pins(label="idle")] + [ref.Pins(se=1, key=key, mask=mask)
                                          for key, mask in SENSE_KEYS]
@@ -663,20 +696,12 @@ def measure_sense(columns, vdd, matches=None):
     # lines 0 to 7 rise in E1 and fall in E2, lines 8 to 15 mismatch in E1
     # and rise in E2; E0 is idle
     energy = {}
-    drive = {}
     for group in ("low", "high"):
         for start in range(3):
             begin, end = RISE[start], RISE[start + 1]
             energy[group, start] = vdd * (charge(time, signal(columns, f"i(vi{group})"), begin, end)
                                           + charge(time, signal(columns, f"i(vi{group}out)"),
                                                    begin, end))
-            drive[group, start] = vdd * charge(time, signal(columns, f"i(vis{group})"), begin, end)
-    # columns 0 to 7 are masked in E1 and searched in E2, 8 to 15 the other way
-    column_energy = (drive["low", 2] + drive["high", 1]) / COLUMNS
-    masked_energy = (drive["low", 1] + drive["high", 2]) / COLUMNS
-    if not column_energy > masked_energy > 0.0:
-        raise MeasureError(f"search-line drive of {column_energy:.4g} J a searched column and "
-                           f"{masked_energy:.4g} J a masked one")
     lines = ref.WORDS // 2
     rise_energy = (energy["low", 1] - energy["low", 0] + energy["high", 2]
                    - energy["high", 0]) / (2 * lines)
@@ -700,8 +725,6 @@ def measure_sense(columns, vdd, matches=None):
         "energy_pair_idle": (energy["low", 0] + energy["high", 0]) / (ref.WORDS // 2),
         "energy_mismatch": mismatch_energy,
         "energy_rise": rise_energy,
-        "energy_column": column_energy,
-        "energy_masked_column": masked_energy,
     }
 
 
@@ -814,9 +837,9 @@ def parameter_text(values, corner, source):
     return "\n".join(lines) + "\n"
 
 
-def parameters(clock, sense, header, write, vdd):
+def parameters(clock, searchline, sense, header, write, vdd):
     values = {"vdd": vdd}
-    for part in (clock, sense, header, write):
+    for part in (clock, searchline, sense, header, write):
         values.update(part)
     values["energy_cycle"] = clock["energy_cycle_clock"] + 8 * sense["energy_pair_idle"]
     values["energy_write"] = (clock["energy_write_clock"] + write["energy_write_row"]
@@ -932,9 +955,10 @@ def main():
         clock = measure_clock(clock_columns, vdd)
         write = measure_write(run_deck(env, "write", write_deck(env, write_timing(clock_columns,
                                                                                   vdd))), vdd)
+        searchline = measure_searchline(run_deck(env, "searchline", searchline_deck(env)), vdd)
         sense = measure_sense(run_deck(env, "sense", sense_deck(env)), vdd)
         header = measure_header(run_deck(env, "header", header_lines), vdd)
-        values = parameters(clock, sense, header, write, vdd)
+        values = parameters(clock, searchline, sense, header, write, vdd)
 
         text = parameter_text(values, env["corner"], f"the model bench at corner {env['corner']}")
         timing = work / "demkey_timing.svh"
