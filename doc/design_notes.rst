@@ -802,6 +802,12 @@ The CPU minutes of one run, read from ``time``, were:
      - 36 ns
      - 1.6 to 1.7
      - 10
+   * - model (block decks, the sense deck on the header, the whole-macro
+       reference and two Icarus runs; runs ``model_ref_CORNER`` of
+       2026-12-26, section 3.1)
+     - 12.5 ns reference, 17.5 ns sense, 99 ns of block decks
+     - @@CPU_RANGE@@
+     - 18
    * - flow (``make flow``, the stock OpenROAD flow on the controller with
        two threads; the flow bench's two OpenSTA runs add 1 s)
      - none
