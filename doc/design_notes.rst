@@ -705,13 +705,15 @@ whose folders were not kept.
      - Attempt 3: the rising and falling parameters come from the line that
        settles last in either search, and sae is timed from the clk pin rise
        less half a period, because the model's clock is high for exactly
-       half a period. @@ATTEMPT3@@
+       half a period. At ss the model then read 4.349 ns against 4.405 ns
+       (1.27 %, the first model_ref_ss run, commit a1821ae). The figures of
+       the committed bench at every corner are in the table below.
    * - The first search of the reference drew 4.73 pJ against 4.42 pJ for
        the second at tt (scratch reference deck of commit a10193d).
      - The first search starts from the operating point, and its window
        holds the settling of the start state.
-     - Energy is compared on the second search. The model gives @@MODEL_PJ@@ pJ
-       against @@MACRO_PJ@@ pJ at tt (@@ENERGY_PCT@@ %, run model_timing_tt).
+     - Energy is compared on the second search. The model gives 4.249 pJ
+       against 4.420 pJ at tt (3.9 %, run model_timing_tt).
    * - The fault sae_buffer_narrow, with the sae buffer PMOS at 1.60 um, gave
        no figure at ss: sae rose 0.75 ns after the clk pin fall and the
        rising outputs of the sense deck's first search missed their cycle
@@ -726,20 +728,38 @@ whose folders were not kept.
        runs time an output until 0.4 period past the next edge (1.45 ns for
        the last search). With the fault the model reads 4.718 ns at ss
        against 4.578 ns for the macro, so ``model_latency_slow`` (at most
-       4.5 ns) fails (run model_fault_ss); without it the row reads 4.349 ns
-       (run model_ref_ss).
-   * - The model bench takes @@CPU@@ CPU minutes a corner, against an aim of
-       6.
+       4.5 ns) fails (run model_fault_ss on a patched copy of commit 5ede17e);
+       without it the row reads 4.349 ns (the first model_ref_ss run).
+   * - At ff the sense deck with the 36 write latches as gate loads and 0 V
+       meters on the search-line drivers had not finished after 10 minutes
+       (the first model_ref_ff run, commit 3e610c3, and a scratch run stopped
+       after 9 CPU minutes).
+     - Not traced. The same deck with all 68 latches and the drivers on VVDD
+       ran in 2.4 CPU minutes at ff (scratch).
+     - The sense deck keeps the latches and drivers as the macro has them, and
+       the column energies come from the search-line deck again.
+   * - The first sf run stopped when its reference deck passed the deck
+       time-out of 10 minutes, with the cores shared by other runs (commit
+       4947a99).
+     - The deck time-out was set for the block decks alone.
+     - Each deck of the bench has 25 minutes and the bench 30. The rerun took
+       9.2 CPU minutes (run model_ref_sf).
+   * - The model bench takes 6.9 to 11.0 CPU minutes a corner, against an
+       aim of 6.
      - The reference deck takes 4.3 CPU minutes at tt, 2.6 of them in its
        operating point, which ngspice reaches by gmin stepping after a
        singular matrix at a bitline-driver node (the scratch deck stopped at
-       0.3 ns). Neither ``rshunt=1e12``, nor source stepping, nor a start
-       state for every input latch made it shorter (three scratch runs). The
-       sense deck takes 2.0 to 3.7 minutes, also mostly in gmin stepping.
+       0.3 ns). With ``rshunt=1e12`` it took 2.7 minutes, with a start state
+       for every input latch it still went into gmin stepping, and source
+       stepping had not finished after 2.4 minutes (three scratch runs, the
+       last two stopped). The sense deck takes 2.0 to 3.7 minutes, and its
+       operating point also needs gmin stepping.
      - Not mended. The bench's time-out is set from the measured time.
 
 The model's latency against the macro at each corner, after attempt 3, is
-listed below.
+listed below, from runs on commits 4947a99 (tt, ff) and a718f16 (ss, sf, fs),
+which differ only in the deck time-outs. Every corner is within the 3 % goal
+(``[[goal]]`` on ``model.latency_error_pct``), so attempt 3 stands.
 
 .. list-table::
    :header-rows: 1
@@ -749,7 +769,31 @@ listed below.
      - Model (ns)
      - Error (%)
      - Run
-@@MODEL_ROWS@@
+   * - tt
+     - 3.553
+     - 3.564
+     - 0.30
+     - model_timing_tt
+   * - ss
+     - 4.405
+     - 4.341
+     - 1.45
+     - model_ref_ss
+   * - ff
+     - 3.242
+     - 3.251
+     - 0.29
+     - model_ref_ff
+   * - sf
+     - 3.789
+     - 3.799
+     - 0.26
+     - model_ref_sf
+   * - fs
+     - 3.888
+     - 3.897
+     - 0.24
+     - model_ref_fs
 
 
 4 Run times
@@ -806,7 +850,7 @@ The CPU minutes of one run, read from ``time``, were:
        reference and two Icarus runs; runs ``model_ref_CORNER`` of
        2026-12-26, section 3.1)
      - 12.5 ns reference, 17.5 ns sense, 99 ns of block decks
-     - @@CPU_RANGE@@
+     - 6.9 to 11.0 (tt 10.5, ss 7.3, ff 11.0, sf 9.2, fs 6.9)
      - 18
    * - flow (``make flow``, the stock OpenROAD flow on the controller with
        two threads; the flow bench's two OpenSTA runs add 1 s)
