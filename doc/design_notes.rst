@@ -742,8 +742,8 @@ whose folders were not kept.
        time-out of 10 minutes, with the cores shared by other runs (commit
        4947a99).
      - The deck time-out was set for the block decks alone.
-     - Each deck of the bench has 25 minutes and the bench 30. The rerun took
-       9.2 CPU minutes (run model_ref_sf).
+     - Each deck of the bench has 15 minutes and the bench 22, twice its
+       longest run. The rerun took 9.2 CPU minutes (run model_ref_sf).
    * - The model bench takes 6.9 to 11.0 CPU minutes a corner, against an
        aim of 6.
      - The reference deck takes 4.3 CPU minutes at tt, 2.6 of them in its
@@ -851,7 +851,7 @@ The CPU minutes of one run, read from ``time``, were:
        2026-12-26, section 3.1)
      - 12.5 ns reference, 17.5 ns sense, 99 ns of block decks
      - 6.9 to 11.0 (tt 10.5, ss 7.3, ff 11.0, sf 9.2, fs 6.9)
-     - 18
+     - 22
    * - flow (``make flow``, the stock OpenROAD flow on the controller with
        two threads; the flow bench's two OpenSTA runs add 1 s)
      - none

@@ -32,7 +32,7 @@ RISE = [1.0e-9 + k * PERIOD for k in range(5)]          # clock source, 50 % poi
 EDGE = 0.1e-9
 PIN_DELAY = 0.2e-9
 PIN_EDGE = 0.08e-9
-SIM_SECONDS = 1500
+SIM_SECONDS = 900
 
 
 class BenchError(Exception):
