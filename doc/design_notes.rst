@@ -726,10 +726,11 @@ whose folders were not kept.
        that settled after the next edge. The patch draws the PMOS at 3.00 um,
        the width of the first sae stage's PMOS, and the reference and sense
        runs time an output until 0.4 period past the next edge (1.45 ns for
-       the last search). With the fault the model reads 4.718 ns at ss
+       the last search). With the fault the model reads 4.749 ns at ss
        against 4.578 ns for the macro, so ``model_latency_slow`` (at most
-       4.5 ns) fails (run model_fault_ss on a patched copy of commit 5ede17e);
-       without it the row reads 4.349 ns (the first model_ref_ss run).
+       4.5 ns) fails (run model_fault_ss on a patched copy of commit 3ef93b4,
+       7.5 CPU minutes); without it the row reads 4.341 ns (run
+       model_ref_ss).
    * - At ff the sense deck with the 36 write latches as gate loads and 0 V
        meters on the search-line drivers had not finished after 10 minutes
        (the first model_ref_ff run, commit 3e610c3, and a scratch run stopped
