@@ -657,6 +657,145 @@ names were not recorded.
      - Not mended. No row holds the model's energy; the datasheet gives both
        figures.
 
+3.1 Timed model against the whole macro
+---------------------------------------
+
+The model bench simulates the whole macro as its reference: the latency
+bench's stored pattern and two searches, at E0 and E1, from the latency
+bench's awake start with se already high and the key and mask latches holding
+the first search. The model runs the same pattern in Icarus. The sense deck
+that gives the model its sense, restore and output parameters has the power
+header with its driver and decoupling, and on VVDD the clock driver, all 68
+input latch enables, sixteen search-line drivers into columns of compare
+stacks that hold the stored pattern, and all eight sense pairs. The runs of
+this section are ``signoff sim signoff/demkey.toml model --corner CORNER -j 1``
+on 2026-12-26, named ``model_ref_CORNER``, ``model_fault_ss`` and
+``model_timing_tt``, and hand runs of single decks on copies (``scratch``),
+whose folders were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model read 3.414 ns at tt against 3.553 ns for the whole macro on
+       the same searches, 3.9 % fast (attempt 1, parameters from the block
+       decks of commit 411b87a, run model_base_tt, against the reference of
+       run model_ref_tt).
+     - The sense deck had an ideal VVDD and one driven column, and the sae
+       load was gate capacitance and wire. No line restored and no other
+       column drew current while the lines decided.
+     - Attempt 2: the sense deck on the power header with the full VVDD
+       load. 0.136 % at tt (run model_ref_tt, commit a10193d).
+   * - Attempt 2's sense deck found no operating point at ss, -40 C
+       (``Transient op failed, timestep too small`` in the first
+       model_ref_ss run).
+     - The header gate, vref, the sense outputs, done and pren and the input
+       latches had no start state.
+     - The deck starts them as the macro benches do, and its latches hold the
+       first search's key and mask.
+   * - With attempt 2, the model read 4.267 ns at ss against 4.405 ns for the
+       macro, 3.1 % fast (scratch decks of commit a10193d).
+     - The rising outputs of the first search settle 0.33 ns later than those
+       of the second (4.405 ns and 4.070 ns in the macro, 4.349 ns and
+       4.055 ns in the sense deck), and attempt 2 timed the second search
+       alone. Why the first search rises later was not traced.
+     - Attempt 3: the rising and falling parameters come from the line that
+       settles last in either search, and sae is timed from the clk pin rise
+       less half a period, because the model's clock is high for exactly
+       half a period. At ss the model then read 4.349 ns against 4.405 ns
+       (1.27 %, the first model_ref_ss run, commit a1821ae). The figures of
+       the committed bench at every corner are in the table below.
+   * - The first search of the reference drew 4.73 pJ against 4.42 pJ for
+       the second at tt (scratch reference deck of commit a10193d).
+     - The first search starts from the operating point, and its window
+       holds the settling of the start state.
+     - Energy is compared on the second search. The model gives 4.249 pJ
+       against 4.420 pJ at tt (3.9 %, run model_timing_tt).
+   * - The fault sae_buffer_narrow, with the sae buffer PMOS at 1.60 um, gave
+       no figure at ss: sae rose 0.75 ns after the clk pin fall and the
+       rising outputs of the sense deck's first search missed their cycle
+       (model bench on a patched copy).
+     - The sense deck now drives all eight sense pairs from the clock
+       driver on a drooping VVDD, where the old deck drove one pair and gate
+       loads from an ideal rail.
+     - At 2.40 um the first search's outputs still missed their cycle at
+       ss (model bench on a patched copy), and the bench refused outputs
+       that settled after the next edge. The patch draws the PMOS at 3.00 um,
+       the width of the first sae stage's PMOS, and the reference and sense
+       runs time an output until 0.4 period past the next edge (1.45 ns for
+       the last search). With the fault the model reads 4.749 ns at ss
+       against 4.578 ns for the macro, so ``model_latency_slow`` (at most
+       4.5 ns) fails (run model_fault_ss on a patched copy of commit 3ef93b4,
+       7.5 CPU minutes); without it the row reads 4.341 ns (run
+       model_ref_ss).
+   * - At ff the sense deck with the 36 write latches as gate loads and 0 V
+       meters on the search-line drivers had not finished after 10 minutes
+       (the first model_ref_ff run, commit 3e610c3, and a scratch run stopped
+       after 9 CPU minutes).
+     - Not traced. The same deck with all 68 latches and the drivers on VVDD
+       ran in 2.4 CPU minutes at ff (scratch).
+     - The sense deck keeps the latches and drivers as the macro has them, and
+       the column energies come from the search-line deck again.
+   * - The first sf run stopped when its reference deck passed the deck
+       time-out of 10 minutes, with the cores shared by other runs (commit
+       4947a99).
+     - The deck time-out was set for the block decks alone.
+     - Each deck of the bench has 15 minutes and the bench 22, twice its
+       longest run. The rerun took 9.2 CPU minutes (run model_ref_sf).
+   * - The model bench takes 6.9 to 11.0 CPU minutes a corner, against an
+       aim of 6.
+     - The reference deck takes 4.3 CPU minutes at tt, 2.6 of them in its
+       operating point, which ngspice reaches by gmin stepping after a
+       singular matrix at a bitline-driver node (the scratch deck stopped at
+       0.3 ns). With ``rshunt=1e12`` it took 2.7 minutes, with a start state
+       for every input latch it still went into gmin stepping, and source
+       stepping had not finished after 2.4 minutes (three scratch runs, the
+       last two stopped). The sense deck takes 2.0 to 3.7 minutes, and its
+       operating point also needs gmin stepping.
+     - Not mended. The bench's time-out is set from the measured time.
+
+The model's latency against the macro at each corner, after attempt 3, is
+listed below, from runs on commits 4947a99 (tt, ff) and a718f16 (ss, sf, fs),
+which differ only in the deck time-outs. Every corner is within the 3 % goal
+(``[[goal]]`` on ``model.latency_error_pct``), so attempt 3 stands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Macro (ns)
+     - Model (ns)
+     - Error (%)
+     - Run
+   * - tt
+     - 3.553
+     - 3.564
+     - 0.30
+     - model_timing_tt
+   * - ss
+     - 4.405
+     - 4.341
+     - 1.45
+     - model_ref_ss
+   * - ff
+     - 3.242
+     - 3.251
+     - 0.29
+     - model_ref_ff
+   * - sf
+     - 3.789
+     - 3.799
+     - 0.26
+     - model_ref_sf
+   * - fs
+     - 3.888
+     - 3.897
+     - 0.24
+     - model_ref_fs
+
 
 Free-line trip point
 --------------------
@@ -807,6 +946,12 @@ The CPU minutes of one run, read from ``time``, were:
      - 36 ns
      - 1.6 to 1.7
      - 10
+   * - model (block decks, the sense deck on the header, the whole-macro
+       reference and two Icarus runs; runs ``model_ref_CORNER`` of
+       2026-12-26, section 3.1)
+     - 12.5 ns reference, 17.5 ns sense, 99 ns of block decks
+     - 6.9 to 11.0 (tt 10.5, ss 7.3, ff 11.0, sf 9.2, fs 6.9)
+     - 22
    * - flow (``make flow``, the stock OpenROAD flow on the controller with
        two threads; the flow bench's two OpenSTA runs add 1 s)
      - none
