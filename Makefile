@@ -4,7 +4,7 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/demkey.toml
-BENCHES := function latency margin wake energy sleep powerup write
+BENCHES := function sequence hold latency margin wake energy sleep powerup write
 COMMANDS := model flow logic reset
 CORNERS := tt ss ff sf fs
 BENCH   ?= function
@@ -21,6 +21,7 @@ FLOW_SOURCES     := rtl/demkey_controller.sv $(wildcard flow/*.mk flow/*.tcl flo
 GENERATED := spice/tcam_row.spice spice/tcam_array.spice spice/demkey.spice \
              spice/tcam_loadrow.spice spice/demkey_slice.spice \
              spice/demkey_writeslice.spice benches/write.sp \
+             $(wildcard benches/timing/*.sp) \
              $(addprefix benches/,$(addsuffix .sp,$(filter-out powerup write,$(BENCHES))))
 
 export TMPDIR := /tmp
@@ -93,6 +94,7 @@ generate: controller
 	$(PYTHON) tools/gen_benches.py
 	$(PYTHON) tools/gen_function.py
 	$(PYTHON) tools/gen_write.py
+	$(PYTHON) tools/gen_timing.py
 
 # The committed outputs must equal what their generators write now.
 check-generated: generate
@@ -140,6 +142,16 @@ CROSSING_CORES ?= 3
 .PHONY: crossings
 crossings: controller
 	signoff run crossings/crossings.toml -j $(CROSSING_CORES)
+
+# Input setup and hold sweep, outside all and CI: hold at the fast corner and
+# setup at the slow corner, both temperature ends, at most two runs at a time
+TIMING     := timing/input_timing.toml
+TIMING_OUT := build/timing
+
+.PHONY: timing
+timing: controller
+	signoff sim $(TIMING) hold_write hold_key --corner fast_cold,fast_hot -j 2 --out $(TIMING_OUT)/hold
+	signoff sim $(TIMING) setup_write setup_key --corner slow_cold,slow_hot -j 2 --out $(TIMING_OUT)/setup
 
 # pytest, klayout and matplotlib are fetched on first use, so that a new checkout passes its tests
 test: plot-package

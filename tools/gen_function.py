@@ -2,8 +2,8 @@
 # =============================================================================
 # gen_function.py    Demkey whole-macro function bench
 # =============================================================================
-"""Writes benches/function.sp from the project root. The stimulus and the
-expected vectors come from tools/tcam_reference.py.
+"""Writes benches/function.sp and benches/sequence.sp from the project root.
+The stimulus and the expected vectors come from tools/tcam_reference.py.
 """
 
 import sys
@@ -12,18 +12,15 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_reference as ref  # noqa: E402
 from bench_harness import (  # noqa: E402
-    BASE, CHECK_AT, MAX_STEP, PERIOD, STEP, asleep_ic, drained_ic, edge, harness, pattern_ic, pin_bits,
-    READY_FLOP, WAITED_FLOP, with_start)
+    BASE, CHECK_AT, MAX_STEP, PERIOD, STEP, asleep_ic, drained_ic, edge, harness, pattern_ic, with_start)
 
 LOW, HIGH = 0x00FF, 0xFF00
 COMPLEMENT = ~BASE & ref.FULL
 
-# Only these pins come from launch flops: the ones whose hold is measured.
-FLOPPED_DATA = ("key0", "key15", "waddr0", "waddr3", "wvalue0", "wvalue15")
-FLOPPED = FLOPPED_DATA + ("se", "we", "sleep")
-
-# One write order with each address followed by its complement, entry 7 last
-WRITE_ORDER = (0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 8, 7)
+# Entries written through the port, each address followed by its complement,
+# so that every address bit is written at both values. The other entries are
+# stored at the start, to keep the run inside its time budget.
+WRITE_ORDER = (0, 15, 1, 14, 2, 13, 3, 12)
 
 
 # -----------------------------------------------------------------------------
@@ -57,17 +54,14 @@ def rewrite(old_value, old_care, key, mask, column):
     return value ^ (1 << column), ref.FULL & ~(1 << column)
 
 
-def function_sequence():
-    pattern = written_pattern()
-    cycles = [ref.Pins(sleep=1, label="in sleep, launch flops cleared"),
-              ref.Pins(label="wake E0"),
-              ref.Pins(se=1, mask=ref.FULL, label="wake E1, search refused")]
-    for address in WRITE_ORDER:
-        value, care = pattern[address]
-        cycles.append(ref.Pins(we=1, waddr=address, wvalue=value, wcare=care,
-                               key=value, label=f"write entry {address}"))
+def wake_cycles():
+    return [ref.Pins(sleep=1, label="in sleep"),
+            ref.Pins(label="wake E0"),
+            ref.Pins(se=1, mask=ref.FULL, label="wake E1, search refused")]
 
-    cycles += [
+
+def pattern_searches():
+    return [
         ref.Pins(se=1, key=BASE, mask=HIGH, waddr=0xA, wcare=0x5A5A, wvalue=0xA5A5,
                  label="one-bit mismatch, low byte, key polarity"),
         ref.Pins(se=1, key=COMPLEMENT, mask=HIGH, label="complement, low byte"),
@@ -76,6 +70,32 @@ def function_sequence():
         ref.Pins(se=1, key=0x5A5A, mask=ref.FULL, label="all masked, all match"),
         ref.Pins(se=1, key=BASE, mask=0x0F0F, label="alternate nibbles masked"),
     ]
+
+
+def function_sequence():
+    """Wake, the port writes of the pattern and the searches over it."""
+    pattern = written_pattern()
+    cycles = wake_cycles()
+    for address in WRITE_ORDER:
+        value, care = pattern[address]
+        cycles.append(ref.Pins(we=1, waddr=address, wvalue=value, wcare=care,
+                               key=value, label=f"write entry {address}"))
+    return cycles + pattern_searches()
+
+
+def function_contents():
+    """Entries stored at the start: the complement of each written word, and
+    the pattern itself where the port does not write it."""
+    pattern = written_pattern()
+    return [(~pattern[address][0] & ref.FULL, ref.FULL) if address in WRITE_ORDER
+            else pattern[address] for address in range(ref.WORDS)]
+
+
+def control_sequence():
+    """Admission, writes between searches, sleep and a one-cycle sleep pulse,
+    on the whole pattern stored at the start."""
+    pattern = written_pattern()
+    cycles = wake_cycles() + [pattern_searches()[0]]
 
     # entries 3 and 12 both match the search after them through a written don't-care
     old3, old12, old9 = pattern[3], pattern[12], pattern[9]
@@ -106,10 +126,11 @@ def function_sequence():
     return cycles
 
 
-def check_polarities(cycles):
+def check_polarities(cycles, contents):
     """Raises unless some admitted search mismatches an entry in exactly one
     column, for every column and both key values at it."""
     model, previous_sleep, seen = ref.TcamReference(), 1, set()
+    model.load(contents)
     for pins in cycles:
         values, cares = list(model.value), list(model.care)
         searched = model.step(pins, previous_sleep).searched
@@ -124,17 +145,6 @@ def check_polarities(cycles):
     missing = {(column, bit) for column in range(ref.BITS) for bit in (0, 1)} - seen
     if missing:
         raise ValueError(f"no one-bit mismatch at (column, key bit) {sorted(missing)}")
-
-
-def controller_states(cycles):
-    """Ready and waited just after each edge, from the cycle reference."""
-    model = ref.TcamReference()
-    states, previous_sleep = [], 1
-    for pins in cycles:
-        model.step(pins, previous_sleep)
-        states.append((model.ready, model.waiting))
-        previous_sleep = pins.sleep
-    return states
 
 
 # -----------------------------------------------------------------------------
@@ -198,9 +208,11 @@ def gap_measure(cycles):
     writes and two searches followed by different pins."""
     labels = [pins.label for pins in cycles]
     out, nodes, gaps = ["* drive windows against the first change at the decoder and encoder inputs"], set(), []
-    writes = [labels.index("write entry 0"), labels.index("write entry 12 with search, search refused")]
-    searches = [labels.index("one-bit mismatch, low byte, key polarity"),
-                labels.index("one-bit mismatch, high byte, key polarity")]
+    writes = [labels.index(label) for label in ("write entry 0", "write entry 12 with search, search refused")
+              if label in labels]
+    searches = [labels.index(label) for label in ("one-bit mismatch, low byte, key polarity",
+                                                  "one-bit mismatch, high byte, key polarity")
+                if label in labels]
     for k in writes:
         line = f"xdut.wl{cycles[k].waddr}"
         out.append(f"meas tran shut{k} when v({line})=0.2 fall=1 "
@@ -227,75 +239,6 @@ def gap_measure(cycles):
     out += earliest("gap", gaps)
     out.append("let r2_gap_ps = gap * 1e12")
     return out, nodes
-
-
-def hold_measure(cycles, outcomes):
-    """Input latches: each launched pin that moves after an edge, at its own
-    latch, against that latch's own enable inverter."""
-    out, nodes, margins = ["* input latch hold at every awake edge that moves a launched pin"], set(), []
-    levels = {name: [pin_bits(pins)[name] for pins in cycles] for name in FLOPPED_DATA}
-    for k in range(1, len(cycles) - 1):
-        if not outcomes[k - 1].ready:
-            continue
-        for name in FLOPPED_DATA:
-            if levels[name][k] == levels[name][k + 1]:
-                continue
-            latch = f"xdut.xl{name}"
-            out.append(crossing(f"lshut{k}_{name}", f"{latch}.enb", k, "rise", 0.3, 1.0))
-            out.append(crossing(f"lmoved{k}_{name}", f"{latch}.dn", k))
-            out.append(f"let hold{k}_{name} = lmoved{k}_{name} - lshut{k}_{name}")
-            margins.append(f"hold{k}_{name}")
-            nodes |= {f"{latch}.enb", f"{latch}.dn"}
-    out += earliest("hold", margins)
-    out.append("let hold_margin_ps = hold * 1e12")
-    return out, nodes, len(margins)
-
-
-def control_events(cycles, outcomes):
-    """(edge, data node, close node) for every launched se, we or sleep change
-    that moves a controller input with nothing else moving it at that edge."""
-    states = controller_states(cycles)
-    ctrl = "xdut.xctrl"
-    events = []
-    for k in range(1, len(cycles) - 1):
-        held = cycles[k - 1].sleep and cycles[k].sleep
-        if held:
-            continue
-        now, then = cycles[k], cycles[k + 1]
-        ready_before, waited_before = states[k - 1]
-        ready_after, waited_after = states[k]
-        if ready_before == ready_after:
-            for gate, go in (("xsearch_gate", lambda p, r: p.se and not p.we and r and not p.sleep),
-                             ("xwrite_gate", lambda p, r: p.we and r and not p.sleep)):
-                if bool(go(now, ready_before)) != bool(go(then, ready_after)):
-                    net = "search_go" if gate == "xsearch_gate" else "write_go"
-                    events.append((k, f"{ctrl}.{net}", f"{ctrl}.{gate}.clkbb"))
-        if now.sleep == then.sleep:
-            continue
-        events.append((k, f"{ctrl}.xsleep_flop.db", f"{ctrl}.xsleep_flop.clkpos"))
-        if now.sleep:
-            continue
-        events.append((k, f"{ctrl}.{WAITED_FLOP}.db", f"{ctrl}.{WAITED_FLOP}.clkpos"))
-        if waited_before == waited_after and waited_before:
-            events.append((k, f"{ctrl}.{READY_FLOP}.db", f"{ctrl}.{READY_FLOP}.clkpos"))
-    return events
-
-
-def control_measure(cycles, outcomes):
-    out = ["* controller hold of se, we and sleep",
-           "* The margin is the time from the close of the sampling element (CLKBB of",
-           "* the lgcp latch, clkpos of a flop master) to the change at its data node",
-           "* (lgcp GATE, flop Db), so the gates between pin and latch count as margin."]
-    nodes, margins = set(), []
-    for index, (k, data, close) in enumerate(control_events(cycles, outcomes)):
-        out.append(crossing(f"cshut{index}", close, k, "rise", 0.3, 1.0))
-        out.append(crossing(f"cmoved{index}", data, k))
-        out.append(f"let chold{index} = cmoved{index} - cshut{index}")
-        margins.append(f"chold{index}")
-        nodes |= {data, close}
-    out += earliest("chold", margins)
-    out.append("let control_hold_ps = chold * 1e12")
-    return out, nodes, len(margins)
 
 
 # -----------------------------------------------------------------------------
@@ -357,34 +300,34 @@ def check_cycles(cycles, outcomes):
 # Deck
 # -----------------------------------------------------------------------------
 
-def start_state(cycles):
+def start_state(contents):
     """Stored state for uic: pattern, controller asleep, VVDD drained."""
-    written = {pins.waddr: pins.wvalue for pins in cycles[:3 + len(WRITE_ORDER)] if pins.we}
     out = ["* start from the stored state, so that no operating point is solved"]
     out += drained_ic()
-    out.append("* power-up contents: every entry the complement of what is written to it")
-    out += pattern_ic([(~written[address] & ref.FULL, ref.FULL) for address in range(ref.WORDS)])
+    out.append("* power-up contents")
+    out += pattern_ic(contents)
     return out
 
 
-def function_bench():
-    cycles = function_sequence()
-    check_polarities(cycles)
-    outcomes = ref.run(cycles)
+def bench(title, cycles, contents):
+    outcomes = ref.run(cycles, contents)
     labels = [pins.label for pins in cycles]
     stop = edge(len(cycles) - 1) + PERIOD
 
-    restore, restore_nodes = restore_measure(labels)
+    measures, probes = [], set()
+    figures = ["r2_gap_ps"]
+    if "complement, low byte" in labels:
+        restore, probes = restore_measure(labels)
+        measures += restore + [""]
+        figures.insert(0, "restore_ns")
     gaps, gap_nodes = gap_measure(cycles)
-    holds, hold_nodes, _ = hold_measure(cycles, outcomes)
-    control, control_nodes, _ = control_measure(cycles, outcomes)
-    probes = sorted(restore_nodes | gap_nodes | hold_nodes | control_nodes)
+    measures += gaps + [""]
+    probes = sorted(probes | gap_nodes)
 
-    out = harness("Demkey function bench, whole transistor macro", cycles,
-                  flopped=list(FLOPPED), nodeset=False)
-    # the sleep pin comes from a launch flop, so no source node sits behind it
-    out = with_start(out, asleep_ic(sleep_source=None))
-    out += start_state(cycles)
+    out = harness(title, cycles, nodeset=False)
+    out.insert(1, "* Generated by tools/gen_function.py; edit the generator, not this file.")
+    out = with_start(out, asleep_ic())
+    out += start_state(contents)
     out.append(f".tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n uic")
     out.append("")
 
@@ -396,8 +339,7 @@ def function_bench():
     out.append("run")
     out.append("let half = 0.5 * v(vdd)[1]")
     out.append("")
-    out += restore + [""] + gaps + [""] + holds + [""] + control + [""]
-    figures = ("restore_ns", "r2_gap_ps", "hold_margin_ps", "control_hold_ps")
+    out += measures
     for name in figures:
         out.append(f"set {name} = \"$&{name}\"")
     out.append("")
@@ -413,10 +355,21 @@ def function_bench():
     return "\n".join(out) + "\n"
 
 
+def function_bench():
+    cycles, contents = function_sequence(), function_contents()
+    check_polarities(cycles, contents)
+    return bench("Demkey function bench, whole transistor macro", cycles, contents)
+
+
+def sequence_bench():
+    return bench("Demkey sequence bench, whole transistor macro", control_sequence(), written_pattern())
+
+
 def main(argv):
     root = Path(argv[1]) if len(argv) > 1 else Path(".")
     (root / "benches").mkdir(exist_ok=True)
     (root / "benches" / "function.sp").write_text(function_bench())
+    (root / "benches" / "sequence.sp").write_text(sequence_bench())
     return 0
 
 
