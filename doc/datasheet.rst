@@ -213,17 +213,19 @@ its row name in section 4.
      - Row
      - Bench
      - Limit
-   * - Input hold
-     - earliest launched pin change after the input latches have closed
+   * - Input hold margin
+     - fastest ``sg13g2_dfrbp_1`` clock-to-Q from the clk pin less the hold
+       time of wvalue, wcare and waddr at the clk pin (fast corner, 1.32 V,
+       -40 C and 85 C)
      - ``input_hold``
-     - function
-     - at least 0 ps
-   * - Control hold
-     - earliest change of se, we or sleep at a controller sampling element
-       after it has closed
+     - hold
+     - at least 50 ps
+   * - Control hold margin
+     - the same clock-to-Q less the larger hold time of se and we, or of
+       sleep
      - ``control_hold``
-     - function
-     - at least 0 ps
+     - hold
+     - at least 50 ps
    * - Latency
      - rising search edge at the clk pin to the last match output settled at
        90 % of VDD
@@ -243,12 +245,24 @@ its row name in section 4.
      - write
      - at least 0 ps
 
-The function bench launches the pins whose hold it measures from an
-``sg13g2_dfrbp_1`` on the bench clock, so both hold figures include a real
-flip-flop's clock-to-Q. No bench measures a setup time. Every bench changes
-its inputs about 0.15 ns after a rising edge at the clk pin, so the macro is
-shown to work with inputs that are stable from that point of the cycle before
-the sampling edge, and no later arrival is claimed.
+3.5 Setup and hold
+------------------
+
+Setup and hold times are given at the clk pin, from its rising half-supply
+crossing to the half-supply crossing of the input pin. Each was found by
+moving the edges of one input group together, from a PWL source through
+1 kohm with 80 ps edges, until the macro failed: a wrong match, a wrong
+write, a wrong admission or ready one cycle early or late. The last passing
+edge is given, so each figure is pessimistic by at most one bisection step
+(9.4 ps for hold, 17 ps for setup). A positive hold time means that the pin
+must stay until that long after the clk pin, and a negative setup time that
+the pin may arrive that long after it.
+
+SETUP_HOLD_TABLE
+
+A flip-flop on the same clock launches its output no earlier than the
+clock-to-Q given below, measured from the clk pin, so every input group has
+at least the hold margin of its row in section 4.
 
 4 Results
 =========

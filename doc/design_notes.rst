@@ -658,6 +658,106 @@ names were not recorded.
        figures.
 
 
+Function bench over its time budget
+-----------------------------------
+
+The whole-macro function bench of 39 cycles (196 ns) took 25 to 28 CPU
+minutes alone and about 33 minutes with every core busy (run CI f4bd069),
+against at most 20 minutes for a run at any corner. Each cycle of the whole
+macro costs about 40 s of CPU at reltol 1e-4, and the sixteen port writes of
+the pattern alone took 80 ns.
+
+The bench was split into two whole-macro benches and one write-slice bench,
+and every case that it checked is still checked:
+
+- function (17 cycles, 86 ns): sleep, wake with the refused search at E1,
+  port writes of entries 0, 15, 1, 14, 2, 13, 3 and 12 (every address bit
+  written at both values, each entry starting as its complement), and the six
+  searches over the pattern. The other eight entries are stored at the
+  start.
+- sequence (18 cycles, 91 ns): sleep and wake, a search, and then the
+  fourteen cycles of admission, writes between searches, sleep sampled, a
+  one-cycle sleep pulse and the searches after each wake, on the whole
+  pattern stored at the start.
+- decode (write slice, 9 cycles, 41 ns): a port write to each of the entries
+  4, 5, 6, 7, 8, 10 and 11, which neither macro bench writes. Only the
+  addressed word line may rise above 0.2 V, and the full row (entry 10) must
+  hold its own write and nothing else.
+
+The launch flops left the function bench with the hold measurement, which
+moved to a bench of its own (next subsection). The function bench read 0
+errors over 272 bits at tt and at ss (runs ``timing_function_tt`` and
+``timing_function_ss``) in 14.6 and 13.9 CPU minutes, each with a second
+simulation of this work beside it on the shared machine.
+
+Input hold measured at the enable's half supply
+-----------------------------------------------
+
+``input_hold`` and ``control_hold`` were taken from the half-supply point of
+the latch enable (enb) or of the controller's sampling element to the
+half-supply change at its data node, at the five corners of the function
+bench only (38.4 ps at ff, 85 C). A transmission gate passes a stored 1
+through its PMOS until enb nears VDD - |Vtp|, so that figure is not the close
+of the latch, and the fastest clock path, ff at -40 C, was never run.
+
+The hold bench (``benches/hold.sp``) runs the write slice, which carries all
+68 input latches on len, the whole controller and the write path. It moves
+the edges of three pin groups, each from its own PWL source through 1 kohm
+with 80 ps edges, and bisects each edge with a fixed count of steps until
+the macro goes wrong: wvalue, wcare and waddr until the row is written wrong
+or the other word line rises above 0.2 V, se and we until a write turns into
+a search or back, and sleep until ready falls one cycle early or late. The
+hold time is the pin's half-supply crossing after that of the clk pin in the
+last passing run. An ``sg13g2_dfrbp_1`` clocked by its own ``sg13g2_buf_8``
+beside the clk pin, with an input latch as its load, gives the fastest
+clock-to-Q from the clk pin over five edges of both directions, and each row
+is that clock-to-Q less the hold time.
+
+The bench reads the figures below (runs ``timing_hold_ci_ffm40`` and
+``timing_hold_ci_ff85``, ``signoff sim signoff/demkey.toml hold --corner ff
+--at temp=...``). Both rows are met with more than 25 ps to spare, so no delay
+was added before the latches or in the controller.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.32 V, -40 C
+     - ff, 1.32 V, 85 C
+   * - fastest clock-to-Q from the clk pin (``tcq_ps``)
+     - 99.6 ps
+     - 106.4 ps
+   * - hold of wvalue, wcare and waddr (``data_hold_ps``)
+     - 12.9 ps
+     - 13.1 ps
+   * - hold of se and we (``control_hold_ps``)
+     - 20.5 ps
+     - 20.8 ps
+   * - hold of sleep (``sleep_hold_ps``)
+     - -12.0 ps
+     - -11.4 ps
+   * - ``input_margin_ps`` (row ``input_hold``, at least 50 ps)
+     - 86.7 ps
+     - 93.3 ps
+   * - ``control_margin_ps`` (row ``control_hold``, at least 50 ps)
+     - 79.1 ps
+     - 85.6 ps
+
+The sign-off bench bisects over 0.4 ns in four steps, so each hold time is
+at most 25 ps pessimistic. The sweep deck ``benches/timing/hold_write.sp``
+takes six steps over 0.6 ns (9.4 ps). Its first version, which read ready
+2.5 ns after the sleep edge instead of 1.0 ns, gave 9.8 ps, 17.2 ps and
+-12.0 ps at -40 C and 10.0 ps, 17.7 ps and -11.4 ps at 85 C for the three
+groups, with the same clock-to-Q (runs ``timing_hold_ffm40`` and
+``timing_hold_ff85``).
+
+At the moved-edge point where wvalue just passed (ff, -40 C), the latch
+node x rose to 0.89 V after its input had changed and was pulled back by the
+clocked feedback once len fell, and q dipped to 0.73 V (run on a copy of
+``timing_hold_ffm40`` with one transient at 0.04 ns). The hold is therefore
+decided by the latch's feedback against the late input, well before enb has
+risen fully.
+
 4 Run times
 ===========
 
@@ -674,10 +774,23 @@ The CPU minutes of one run, read from ``time``, were:
      - Simulated
      - CPU minutes a run
      - Time-out (``minutes``)
-   * - function (whole macro, 39 cycles)
-     - 196 ns
-     - 25.4 to 27.6 (about 34 with every core of a CI run busy)
-     - 45
+   * - function (whole macro, 17 cycles; 39 cycles and 196 ns, 25.4 to 27.6
+       minutes and a 45-minute time-out before 2026-12-26 14:00 UTC)
+     - 86 ns
+     - 14.6 at tt, 13.9 at ss
+     - 25
+   * - sequence (whole macro, 18 cycles)
+     - 91 ns
+     - 14.2 at tt and at ss
+     - 25
+   * - decode (write slice, 9 cycles)
+     - 41 ns
+     - 2.6 at tt
+     - 10
+   * - hold (write slice, five runs of 27.2 ns at ff)
+     - 136 ns
+     - 10.1 at -40 C, 10.4 at 85 C
+     - 15
    * - latency (whole macro, one run a temperature; two searches since
        2026-12-26, three before)
      - 16.2 ns (21.2 ns before)
@@ -713,6 +826,13 @@ The CPU minutes of one run, read from ``time``, were:
      - none
      - 0.77 (46 s, 40 s wall)
      - 5
+
+The function, sequence, decode and hold rows are from runs named
+``timing_BENCH_CORNER`` (``signoff sim signoff/demkey.toml BENCH --corner
+CORNER -j 1``, 2026-12-26 13:47 to 14:46 UTC), each with a second simulation
+of the same work beside it on the shared machine. With every core of a CI
+run busy a run takes about a quarter longer (section 3), so a function or
+sequence run takes about 18 minutes there.
 
 The flow row is from ``make flow`` on 2026-12-26 at 06:16 UTC, timed with
 ``time`` while one function run shared the cores. A second run gave the same

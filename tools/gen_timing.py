@@ -41,6 +41,12 @@ HOLD_STEPS = 6
 SETUP_STEPS = 6
 SIGNOFF_SPAN = (0.30, -0.10)
 SIGNOFF_STEPS = 4
+
+# A step on the whole macro takes 6 to 9 CPU minutes, so its sweep decks take
+# narrower spans and four steps.
+KEY_HOLD_SPAN = (0.20, -0.05)
+KEY_SETUP_SPAN = (-0.30, 0.40)
+KEY_STEPS = 4
 READY_SETTLED = 1.0       # ns after the edge that samples sleep
 
 
@@ -396,7 +402,7 @@ def key_deck(mode, title):
     other = model.vector(*KEY_OLD)
     if expected in (0, ref.FULL) or expected == other:
         raise SystemExit("gen_timing: the timed search must give a mixed vector that the other key changes")
-    span, steps = (HOLD_SPAN, HOLD_STEPS) if mode == "hold" else (SETUP_SPAN, SETUP_STEPS)
+    span, steps = (KEY_HOLD_SPAN, KEY_STEPS) if mode == "hold" else (KEY_SETUP_SPAN, KEY_STEPS)
     stop = edge(1) + CHECK_AT + 0.1
 
     out = harness(title, cycles)
