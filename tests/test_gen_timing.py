@@ -158,3 +158,15 @@ def test_write_decks_bisect_every_group():
             assert f"alterparam shift_{group} = $try_{group}" in deck
             assert f"let bad_{group} = bad_{group} +" in deck
         assert deck.splitlines()[0] == "title"
+
+
+def test_key_decks_check_every_output_of_the_timed_search():
+    for mode in ("hold", "setup"):
+        deck = timing.key_deck(mode, "title")
+        found = deck.count(f"find v(match") + deck.count(f"max v(match")
+        assert found == 16
+        assert "alterparam shift_key = $try_key" in deck
+    hold = timing.key_deck("hold", "title")
+    # matches of the timed search must be high at the check, the others low all the way to it
+    assert f"find v(match0) at={edge(1) + 4.5:.3f}n" in hold
+    assert f"max v(match15) from={edge(1):.3f}n to={edge(1) + 4.5:.3f}n" in hold
