@@ -253,16 +253,68 @@ crossing to the half-supply crossing of the input pin. Each was found by
 moving the edges of one input group together, from a PWL source through
 1 kohm with 80 ps edges, until the macro failed: a wrong match, a wrong
 write, a wrong admission or ready one cycle early or late. The last passing
-edge is given, so each figure is pessimistic by at most one bisection step
-(9.4 ps for hold, 17 ps for setup). A positive hold time means that the pin
+edge is given, so each figure is pessimistic by at most one bisection step:
+9.4 ps for hold and 17 ps for setup on the write slice, 16 ps for hold and
+44 ps for setup on the whole macro. A positive hold time means that the pin
 must stay until that long after the clk pin, and a negative setup time that
 the pin may arrive that long after it.
 
-SETUP_HOLD_TABLE
+.. setup-hold-start
+
+The setup and hold times below were found by the decks of ``make timing``,
+one bench at one corner at a time with ``signoff sim
+timing/input_timing.toml`` (runs named in the last column, 2026-12-26).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 13 13 13 13 30
+
+   * - Input group
+     - Hold, ff, 1.32 V, -40 C
+     - Hold, ff, 1.32 V, 85 C
+     - Setup, ss, 1.08 V, -40 C
+     - Setup, ss, 1.08 V, 85 C
+     - Circuit and runs
+   * - key, mask
+     - 6.8 ps
+     - not run
+     - at most 26.6 ps
+     - not run
+     - whole macro; ``timing_hold_key_fast_cold``, ``timing_setup_key_slow_cold``
+   * - wvalue, wcare, waddr
+     - 9.8 ps
+     - 10.0 ps
+     - 37.5 ps
+     - not run
+     - write slice; ``timing_hold_ffm40``, ``timing_hold_ff85``, ``timing_setup_write_slow_cold``, ``timing_setup_write_slow_hot``
+   * - se, we
+     - 17.2 ps
+     - 17.7 ps
+     - 202.7 ps
+     - not run
+     - write slice; the same runs
+   * - sleep
+     - -12.0 ps
+     - -11.4 ps
+     - 668.5 ps
+     - not run
+     - write slice; the same runs
+   * - launch flop clock-to-Q, fastest
+     - 99.7 ps
+     - 106.0 ps
+     - 
+     - 
+     - ``sg13g2_dfrbp_1`` beside the clk pin, both Q directions
+
+The key setup bisection at ss, -40 C was stopped after its second run (0.05 ns after the bench clock's edge), which passed with the pins 26.6 ps before the clk pin, so only that bound is known. Cells marked not run had no run by the time this table was written.
+
+.. setup-hold-end
 
 A flip-flop on the same clock launches its output no earlier than the
-clock-to-Q given below, measured from the clk pin, so every input group has
-at least the hold margin of its row in section 4.
+clock-to-Q in the last line of the table, measured from the clk pin, so each
+input group keeps that clock-to-Q less its hold time as margin. The rows
+``input_hold`` and ``control_hold`` hold that margin to at least 50 ps on the
+hold bench at every run of CI.
 
 4 Results
 =========

@@ -758,6 +758,44 @@ clocked feedback once len fell, and q dipped to 0.73 V (run on a copy of
 decided by the latch's feedback against the late input, well before enb has
 risen fully.
 
+Setup and hold sweep
+--------------------
+
+``make timing`` runs the sweep decks of ``timing/input_timing.toml`` (outside
+``all`` and CI): hold at ff, 1.32 V and setup at ss, 1.08 V, each at -40 C
+and 85 C. The write-slice decks move the same three groups as the hold
+bench. The key and mask group runs on the whole macro, because the two-row
+slice carries only 32 of the 68 latches on len, which would close the
+latches early and show too short a hold. It moves every key and mask pin at
+once between a key that matches entries 0 to 7 with the low byte masked and
+its complement with the high byte masked, so that a leak of either pin kind
+turns a match into a mismatch or the reverse at the 4.5 ns check.
+
+The first key decks bisected in six steps over the spans of the write slice.
+A step on the whole macro took 7 to 9 CPU minutes at ff, -40 C and about
+6.5 minutes at ss, -40 C, mostly in the operating point, so the runs were
+stopped after 15 and 7 minutes (runs ``timing_hold_key_fast_cold`` and
+``timing_setup_key_slow_cold``, first try) and the key decks take four steps
+over narrower spans (0.25 ns for hold, 0.7 ns for setup).
+
+The sweep gave the setup and hold table of the datasheet (section 3.5).
+On the whole macro the key and mask group holds for 6.8 ps after the clk pin
+at ff, -40 C, and fails with 8 wrong outputs 16 ps earlier (run
+``timing_hold_key_fast_cold``, 31 CPU minutes), so the search path needs no
+more hold than the write path (9.8 ps). At ss, -40 C the write slice needs
+wvalue, wcare and waddr 37.5 ps before the clk pin, se and we 202.7 ps
+before it and sleep 668.5 ps before it (run ``timing_setup_write_slow_cold``,
+12.6 CPU minutes). The long sleep setup is read from the controller
+netlist, not measured apart, as that of its fall: sleep clears the sleep flop
+through its reset, and sleep_q must then fall and release the flop clock
+(``clk | sleep_q``) before the edge at which the wait starts. A later fall
+still wakes the macro, one cycle later, which the deck counts as a failure.
+The key setup bisection at ss, -40 C passed its second run with the pins
+26.6 ps before the clk pin and was stopped to leave the cores to the
+write-slice decks (run ``timing_setup_key_slow_cold``, 21 CPU minutes), so
+only that bound is known.
+
+
 4 Run times
 ===========
 
