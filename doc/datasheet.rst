@@ -285,19 +285,19 @@ timing/input_timing.toml`` (runs named in the last column, 2026-12-26).
      - 9.8 ps
      - 10.0 ps
      - 37.5 ps
-     - not run
+     - 50.8 ps
      - write slice; ``timing_hold_ffm40``, ``timing_hold_ff85``, ``timing_setup_write_slow_cold``, ``timing_setup_write_slow_hot``
    * - se, we
      - 17.2 ps
      - 17.7 ps
      - 202.7 ps
-     - not run
+     - 199.1 ps
      - write slice; the same runs
    * - sleep
      - -12.0 ps
      - -11.4 ps
      - 668.5 ps
-     - not run
+     - 664.6 ps
      - write slice; the same runs
    * - launch flop clock-to-Q, fastest
      - 99.7 ps

@@ -697,7 +697,7 @@ Input hold measured at the enable's half supply
 the latch enable (enb) or of the controller's sampling element to the
 half-supply change at its data node, at the five corners of the function
 bench only (38.4 ps at ff, 85 C). A transmission gate passes a stored 1
-through its PMOS until enb nears VDD - |Vtp|, so that figure is not the close
+through its PMOS until enb nears VDD less the PMOS threshold, so that figure is not the close
 of the latch, and the fastest clock path, ff at -40 C, was never run.
 
 The hold bench (``benches/hold.sp``) runs the write slice, which carries all
@@ -793,7 +793,9 @@ still wakes the macro, one cycle later, which the deck counts as a failure.
 The key setup bisection at ss, -40 C passed its second run with the pins
 26.6 ps before the clk pin and was stopped to leave the cores to the
 write-slice decks (run ``timing_setup_key_slow_cold``, 21 CPU minutes), so
-only that bound is known.
+only that bound is known. At ss, 85 C the write slice gave 50.8 ps, 199.1 ps
+and 664.6 ps for the same three groups (run ``timing_setup_write_slow_hot``,
+10.9 CPU minutes).
 
 
 4 Run times
