@@ -697,8 +697,9 @@ Input hold measured at the enable's half supply
 the latch enable (enb) or of the controller's sampling element to the
 half-supply change at its data node, at the five corners of the function
 bench only (38.4 ps at ff, 85 C). A transmission gate passes a stored 1
-through its PMOS until enb nears VDD less the PMOS threshold, so that figure is not the close
-of the latch, and the fastest clock path, ff at -40 C, was never run.
+through its PMOS until enb nears VDD less the PMOS threshold, so that figure
+is not the close of the latch, and the fastest clock path, ff at -40 C, was
+never run.
 
 The hold bench (``benches/hold.sp``) runs the write slice, which carries all
 68 input latches on len, the whole controller and the write path. It moves
