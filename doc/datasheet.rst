@@ -277,7 +277,7 @@ timing/input_timing.toml`` (runs named in the last column, 2026-12-26).
      - Circuit and runs
    * - key, mask
      - 6.8 ps
-     - not run
+     - at most 6.9 ps
      - at most 26.6 ps
      - not run
      - whole macro; ``timing_hold_key_fast_cold``, ``timing_setup_key_slow_cold``
@@ -306,7 +306,7 @@ timing/input_timing.toml`` (runs named in the last column, 2026-12-26).
      - 
      - ``sg13g2_dfrbp_1`` beside the clk pin, both Q directions
 
-The key setup bisection at ss, -40 C was stopped after its second run (0.05 ns after the bench clock's edge), which passed with the pins 26.6 ps before the clk pin, so only that bound is known. Cells marked not run had no run by the time this table was written.
+Two key runs on the whole macro were stopped before their last step, to stay within the time of this work: at ss, -40 C after its second run, which passed with the pins 26.6 ps before the clk pin, and at ff, 85 C after its fourth, which passed 6.9 ps after it, so only those bounds are known. The key setup at ss, 85 C was not run.
 
 .. setup-hold-end
 

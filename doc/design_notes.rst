@@ -688,7 +688,16 @@ The launch flops left the function bench with the hold measurement, which
 moved to a bench of its own (next subsection). The function bench read 0
 errors over 272 bits at tt and at ss (runs ``timing_function_tt`` and
 ``timing_function_ss``) in 14.6 and 13.9 CPU minutes, each with a second
-simulation of this work beside it on the shared machine.
+simulation of this work beside it on the shared machine. The sequence bench
+read 0 errors over 288 bits at tt and at ss in 14.2 CPU minutes each (runs
+``timing_sequence_tt`` and ``timing_sequence_ss``), and the decode bench 0
+errors over its seven writes at tt, ss and ff in 2.3 to 2.6 minutes (runs
+``timing_decode_tt``, ``timing_decode_ss`` and ``timing_decode_ff``). With
+every core of a CI run busy, function and sequence are expected near 18
+minutes a run, inside the 20 minutes allowed, and both carry a 25-minute
+time-out. A run with no other simulation of this work beside it was not
+made. The split costs about 2 CPU minutes more a corner than the single
+bench, and decode and hold add about 33 CPU minutes to a CI run.
 
 Input hold measured at the enable's half supply
 -----------------------------------------------
@@ -796,7 +805,11 @@ The key setup bisection at ss, -40 C passed its second run with the pins
 write-slice decks (run ``timing_setup_key_slow_cold``, 21 CPU minutes), so
 only that bound is known. At ss, 85 C the write slice gave 50.8 ps, 199.1 ps
 and 664.6 ps for the same three groups (run ``timing_setup_write_slow_hot``,
-10.9 CPU minutes).
+10.9 CPU minutes). The key hold run at ff, 85 C was stopped in its fifth and
+last run, after its fourth had passed with the pins 6.9 ps after the clk pin
+and its third had failed 31 ps earlier (run ``timing_hold_key_fast_hot``,
+about 30 CPU minutes), so the key hold there is at most 6.9 ps. The key setup
+at ss, 85 C was not run.
 
 
 4 Run times
@@ -826,7 +839,7 @@ The CPU minutes of one run, read from ``time``, were:
      - 25
    * - decode (write slice, 9 cycles)
      - 41 ns
-     - 2.6 at tt
+     - 2.6 at tt, 2.4 at ss, 2.3 at ff
      - 10
    * - hold (write slice, five runs of 27.2 ns at ff)
      - 136 ns
@@ -870,7 +883,7 @@ The CPU minutes of one run, read from ``time``, were:
 
 The function, sequence, decode and hold rows are from runs named
 ``timing_BENCH_CORNER`` (``signoff sim signoff/demkey.toml BENCH --corner
-CORNER -j 1``, 2026-12-26 13:47 to 14:46 UTC), each with a second simulation
+CORNER -j 1``, 2026-12-26 13:47 to 15:46 UTC), each with a second simulation
 of the same work beside it on the shared machine. With every core of a CI
 run busy a run takes about a quarter longer (section 3), so a function or
 sequence run takes about 18 minutes there.
