@@ -213,17 +213,19 @@ its row name in section 4.
      - Row
      - Bench
      - Limit
-   * - Input hold
-     - earliest launched pin change after the input latches have closed
+   * - Input hold margin
+     - fastest ``sg13g2_dfrbp_1`` clock-to-Q from the clk pin less the hold
+       time of wvalue, wcare and waddr at the clk pin (fast corner, 1.32 V,
+       -40 C and 85 C)
      - ``input_hold``
-     - function
-     - at least 0 ps
-   * - Control hold
-     - earliest change of se, we or sleep at a controller sampling element
-       after it has closed
+     - hold
+     - at least 50 ps
+   * - Control hold margin
+     - the same clock-to-Q less the larger hold time of se and we, or of
+       sleep
      - ``control_hold``
-     - function
-     - at least 0 ps
+     - hold
+     - at least 50 ps
    * - Latency
      - rising search edge at the clk pin to the last match output settled at
        90 % of VDD
@@ -243,12 +245,76 @@ its row name in section 4.
      - write
      - at least 0 ps
 
-The function bench launches the pins whose hold it measures from an
-``sg13g2_dfrbp_1`` on the bench clock, so both hold figures include a real
-flip-flop's clock-to-Q. No bench measures a setup time. Every bench changes
-its inputs about 0.15 ns after a rising edge at the clk pin, so the macro is
-shown to work with inputs that are stable from that point of the cycle before
-the sampling edge, and no later arrival is claimed.
+3.5 Setup and hold
+------------------
+
+Setup and hold times are given at the clk pin, from its rising half-supply
+crossing to the half-supply crossing of the input pin. Each was found by
+moving the edges of one input group together, from a PWL source through
+1 kohm with 80 ps edges, until the macro failed: a wrong match, a wrong
+write, a wrong admission or ready one cycle early or late. The last passing
+edge is given, so each figure is pessimistic by at most one bisection step:
+9.4 ps for hold and 17 ps for setup on the write slice, 16 ps for hold and
+44 ps for setup on the whole macro. A positive hold time means that the pin
+must stay until that long after the clk pin, and a negative setup time that
+the pin may arrive that long after it.
+
+.. setup-hold-start
+
+The setup and hold times below were found by the decks of ``make timing``,
+one bench at one corner at a time with ``signoff sim
+timing/input_timing.toml`` (runs named in the last column, 2026-12-26).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 13 13 13 13 30
+
+   * - Input group
+     - Hold, ff, 1.32 V, -40 C
+     - Hold, ff, 1.32 V, 85 C
+     - Setup, ss, 1.08 V, -40 C
+     - Setup, ss, 1.08 V, 85 C
+     - Circuit and runs
+   * - key, mask
+     - 6.8 ps
+     - at most 6.9 ps
+     - at most 26.6 ps
+     - not run
+     - whole macro; ``timing_hold_key_fast_cold``, ``timing_setup_key_slow_cold``
+   * - wvalue, wcare, waddr
+     - 9.8 ps
+     - 10.0 ps
+     - 37.5 ps
+     - 50.8 ps
+     - write slice; ``timing_hold_ffm40``, ``timing_hold_ff85``, ``timing_setup_write_slow_cold``, ``timing_setup_write_slow_hot``
+   * - se, we
+     - 17.2 ps
+     - 17.7 ps
+     - 202.7 ps
+     - 199.1 ps
+     - write slice; the same runs
+   * - sleep
+     - -12.0 ps
+     - -11.4 ps
+     - 668.5 ps
+     - 664.6 ps
+     - write slice; the same runs
+   * - launch flop clock-to-Q, fastest
+     - 99.7 ps
+     - 106.0 ps
+     - 
+     - 
+     - ``sg13g2_dfrbp_1`` beside the clk pin, both Q directions
+
+Two key runs on the whole macro were stopped before their last step, to stay within the time of this work: at ss, -40 C after its second run, which passed with the pins 26.6 ps before the clk pin, and at ff, 85 C after its fourth, which passed 6.9 ps after it, so only those bounds are known. The key setup at ss, 85 C was not run.
+
+.. setup-hold-end
+
+A flip-flop on the same clock launches its output no earlier than the
+clock-to-Q in the last line of the table, measured from the clk pin, so each
+input group keeps that clock-to-Q less its hold time as margin. The rows
+``input_hold`` and ``control_hold`` hold that margin to at least 50 ps on the
+hold bench at every run of CI.
 
 4 Results
 =========

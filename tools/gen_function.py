@@ -2,8 +2,9 @@
 # =============================================================================
 # gen_function.py    Demkey whole-macro function bench
 # =============================================================================
-"""Writes benches/function.sp from the project root. The stimulus and the
-expected vectors come from tools/tcam_reference.py.
+"""Writes benches/function.sp, benches/sequence.sp and benches/decode.sp from
+the project root. The stimulus and the expected vectors come from
+tools/tcam_reference.py.
 """
 
 import sys
@@ -12,18 +13,17 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_reference as ref  # noqa: E402
 from bench_harness import (  # noqa: E402
-    BASE, CHECK_AT, MAX_STEP, PERIOD, STEP, asleep_ic, drained_ic, edge, harness, pattern_ic, pin_bits,
-    READY_FLOP, WAITED_FLOP, generated, with_start)
+    BASE, CHECK_AT, MAX_STEP, PERIOD, STEP, asleep_ic, bench_sources, drained_ic, edge, flop_ic,
+    generated, harness, pattern_ic, pin_pwl, READY_FLOP, WAITED_FLOP, with_start)
+from gen_write import BUSES as WRITE_BUSES, CONTROLS, ROW, fold, pin_levels, slice_pins  # noqa: E402
 
 LOW, HIGH = 0x00FF, 0xFF00
 COMPLEMENT = ~BASE & ref.FULL
 
-# Only these pins come from launch flops: the ones whose hold is measured.
-FLOPPED_DATA = ("key0", "key15", "waddr0", "waddr3", "wvalue0", "wvalue15")
-FLOPPED = FLOPPED_DATA + ("se", "we", "sleep")
-
-# One write order with each address followed by its complement, entry 7 last
-WRITE_ORDER = (0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 8, 7)
+# Entries written through the port, each address followed by its complement,
+# so that every address bit is written at both values. The other entries are
+# stored at the start, to keep the run inside its time budget.
+WRITE_ORDER = (0, 15, 1, 14, 2, 13, 3, 12)
 
 
 # -----------------------------------------------------------------------------
@@ -57,17 +57,14 @@ def rewrite(old_value, old_care, key, mask, column):
     return value ^ (1 << column), ref.FULL & ~(1 << column)
 
 
-def function_sequence():
-    pattern = written_pattern()
-    cycles = [ref.Pins(sleep=1, label="in sleep, launch flops cleared"),
-              ref.Pins(label="wake E0"),
-              ref.Pins(se=1, mask=ref.FULL, label="wake E1, search refused")]
-    for address in WRITE_ORDER:
-        value, care = pattern[address]
-        cycles.append(ref.Pins(we=1, waddr=address, wvalue=value, wcare=care,
-                               key=value, label=f"write entry {address}"))
+def wake_cycles():
+    return [ref.Pins(sleep=1, label="in sleep"),
+            ref.Pins(label="wake E0"),
+            ref.Pins(se=1, mask=ref.FULL, label="wake E1, search refused")]
 
-    cycles += [
+
+def pattern_searches():
+    return [
         ref.Pins(se=1, key=BASE, mask=HIGH, waddr=0xA, wcare=0x5A5A, wvalue=0xA5A5,
                  label="one-bit mismatch, low byte, key polarity"),
         ref.Pins(se=1, key=COMPLEMENT, mask=HIGH, label="complement, low byte"),
@@ -76,6 +73,32 @@ def function_sequence():
         ref.Pins(se=1, key=0x5A5A, mask=ref.FULL, label="all masked, all match"),
         ref.Pins(se=1, key=BASE, mask=0x0F0F, label="alternate nibbles masked"),
     ]
+
+
+def function_sequence():
+    """Wake, the port writes of the pattern and the searches over it."""
+    pattern = written_pattern()
+    cycles = wake_cycles()
+    for address in WRITE_ORDER:
+        value, care = pattern[address]
+        cycles.append(ref.Pins(we=1, waddr=address, wvalue=value, wcare=care,
+                               key=value, label=f"write entry {address}"))
+    return cycles + pattern_searches()
+
+
+def function_contents():
+    """Entries stored at the start: the complement of each written word, and
+    the pattern itself where the port does not write it."""
+    pattern = written_pattern()
+    return [(~pattern[address][0] & ref.FULL, ref.FULL) if address in WRITE_ORDER
+            else pattern[address] for address in range(ref.WORDS)]
+
+
+def control_sequence():
+    """Admission, writes between searches, sleep and a one-cycle sleep pulse,
+    on the whole pattern stored at the start."""
+    pattern = written_pattern()
+    cycles = wake_cycles() + [pattern_searches()[0]]
 
     # entries 3 and 12 both match the search after them through a written don't-care
     old3, old12, old9 = pattern[3], pattern[12], pattern[9]
@@ -106,10 +129,11 @@ def function_sequence():
     return cycles
 
 
-def check_polarities(cycles):
+def check_polarities(cycles, contents):
     """Raises unless some admitted search mismatches an entry in exactly one
     column, for every column and both key values at it."""
     model, previous_sleep, seen = ref.TcamReference(), 1, set()
+    model.load(contents)
     for pins in cycles:
         values, cares = list(model.value), list(model.care)
         searched = model.step(pins, previous_sleep).searched
@@ -124,17 +148,6 @@ def check_polarities(cycles):
     missing = {(column, bit) for column in range(ref.BITS) for bit in (0, 1)} - seen
     if missing:
         raise ValueError(f"no one-bit mismatch at (column, key bit) {sorted(missing)}")
-
-
-def controller_states(cycles):
-    """Ready and waited just after each edge, from the cycle reference."""
-    model = ref.TcamReference()
-    states, previous_sleep = [], 1
-    for pins in cycles:
-        model.step(pins, previous_sleep)
-        states.append((model.ready, model.waiting))
-        previous_sleep = pins.sleep
-    return states
 
 
 # -----------------------------------------------------------------------------
@@ -198,9 +211,11 @@ def gap_measure(cycles):
     writes and two searches followed by different pins."""
     labels = [pins.label for pins in cycles]
     out, nodes, gaps = ["* drive windows against the first change at the decoder and encoder inputs"], set(), []
-    writes = [labels.index("write entry 0"), labels.index("write entry 12 with search, search refused")]
-    searches = [labels.index("one-bit mismatch, low byte, key polarity"),
-                labels.index("one-bit mismatch, high byte, key polarity")]
+    writes = [labels.index(label) for label in ("write entry 0", "write entry 12 with search, search refused")
+              if label in labels]
+    searches = [labels.index(label) for label in ("one-bit mismatch, low byte, key polarity",
+                                                  "one-bit mismatch, high byte, key polarity")
+                if label in labels]
     for k in writes:
         line = f"xdut.wl{cycles[k].waddr}"
         out.append(f"meas tran shut{k} when v({line})=0.2 fall=1 "
@@ -227,75 +242,6 @@ def gap_measure(cycles):
     out += earliest("gap", gaps)
     out.append("let r2_gap_ps = gap * 1e12")
     return out, nodes
-
-
-def hold_measure(cycles, outcomes):
-    """Input latches: each launched pin that moves after an edge, at its own
-    latch, against that latch's own enable inverter."""
-    out, nodes, margins = ["* input latch hold at every awake edge that moves a launched pin"], set(), []
-    levels = {name: [pin_bits(pins)[name] for pins in cycles] for name in FLOPPED_DATA}
-    for k in range(1, len(cycles) - 1):
-        if not outcomes[k - 1].ready:
-            continue
-        for name in FLOPPED_DATA:
-            if levels[name][k] == levels[name][k + 1]:
-                continue
-            latch = f"xdut.xl{name}"
-            out.append(crossing(f"lshut{k}_{name}", f"{latch}.enb", k, "rise", 0.3, 1.0))
-            out.append(crossing(f"lmoved{k}_{name}", f"{latch}.dn", k))
-            out.append(f"let hold{k}_{name} = lmoved{k}_{name} - lshut{k}_{name}")
-            margins.append(f"hold{k}_{name}")
-            nodes |= {f"{latch}.enb", f"{latch}.dn"}
-    out += earliest("hold", margins)
-    out.append("let hold_margin_ps = hold * 1e12")
-    return out, nodes, len(margins)
-
-
-def control_events(cycles, outcomes):
-    """(edge, data node, close node) for every launched se, we or sleep change
-    that moves a controller input with nothing else moving it at that edge."""
-    states = controller_states(cycles)
-    ctrl = "xdut.xctrl"
-    events = []
-    for k in range(1, len(cycles) - 1):
-        held = cycles[k - 1].sleep and cycles[k].sleep
-        if held:
-            continue
-        now, then = cycles[k], cycles[k + 1]
-        ready_before, waited_before = states[k - 1]
-        ready_after, waited_after = states[k]
-        if ready_before == ready_after:
-            for gate, go in (("xsearch_gate", lambda p, r: p.se and not p.we and r and not p.sleep),
-                             ("xwrite_gate", lambda p, r: p.we and r and not p.sleep)):
-                if bool(go(now, ready_before)) != bool(go(then, ready_after)):
-                    net = "search_go" if gate == "xsearch_gate" else "write_go"
-                    events.append((k, f"{ctrl}.{net}", f"{ctrl}.{gate}.clkbb"))
-        if now.sleep == then.sleep:
-            continue
-        events.append((k, f"{ctrl}.xsleep_flop.db", f"{ctrl}.xsleep_flop.clkpos"))
-        if now.sleep:
-            continue
-        events.append((k, f"{ctrl}.{WAITED_FLOP}.db", f"{ctrl}.{WAITED_FLOP}.clkpos"))
-        if waited_before == waited_after and waited_before:
-            events.append((k, f"{ctrl}.{READY_FLOP}.db", f"{ctrl}.{READY_FLOP}.clkpos"))
-    return events
-
-
-def control_measure(cycles, outcomes):
-    out = ["* controller hold of se, we and sleep",
-           "* The margin is the time from the close of the sampling element (CLKBB of",
-           "* the lgcp latch, clkpos of a flop master) to the change at its data node",
-           "* (lgcp GATE, flop Db), so the gates between pin and latch count as margin."]
-    nodes, margins = set(), []
-    for index, (k, data, close) in enumerate(control_events(cycles, outcomes)):
-        out.append(crossing(f"cshut{index}", close, k, "rise", 0.3, 1.0))
-        out.append(crossing(f"cmoved{index}", data, k))
-        out.append(f"let chold{index} = cmoved{index} - cshut{index}")
-        margins.append(f"chold{index}")
-        nodes |= {data, close}
-    out += earliest("chold", margins)
-    out.append("let control_hold_ps = chold * 1e12")
-    return out, nodes, len(margins)
 
 
 # -----------------------------------------------------------------------------
@@ -357,34 +303,34 @@ def check_cycles(cycles, outcomes):
 # Deck
 # -----------------------------------------------------------------------------
 
-def start_state(cycles):
+def start_state(contents):
     """Stored state for uic: pattern, controller asleep, VVDD drained."""
-    written = {pins.waddr: pins.wvalue for pins in cycles[:3 + len(WRITE_ORDER)] if pins.we}
     out = ["* start from the stored state, so that no operating point is solved"]
     out += drained_ic()
-    out.append("* power-up contents: every entry the complement of what is written to it")
-    out += pattern_ic([(~written[address] & ref.FULL, ref.FULL) for address in range(ref.WORDS)])
+    out.append("* power-up contents")
+    out += pattern_ic(contents)
     return out
 
 
-def function_bench():
-    cycles = function_sequence()
-    check_polarities(cycles)
-    outcomes = ref.run(cycles)
+def bench(title, cycles, contents):
+    outcomes = ref.run(cycles, contents)
     labels = [pins.label for pins in cycles]
     stop = edge(len(cycles) - 1) + PERIOD
 
-    restore, restore_nodes = restore_measure(labels)
+    measures, probes = [], set()
+    figures = ["r2_gap_ps"]
+    if "complement, low byte" in labels:
+        restore, probes = restore_measure(labels)
+        measures += restore + [""]
+        figures.insert(0, "restore_ns")
     gaps, gap_nodes = gap_measure(cycles)
-    holds, hold_nodes, _ = hold_measure(cycles, outcomes)
-    control, control_nodes, _ = control_measure(cycles, outcomes)
-    probes = sorted(restore_nodes | gap_nodes | hold_nodes | control_nodes)
+    measures += gaps + [""]
+    probes = sorted(probes | gap_nodes)
 
-    out = harness("Demkey function bench, whole transistor macro", cycles,
-                  flopped=list(FLOPPED), nodeset=False)
-    # the sleep pin comes from a launch flop, so no source node sits behind it
-    out = with_start(out, asleep_ic(sleep_source=None))
-    out += start_state(cycles)
+    out = harness(title, cycles, nodeset=False)
+    out.insert(1, "* Generated by tools/gen_function.py; edit the generator, not this file.")
+    out = with_start(out, asleep_ic())
+    out += start_state(contents)
     out.append(f".tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n uic")
     out.append("")
 
@@ -396,8 +342,7 @@ def function_bench():
     out.append("run")
     out.append("let half = 0.5 * v(vdd)[1]")
     out.append("")
-    out += restore + [""] + gaps + [""] + holds + [""] + control + [""]
-    figures = ("restore_ns", "r2_gap_ps", "hold_margin_ps", "control_hold_ps")
+    out += measures
     for name in figures:
         out.append(f"set {name} = \"$&{name}\"")
     out.append("")
@@ -413,10 +358,141 @@ def function_bench():
     return "\n".join(out) + "\n"
 
 
+def function_bench():
+    cycles, contents = function_sequence(), function_contents()
+    check_polarities(cycles, contents)
+    return bench("Demkey function bench, whole transistor macro", cycles, contents)
+
+
+def sequence_bench():
+    return bench("Demkey sequence bench, whole transistor macro", control_sequence(), written_pattern())
+
+
+# -----------------------------------------------------------------------------
+# Decode bench
+# -----------------------------------------------------------------------------
+
+DECODE_CLOSED = 0.2       # V, a word line that must stay shut stays below this
+DECODE_LEAD = 0.25        # ns, cells are read this long before the next edge
+
+
+def macro_writes():
+    """Addresses that the two whole-macro benches write through the port."""
+    return sorted({pins.waddr for pins in function_sequence() + control_sequence() if pins.we})
+
+
+def decode_sequence():
+    """A write to every address that no whole-macro bench writes, and one to
+    the full row of the write slice among them."""
+    missing = [address for address in range(ref.WORDS) if address not in macro_writes()]
+    addresses = [address for address in missing if address != ROW]
+    addresses.insert(len(addresses) // 2, ROW)
+    value = BASE
+    cycles = [ref.Pins(waddr=addresses[0], wvalue=value, wcare=ref.FULL, label="idle, awake and ready")]
+    for address in addresses:
+        value = BASE if address == ROW else value ^ ref.FULL
+        cycles.append(ref.Pins(we=1, waddr=address, wvalue=value, wcare=ref.FULL,
+                               label=f"write entry {address}"))
+    cycles.append(ref.Pins(waddr=addresses[-1], wvalue=value, wcare=ref.FULL, label="idle"))
+    return cycles
+
+
+def decode_bench():
+    cycles = decode_sequence()
+    stop = edge(len(cycles) - 1)
+    cell = "xdut.xrow.xcell{}.{}".format
+    out = ["Demkey decode bench, write slice with one full row",
+           "* Generated by tools/gen_function.py; edit the generator, not this file.", ""]
+    out.append("* write slice and its netlists")
+    for path in ("spice/demkey_writeslice.spice", "spice/tcam_row.spice",
+                 "build/controller/demkey_controller.spice"):
+        out.append(f".include $ROOT/{path}")
+    out.append("")
+    out += bench_sources(vref=False, flops=False)
+    out.append("* pins")
+    for name, levels in pin_levels(cycles).items():
+        out.append(f"vp_{name} p_{name}_src 0 {pin_pwl(levels)}")
+        out.append(f"rp_{name} p_{name}_src {name} 1k")
+    out.append("")
+    out.append("* ready load: one kit gate input and 10 fF")
+    out.append("xl_ready lo_ready ready vddb 0 sg13g2_inv_1")
+    out.append("cl_ready ready 0 10f")
+    out.append("")
+    out.append("* the controller starts awake and ready, header on")
+    for flop, q in (("xsleep_flop", 0), (WAITED_FLOP, 1), (READY_FLOP, 1)):
+        out.append(flop_ic(flop, q))
+    out.append(".ic v(xdut.vvdd)={vdd}")
+    out.append(f"* row {ROW} starts as the complement of what its write stores")
+    for column in range(ref.BITS):
+        bit = (BASE >> column) & 1
+        out.append(f".ic v({cell(column, 'd0')})={0 if not bit else '{vdd}'} "
+                   f"v({cell(column, 'd0b')})={'{vdd}' if not bit else 0} "
+                   f"v({cell(column, 'd1')})={0 if bit else '{vdd}'} "
+                   f"v({cell(column, 'd1b')})={'{vdd}' if bit else 0}")
+    out.append("")
+    out.append("* write slice")
+    out += fold(["xdut"] + slice_pins()[:-1] + ["0", "demkey_writeslice"], width=98)
+    out.append("")
+    out.append(f".tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n")
+    out.append("")
+
+    lines = [f"xdut.wl{row}" for row in range(ref.WORDS)]
+    nodes = [cell(column, node) for column in range(ref.BITS) for node in ("d0", "d1")]
+    out.append(".control")
+    out.append("save v(vdd)")
+    for first in range(0, len(lines), 8):
+        out.append("save " + " ".join(f"v({net})" for net in lines[first:first + 8]))
+    for first in range(0, len(nodes), 8):
+        out.append("save " + " ".join(f"v({node})" for node in nodes[first:first + 8]))
+    out.append("run")
+    out.append("let half = 0.5 * v(vdd)[1]")
+    out.append("let errs = 0")
+    out.append("let writes = 0")
+    stored = BASE ^ ref.FULL
+    for k, pins in enumerate(cycles):
+        if not pins.we:
+            continue
+        out.append("")
+        out.append(f"* {pins.label} at E{k}: its word line alone opens")
+        for row in range(ref.WORDS):
+            name = f"wl{k}_{row}"
+            out.append(f"meas tran {name} max v(xdut.wl{row}) from={edge(k):.3f}n to={edge(k + 1):.3f}n")
+            if row == pins.waddr:
+                out.append(f"if {name} lt half")
+                out.append(f"  echo \"miss: {pins.label}, wl{row} did not open\"")
+            else:
+                out.append(f"if {name} gt {DECODE_CLOSED}")
+                out.append(f"  echo \"miss: {pins.label}, wl{row} rose to $&{name} V\"")
+            out.append("  let errs = errs + 1")
+            out.append("end")
+        if pins.waddr == ROW:
+            stored = pins.wvalue
+        at = edge(k + 1) - DECODE_LEAD
+        out.append(f"* row {ROW} holds {stored:04X}")
+        for column in range(ref.BITS):
+            bit = (stored >> column) & 1
+            for node, level in (("d0", 1 - bit), ("d1", bit)):
+                name = f"c{k}_{column}{node}"
+                out.append(f"meas tran {name} find v({cell(column, node)}) at={at:.3f}n")
+                out.append(f"if ({name} gt half) ne {level}")
+                out.append(f"  echo \"miss: {pins.label}, row {ROW} column {column} {node} wrong\"")
+                out.append("  let errs = errs + 1")
+                out.append("end")
+        out.append("let writes = writes + 1")
+    out.append("")
+    out.append("echo \"errors = $&errs\"")
+    out.append("echo \"checked_writes = $&writes\"")
+    out.append(".endc")
+    out.append(".end")
+    return "\n".join(out) + "\n"
+
+
 def main(argv):
     root = Path(argv[1]) if len(argv) > 1 else Path(".")
     (root / "benches").mkdir(exist_ok=True)
-    (root / "benches" / "function.sp").write_text(generated(function_bench(), "tools/gen_function.py"))
+    for name, build in (("function", function_bench), ("sequence", sequence_bench),
+                        ("decode", decode_bench)):
+        (root / "benches" / f"{name}.sp").write_text(generated(build(), "tools/gen_function.py"))
     return 0
 
 
