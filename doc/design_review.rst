@@ -44,7 +44,7 @@ extracted layout.
      - Sleep is sampled at the edge by a flop clocked by ``clk | sleep_q``
        and cleared at once when the pin falls. Admission needs ``~sleep``, and
        ready falls at the sampling edge.
-     - function bench: "search the new entries, then sleep" and "write entry
+     - sequence bench: "search the new entries, then sleep" and "write entry
        9, then sleep", each followed by a wake and a search, and a one-cycle
        sleep pulse; every match bit checked 4.5 ns after each edge
    * - R2
@@ -55,8 +55,9 @@ extracted layout.
      - The input-latch enable is ``~clk`` and both replica lines (search and
        word line) below about 0.2 V.
      - function bench: key and complement back to back, writes to addresses
-       that differ in every bit back to back, an idle cycle with changed pins
-       after a write; it prints the R2 gap (``r2_gap_ps``)
+       that differ in every bit back to back; sequence bench: an idle cycle
+       with changed pins after a write; both print the R2 gap
+       (``r2_gap_ps``)
    * - R3
      - Admission from a flip-flop falls 0.4 ns to 0.6 ns after the edge while
        the next phase rises after about 0.2 ns, so the next cycle's word line
@@ -64,10 +65,11 @@ extracted layout.
      - high
      - Admission is decided in the low phase and held in ``sg13g2_lgcp_1``
        clock gates that drive ``search_phase`` and ``write_phase``.
-     - function bench: write entry 7, a search cycle with ``waddr`` and
-       ``wcare`` changed, then searches over every entry; a write after a
-       search, a write with search (refused) and an idle cycle after it;
-       latency bench prints the far-row search-line time
+     - function bench: port writes followed by searches over every entry;
+       sequence bench: a write after a search, a write with search (refused)
+       and an idle cycle after it; decode bench: port writes of the entries
+       that no macro bench writes; latency bench prints the far-row
+       search-line time
    * - R4
      - At ff, 1.32 V, 85 C the off current assumed from the process data left
        no margin under the 2 uA sleep limit.
@@ -100,8 +102,10 @@ extracted layout.
        (key0, key15, waddr0, waddr3, wvalue0, wvalue15, se, we, sleep) from
        ``sg13g2_dfrbp_1``; every other pin of every bench is a PWL source
        through 1 kohm that moves about 150 ps after the clk pin.
-     - function bench prints the worst hold margin at the latches
-       (``hold_margin_ps``) and at the controller (``control_hold_ps``)
+     - hold bench: hold of the write group and of se, we and sleep found by
+       moving their edges until the macro fails, at ff, 1.32 V, -40 C and
+       85 C, against the fastest launch-flop clock-to-Q (rows
+       ``input_hold`` and ``control_hold``, at least 50 ps)
    * - R8
      - 0.57 pC drawn in 0.5 ns through the header with 4 pF of decoupling
        drooped VVDD by up to 100 mV.
@@ -158,9 +162,8 @@ extracted layout.
        cannot delay it. The routed netlist with wire loads is still to
        replace the synthesised one in the function and latency benches once
        the flow runs.
-     - function bench prints the hold margin at the latches, held to 0 ps
-       or more at every corner by the row ``input_hold``; the routed netlist
-       is pending
+     - hold bench with the routed controller, rows ``input_hold`` and
+       ``control_hold`` at 50 ps or more at ff at both temperatures
 
 3 Findings on the first landing
 ===============================
@@ -287,8 +290,8 @@ design are in the datasheet and the design notes.
      - medium
      - Capture is taken from the search clock gate's own output through a
        latch (``sg13g2_dlhrq_1``), so a late pin can only refuse a search.
-     - function bench: a search followed at once by a write and by an idle
-       cycle, and the hold margin of se, we and sleep at every corner
+     - sequence bench: a search followed at once by a write and by an idle
+       cycle; hold bench: the hold of se and we at ff at both temperatures
    * - L13
      - ``make test`` stopped with "No module named pytest" on a new checkout.
      - low

@@ -110,8 +110,9 @@ and the tests pass with
 make test
 ```
 
-`make sim` takes any bench of `signoff/demkey.toml` (function, latency, margin,
-wake, energy, sleep, powerup, write, model, flow, logic, reset) and any corner
+`make sim` takes any bench of `signoff/demkey.toml` (function, sequence, decode,
+hold, latency, margin, wake, energy, sleep, powerup, write, model, flow, logic,
+reset) and any corner
 (tt, ss, ff, sf, fs), and first builds what the configuration reads: the
 routed controller, the Icarus cell models and the drawn sense core. `make`
 alone takes the controller through the stock flow
