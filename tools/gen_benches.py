@@ -12,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_reference as ref  # noqa: E402
+from gen_top import BRANCHES  # noqa: E402
 from bench_harness import (  # noqa: E402
     BASE, CHECK_AT, EDGE, FIRST_EDGE, MAX_STEP, PERIOD, PIN_DELAY, SLICE, STEP, asleep_ic,
     awake_ic, drained_ic, edge, harness, pattern_ic, stored_pattern, with_start)
@@ -137,10 +138,43 @@ def waves(name, nodes):
 # -----------------------------------------------------------------------------
 
 LATENCY_KEYS = ((BASE, 0x00FF), (BASE, 0xFF00))
+ONE_MATCH = 0         # entry whose stored word is the key of the one-match searches
+
+
+def droop_keys(entries):
+    """All-match, one-match, all-mismatch, one-match: each one-match search
+    restores fifteen lines while its one matching line decides."""
+    value, _ = entries[ONE_MATCH]
+    return ((BASE, ref.FULL, "all-match"), (value, 0, "one-match after all-match"),
+            (~BASE & ref.FULL, 0, "all-mismatch"), (value, 0, "one-match after all-mismatch"))
 
 
 def sense_nodes():
     return [f"xdut.xsense{pair}.done{line}" for pair in range(ref.WORDS // 2) for line in (0, 1)]
+
+
+def largest(name, terms):
+    """name = the largest of terms, each an expression of the control vectors."""
+    out = [f"let {name} = -1e30"]
+    for term in terms:
+        out.append(f"let candidate = {term}")
+        out.append(f"let {name} = (candidate gt {name}) ? candidate : {name}")
+    return out
+
+
+def droop_measures(measures, windows, prefix="droop"):
+    """Largest VDD - VVDD over each (start, stop) window in ns, and over all of them."""
+    out = ["let droop = v(vdd) - v(xdut.vvdd)"]
+    names = []
+    for index, (start, stop) in enumerate(windows):
+        out += measures(f"{prefix}{index}", f"max droop from={start:.3f}n to={stop:.3f}n")
+        names.append(f"{prefix}{index}")
+    # a window past the end of the run measures nothing, yet meas returns 0
+    end = max(stop for _, stop in windows)
+    out.append(f"if time[length(time) - 1] lt {end - 0.001:.3f}e-9")
+    out += [f"  let {name} = {UNSET}" for name in names]
+    out.append("end")
+    return out, names
 
 
 def latency_bench():
@@ -148,8 +182,14 @@ def latency_bench():
     cycles = [ref.Pins(label="idle, awake and ready")]
     cycles += [ref.Pins(se=1, key=key, mask=mask, label="outputs rise and fall")
                for key, mask in LATENCY_KEYS]
+    cycles += [ref.Pins(se=1, key=key, mask=mask, label=label)
+               for key, mask, label in droop_keys(entries)]
     outcomes = run_awake(cycles, entries)
-    timed = (1, 2)
+    counts = [bin(outcome.match).count("1") for outcome in outcomes[3:]]
+    if counts != [ref.WORDS, 1, 0, 1] or outcomes[4].match != 1 << ONE_MATCH:
+        raise ValueError(f"droop searches: expected 16, 1, 0 and 1 matches, got {counts}")
+    timed = tuple(range(1, len(cycles)))
+    slow = 4              # the one-match search after all-match, whose fifteen outputs fall
     stop = edge(len(cycles)) + 0.2
     measures = Measures("latency")
 
@@ -163,20 +203,22 @@ def latency_bench():
     line = f"sl{column}" if (cycles[timed[0]].key >> column) & 1 else f"slb{column}"
     rising = next(w for w in range(ref.WORDS) if (outcomes[timed[0]].match >> w) & 1)
     missing = next(w for w in range(ref.WORDS) if not (outcomes[timed[0]].match >> w) & 1)
+    falling = next(w for w in range(ref.WORDS) if (outcomes[slow - 1].match >> w) & 1
+                   and not (outcomes[slow].match >> w) & 1)
     plotted = ["v(clk)", f"v(xdut.{line})", "v(xdut.sae)", f"v(xdut.ml{rising})",
                f"v(xdut.ml{missing})", f"v(match{rising})", f"v(match{missing})"]
-    saved = ["v(vdd)", "v(clk)", f"v(xdut.{line})", "v(xdut.sae)"]
-    saved += [f"v(xdut.ml{rising})", f"v(xdut.ml{missing})"]
+    saved = ["v(vdd)", "v(clk)", "v(xdut.vvdd)", f"v(xdut.{line})", "v(xdut.sae)"]
+    saved += [f"v(xdut.ml{rising})", f"v(xdut.ml{missing})", f"v(xdut.ml{falling})"]
     saved += [f"v(match{word})" for word in range(ref.WORDS)]
     saved += [f"v({node})" for node in sense_nodes()]
     out.append("save " + " ".join(saved))
     out.append("run")
-    out += waves("latency_waves.txt", plotted)
+    out += waves("latency_waves.txt", plotted + ["v(xdut.vvdd)"])
     out += supply()
     out.append("")
 
     out.append("* last settling of every output that changes")
-    worst = []
+    worst, settles = [], {}
     for k in timed:
         out += measures(f"clk{k}", f"when v(clk)=0.5*supply rise=1 from={edge(k) - 0.5:.3f}n")
         previous = outcomes[k - 1].match
@@ -188,32 +230,53 @@ def latency_bench():
             out += measures(f"s{k}_{word}", f"when v(match{word})={level}*supply {direction}=last "
                             f"from={edge(k):.3f}n to={edge(k + 1):.3f}n")
             worst.append(f"s{k}_{word} - clk{k}")
+            settles.setdefault(k, []).append(f"s{k}_{word}")
     out.append("")
 
-    k = timed[0]
-    out.append(f"* shares of the cycle on the search of E{k}")
-    out += measures("slfar", f"when v(xdut.{line})=0.9*supply rise=1 from={edge(k):.3f}n")
-    out += measures("clkfall", f"when v(clk)=0.5*supply fall=1 from={edge(k):.3f}n")
-    out += measures("saerise", f"when v(xdut.sae)=0.5*supply rise=1 from={edge(k):.3f}n")
-    resolved = []
-    for index, node in enumerate(sense_nodes()):
-        out += measures(f"done{index}", f"when v({node})=0.5*supply rise=1 from={edge(k):.3f}n")
-        resolved.append(f"done{index}")
+    out.append("* VDD - VVDD while the lines are driven and while they are sensed and restored")
+    drive = [(edge(k), edge(k) + PERIOD / 2) for k in timed]
+    sense = [(edge(k) + PERIOD / 2, edge(k + 1)) for k in timed]
+    lines, drive_names = droop_measures(measures, drive, "drive_droop")
+    out += lines
+    lines, sense_names = droop_measures(measures, sense, "sense_droop")
+    out += lines[1:]
+    out.append("")
+
+    resolved = {}
+    for k in (timed[0], slow):
+        out.append(f"* shares of the cycle on the search of E{k}")
+        out += measures(f"slfar{k}", f"when v(xdut.{line})=0.9*supply rise=1 from={edge(k):.3f}n")
+        out += measures(f"clkfall{k}", f"when v(clk)=0.5*supply fall=1 from={edge(k):.3f}n")
+        out += measures(f"saerise{k}", f"when v(xdut.sae)=0.5*supply rise=1 from={edge(k):.3f}n")
+        resolved[k] = []
+        for index, node in enumerate(sense_nodes()):
+            out += measures(f"done{k}_{index}", f"when v({node})=0.5*supply rise=1 from={edge(k):.3f}n")
+            resolved[k].append(f"done{k}_{index}")
+    out += measures(f"mlsense{slow}", f"find v(xdut.ml{falling}) at=$&saerise{slow}")
     out += measures.check()
     out.append("")
 
-    out.append("let worst = 0")
-    for term in worst:
-        out.append(f"let delay = {term}")
-        out.append("let worst = (delay gt worst) ? delay : worst")
-    out.append("let last = 0")
-    for name in resolved:
-        out.append(f"let last = ({name} gt last) ? {name} : last")
+    out += largest("worst", worst)
+    out += largest("droop_worst", sense_names)
+    out += largest("drive_worst", drive_names)
+    for k in (timed[0], slow):
+        out += largest(f"last{k}", resolved[k])
+        out += largest(f"settled{k}", settles[k])
     out.append("let match_ns = worst * 1e9")
-    out.append(f"let searchline_ns = (slfar - clk{k}) * 1e9")
-    out.append("let sae_ns = (saerise - clkfall) * 1e9")
-    out.append("let resolve_ns = (last - saerise) * 1e9")
-    out += figures(("match_ns", "searchline_ns", "sae_ns", "resolve_ns"))
+    out.append("let droop_mv = droop_worst * 1e3")
+    out.append("let drive_droop_mv = drive_worst * 1e3")
+    k = timed[0]
+    out.append(f"let searchline_ns = (slfar{k} - clk{k}) * 1e9")
+    out.append(f"let sae_ns = (saerise{k} - clkfall{k}) * 1e9")
+    out.append(f"let resolve_ns = (last{k} - saerise{k}) * 1e9")
+    out.append(f"let droop_search_ns = (settled{slow} - clk{slow}) * 1e9")
+    out.append(f"let droop_sae_ns = (saerise{slow} - clkfall{slow}) * 1e9")
+    out.append(f"let droop_resolve_ns = (last{slow} - saerise{slow}) * 1e9")
+    out.append(f"let droop_output_ns = (settled{slow} - last{slow}) * 1e9")
+    out.append(f"let droop_ml_mv = mlsense{slow} * 1e3")
+    out += figures(("match_ns", "droop_mv", "drive_droop_mv", "searchline_ns", "sae_ns",
+                    "resolve_ns", "droop_search_ns", "droop_sae_ns", "droop_resolve_ns",
+                    "droop_output_ns", "droop_ml_mv"))
     out.append(".endc")
     out.append(".end")
     return "\n".join(out) + "\n"
@@ -330,7 +393,37 @@ ENERGY_KEYS = ((BASE, 0x00FF), (BASE ^ 0x0101, 0x0000), (BASE, 0xFF00), (0x5A5A,
                (BASE ^ 0x0002, 0x00F0), (BASE, 0x0F0F), (0xFFFF ^ BASE, 0x0000), (BASE, 0xF0F0))
 
 
-def energy_bench():
+SPLIT_TOP = ".include $ROOT/spice/demkey_split.spice"
+
+
+def split_top(lines):
+    """The macro top with each kind of block behind an ammeter of its own.
+
+    The macro's vdd node then meets only voltage sources, and KLU cannot place
+    an initial condition on a node without a device, so vdd loses its own.
+    """
+    top = ".include $ROOT/spice/demkey.spice"
+    if top not in lines:
+        raise ValueError("bench does not include the macro top")
+    out = []
+    for line in lines:
+        if line == top:
+            line = SPLIT_TOP
+        elif line.startswith(".ic "):
+            line = " ".join(term for term in line.split() if term != "v(vdd)={vdd}")
+        out.append(line)
+    return out
+
+
+def branch_charges(measures, start, stop):
+    """Charge drawn by every supply branch of the split top over a window."""
+    out = []
+    for kind, _ in BRANCHES:
+        out += measures(f"q_{kind}", f"integ i(v.xdut.vam_{kind}) from={start:.3f}n to={stop:.3f}n")
+    return out
+
+
+def energy_bench(split=False):
     entries = stored_pattern()
     cycles = [ref.Pins(label="idle, awake and ready")]
     cycles += [ref.Pins(se=1, key=key, mask=mask, label="mixed search") for key, mask in ENERGY_KEYS]
@@ -339,19 +432,29 @@ def energy_bench():
     stop = edge(first + count) + 0.2
     measures = Measures("energy")
 
-    out = harness("Demkey search energy bench, whole macro", cycles)
-    out = with_start(out, awake_ic(ref.WORDS // 2))
+    title = "Demkey search energy split by block, whole macro" if split else \
+        "Demkey search energy bench, whole macro"
+    out = with_start(harness(title, cycles), awake_ic(ref.WORDS // 2))
     out += pattern_ic(entries)
+    if split:
+        out = split_top(out)
     out.append(f".tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n")
     out.append("")
     out.append(".control")
     saved = ["v(xdut.vvdd)", "i(vmacro)"] + [f"v(match{word})" for word in range(ref.WORDS)]
+    if split:
+        saved += [f"i(v.xdut.vam_{kind})" for kind, _ in BRANCHES]
     out.append("save v(vdd) " + " ".join(saved))
     out.append("run")
     out += supply()
     out.append("let droop = v(vdd) - v(xdut.vvdd)")
-    out += measures("charge", f"integ i(vmacro) from={edge(first):.3f}n to={edge(first + count):.3f}n")
-    out += measures("worst_droop", f"max droop from={edge(first):.3f}n to={edge(first + count):.3f}n")
+    window = (edge(first), edge(first + count))
+    out += measures("charge", f"integ i(vmacro) from={window[0]:.3f}n to={window[1]:.3f}n")
+    out += measures("worst_droop", f"max droop from={window[0]:.3f}n to={window[1]:.3f}n")
+    if split:
+        out += branch_charges(measures, *window)
+        out += measures("vvdd_start", f"find v(xdut.vvdd) at={window[0]:.3f}n")
+        out += measures("vvdd_stop", f"find v(xdut.vvdd) at={window[1]:.3f}n")
     out.append("let errs = 0")
     out += vector_checks(measures, cycles, outcomes, range(first, first + count), ready=False)
     out += measures.check()
@@ -362,7 +465,15 @@ def energy_bench():
     out.append("end")
     out.append(f"let search_pj = -charge * supply / {count} * 1e12")
     out.append("let droop_mv = worst_droop * 1e3")
-    out += figures(("search_pj", "droop_mv"), "correct")
+    names = ["search_pj", "droop_mv"]
+    if split:
+        out.append("* every branch is paid at VDD, because the header passes VVDD's charge from vdd")
+        for kind, _ in BRANCHES:
+            out.append(f"let {kind}_pj = q_{kind} * supply / {count} * 1e12")
+            names.append(f"{kind}_pj")
+        out.append("let vvdd_change_mv = (vvdd_stop - vvdd_start) * 1e3")
+        names.append("vvdd_change_mv")
+    out += figures(names, "correct")
     out.append(".endc")
     out.append(".end")
     return "\n".join(out) + "\n"
@@ -377,10 +488,12 @@ HELD_US = 1           # clock-held window at the end of the settling
 RUN_CYCLES = 12       # running clock, the first two left out of the average
 
 
-def sleep_bench():
+def sleep_bench(split=False):
     cycles = [ref.Pins(sleep=1, label="asleep")] * 2
     measures = Measures("sleep")
-    out = harness("Demkey sleep current bench, whole macro asleep", cycles, nodeset=False)
+    title = "Demkey sleep current split by block, whole macro asleep" if split else \
+        "Demkey sleep current bench, whole macro asleep"
+    out = harness(title, cycles, nodeset=False)
 
     # the clock falls once and stays low while vvdd settles, then runs
     restart = FIRST_EDGE + SETTLE_US * 1000.0
@@ -394,6 +507,8 @@ def sleep_bench():
     out = with_start(out, asleep_ic())
     out += pattern_ic(stored_pattern())
     out += drained_ic()
+    if split:
+        out = split_top(out)
     out.append("* no operating point: the drained periphery has no unique one")
     stop = restart + RUN_CYCLES * PERIOD
     start = restart + 2 * PERIOD
@@ -402,11 +517,19 @@ def sleep_bench():
     out.append(f".tran 0.05n {stop:.3f}n 0 50n uic")
     out.append("")
     out.append(".control")
-    out.append("save v(vdd) v(xdut.vvdd) i(vmacro) v(ready) v(match0)")
+    saved = ["v(vdd)", "v(xdut.vvdd)", "i(vmacro)", "v(ready)", "v(match0)"]
+    if split:
+        saved += [f"i(v.xdut.vam_{kind})" for kind, _ in BRANCHES]
+    out.append("save " + " ".join(saved))
     out.append("run")
     out += supply()
     out += measures("held_charge", f"integ i(vmacro) from={held_from:.3f}n to={held_to:.3f}n")
     out += measures("charge", f"integ i(vmacro) from={start:.3f}n to={stop:.3f}n")
+    if split:
+        out += branch_charges(measures, start, stop)
+        held = Measures("sleep")
+        out += [line.replace("q_", "held_q_") for line in branch_charges(held, held_from, held_to)]
+        measures.names += [f"held_{name}" for name in held.names]
     out += measures("vvdd_held", f"find v(xdut.vvdd) at={held_from:.3f}n")
     out += measures("vvdd_start", f"find v(xdut.vvdd) at={start:.3f}n")
     out += measures("vvdd_end", f"find v(xdut.vvdd) at={stop - 0.1:.3f}n")
@@ -424,7 +547,13 @@ def sleep_bench():
     out.append("let vvdd_start_v = vvdd_start")
     out.append("let vvdd_end_v = vvdd_end")
     out.append("let vvdd_drift_mv = (vvdd_start - vvdd_held) * 1e3")
-    out += figures(("idd_ua", "idd_held_ua", "vvdd_start_v", "vvdd_end_v", "vvdd_drift_mv"), "asleep")
+    names = ["idd_ua", "idd_held_ua", "vvdd_start_v", "vvdd_end_v", "vvdd_drift_mv"]
+    if split:
+        for kind, _ in BRANCHES:
+            out.append(f"let {kind}_ua = q_{kind} / {stop - start:.3f}e-9 * 1e6")
+            out.append(f"let {kind}_held_ua = held_q_{kind} / {held_to - held_from:.3f}e-9 * 1e6")
+            names += [f"{kind}_ua", f"{kind}_held_ua"]
+    out += figures(names, "asleep")
     out.append(".endc")
     out.append(".end")
     return "\n".join(out) + "\n"
@@ -558,6 +687,9 @@ def main(argv):
                "energy": energy_bench, "sleep": sleep_bench, "margin": margin_bench}
     for name, build in benches.items():
         (root / "benches" / f"{name}.sp").write_text(build())
+    (root / "benches" / "blocks").mkdir(exist_ok=True)
+    for name, build in (("energy", energy_bench), ("sleep", sleep_bench)):
+        (root / "benches" / "blocks" / f"{name}_split.sp").write_text(build(split=True))
     return 0
 
 
