@@ -295,44 +295,78 @@ they gate nothing. A missed stretch row is not listed as an open item.
 
 The sleep current is measured on the whole macro at ff, 1.32 V, 85 C, with the
 array retaining and VVDD settled at its sleep level. The bench cells have their
-own supply, so the figure is the current of the macro's vdd pin alone. The
-parts below come from the leakage block deck ``benches/blocks/leakage.sp`` at
-the same corner, run by hand on the cell netlists of run CI 77dc9dd (the
-extracted sense core, the others schematic) on 2026-12-26 at 09:50 UTC,
-named run leak_ff here. The deck takes 3 s.
+own supply, so the figure is the current of the macro's vdd pin alone.
+
+The sleep bench reads 1.037 uA with the clock running and 0.568 uA in its
+window with the clock held, with VVDD at 23 mV (run ``droop_sleep_ff``).
+
+Each block's share comes from the block deck ``benches/blocks/sleep_split.sp``,
+which runs the sleep bench on ``spice/demkey_split.spice``, the macro top
+with each kind of block on a supply branch of its own behind a 0 V ammeter.
+Its total equals the sleep bench's figure of the same design. The table below
+gives the shares in run ``droop_ssplit_ff`` (ff, 1.32 V, 85 C), made on the
+design before the header was widened from 25 um and the output gate from
+1.5 um, when the sleep bench read 0.894 uA. The same run on the design of
+this datasheet did not end within its 15-minute time-out (run
+``droop_ssplit2_ff``). The VVDD blocks draw their leakage through the
+header, so their sum is contained in the header's branch.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 25 25
 
-   * - Part
-     - Each
-     - Total
-   * - tcam_cell holding 0, 1 or X (256)
-     - 2.41 nA
-     - 0.62 uA
-   * - ``sg13g2_dfrbp_1``, clock held, Q = 0 and Q = 1
-     - 20.9 nA and 32.2 nA
-     - about 0.20 uA for the controller (four flip-flops and about eleven
-       gates, estimated)
-   * - VDD output gate, VVDD at 0 V (16)
-     - 5.04 nA
-     - 0.08 uA
-   * - header off current
-     - not measured apart
-     - not measured
+   * - Branch
+     - Clock running
+     - Clock held
+   * - array
+     - 0.458 uA
+     - 0.458 uA
+   * - controller
+     - 0.303 uA
+     - 0.264 uA
+   * - VDD output gates (16)
+     - 0.080 uA
+     - 0.080 uA
+   * - header branch: header, its driver and the VVDD blocks below
+     - 0.053 uA
+     - 0.053 uA
+   * - word-line drivers (16), on VVDD
+     - 0.029 uA
+     - 0.029 uA
+   * - sense cores (8), on VVDD
+     - 0.023 uA
+     - 0.024 uA
+   * - search-line drivers (16) and input latches (68), on VVDD
+     - 0.034 uA
+     - 0.032 uA
+   * - clock driver and decoder, on VVDD
+     - 0.012 uA
+     - 0.011 uA
+   * - bitline drivers (16), on VVDD
+     - -0.048 uA
+     - -0.049 uA
+   * - total at the vdd pin
+     - 0.894 uA
+     - 0.855 uA
 
-In run CI f4bd069 the sleep bench read 0.894 uA with the clock running and
-0.847 uA with it held low, with VVDD at 14 mV in sleep. In run CI bd6af20,
-with the synthesised controller and the schematic sense core, it read
-0.836 uA and 0.409 uA. The current with the clock held has doubled since, and
-the part that the running clock adds has fallen from about 0.43 uA to
-0.05 uA. Which cells of the routed controller and of the wider output gates
-carry the change has not been measured. Note that the block figures above
-add up to about 0.90 uA, close to the macro's 0.847 uA with the clock held,
-but the controller's share is an estimate and the header's is not measured,
-so the split has not been confirmed by a measurement of each part on a
-supply of its own.
+Only the controller's share moves with the clock. The array draws 0.46 uA in
+the macro, less than the 0.62 uA of 256 cells in the leakage deck
+``benches/blocks/leakage.sp``, whose cells sit with every line at 0 V and
+their match line at VDD. The bitline branch is negative, so current flows
+from the bitline drivers back into VVDD.
+
+The figure with the clock held read 0.409 uA in run CI bd6af20, 0.847 uA in
+run CI f4bd069, 0.855 uA in run ``droop_ssplit_ff`` and 0.568 uA in run
+``droop_sleep_ff``, while the figure with the clock running rose steadily
+with the leakage added (0.836 uA, 0.894 uA, 0.894 uA, 1.037 uA). No part
+doubled. In run ``droop_ssplit_ff`` the array alone draws 0.458 uA with the
+clock held, more than the whole macro in run CI bd6af20, and the array's cell
+and netlist did not change between those runs. The last design adds leakage
+in the header and output gates, yet its held reading fell by 0.29 uA. The
+held window (the last microsecond of a 20 us settling with the clock low) is
+therefore not a settled reading of the macro's leakage, and its cause was not
+found (design notes, section 3.4). The figure of the sleep row is the one with
+the clock running.
 
 6.2 Search energy
 -----------------
@@ -340,44 +374,60 @@ supply of its own.
 The search energy is the vdd charge of eight searches of a mixed pattern at
 tt, 1.2 V, 27 C, times VDD and divided by eight, with estimated wire loads
 (0.2 fF/um) on every schematic block and the extracted wiring of the sense
-core. In run CI f4bd069 it was 4.58 pJ, and VVDD drooped by at most 130 mV
-below VDD. In run CI bd6af20, with the schematic sense core and its narrower
-output path, it was 3.20 pJ. No block run has split the energy by
-part. The plan's budget, an estimate made before the design, is given next
-for comparison only.
+core. The block run of the design of this datasheet reads 4.76 pJ with VVDD
+drooping by at most 57.1 mV below VDD (run ``droop_esplit2_tt``).
+
+Each block's share comes from the block deck
+``benches/blocks/energy_split.sp``, the energy bench on the split top. Every
+branch is paid at VDD, because the header passes VVDD's charge from vdd. The
+table below gives the shares in run ``droop_esplit2_tt`` (tt, the design of this
+datasheet) and in run ``droop_esplit_tt`` (the earlier 25 um header with 8 pF).
 
 .. list-table::
    :header-rows: 1
-   :widths: 55 20 25
+   :widths: 50 25 25
 
-   * - Part (budget, not measured)
-     - Charge
-     - Energy
-   * - sixteen active search lines, about 17 fF each
-     - 0.33 pC
-     - 0.40 pJ
-   * - half the match lines restored, about 25 fF each
-     - 0.24 pC
-     - 0.29 pJ
-   * - sense latches, sae and completion gates
-     - 0.25 pC
-     - 0.30 pJ
-   * - input latches and clock buffers
-     - 0.35 pC
-     - 0.42 pJ
-   * - controller and leakage
-     - 0.2 pC
-     - 0.25 pJ
-   * - total
-     - 1.4 pC
-     - 1.7 pJ
+   * - Branch
+     - Energy, ``droop_esplit2_tt``
+     - Energy, ``droop_esplit_tt``
+   * - sense cores, VVDD branch (8)
+     - 2.78 pJ
+     - 2.68 pJ
+   * - clock driver
+     - 0.60 pJ
+     - 0.58 pJ
+   * - search-line drivers (16)
+     - 0.59 pJ
+     - 0.57 pJ
+   * - input latches (68)
+     - 0.18 pJ
+     - 0.17 pJ
+   * - bitline drivers, decoder and word-line drivers
+     - 0.00 pJ
+     - 0.00 pJ
+   * - header branch: the VVDD blocks above, the decoupling and the header driver
+     - 4.15 pJ
+     - 3.99 pJ
+   * - controller
+     - 0.48 pJ
+     - 0.48 pJ
+   * - VDD output gates (16)
+     - 0.12 pJ
+     - 0.12 pJ
+   * - array
+     - 0.00 pJ
+     - 0.00 pJ
+   * - total at the vdd pin
+     - 4.76 pJ
+     - 4.58 pJ
 
-The measured energy is about 2.9 pJ above the budget. About 1.4 pJ of it
-came with the extracted sense core, whose 167 fF of wiring a pair and wider
-output path are charged every cycle; which part carries the rest has not been
-measured. The timed model gives 5.33 pJ for its own mixed pattern at tt in
-the same run (model bench, ``model.search_pj``), so it overstates the
-transistor figure by about 16 %.
+The sense cores carry about 60 % of the energy. Their share is the charge
+of 168 fF of extracted wiring a pair on out, outb, done, pren, capn, set and
+reset, the sense latches themselves and the restore of the match lines, and
+device sizes cannot remove it. The wider header raised the energy by about
+0.16 pJ, because VVDD now stays about 40 mV higher during a search. The
+timed model gives 5.33 pJ for its own mixed pattern at tt (model bench,
+``model.search_pj``, run CI f4bd069).
 
 7 Area
 ======
@@ -391,7 +441,7 @@ area of the macro is estimated.
 
 The sum is a lower bound. The input latches, the search-line and bitline
 drivers, the decoder and word-line drivers, the clock driver, the header with
-its 8 pF of MOS decoupling and the 1 pF MIM capacitor on vref have no layout
+its 16 pF of MOS decoupling and the 1 pF MIM capacitor on vref have no layout
 and no pitch in the plan, so they are not estimated, and the controller's cell
 area leaves out its placement and wiring. Note that a drawn sense core is much
 taller than the two array rows that it serves (6.0 um), so the cores cannot
@@ -421,7 +471,7 @@ fault must make it fail. The four faults are listed below.
    * - ``saen_pulldown_narrow``
      - pull-down NMOS of the first sense-enable buffer stage in
        ``clock_driver`` at 0.16 um instead of 1.60 um
-     - ``latency`` (whole macro)
+     - ``sae_share`` (whole macro)
    * - ``sae_buffer_narrow``
      - output PMOS of the sense-enable buffer in ``clock_driver`` at 1.60 um
        instead of 8.00 um

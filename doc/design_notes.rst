@@ -658,6 +658,146 @@ names were not recorded.
        figures.
 
 
+3.1 Supply droop in the droop searches
+--------------------------------------
+
+The latency bench now also times an all-match search, a key that matches
+entry 0 alone, an all-mismatch search and the same key again, beside its two
+split searches, and prints the largest VDD - VVDD while the search lines are
+driven (``drive_droop_mv``) and while the lines are sensed and restored
+(``droop_mv``). On the 25 um header with 8 pF of decoupling, VVDD drooped by
+107.6 mV during sense and 117.6 mV while the lines were driven at ss, -40 C
+(run ``droop_lat0_ssm40``), and by 130.2 mV at tt (run ``droop_esplit_tt``),
+against the plan's 60 mV. At ss, -40 C, VVDD was still 27 mV low when the
+falling edge came 2.5 ns after the search edge, so the header's recovery time
+constant with 8 pF was near 2 ns and the droop of each edge added to that of
+the last.
+
+The droop matters most to the sense latch. At ss, -40 C the latch works near
+Vtn + |Vtp|, and with VVDD at 1.02 V to 1.03 V the latch of a matching line
+let both outputs fall to about 0.5 V and stay there for about 0.4 ns before it
+regenerated, so its completion came 0.82 ns after sae, against 0.53 ns for a
+mismatching line.
+
+The header is now 75 um (thirty fingers at L = 0.15 um) with 16 pF of MOS
+decoupling (eight 80 um by 2 um NMOS). The droop is 46.7 mV during sense and
+44.7 mV while driving at ss, -40 C (run ``droop_lat2_ssm40``), and 56.5 mV at
+tt (run ``droop_energy1_tt``). The header's off current at ff grows with its
+width. The sleep bench at ff reads 1.037 uA with the clock running (run
+``droop_sleep_ff``, 0.894 uA before), so the limit of 2 uA is met and the
+stretch row of 1 uA is missed. The wake bench at ss reads 18.92 ns (run
+``droop_wake_ss``, 19.23 ns before), because the wider header charges the
+16 pF well before the first search and that search resolves sooner. The
+droop at ff, sf and fs was not measured, because the latency bench runs at ss
+and the energy bench at tt only. The droop rows ``droop_sense``,
+``droop_drive`` and ``droop_energy`` hold the 60 mV of the plan.
+
+3.2 Latency goal of 4.05 ns
+---------------------------
+
+The latency of the extracted core at ss, -40 C was 4.394 ns with the droop
+searches (run ``droop_lat0_ssm40``), set by the eight outputs that rise in
+the first split search. The path of that search splits as follows: the
+falling clock edge at the clk pin to sae 0.26 ns, sae to the completion of a
+matching line 0.82 ns, and completion to the output at 90 % of VDD 0.80 ns.
+The review's reading that the output latch and output gate were slow on a
+drooping VVDD held only in part: in the latch's output stage the set gate
+follows outb, which falls slowly from 0.45 V to 0.1 V while the latch ends its
+regeneration, and the rising output waits on the 1.5 um PMOS stack of the
+output gate for 0.36 ns.
+
+Three attempts were made, each timed by the latency bench at ss, -40 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Change
+     - Latency
+     - Droop in sense
+     - Run
+   * - none (25 um header, 8 pF)
+     - 4.394 ns
+     - 107.6 mV
+     - ``droop_lat0_ssm40``
+   * - header 75 um, 16 pF
+     - 4.176 ns
+     - 45.9 mV
+     - ``droop_lat1_ssm40``
+   * - and the output gate PMOS at 3.0 um (1.5 um)
+     - 4.129 ns
+     - 46.7 mV
+     - ``droop_lat2_ssm40``
+   * - and the output latch PMOS stacks at 2.0 um (1.5 um)
+     - 4.098 ns
+     - 48.0 mV
+     - ``droop_lat3_ssm40``
+
+The wider output gate moved the rising outputs of the first split search from
+4.176 ns to 4.055 ns, but its larger gate on qb slowed the fifteen outputs
+that fall after the all-match search from 4.093 ns to 4.129 ns, which became
+the worst. The output latch stacks at 2.0 um brought the falling outputs to
+4.098 ns and left the rising ones at 4.081 ns, so the goal of 4.05 ns is
+missed by 48 ps and stays open. The regeneration row of the drawn core reads
+0.435 ns at ss with these sizes (``signoff run signoff/sense_pair.toml``,
+SIGNOFF PASS, 2026-12-26 15:22 UTC), against 0.431 ns before. The third run
+was made on a copy of the worktree that held the same design files. In that
+run the shares of the one-match search after all-match were: sae 0.25 ns after
+the falling edge, completion of the last line 0.68 ns after sae, and the last
+output 0.65 ns after that. The cell grew to 39.18 um by 29.39 um for the
+wider output gate and output latch fingers.
+
+3.3 Search energy goal of 3.5 pJ
+--------------------------------
+
+The block run of the search energy at tt (run ``droop_esplit_tt``, deck
+``benches/blocks/energy_split.sp``, 25 um header) put 2.68 pJ of the 4.58 pJ
+in the sense cores' VVDD branch, 0.58 pJ in the clock driver, 0.57 pJ in the
+search-line drivers, 0.48 pJ in the controller, 0.17 pJ in the input latches
+and 0.12 pJ in the VDD output gates. With the 75 um header the energy rose to
+4.74 pJ (run ``droop_energy1_tt``), because VVDD now stays about 40 mV higher,
+so every periphery node swings further. No attempt reached the goal. The
+sense cores' share is set by their 168 fF of wiring a pair, charged and
+discharged every cycle on out, outb, done, pren, capn, set and reset, and by
+the restore of the match lines. Device sizes cannot remove that charge, and
+the core's wiring belongs to its redraw on the row pitch. The clock driver's
+share is the sae and len loads of sixteen latches and 68 input latches with
+their estimated wire. The goal stays open at 4.74 pJ (row limit 5 pJ met).
+
+3.4 Sleep current with the clock held
+-------------------------------------
+
+The block run of the sleep current at ff (run ``droop_ssplit_ff``, deck
+``benches/blocks/sleep_split.sp``, 25 um header) read 0.855 uA with the clock
+held, of which the array drew 0.458 uA, the controller 0.264 uA, the sixteen
+VDD output gates 0.080 uA and the header branch 0.053 uA. Only the
+controller's share moves with the clock (0.303 uA running). The array alone
+draws more than the 0.409 uA that run CI bd6af20 read for the whole macro
+with the clock held, and the array's cell and netlist did not change between
+that run and run CI f4bd069. With the 75 um header and the 3.0 um output gate
+the sleep bench read 0.568 uA with the clock held and 1.037 uA with it running
+(run ``droop_sleep_ff``): the held reading fell by 0.29 uA although leakage
+was only added. The held window, the last microsecond of 20 us with the clock
+low, is therefore not a settled reading, and the rise from 0.409 uA to
+0.847 uA is not a doubling of any part. Its cause was not found. The same
+block run on a copy of commit bd6af20 with the split top did not end within
+its 25-minute time-out (run ``droop_old_ssplit_ff``), and the block run of
+the new design did not end within 15 minutes (run ``droop_ssplit2_ff``), so
+neither was split.
+
+3.5 The sense-enable fault no longer failed the latency row
+-----------------------------------------------------------
+
+With the sense-enable pull-down at 0.16 um (fault ``saen_pulldown_narrow``)
+the latency at ss, -40 C was 4.389 ns on the final design, inside the
+specification's 4.5 ns, so the fault no longer failed the latency row (run
+``droop_fault_ssm40``, on a patched copy of the worktree). Its slip moves the
+falling edge to sae from 0.250 ns to 0.544 ns. The latency budget gives that
+share 0.25 ns, so the latency bench's ``sae_ns`` is now held by the row
+``sae_share`` at both temperatures of ss, and the fault is aimed at it.
+The design met the share with 0.2495 ns at ss, -40 C (run
+``droop_lat3_ssm40``), which leaves less than a picosecond.
+
 4 Run times
 ===========
 
@@ -787,6 +927,19 @@ started 2026-12-26 08:47 UTC, run CI 77dc9dd). It took 3,052 s, 51 minutes,
 and 352 CPU minutes, ended SIGNOFF PASS for both configurations, and gave a
 results table identical to that of run CI f4bd069.
 
+
+Runs named ``droop_*`` are ``signoff sim`` runs of 2026-12-26 with one
+ngspice process each, made while the machine's other work kept every core
+busy, so their times are high. The latency bench with its seven cycles
+(36.2 ns) took 8.4 CPU minutes at ss, -40 C on the 25 um header (run
+``droop_lat0_ssm40``) and 8.8 to 14.1 minutes on the later designs, against
+5.5 minutes for the three cycles before; its time-out is 25 minutes. The
+energy bench took 10.4 CPU minutes at tt (run ``droop_energy1_tt``), the
+energy block run 10.9 to 11.3 minutes, the sleep bench 4.8 minutes at ff (run
+``droop_sleep_ff``) and the sleep block run 11.3 minutes (run
+``droop_ssplit_ff``); the sleep block run of the final design was stopped at
+its 15-minute time-out. ``signoff run signoff/sense_pair.toml -j 1`` took
+2.3 minutes.
 
 5 Crossings
 ===========

@@ -117,13 +117,13 @@ ROW_P = [
     ("xr", "pmos", 0.60, 0.13, ["out#", "vvdd", "outb#"], ["sae", "sae"]),
     ("xp", "pmos", 2.40, 0.13, ["out#", "vvdd", "outb#", "vvdd", "out#"], ["outb#", "out#", "out#", "outb#"]),
     ("xsrp", "pmos", 3.60, 0.13, ["reset#", None, "vvdd", None, "set#"], ["out#", "capn", "capn", "outb#"]),
-    ("xbqp", "pmos", 7.50, 0.13, ["q#", None, None, "vvdd", None, "qb#"], ["qb#", "reset#", "clamp", "set#", "q#"]),
+    ("xbqp", "pmos", 10.00, 0.13, ["q#", None, None, "vvdd", None, "qb#"], ["qb#", "reset#", "clamp", "set#", "q#"]),
     ("xpre", "pmos", 0.60, 0.13, ["ml#", "vvdd"], ["pren#"]),
     ("xkeep", "pmos", 0.15, 1.00, ["vvdd", "ml#"], ["vss"]),
 ]
 
 # PMOS on VDD
-OUTPUT_GATE = ("xop", "pmos", 3.00, 0.13, ["vdd", None, "match#"], ["clamp", "qb#"])
+OUTPUT_GATE = ("xop", "pmos", 6.00, 0.13, ["vdd", None, "match#"], ["clamp", "qb#"])
 
 # capture inverter, shared by both lines on the centre line
 CAPTURE_N = ("xcapn", "nmos", 1.20, 0.13, ["vss", "capn"], ["capture"])

@@ -13,8 +13,8 @@ xpawk  awkn   awake  vvdd   vvdd  sg13_lv_pmos  w=0.30u  l=0.13u  ng=1 ad=0.102p
 xnawk  awkn   awake  vss    vss   sg13_lv_nmos  w=0.15u  l=0.13u  ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * sae = ~clk & awake; wide series pull-up because the falling clock edge is the timed one
-xpsa1  saea   clk    vvdd   vvdd  sg13_lv_pmos  w=3.00u  l=0.13u  ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xpsa2  saep   awkn   saea   vvdd  sg13_lv_pmos  w=3.00u  l=0.13u  ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xpsa1  saea   clk    vvdd   vvdd  sg13_lv_pmos  w=6.00u  l=0.13u  ng=2 ad=1.14p as=2.04p pd=7.14u ps=14.04u  $ sae share at ss, 85 C was 0.258 ns at 3 um
+xpsa2  saep   awkn   saea   vvdd  sg13_lv_pmos  w=6.00u  l=0.13u  ng=2 ad=1.14p as=2.04p pd=7.14u ps=14.04u
 xnsa1  saep   clk    vss    vss   sg13_lv_nmos  w=0.40u  l=0.13u  ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 xnsa2  saep   awkn   vss    vss   sg13_lv_nmos  w=0.40u  l=0.13u  ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 

@@ -51,20 +51,20 @@ xrna0    reset0  out0    vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.306
 xrnb0    reset0  capn    vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
 
 * output latch, cleared by clamp
-xqpa0    qm0     clamp   vvdd    vvdd sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u  $ finger width shared with the qb stack in the drawn row
-xqpb0    qn0     reset0  qm0     vvdd sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u
-xqpc0    q0      qb0     qn0     vvdd sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u
+xqpa0    qm0     clamp   vvdd    vvdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.6800p as=0.6800p pd=4.68u ps=4.68u  $ finger width shared with the qb stack in the drawn row
+xqpb0    qn0     reset0  qm0     vvdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.6800p as=0.6800p pd=4.68u ps=4.68u
+xqpc0    q0      qb0     qn0     vvdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.6800p as=0.6800p pd=4.68u ps=4.68u
 xqna0    q0      clamp   vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
 xqnb0    q0      reset0  vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
 xqnc0    q0      qb0     vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
-xbpa0    bm0     set0    vvdd    vvdd sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u  $ a falling match waits on this stack
-xbpb0    qb0     q0      bm0     vvdd sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u
+xbpa0    bm0     set0    vvdd    vvdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.6800p as=0.6800p pd=4.68u ps=4.68u  $ a falling match waits on this stack
+xbpb0    qb0     q0      bm0     vvdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.6800p as=0.6800p pd=4.68u ps=4.68u
 xbna0    qb0     set0    vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
 xbnb0    qb0     q0      vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
 
 * output gate on vdd
-xopa0    om0     clamp   vdd     vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u  $ clamp device at the rail, off in sleep
-xopb0    match0  qb0     om0     vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u
+xopa0    om0     clamp   vdd     vdd  sg13_lv_pmos w=3.00u l=0.13u ng=1 ad=1.0200p as=1.0200p pd=6.68u ps=6.68u  $ clamp device at the rail, off in sleep
+xopb0    match0  qb0     om0     vdd  sg13_lv_pmos w=3.00u l=0.13u ng=1 ad=1.0200p as=1.0200p pd=6.68u ps=6.68u  $ rising match at ss is the last output to settle
 xona0    match0  qb0     vss     vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=0.3400p as=0.3400p pd=2.68u ps=2.68u  $ falling match into a gate and 10 fF
 xonb0    match0  clamp   vss     vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=0.3400p as=0.3400p pd=2.68u ps=2.68u
 
@@ -111,20 +111,20 @@ xrna1    reset1  out1    vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.306
 xrnb1    reset1  capn    vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
 
 * output latch, cleared by clamp
-xqpa1    qm1     clamp   vvdd    vvdd sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u  $ finger width shared with the qb stack in the drawn row
-xqpb1    qn1     reset1  qm1     vvdd sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u
-xqpc1    q1      qb1     qn1     vvdd sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u
+xqpa1    qm1     clamp   vvdd    vvdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.6800p as=0.6800p pd=4.68u ps=4.68u  $ finger width shared with the qb stack in the drawn row
+xqpb1    qn1     reset1  qm1     vvdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.6800p as=0.6800p pd=4.68u ps=4.68u
+xqpc1    q1      qb1     qn1     vvdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.6800p as=0.6800p pd=4.68u ps=4.68u
 xqna1    q1      clamp   vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
 xqnb1    q1      reset1  vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
 xqnc1    q1      qb1     vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
-xbpa1    bm1     set1    vvdd    vvdd sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u  $ a falling match waits on this stack
-xbpb1    qb1     q1      bm1     vvdd sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u
+xbpa1    bm1     set1    vvdd    vvdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.6800p as=0.6800p pd=4.68u ps=4.68u  $ a falling match waits on this stack
+xbpb1    qb1     q1      bm1     vvdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.6800p as=0.6800p pd=4.68u ps=4.68u
 xbna1    qb1     set1    vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
 xbnb1    qb1     q1      vss     vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=0.3060p as=0.3060p pd=2.48u ps=2.48u
 
 * output gate on vdd
-xopa1    om1     clamp   vdd     vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u  $ clamp device at the rail, off in sleep
-xopb1    match1  qb1     om1     vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u
+xopa1    om1     clamp   vdd     vdd  sg13_lv_pmos w=3.00u l=0.13u ng=1 ad=1.0200p as=1.0200p pd=6.68u ps=6.68u  $ clamp device at the rail, off in sleep
+xopb1    match1  qb1     om1     vdd  sg13_lv_pmos w=3.00u l=0.13u ng=1 ad=1.0200p as=1.0200p pd=6.68u ps=6.68u  $ rising match at ss is the last output to settle
 xona1    match1  qb1     vss     vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=0.3400p as=0.3400p pd=2.68u ps=2.68u  $ falling match into a gate and 10 fF
 xonb1    match1  clamp   vss     vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=0.3400p as=0.3400p pd=2.68u ps=2.68u
 
