@@ -374,14 +374,16 @@ the clock running.
 The search energy is the vdd charge of eight searches of a mixed pattern at
 tt, 1.2 V, 27 C, times VDD and divided by eight, with estimated wire loads
 (0.2 fF/um) on every schematic block and the extracted wiring of the sense
-core. The block run of the design of this datasheet reads 4.76 pJ with VVDD
-drooping by at most 57.1 mV below VDD (run ``droop_esplit2_tt``).
+core. The energy bench reads 4.80 pJ with VVDD drooping by at most 57.8 mV below
+VDD (run ``droop_energy3_tt``, the design of this datasheet before the first
+sense-enable stage was widened).
 
 Each block's share comes from the block deck
 ``benches/blocks/energy_split.sp``, the energy bench on the split top. Every
 branch is paid at VDD, because the header passes VVDD's charge from vdd. The
-table below gives the shares in run ``droop_esplit2_tt`` (tt, the design of this
-datasheet) and in run ``droop_esplit_tt`` (the earlier 25 um header with 8 pF).
+table below gives the shares in run ``droop_esplit2_tt`` (tt, with the 75 um
+header and the 3.0 um output gate, before the output latch stacks were
+widened) and in run ``droop_esplit_tt`` (the earlier 25 um header with 8 pF).
 
 .. list-table::
    :header-rows: 1
@@ -425,7 +427,8 @@ The sense cores carry about 60 % of the energy. Their share is the charge
 of 168 fF of extracted wiring a pair on out, outb, done, pren, capn, set and
 reset, the sense latches themselves and the restore of the match lines, and
 device sizes cannot remove it. The wider header raised the energy by about
-0.16 pJ, because VVDD now stays about 40 mV higher during a search. The
+0.16 pJ, as VVDD stays higher during a search and the periphery's nodes
+swing further. The
 timed model gives 5.33 pJ for its own mixed pattern at tt (model bench,
 ``model.search_pj``, run CI f4bd069).
 

@@ -680,9 +680,10 @@ regenerated, so its completion came 0.82 ns after sae, against 0.53 ns for a
 mismatching line.
 
 The header is now 75 um (thirty fingers at L = 0.15 um) with 16 pF of MOS
-decoupling (eight 80 um by 2 um NMOS). The droop is 46.7 mV during sense and
-44.7 mV while driving at ss, -40 C (run ``droop_lat2_ssm40``), and 56.5 mV at
-tt (run ``droop_energy1_tt``). The header's off current at ff grows with its
+decoupling (eight 80 um by 2 um NMOS). On the final design the droop is
+48.1 mV during sense and 45.4 mV while driving at ss, -40 C (run
+``droop_lat4_ssm40``), 53.0 mV and 51.3 mV at ss, 85 C (run
+``droop_lat4_ss85``) and 57.8 mV at tt (run ``droop_energy3_tt``). The header's off current at ff grows with its
 width. The sleep bench at ff reads 1.037 uA with the clock running (run
 ``droop_sleep_ff``, 0.894 uA before), so the limit of 2 uA is met and the
 stretch row of 1 uA is missed. The wake bench at ss reads 18.92 ns (run
@@ -738,7 +739,10 @@ The wider output gate moved the rising outputs of the first split search from
 that fall after the all-match search from 4.093 ns to 4.129 ns, which became
 the worst. The output latch stacks at 2.0 um brought the falling outputs to
 4.098 ns and left the rising ones at 4.081 ns, so the goal of 4.05 ns is
-missed by 48 ps and stays open. The regeneration row of the drawn core reads
+missed by 48 ps. With the first sense-enable stage widened (section 3.5) the
+latency is 4.092 ns at ss, -40 C (run ``droop_lat4_ssm40``) and 4.116 ns at
+ss, 85 C (run ``droop_lat4_ss85``), so the goal is missed by 66 ps at 85 C
+and stays open. The regeneration row of the drawn core reads
 0.435 ns at ss with these sizes (``signoff run signoff/sense_pair.toml``,
 SIGNOFF PASS, 2026-12-26 15:22 UTC), against 0.431 ns before. The third run
 was made on a copy of the worktree that held the same design files. In that
@@ -755,14 +759,18 @@ The block run of the search energy at tt (run ``droop_esplit_tt``, deck
 in the sense cores' VVDD branch, 0.58 pJ in the clock driver, 0.57 pJ in the
 search-line drivers, 0.48 pJ in the controller, 0.17 pJ in the input latches
 and 0.12 pJ in the VDD output gates. With the 75 um header the energy rose to
-4.74 pJ (run ``droop_energy1_tt``), because VVDD now stays about 40 mV higher,
-so every periphery node swings further. No attempt reached the goal. The
+4.74 pJ (run ``droop_energy1_tt``), as VVDD stays
+higher during a search (droop 56.5 mV against 130.2 mV), so the periphery's
+nodes swing further. No change aimed at the energy was
+simulated, so the goal has no three recorded attempts yet. The
 sense cores' share is set by their 168 fF of wiring a pair, charged and
 discharged every cycle on out, outb, done, pren, capn, set and reset, and by
 the restore of the match lines. Device sizes cannot remove that charge, and
 the core's wiring belongs to its redraw on the row pitch. The clock driver's
 share is the sae and len loads of sixteen latches and 68 input latches with
-their estimated wire. The goal stays open at 4.74 pJ (row limit 5 pJ met).
+their estimated wire. With the wider output gate and output latch stacks the
+energy bench reads 4.80 pJ (run ``droop_energy3_tt``), and the goal stays
+open at that figure. The row limit of 5 pJ is met.
 
 3.4 Sleep current with the clock held
 -------------------------------------
@@ -789,14 +797,21 @@ neither was split.
 -----------------------------------------------------------
 
 With the sense-enable pull-down at 0.16 um (fault ``saen_pulldown_narrow``)
-the latency at ss, -40 C was 4.389 ns on the final design, inside the
-specification's 4.5 ns, so the fault no longer failed the latency row (run
-``droop_fault_ssm40``, on a patched copy of the worktree). Its slip moves the
-falling edge to sae from 0.250 ns to 0.544 ns. The latency budget gives that
-share 0.25 ns, so the latency bench's ``sae_ns`` is now held by the row
-``sae_share`` at both temperatures of ss, and the fault is aimed at it.
-The design met the share with 0.2495 ns at ss, -40 C (run
-``droop_lat3_ssm40``), which leaves less than a picosecond.
+the latency at ss, -40 C was 4.389 ns with the wider header and output latch,
+inside the specification's 4.5 ns, so the fault no longer failed the latency
+row (run ``droop_fault_ssm40``, on a patched copy of the worktree). Its slip
+moves the falling edge to sae from 0.25 ns to 0.54 ns. The latency budget
+gives that share 0.25 ns, so the latency bench's ``sae_ns`` is now held by
+the row ``sae_share`` at both temperatures of ss, and the fault is aimed at
+it.
+
+The share itself missed its budget at ss, 85 C: 0.258 ns (run
+``droop_lat3_ss85``). The series pull-up of the first sense-enable stage
+(``xpsa1``, ``xpsa2``) was widened from 3.0 um to 6.0 um, which gives
+0.2498 ns at 85 C (run ``droop_lat4_ss85``) and 0.2458 ns at -40 C (run
+``droop_lat4_ssm40``). The row is met with well under a picosecond at 85 C,
+so any later change of the clock driver or of sae's load must be checked
+against it. The fault was run on the design before this change.
 
 4 Run times
 ===========
