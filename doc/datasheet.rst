@@ -426,7 +426,7 @@ widened) and in run ``droop_esplit_tt`` (the earlier 25 um header with 8 pF).
 The sense cores carry about 60 % of the energy. Their share is the charge
 of 168 fF of extracted wiring a pair on out, outb, done, pren, capn, set and
 reset, the sense latches themselves and the restore of the match lines, and
-device sizes cannot remove it. The wider header raised the energy by about
+resizing devices leaves the wiring's charge in place. The wider header raised the energy by about
 0.16 pJ, as VVDD stays higher during a search and the periphery's nodes
 swing further. The
 timed model gives 5.33 pJ for its own mixed pattern at tt (model bench,

@@ -701,6 +701,9 @@ searches (run ``droop_lat0_ssm40``), set by the eight outputs that rise in
 the first split search. The path of that search splits as follows: the
 falling clock edge at the clk pin to sae 0.26 ns, sae to the completion of a
 matching line 0.82 ns, and completion to the output at 90 % of VDD 0.80 ns.
+The waveforms inside the core come from the deck of that run, rerun by hand
+through the first split search with the latch, output latch and capture
+nodes saved (run ``droop_diag_ssm40``, 5.2 CPU minutes).
 The review's reading that the output latch and output gate were slow on a
 drooping VVDD held only in part: in the latch's output stage the set gate
 follows outb, which falls slowly from 0.45 V to 0.1 V while the latch ends its
