@@ -814,7 +814,9 @@ The share itself missed its budget at ss, 85 C: 0.258 ns (run
 0.2498 ns at 85 C (run ``droop_lat4_ss85``) and 0.2458 ns at -40 C (run
 ``droop_lat4_ssm40``). The row is met with well under a picosecond at 85 C,
 so any later change of the clock driver or of sae's load must be checked
-against it. The fault was run on the design before this change.
+against it. On the final design the fault gives 0.557 ns for the share and
+4.425 ns of latency at ss, 85 C (run ``droop_fault2_ss85``, on a patched
+copy), so it fails ``sae_share`` and still meets the latency row.
 
 4 Run times
 ===========
