@@ -20,7 +20,8 @@ FLOW_SOURCES     := rtl/demkey_controller.sv $(wildcard flow/*.mk flow/*.tcl flo
 
 GENERATED := spice/tcam_row.spice spice/tcam_array.spice spice/demkey.spice \
              spice/tcam_loadrow.spice spice/demkey_slice.spice \
-             spice/demkey_writeslice.spice benches/write.sp \
+             spice/demkey_writeslice.spice spice/demkey_split.spice benches/write.sp \
+             benches/blocks/energy_split.sp benches/blocks/sleep_split.sp \
              $(wildcard benches/timing/*.sp) \
              $(addprefix benches/,$(addsuffix .sp,$(filter-out powerup write,$(BENCHES))))
 
