@@ -478,7 +478,7 @@ and netlist did not change between those runs. The last design adds leakage
 in the header and output gates, yet its held reading fell by 0.29 uA. The
 held window (the last microsecond of a 20 us settling with the clock low) is
 therefore not a settled reading of the macro's leakage, and its cause was not
-found (design notes, section 3.4). The figure of the sleep row is the one with
+found (design notes, section 3.10). The figure of the sleep row is the one with
 the clock running.
 
 6.2 Search energy
@@ -591,7 +591,7 @@ fault must make it fail. The four faults are listed below.
    * - ``sae_buffer_narrow``
      - output PMOS of the sense-enable buffer in ``clock_driver`` at 3.00 um
        instead of 8.00 um
-     - ``model_latency_slow`` (timed model at ss)
+     - ``model_sense`` (timed model at ss)
    * - ``admission_without_sleep``
      - search and write admission in the controller RTL without ~sleep
      - ``logic_bench``

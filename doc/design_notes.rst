@@ -724,13 +724,25 @@ whose folders were not kept.
      - At 2.40 um the first search's outputs still missed their cycle at
        ss (model bench on a patched copy), and the bench refused outputs
        that settled after the next edge. The patch draws the PMOS at 3.00 um,
-       the width of the first sae stage's PMOS, and the reference and sense
+       then the width of the first sae stage's PMOS, and the reference and sense
        runs time an output until 0.4 period past the next edge (1.45 ns for
        the last search). With the fault the model reads 4.749 ns at ss
        against 4.578 ns for the macro, so ``model_latency_slow`` (at most
        4.5 ns) fails (run model_fault_ss on a patched copy of commit 3ef93b4,
        7.5 CPU minutes); without it the row reads 4.341 ns (run
        model_ref_ss).
+   * - With the 75 um header, the wider output path and the wider first
+       sae stage, the fault sae_buffer_narrow no longer failed
+       ``model_latency_slow``: the model read 4.391 ns at ss against 4.5 ns
+       (run lead_model_fault_ss on a patched copy of commit d182d62), and
+       4.082 ns without the fault (run lead_model_ss).
+     - The faster design left 0.42 ns of the 4.5 ns limit, more than the
+       fault's 0.31 ns.
+     - The fault is aimed at ``model_sense``, the model's falling clock
+       edge to its slower latch decision at ss against the latency budget's
+       0.70 ns (0.25 ns to sae and 0.45 ns of regeneration): 0.565 ns
+       without the fault and 0.840 ns with it, from the parameters of the
+       same two runs. ``model_latency_slow`` was dropped with it.
    * - At ff the sense deck with the 36 write latches as gate loads and 0 V
        meters on the search-line drivers had not finished after 10 minutes
        (the first model_ref_ff run, commit 3e610c3, and a scratch run stopped
@@ -797,8 +809,8 @@ which differ only in the deck time-outs. Every corner is within the 3 % goal
      - model_ref_fs
 
 
-Free-line trip point
---------------------
+3.2 Free-line trip point
+------------------------
 
 The margin bench and the regeneration deck found the trip point on a match
 line forced through 1 to 10 ohm. In a search the line is free: only its
@@ -862,8 +874,8 @@ Two failures came up on the way:
      - Each trip run decides by the sign of out - outb at its read, 1.0 ns
        after the falling edge, and the bisection always takes its five steps.
 
-Margin sample run time
-----------------------
+3.3 Margin sample run time
+--------------------------
 
 A margin sample must take at most 1.2 CPU minutes. It took 2.55 minutes at
 tt (``lead_margin_tt0``), of which about 49 s went to the search run, 17 s to
@@ -896,8 +908,8 @@ With the free line and five steps a sample takes 1.49 CPU minutes at tt
 simulations on the machine. The target of 1.2 minutes is missed after three
 attempts; the open list carries it.
 
-Function bench over its time budget
------------------------------------
+3.4 Function bench over its time budget
+---------------------------------------
 
 The whole-macro function bench of 39 cycles (196 ns) took 25 to 28 CPU
 minutes alone and about 33 minutes with every core busy (run CI f4bd069),
@@ -937,8 +949,8 @@ time-out. A run with no other simulation of this work beside it was not
 made. The split costs about 2 CPU minutes more a corner than the single
 bench, and decode and hold add about 33 CPU minutes to a CI run.
 
-Input hold measured at the enable's half supply
------------------------------------------------
+3.5 Input hold measured at the enable's half supply
+---------------------------------------------------
 
 ``input_hold`` and ``control_hold`` were taken from the half-supply point of
 the latch enable (enb) or of the controller's sampling element to the
@@ -1006,8 +1018,8 @@ clocked feedback once len fell, and q dipped to 0.73 V (run on a copy of
 decided by the latch's feedback against the late input, well before enb has
 risen fully.
 
-Setup and hold sweep
---------------------
+3.6 Setup and hold sweep
+------------------------
 
 ``make timing`` runs the sweep decks of ``timing/input_timing.toml`` (outside
 ``all`` and CI): hold at ff, 1.32 V and setup at ss, 1.08 V, each at -40 C
@@ -1050,7 +1062,7 @@ about 30 CPU minutes), so the key hold there is at most 6.9 ps. The key setup
 at ss, 85 C was not run.
 
 
-3.1 Supply droop in the droop searches
+3.7 Supply droop in the droop searches
 --------------------------------------
 
 The latency bench now also times an all-match search, a key that matches
@@ -1085,7 +1097,7 @@ droop at ff, sf and fs was not measured, because the latency bench runs at ss
 and the energy bench at tt only. The droop rows ``droop_sense``,
 ``droop_drive`` and ``droop_energy`` hold the 60 mV of the plan.
 
-3.2 Latency goal of 4.05 ns
+3.8 Latency goal of 4.05 ns
 ---------------------------
 
 The latency of the extracted core at ss, -40 C was 4.394 ns with the droop
@@ -1134,7 +1146,7 @@ The wider output gate moved the rising outputs of the first split search from
 that fall after the all-match search from 4.093 ns to 4.129 ns, which became
 the worst. The output latch stacks at 2.0 um brought the falling outputs to
 4.098 ns and left the rising ones at 4.081 ns, so the goal of 4.05 ns is
-missed by 48 ps. With the first sense-enable stage widened (section 3.5) the
+missed by 48 ps. With the first sense-enable stage widened (section 3.11) the
 latency is 4.092 ns at ss, -40 C (run ``droop_lat4_ssm40``) and 4.116 ns at
 ss, 85 C (run ``droop_lat4_ss85``), so the goal is missed by 66 ps at 85 C
 and stays open. The regeneration row of the drawn core reads
@@ -1146,7 +1158,7 @@ the falling edge, completion of the last line 0.68 ns after sae, and the last
 output 0.65 ns after that. The cell grew to 39.18 um by 29.39 um for the
 wider output gate and output latch fingers.
 
-3.3 Search energy goal of 3.5 pJ
+3.9 Search energy goal of 3.5 pJ
 --------------------------------
 
 The block run of the search energy at tt (run ``droop_esplit_tt``, deck
@@ -1167,8 +1179,8 @@ their estimated wire. With the wider output gate and output latch stacks the
 energy bench reads 4.80 pJ (run ``droop_energy3_tt``), and the goal stays
 open at that figure. The row limit of 5 pJ is met.
 
-3.4 Sleep current with the clock held
--------------------------------------
+3.10 Sleep current with the clock held
+--------------------------------------
 
 The block run of the sleep current at ff (run ``droop_ssplit_ff``, deck
 ``benches/blocks/sleep_split.sp``, 25 um header) read 0.855 uA with the clock
@@ -1188,8 +1200,8 @@ its 25-minute time-out (run ``droop_old_ssplit_ff``), and the block run of
 the new design did not end within 15 minutes (run ``droop_ssplit2_ff``), so
 neither was split.
 
-3.5 The sense-enable fault no longer failed the latency row
------------------------------------------------------------
+3.11 The sense-enable fault no longer failed the latency row
+------------------------------------------------------------
 
 With the sense-enable pull-down at 0.16 um (fault ``saen_pulldown_narrow``)
 the latency at ss, -40 C was 4.389 ns with the wider header and output latch,

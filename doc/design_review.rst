@@ -298,3 +298,116 @@ design are in the datasheet and the design notes.
      - ``make test`` installs pytest, and klayout for the layout
        measurement tests, when they are missing.
      - a clean clone without pytest
+
+4 Findings on the drawn design
+==============================
+
+The landing that drew the sense core was read again as netlists, benches,
+layout and documents, and its cases were run outside CI on a clean clone.
+The table gives each finding in the same form as section 2. The figures in
+the failing cases are those of that reading; the figures of the mended design
+name their runs in the design notes and the datasheet. The finding that the
+drawn core does not fit beside the array is taken up with the drawing of the
+array and the floorplan, and is not in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M2
+     - model_agreement compared the model with a chain of block decks on an
+       ideal VVDD with one column driven (0.965 % at worst), while the
+       macro's own latency at ss, -40 C was 4.394 ns against the model's
+       4.002 ns, 8.9 % apart.
+     - high
+     - The model bench simulates the whole macro's search latency at its
+       corner as the reference, and the model's sense and restore
+       parameters come from a deck with the real power_header and every
+       line's load on VVDD. The model's search energy is held within 10 % of
+       the macro's on the same searches. The sae buffer fault is aimed at
+       the model's latency at ss alone.
+     - model bench at all five corners (rows ``model_agreement``,
+       ``model_sense``, ``model_energy``; goal of 3 %); fault
+       ``sae_buffer_narrow``
+   * - M3
+     - No bench timed the search that droops VVDD most, and VVDD drooped
+       130 mV at tt in the energy run against the plan's 60 mV.
+     - medium
+     - The latency bench adds an all-match and an all-mismatch search, each
+       followed at once by a key that matches one entry, and prints the
+       droop during sense and during drive. The header is 75 um with 16 pF
+       of decoupling, and the output latch and output gate are wider.
+     - latency bench at ss, -40 C and 85 C (rows ``droop_sense``,
+       ``droop_drive``, ``sae_share``); energy bench (row
+       ``droop_energy``); droop at ff, sf and fs is not measured and is on
+       the open list
+   * - M4
+     - The hold margins ran from the latch enable's half-supply crossing,
+       inside the transmission gate's conduction, only at ff, 85 C, and were
+       held at 0 ps.
+     - low
+     - Hold is found by moving each group's edge until the macro fails, at
+       ff, 1.32 V, -40 C and 85 C, against the fastest ``sg13g2_dfrbp_1``
+       clock-to-Q; setup the same way at ss. No circuit change was needed.
+     - hold bench (rows ``input_hold`` and ``control_hold``, at least
+       50 ps); ``make timing`` and the setup and hold table of the
+       datasheet, whose key and mask cells are partly open
+   * - M5
+     - The trip point was found on a line forced through 1 to 10 ohm, while
+       in a search the line is free.
+     - medium
+     - The margin bench and the regeneration deck let the line go 0.2 ns
+       before sae and take the trip as its level at sae. Each margin sample
+       also checks the decisions of its two real searches.
+     - margin bench at five corners with ten samples (rows
+       ``margin_mismatch``, ``margin_match``, ``margin_decision``);
+       regeneration deck (row ``regeneration``)
+   * - M6
+     - The search energy was 2.9 pJ over its budget and not split by
+       block; the model read 16 % high.
+     - medium
+     - Each block's share is measured on a supply of its own in a block run,
+       and the split replaces the estimate in the datasheet. The largest
+       share, the sense cores' wiring, waits for the core's redraw on the
+       row pitch.
+     - energy split run (datasheet, section 6); row ``model_energy``; the
+       3.5 pJ goal is on the open list
+   * - M7
+     - CI used 335 CPU minutes and 47 to 52 minutes on 8 cores, with a
+       function run of 33 to 34 minutes under load.
+     - medium
+     - The function bench is split into function, sequence and decode
+       benches of at most about 18 minutes each under load, the slice's
+       load rows are one row of kit devices with m = 14, and the margin
+       search starts at E0.
+     - the CPU table and wall time of the CI run in the design notes; the
+       budget of 240 CPU minutes is on the open list
+   * - M8
+     - The README had no results table, and the generated decks did not
+       name their generator.
+     - low
+     - ``make datasheet`` writes the README's table of the binding rows from
+       the same run as the datasheet, and every generated deck names its
+       generator in its second line.
+     - ``tests/test_datasheet_tables.py``; ``make check-generated``
+   * - M9
+     - The sleep current with the clock held doubled between two runs, and
+       the datasheet split only estimates.
+     - low
+     - Each part is measured on a supply of its own at ff in a block run.
+       The array alone draws more than the old total, and the held reading
+       is not a settled figure; the cause was not found.
+     - sleep split run (datasheet, section 6); the cause is on the open list
+   * - M10
+     - On a clean clone ``make sim BENCH=function CORNER=tt`` stopped with
+       "there is no file build/layout/sense_pair.gds", and ``make test``
+       failed on the missing controller and cell models.
+     - medium
+     - ``make sim`` and ``make test`` build what they read first: the
+       routed controller, the Icarus cell models and the drawn core.
+     - ``make sim`` and ``make test`` on a clean clone

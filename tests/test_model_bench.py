@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import model_bench  # noqa: E402
-from model_measure import (MeasureError, charge, crossing, delay, error_pct,  # noqa: E402
+from model_measure import (MeasureError, charge, crossing, delay, error_pct, sense_time,  # noqa: E402
                            last_crossing, printed_figures, read_waveforms, value_at,
                            worst_error_pct)
 
@@ -712,3 +712,24 @@ def test_sense_run_without_a_decision_fails():
 
 def test_sense_outcomes_of_the_reference_searches():
     assert model_bench.sense_outcomes() == SENSE_MATCHES
+
+
+# -----------------------------------------------------------------------------
+# Sense time of the model
+# -----------------------------------------------------------------------------
+
+def test_sense_time_takes_the_slower_decision_in_either_order():
+    base = {"clk_to_sae": 0.25e-9, "resolve_rise": 0.15e-9, "resolve_fall": 0.30e-9}
+    assert sense_time(base) == pytest.approx(0.55e-9)
+    swapped = dict(base, resolve_rise=0.30e-9, resolve_fall=0.15e-9)
+    assert sense_time(swapped) == pytest.approx(0.55e-9)
+
+
+def test_sense_time_without_a_parameter_fails():
+    with pytest.raises(MeasureError):
+        sense_time({"clk_to_sae": 0.25e-9, "resolve_rise": 0.15e-9})
+
+
+def test_sense_time_with_a_negative_part_fails():
+    with pytest.raises(MeasureError):
+        sense_time({"clk_to_sae": -0.25e-9, "resolve_rise": 0.15e-9, "resolve_fall": 0.3e-9})

@@ -16,7 +16,7 @@ from bench_harness import (MAX_STEP, STEP, awake_ic, awake_state, harness,  # no
                            pattern_ic, stored_pattern, with_start)
 from bench_harness import controller_ic as controller_levels_ic  # noqa: E402
 from gen_benches import LATENCY_KEYS, run_awake  # noqa: E402
-from model_measure import (MeasureError, charge, crossing, delay, error_pct,  # noqa: E402
+from model_measure import (MeasureError, charge, crossing, delay, error_pct, sense_time,  # noqa: E402
                            last_crossing, printed_figures, read_waveforms, signal, value_at,
                            worst_error_pct)
 
@@ -979,6 +979,7 @@ def main():
                                       "fall": pattern["model_tb.pattern_fall_ns"]},
                                      {name: macro[name] * 1e9 for name in ("rise", "fall")})
         energy_error = error_pct(pattern["model_tb.pattern_pj"], macro_energy)
+        sense = sense_time(values)
     except (BenchError, MeasureError, OSError, subprocess.TimeoutExpired) as problem:
         print(f"model bench: {problem}", file=sys.stderr)
         return 1
@@ -999,6 +1000,7 @@ def main():
     print(f"write_pj = {model['model_tb.write_pj']:.4f}")
     print(f"write_fixed_pj = {values['energy_write'] * 1e12:.4f}")
     print(f"write_flip_pj = {values['energy_write_flip'] * 1e12:.4f}")
+    print(f"sense_ns = {sense * 1e9:.4f}")
     return 0
 
 

@@ -162,6 +162,17 @@ def error_pct(model, reference):
     return abs(model - reference) / reference * 100.0
 
 
+def sense_time(values):
+    """Falling clock edge to the slower latch decision, from the model's parameters."""
+    try:
+        parts = [values["clk_to_sae"], values["resolve_rise"], values["resolve_fall"]]
+    except KeyError as missing:
+        raise MeasureError(f"no parameter {missing} for the sense time") from None
+    if min(parts) <= 0.0:
+        raise MeasureError(f"sense parameters must be positive ({parts})")
+    return parts[0] + max(parts[1], parts[2])
+
+
 def printed_figures(text, names):
     """The values printed as 'name = number', each exactly once."""
     found = {}
