@@ -873,6 +873,14 @@ Two failures came up on the way:
        sae, parted only 1.5 ns after it), while the keeper lifts the line.
      - Each trip run decides by the sign of out - outb at its read, 1.0 ns
        after the falling edge, and the bisection always takes its five steps.
+   * - The model bench read 39.7 % between its search energy and the
+       macro's at tt (run lead_model_tt), against 3.9 % before, with a
+       column energy of 0.318 pJ against 0.057 pJ.
+     - The first merged load row put m = 14 on ``tcam_loadcell`` itself,
+       which the model bench's search-line deck also instances once a row,
+       so its column carried 224 rows.
+     - ``tcam_loadcell`` is one row's cell again, and the slice's load row
+       is made of ``tcam_loadstack``, the fourteen rows in one.
 
 3.3 Margin sample run time
 --------------------------

@@ -4,11 +4,12 @@
 # =============================================================================
 """Writes spice/tcam_loadrow.spice and spice/demkey_slice.spice.
 
-The load row holds only the compare stacks of the fourteen rows that store
-don't-cares, taken device by device from spice/tcam_cell.spice, so the search
-lines of the slice carry the load of all sixteen rows. The fourteen rows are
-alike in every node, so each kit device stands for all of them with m = 14 and
-each wire load is fourteen times the cell's.
+tcam_loadcell holds the compare stacks of one cell storing a don't-care,
+taken device by device from spice/tcam_cell.spice. The load row stands for
+the fourteen rows between the drivers and the sensed rows of the slice, so
+its search lines carry the load of all sixteen rows. The fourteen rows are
+alike in every node, so in tcam_loadstack each kit device stands for all of
+them with m = 14 and each wire load is fourteen times the cell's.
 """
 
 import sys
@@ -61,15 +62,20 @@ def scaled(words, copies):
 def load_cell(cell_text):
     out = banner("tcam_loadrow.spice", "compare stacks of the don't-care rows")
     pins = [f"sl{c}" for c in range(BITS)] + [f"slb{c}" for c in range(BITS)] + ["ml", "vss"]
-    out.append(".subckt tcam_loadcell sl slb ml vss")
     rename = {"d0": "vss", "d1": "vss"}
+    out.append(".subckt tcam_loadcell sl slb ml vss")
+    for words in compare_devices(cell_text):
+        out.append(" ".join(rename.get(word, word) for word in words))
+    out.append(".ends tcam_loadcell")
+    out.append("")
+    out.append(".subckt tcam_loadstack sl slb ml vss")
     for words in compare_devices(cell_text):
         out.append(" ".join(scaled([rename.get(word, word) for word in words], LOAD_ROWS)))
-    out.append(".ends tcam_loadcell")
+    out.append(".ends tcam_loadstack")
     out.append("")
     out.append(".subckt tcam_loadrow " + " ".join(pins))
     for column in range(BITS):
-        out.append(f"xcell{column} sl{column} slb{column} ml vss tcam_loadcell")
+        out.append(f"xcell{column} sl{column} slb{column} ml vss tcam_loadstack")
     out.append(".ends tcam_loadrow")
     return "\n".join(out) + "\n"
 
