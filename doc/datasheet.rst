@@ -541,9 +541,10 @@ of 168 fF of extracted wiring a pair on out, outb, done, pren, capn, set and
 reset, the sense latches themselves and the restore of the match lines, and
 resizing devices leaves the wiring's charge in place. The wider header raised the energy by about
 0.16 pJ, as VVDD stays higher during a search and the periphery's nodes
-swing further. The
-timed model gives 5.33 pJ for its own mixed pattern at tt (model bench,
-``model.search_pj``, run CI f4bd069).
+swing further. On the
+model bench's own two searches at tt the timed model gives 4.44 pJ a search
+against 4.67 pJ from the whole transistor macro, 5.0 % apart (row
+``model_energy``, run ``lead_model_tt2``).
 
 7 Area
 ======

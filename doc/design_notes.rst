@@ -1263,27 +1263,29 @@ The CPU minutes of one run, read from ``time``, were:
      - 136 ns
      - 10.1 at -40 C, 10.4 at 85 C
      - 15
-   * - latency (whole macro, one run a temperature; two searches since
-       2026-12-26, three before)
-     - 16.2 ns (21.2 ns before)
-     - 5.5 (8.4 before)
+   * - latency (whole macro, one run a temperature, seven cycles with the
+       droop searches; runs ``droop_lat4_ssm40`` and ``droop_lat4_ss85``)
+     - 36.2 ns
+     - 8.1 at -40 C, 8.4 at 85 C (8.2 to 17.4 on a loaded machine)
+     - 25
+   * - margin (two-row slice, one search run from E0 and five trip runs a
+       sample; runs ``lead_margin_CORNER``, section 3.3)
+     - 9.55 ns and 5 x 4.55 ns
+     - 1.49 at tt, 1.55 at ss, 1.60 at sf, 1.69 at ff, 1.85 at fs
      - 10
-   * - margin (two-row slice, one search run and five trip runs a sample;
-       six before 2026-12-26 08:00 UTC)
-     - 14.5 ns and 5 x 5 ns
-     - 2.1 to 2.5
-     - 10
-   * - wake (whole macro, drained start)
+   * - wake (whole macro, drained start; runs ``droop_wake_ss`` and
+       ``lead_wake_sf``)
      - 25.6 ns
-     - 2.6 to 3.1
+     - 3.4 at ss
      - 10
-   * - energy (whole macro, eight searches)
+   * - energy (whole macro, eight searches; runs ``droop_energy1_tt`` and
+       ``droop_energy3_tt``)
      - 46.2 ns
-     - 10.1
+     - 9.0 to 10.4
      - 20
-   * - sleep (whole macro asleep)
+   * - sleep (whole macro asleep; run ``droop_sleep_ff``)
      - 20.06 us
-     - 3.0
+     - 4.8
      - 15
    * - powerup (controller alone)
      - 30 ns
