@@ -346,9 +346,7 @@ bench, on the latency bench's stored pattern and two searches, each corner at
 its own temperature. Latency runs from the clk pin rise to the last output
 settled (90 % rising, 10 % falling). The figures below are
 ``model.macro_latency_ns``, ``model.latency_ns`` and
-``model.latency_error_pct`` of the runs named in the last column
-(``signoff sim`` of the model bench, 2026-12-26, with the extracted sense
-core).
+``model.latency_error_pct`` of run CI 345d1d0, with the extracted sense core.
 
 .. list-table::
    :header-rows: 1
@@ -357,36 +355,30 @@ core).
      - Whole macro (ns)
      - Timed model (ns)
      - Error (%)
-     - Run
    * - tt
-     - 3.553
-     - 3.564
-     - 0.30
-     - model_timing_tt
+     - 3.474
+     - 3.484
+     - 0.28
    * - ss
-     - 4.405
-     - 4.341
-     - 1.45
-     - model_ref_ss
+     - 4.084
+     - 4.082
+     - 0.05
    * - ff
-     - 3.242
-     - 3.251
-     - 0.29
-     - model_ref_ff
+     - 3.205
+     - 3.212
+     - 0.22
    * - sf
-     - 3.789
-     - 3.799
-     - 0.26
-     - model_ref_sf
+     - 3.683
+     - 3.689
+     - 0.16
    * - fs
-     - 3.888
-     - 3.897
-     - 0.24
-     - model_ref_fs
+     - 3.753
+     - 3.765
+     - 0.33
 
-At tt the model gives 4.249 pJ for the second search, against 4.420 pJ drawn
-from vdd by the whole macro in the same run (model_timing_tt), an error of
-3.9 % (``model.energy_error_pct``, row ``model_energy``).
+At tt the model gives 4.436 pJ for the second search, against 4.668 pJ drawn
+from vdd by the whole macro in the same run, an error of 5.0 %
+(``model.energy_error_pct``, row ``model_energy``, run CI 345d1d0).
 
 .. include:: datasheet_plots.rst
    :start-after: .. plot-margin-start

@@ -1401,6 +1401,86 @@ energy block run 10.9 to 11.3 minutes, the sleep bench 4.8 minutes at ff (run
 its 15-minute time-out. ``signoff run signoff/sense_pair.toml -j 1`` took
 2.3 minutes.
 
+The CI run of this design (``.ci/run`` on a clean clone of commit 345d1d0,
+eight cores, empty HOME, started 2026-12-26 16:39 UTC, run CI 345d1d0) took
+3,965 s, 66 minutes, and used 435 CPU minutes (``time``: 433.6 user, 1.5
+system). ``signoff/demkey.toml`` ended SIGNOFF OPEN: all 32 rows were met
+(spec 3,217 s), its three faults were caught (677 s), the model's 3 % goal
+was met, and the latency and energy goals stand on the open list.
+``signoff/sense_pair.toml`` ended SIGNOFF PASS with its layout fault caught.
+The minutes of each bench's runs, read from the times of each run folder's
+first and last files, were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes, all runs
+     - Minutes, longest run
+   * - function
+     - 5
+     - 79.2
+     - 16.4
+   * - sequence
+     - 5
+     - 70.2
+     - 14.5
+   * - margin
+     - 50
+     - 83.8
+     - 2.1
+   * - model
+     - 5
+     - 58.4
+     - 12.6
+   * - write
+     - 15
+     - 32.0
+     - 2.4
+   * - latency
+     - 2
+     - 20.7
+     - 10.5
+   * - wake
+     - 5
+     - 19.6
+     - 4.1
+   * - hold
+     - 2
+     - 18.3
+     - 9.1
+   * - decode
+     - 5
+     - 12.4
+     - 2.7
+   * - energy
+     - 1
+     - 10.4
+     - 10.4
+   * - sleep
+     - 1
+     - 3.9
+     - 3.9
+   * - powerup
+     - 5
+     - 1.5
+     - 0.3
+   * - faults (latency twice, model at ss, logic)
+     - 4
+     - about 33
+     - 12.6
+
+The run misses the budget of 240 CPU minutes and 40 minutes of wall time
+(open item ``ci_cpu_budget``). The function bench now takes at most 16.4
+minutes a run, inside its 20, but its split into function, sequence and
+decode benches costs more in all than the one bench did, the model bench's
+whole-macro reference adds about 50 CPU minutes, and the latency bench's
+droop searches double its cost. The three attempts of this change at the
+budget were the function split, the merged load rows of the margin slice and
+the margin search from E0 (section 3.3). On a machine of two cores the same
+run would take about 220 minutes.
+
 5 Crossings
 ===========
 
