@@ -16,7 +16,8 @@ from bench_harness import (  # noqa: E402
     BASE, CHECK_AT, MAX_STEP, PERIOD, STEP, asleep_ic, bench_sources, drained_ic, edge, generated,
     harness, pattern_ic, with_start)
 from gen_write import (BUSES as WRITE_BUSES, CONTROLS, ROW, awake_start, fold,  # noqa: E402
-                       pin_levels, pin_sources, ready_load, slice_includes, slice_pins)
+                       pin_levels, pin_sources, ready_load, save_lines, slice_includes,
+                       slice_pins)
 
 LOW, HIGH = 0x00FF, 0xFF00
 COMPLEMENT = ~BASE & ref.FULL
@@ -425,10 +426,7 @@ def decode_bench():
     nodes = [cell(column, node) for column in range(ref.BITS) for node in ("d0", "d1")]
     out.append(".control")
     out.append("save v(vdd)")
-    for first in range(0, len(lines), 8):
-        out.append("save " + " ".join(f"v({net})" for net in lines[first:first + 8]))
-    for first in range(0, len(nodes), 8):
-        out.append("save " + " ".join(f"v({node})" for node in nodes[first:first + 8]))
+    out += save_lines(lines, 8) + save_lines(nodes, 8)
     out.append("run")
     out.append("let half = 0.5 * v(vdd)[1]")
     out.append("let errs = 0")

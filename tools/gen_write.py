@@ -187,6 +187,12 @@ def ready_load():
             "cl_ready ready 0 10f", ""]
 
 
+def save_lines(nets, per_line):
+    """save statements for the voltages of nets, per_line to a line."""
+    return ["save " + " ".join(f"v({net})" for net in nets[first:first + per_line])
+            for first in range(0, len(nets), per_line)]
+
+
 def awake_start():
     """Sleep flop at 0, waited and ready at 1, and VVDD charged."""
     out = ["* the controller starts awake and ready, header on"]
@@ -237,10 +243,7 @@ def bench():
     lines = [f"xdut.{net}" for column in range(BITS) for net in bitlines(column)]
     out.append(".control")
     out.append(f"save v(vdd) v({wordline})")
-    for first in range(0, len(lines), 16):
-        out.append("save " + " ".join(f"v({net})" for net in lines[first:first + 16]))
-    for first in range(0, len(nodes), 16):
-        out.append("save " + " ".join(f"v({node})" for node in nodes[first:first + 16]))
+    out += save_lines(lines, 16) + save_lines(nodes, 16)
     out.append("run")
     out.append("let high = 0.9 * v(vdd)[1]")
     out.append("let half = 0.5 * v(vdd)[1]")
