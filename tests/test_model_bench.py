@@ -179,7 +179,7 @@ def test_reference_deck_is_the_latency_bench_start(tmp_path):
     assert deck[1:3] == [".include header.spice", ".include cells.spice"]
     assert "$ROOT" not in text and "xdut.xctrl.search_go)={vdd}" in text
     assert ".ic v(xdut.key_l0)={vdd}" in text
-    assert ".tran 0.01n 12.500n 0 0.2n" in text
+    assert ".tran 0.01n 12.500n 0 0.05n" in text
 
 
 def test_error_of_the_model():
@@ -422,6 +422,24 @@ def test_failed_simulation_fails_the_bench(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
     with pytest.raises(model_bench.BenchError, match="exited with 1"):
         model_bench.run_deck({"dir": str(tmp_path)}, "clock", ["title", ".end"])
+
+
+def test_stopped_integration_is_repeated_at_the_tighter_tolerance(tmp_path, monkeypatch):
+    # an ngspice that stops unless the deck carries the retry tolerance
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text(
+        "#!/bin/sh\n"
+        "if grep -q '^.option reltol=1e-4' \"$2\"; then\n"
+        "  printf 'time v(a)\\n0 0\\n1e-9 1\\n' > clock.dat; exit 0\n"
+        "fi\n"
+        "echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-10'\nexit 0\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    deck = ["title", ".tran 2p 1n 0 20p", ".end"]
+    model_bench.run_deck({"dir": str(tmp_path)}, "clock", deck)
+    assert (tmp_path / "clock_stopped.log").exists()
+    assert (tmp_path / "clock.sp").read_text().splitlines()[1] == ".option reltol=1e-4"
 
 
 def test_bench_without_its_environment_fails(tmp_path):

@@ -25,7 +25,9 @@ PIN_EDGE = 0.08       # ns, edge of a PWL pin
 D_LEAD = 2.0          # ns, D of a bench flop settles this long before its edge
 CHECK_AT = 4.5        # ns after the search edge, the specification's latency
 STEP = 0.01           # ns, transient print step and linearized grid
-MAX_STEP = 0.2        # ns, largest transient step
+MAX_STEP = 0.05       # ns, largest transient step; at reltol 1e-3 a 0.2 ns bound let
+                      # steps of 0.11 ns cross a len edge and stop the integration
+RETRY_RELTOL = "1e-4" # tolerance of a run repeated after an integration stop
 CLOCK_GROUPS = 4
 
 INPUT_BUSES = (("key", ref.BITS), ("mask", ref.BITS), ("wvalue", ref.BITS),
@@ -35,6 +37,22 @@ CONTROL_PINS = ("we", "se", "sleep")
 
 def edge(k):
     return FIRST_EDGE + k * PERIOD
+
+
+def checked_run(stop, command="run", indent=""):
+    """The analysis, repeated once at RETRY_RELTOL when its integration stopped
+    before stop (ns) with "timestep too small". The log says so; the measures
+    then read the repeated run, and a second stop leaves them unmeasured, so
+    the bench fails."""
+    lines = [command,
+             "let run_end = time[length(time) - 1]",
+             f"if run_end lt {stop - 0.001:.3f}e-9",
+             "  echo \"integration stopped at $&run_end s; the run is repeated at reltol "
+             f"{RETRY_RELTOL}\"",
+             f"  option reltol={RETRY_RELTOL}",
+             f"  {command}",
+             "end"]
+    return [indent + line for line in lines]
 
 
 def pin_bits(pins, buses=INPUT_BUSES):

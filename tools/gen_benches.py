@@ -15,7 +15,7 @@ import tcam_reference as ref  # noqa: E402
 from gen_top import BRANCHES  # noqa: E402
 from bench_harness import (  # noqa: E402
     BASE, CHECK_AT, EDGE, FIRST_EDGE, MAX_STEP, PERIOD, PIN_DELAY, SLICE, STEP, asleep_ic,
-    awake_ic, drained_ic, edge, generated, harness, pattern_ic, stored_pattern, with_start)
+    awake_ic, checked_run, drained_ic, edge, generated, harness, pattern_ic, stored_pattern, with_start)
 
 UNSET = "1e30"
 RELEASE = edge(0) + PIN_DELAY
@@ -212,7 +212,7 @@ def latency_bench():
     saved += [f"v(match{word})" for word in range(ref.WORDS)]
     saved += [f"v({node})" for node in sense_nodes()]
     out.append("save " + " ".join(saved))
-    out.append("run")
+    out += checked_run(stop)
     out += waves("latency_waves.txt", plotted + ["v(xdut.vvdd)"])
     out += supply()
     out.append("")
@@ -313,7 +313,7 @@ def wake_bench():
     saved += [f"v(match{word})" for word in range(ref.WORDS)]
     shown = next(word for word in range(ref.WORDS) if (match >> word) & 1)
     out.append("save " + " ".join(saved))
-    out.append("run")
+    out += checked_run(stop)
     out += waves("wake_waves.txt", ["v(sleep)", "v(xdut.vvdd)", "v(ready)", f"v(match{shown})",
                                     "i(vmacro)"])
     out += supply()
@@ -445,7 +445,7 @@ def energy_bench(split=False):
     if split:
         saved += [f"i(v.xdut.vam_{kind})" for kind, _ in BRANCHES]
     out.append("save v(vdd) " + " ".join(saved))
-    out.append("run")
+    out += checked_run(stop)
     out += supply()
     out.append("let droop = v(vdd) - v(xdut.vvdd)")
     window = (edge(first), edge(first + count))
@@ -521,7 +521,7 @@ def sleep_bench(split=False):
     if split:
         saved += [f"i(v.xdut.vam_{kind})" for kind, _ in BRANCHES]
     out.append("save " + " ".join(saved))
-    out.append("run")
+    out += checked_run(stop)
     out += supply()
     out += measures("held_charge", f"integ i(vmacro) from={held_from:.3f}n to={held_to:.3f}n")
     out += measures("charge", f"integ i(vmacro) from={start:.3f}n to={stop:.3f}n")
@@ -610,7 +610,7 @@ def margin_bench():
     saved += [f"v({node})" for node in sorted(set(rising.values()))]
     saved += [f"v(xdut.xsense0.{node}{line})" for line in (0, 1) for node in ("out", "outb")]
     out.append("save " + " ".join(saved))
-    out.append("run")
+    out += checked_run(stop)
     out += supply()
     for k, (matching, missing) in searches:
         read = f"{edge(k) + DECISION_READ:.3f}n"
@@ -667,7 +667,7 @@ def margin_bench():
         out.append(f"  set mid{line} = \"$&mid{line}\"")
         out.append(f"  alter vlevel{line} dc = $mid{line}")
     # from the awake initial conditions, so that a trip run costs no operating point
-    out.append(f"  tran {STEP}n {trip_stop:.3f}n 0 {MAX_STEP}n uic")
+    out += checked_run(trip_stop, f"tran {STEP}n {trip_stop:.3f}n 0 {MAX_STEP}n uic", "  ")
     out.append(f"  let tsense = {UNSET}")
     out.append(f"  meas tran tsense when v(xdut.sae)=$half rise=1 from={TRIP_FALL - 0.2:.3f}n")
     out.append("  if tsense ge 1e29")

@@ -15,8 +15,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_reference as ref  # noqa: E402
 from bench_harness import (BASE, CHECK_AT, EDGE, MAX_STEP, PERIOD, PIN_DELAY, PIN_EDGE,  # noqa: E402
-                           STEP, awake_ic, bench_sources, edge, harness, pattern_ic, pin_bits,
-                           stored_pattern, with_start)
+                           STEP, awake_ic, bench_sources, checked_run, edge, harness,
+                           pattern_ic, pin_bits, stored_pattern, with_start)
 from gen_write import (BUSES as WRITE_BUSES, CONTROLS, ROW, awake_start, fold,  # noqa: E402
                        ready_load, slice_includes, slice_pins)
 
@@ -166,7 +166,7 @@ def bisection(groups, mode, span, steps, measures, offsets, stop, nodes):
         out.append(f"  set try_{group} = \"$&try_{group}\"")
         out.append(f"  alterparam shift_{group} = $try_{group}")
     out.append("  reset")
-    out.append(f"  tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n")
+    out += checked_run(stop, f"tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n", "  ")
     out.append("  let half = 0.5 * v(vdd)[1]")
     for group in groups:
         out.append(f"  let bad_{group} = 0")

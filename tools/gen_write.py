@@ -14,7 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_reference as ref  # noqa: E402
-from bench_harness import (MAX_STEP, PERIOD, STEP, bench_sources, edge,  # noqa: E402
+from bench_harness import (MAX_STEP, PERIOD, STEP, bench_sources, checked_run, edge,  # noqa: E402
                            READY_FLOP, WAITED_FLOP, flop_ic, pin_pwl)
 from gen_top import bitlines, bus, core_blocks, fold as fold_text  # noqa: E402
 
@@ -244,7 +244,7 @@ def bench():
     out.append(".control")
     out.append(f"save v(vdd) v({wordline})")
     out += save_lines(lines, 16) + save_lines(nodes, 16)
-    out.append("run")
+    out += checked_run(stop)
     out.append("let high = 0.9 * v(vdd)[1]")
     out.append("let half = 0.5 * v(vdd)[1]")
     out.append("")

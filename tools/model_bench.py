@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_reference as ref  # noqa: E402
-from bench_harness import (MAX_STEP, STEP, awake_ic, awake_state, harness,  # noqa: E402
+from bench_harness import (MAX_STEP, RETRY_RELTOL, STEP, awake_ic, awake_state, harness,  # noqa: E402
                            pattern_ic, stored_pattern, with_start)
 from bench_harness import controller_ic as controller_levels_ic  # noqa: E402
 from gen_benches import LATENCY_KEYS, run_awake  # noqa: E402
@@ -561,13 +561,26 @@ def measure_reference(columns, vdd, cycles=None):
     return {"rise": latency["rise"], "fall": latency["fall"], "energy": energy}
 
 
-def run_deck(env, name, lines):
-    work = Path(env["dir"])
+def simulate(work, name, lines):
     (work / f"{name}.sp").write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True,
                             text=True, timeout=SIM_SECONDS)
     log = result.stdout + result.stderr
     (work / f"{name}.log").write_text(log)
+    return result, log
+
+
+def run_deck(env, name, lines):
+    work = Path(env["dir"])
+    result, log = simulate(work, name, lines)
+    tran = [k for k, line in enumerate(lines) if line.startswith(".tran")]
+    if tran and re.search(r"Timestep too small", log, flags=re.I):
+        # one repeat at the tighter tolerance, as the deck benches do
+        (work / f"{name}.log").rename(work / f"{name}_stopped.log")
+        print(f"model bench: the integration of {name}.sp stopped; it is repeated at "
+              f"reltol {RETRY_RELTOL} (first log {name}_stopped.log)")
+        retry = lines[:tran[0]] + [f".option reltol={RETRY_RELTOL}"] + lines[tran[0]:]
+        result, log = simulate(work, name, retry)
     if result.returncode != 0:
         raise BenchError(f"ngspice {name}.sp exited with {result.returncode}; see {name}.log")
     for pattern in (r"^Error", r"simulation\(s\) aborted", r"Timestep too small",
