@@ -20,8 +20,8 @@ xnsa2  saep   awkn   vss    vss   sg13_lv_nmos  w=0.40u  l=0.13u  ng=1 ad=0.136p
 
 * buffer to 16 latches and 40 fF of wire, skewed for the rising edge
 xpsb1  saen   saep   vvdd   vvdd  sg13_lv_pmos  w=1.00u  l=0.13u  ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnsb1  saen   saep   vss    vss   sg13_lv_nmos  w=1.60u  l=0.13u  ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
-xpsb2  sae    saen   vvdd   vvdd  sg13_lv_pmos  w=8.00u  l=0.13u  ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+xnsb1  saen   saep   vss    vss   sg13_lv_nmos  w=2.40u  l=0.13u  ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u  $ sae share at ss, 85 C was 0.255 ns at 1.6 um and 8 um
+xpsb2  sae    saen   vvdd   vvdd  sg13_lv_pmos  w=12.0u  l=0.13u  ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
 xnsb2  sae    saen   vss    vss   sg13_lv_nmos  w=2.40u  l=0.13u  ng=2 ad=0.456p as=0.816p pd=3.16u ps=6.16u
 
 * ------------------------------------------------------------------------
