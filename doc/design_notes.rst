@@ -1230,6 +1230,188 @@ against it. On the final design the fault gives 0.557 ns for the share and
 4.425 ns of latency at ss, 85 C (run ``droop_fault2_ss85``, on a patched
 copy), so it fails ``sae_share`` and still meets the latency row.
 
+3.12 Integration tolerance for the run-time budget
+---------------------------------------------------
+
+At reltol 1e-4 a whole-macro run cost about 10 s of CPU a nanosecond, and
+run CI 345d1d0 used 435 CPU minutes. The function deck of that run at sf was
+rerun by hand with other options (runs ``tol_sf_*``, each with up to six other
+simulations on the machine):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Options
+     - Outcome
+     - CPU seconds
+   * - reltol 1e-3, largest step 0.2 ns (``tol_sf_a``)
+     - "timestep too small, trouble with node vref" at 20.29 ns
+     - 153 to the stop
+   * - reltol 1e-3 and itl4 = 100 (``tol_sf_c``)
+     - the same stop at 20.29 ns
+     - about 150 to the stop
+   * - reltol 1e-3 and xmu = 0.4 (``tol_sf_d``)
+     - stop at 25.28 ns
+     - about 190 to the stop
+   * - reltol 3e-4 (``tol_sf_e``)
+     - 0 errors over 272 bits
+     - 602
+   * - reltol 1e-3 and trtol = 2 (``tol_sf_v2``)
+     - 0 errors
+     - 579
+   * - reltol 1e-3, trtol = 3 and a 0.1 ns largest step (``tol_sf_v3``)
+     - 0 errors
+     - 533
+   * - reltol 1e-3 and a 0.05 ns largest step (``tol_sf_v1``)
+     - 0 errors, restore 0.912 ns against 0.907 ns at 1e-4
+     - 490
+
+The waveforms of the stopped run, saved whole up to the stop (run
+``tol_sf_diag2``), show why: the latch enable len rose from 0 V to 1.09 V in
+three steps of 0.11 ns, as the error estimate at 1e-3 let the step grow, and
+the step after that did not converge at any size. The stop is not the vref
+capacitor's (section 3, the first table). The project's options are now
+``method=trap reltol=1e-3 klu`` with a largest step of 0.05 ns in every deck
+(``MAX_STEP`` in ``tools/bench_harness.py``). A deck whose integration still
+stops before its end repeats the run once at reltol 1e-4 and says so in its
+log, and the model bench does the same for each of its decks. With these
+options the function bench read 0 errors at ff in 8.5 CPU minutes (run
+``r1_fn_ff``), the sequence bench 0 errors at sf in 8.3 minutes
+(``r1_seq_sf``), a margin sample took 1.07 minutes at tt (``r1_mar_tt``, two
+samples) and the model bench 10.4 minutes at ss (``r1_model_ss``), all with six
+or seven simulations on the eight cores. The function deck at ss ran through at
+reltol 1e-3 in 410 s (``tol_ss_itl4``) and the wake deck at ff in 115 s with
+17.906 ns against 17.884 ns at 1e-4 (``tol_wake_ff``).
+
+3.13 Sense-enable share under the new tolerance
+-----------------------------------------------
+
+With the new options the latency bench read 0.2552 ns for the sense-enable
+share at ss, 85 C (run ``r1_lat_ss85``), against 0.25 ns and against 0.2498 ns
+at reltol 1e-4, so the row ``sae_share`` failed. The stage that carried the
+most effort was the saen pull-down (1.6 um) driving the 10.4 um of gate of the
+output stage. The model bench's clock deck at ss, 85 C on an ideal VVDD gave
+these delays from the falling clk pin to sae (runs ``sae_*``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Sizes
+     - Falling clk to sae
+   * - as drawn: xnsb1 1.6 um, xpsb2 8 um
+     - 244 ps
+   * - xnsb1 2.4 um
+     - 233 ps
+   * - xnsb1 3.2 um
+     - 230 ps
+   * - first stage 8 um (xpsa1, xpsa2)
+     - 247 ps
+   * - xnsb1 2.4 um, xpsb2 10 um
+     - 222 ps
+   * - xnsb1 2.4 um, xpsb2 12 um
+     - 215 ps
+   * - xnsb1 3.2 um, xpsb2 12 um
+     - 210 ps
+   * - xnsb1 3.2 um, xpsb2 14 um
+     - 206 ps
+
+xnsb1 is now 2.4 um and xpsb2 12 um. The latency bench at ss, 85 C reads a
+share of 0.2198 ns, a latency of 4.067 ns against 4.123 ns before, and droops
+of 53.3 mV and 51.2 mV (run ``r2_lat2_ss85``). The planted faults were resized
+with the stage. The pull-down at a tenth of its width (0.24 um) gives the
+model's sense time as 0.869 ns at ss against 0.70 ns (run ``f2_saen``), so it
+now aims at ``model_sense``, and its rerun is one model run in place of two
+latency runs. The output PMOS at 4.5 um gave 0.692 ns and was not caught (run
+``f2_buf``); at 3.0 um, a quarter of its width, it gives 0.847 ns (run
+``f3_buf``).
+
+3.14 Supply droop at ff
+-----------------------
+
+The function bench now prints the largest VDD - VVDD over each admitted
+search cycle (``droop_mv``). With the 75 um header and 16 pF it read 66.3 mV
+at ff (run ``r1_fn_ff``) and 36.4 mV at sf (``r1_seq_sf``, sequence bench),
+and the latency bench's droop searches read 76.9 mV during sense and 58.6 mV
+while driving at ff, 85 C (run ``r2_lat2_ff``), against 60 mV at every
+corner. At ff the sense cores and the match-line restore draw their charge
+fastest, so the decoupling gives up the most before the header replaces it.
+Each change was timed by the latency bench at ff, 85 C on a copy of the
+worktree:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Header and decoupling
+     - Droop in sense
+     - Droop in drive
+     - Run
+   * - 75 um, 16 pF
+     - 76.9 mV
+     - 58.6 mV
+     - ``r2_lat2_ff``
+   * - 75 um, 24 pF
+     - 63.9 mV
+     - 48.4 mV
+     - ``d_fault``
+   * - 100 um, 24 pF
+     - 56.3 mV
+     - 42.4 mV
+     - ``d_droopa``
+   * - 125 um, 24 pF
+     - 50.8 mV
+     - 38.6 mV
+     - ``d2_droopa``
+   * - 100 um, 32 pF
+     - 49.0 mV
+     - 36.9 mV
+     - ``d2_fault``
+
+The header is now 100 um in forty fingers and the decoupling 32 pF (2560 um2
+of inverted NMOS gate), the choice with the most margin at the smaller header
+leakage. On the main worktree the latency bench reads 36.3 mV and 35.3 mV at
+ss, 85 C and 33.2 mV and 31.3 mV at -40 C, the energy bench 38.5 mV at tt,
+the wake bench 18.80 ns at ss against 18.92 ns before, and the sleep bench
+1.083 uA at ff against 1.034 uA (runs ``r3_lat_ss85``, ``r3_lat_ssm40``,
+``r3_energy_tt``, ``r3_wake_ss`` and ``r3_sleep_ff``). The search energy rose
+from 4.84 pJ to 4.92 pJ at tt, because VVDD now stays higher during a search.
+The function bench's droop is held to 60 mV at every corner by the row
+``droop_search``.
+
+The smaller droop also brings the latency under its goal of 4.05 ns at ss,
+with the sense-enable stage of section 3.13: 4.032 ns at 85 C and 3.998 ns at
+-40 C (runs ``r3_lat_ss85`` and ``r3_lat_ssm40``), against 4.116 ns and
+4.092 ns in run CI 345d1d0.
+
+3.15 Awake benches without an operating point
+---------------------------------------------
+
+The latency, energy and model reference runs started from the awake state
+through an operating point, which ngspice reached only by dynamic gmin
+stepping after a singular matrix at a bitline driver node: 156 s of the
+reference's 292 s at ss at reltol 1e-4, and 188 s at 1e-3 (run ``mop_op_a``).
+Neither itl1, gminfactor, noopiter, pivtol nor source stepping shortened it
+(runs ``mop_op_b`` to ``mop_op_i``), and rshunt of 1e12 ohm left the singular
+matrix in place (run ``mop_ref_rs``). These benches now start with uic from the awake initial
+conditions, as the margin bench's trip runs already did, with the VVDD
+periphery set at rest as well (``periphery_ic`` in
+``tools/bench_harness.py``): every match line precharged, the decoder's
+outputs and every word-line driver's first stage set so that no word line can
+open, and sae's buffer set low. Without that a word-line driver whose input
+starts at 0 V would pull its line up for the first picoseconds. The latency
+bench at ss, 85 C reads 4.03166 ns against 4.03167 ns with the operating point
+and the same droops to 0.01 mV, in 3.6 CPU minutes against 6.5 (runs
+``r4_lat_ss85_uic`` and ``r3_lat_ss85``).
+
+The model reference first searched at E0 from a start with se high. With uic
+that search was lost: every output still read 0 V at the end of E0 (run
+``r4_model_ss``). The latency bench, whose searches start at E1, was not hit,
+and the controller's state at that first edge was not traced. The reference
+now has an idle cycle E0 from the plain awake start and searches at E1 and E2,
+as the latency bench does.
+
 4 Run times
 ===========
 

@@ -12,10 +12,10 @@ xnd2   g2    g1         vss   vss   sg13_lv_nmos  w=0.40u  l=0.13u  ng=1 ad=0.13
 xpd3   hg    g2         vdd   vdd   sg13_lv_pmos  w=2.00u  l=0.13u  ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 xnd3   hg    g2         vss   vss   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* header, 75 um in thirty fingers; L of 0.15 um trims the off leakage
-xphd   vvdd  hg         vdd   vdd   sg13_lv_pmos  w=75.0u  l=0.15u  ng=30 ad=14.25p as=16.5p pd=86.4u ps=103.2u
+* header, 100 um in forty fingers; L of 0.15 um trims the off leakage
+xphd   vvdd  hg         vdd   vdd   sg13_lv_pmos  w=100.u  l=0.15u  ng=40 ad=19.0p as=21.25p pd=115.2u ps=132.0u  $ 77 mV of droop in sense at ff, 85 C with 75 um and 16 pF
 
-* decoupling, 1280 um2 of inverted gate for about 16 pF; 2 um length keeps the channel resistance low
+* decoupling, 2560 um2 of inverted gate for about 32 pF; 2 um length keeps the channel resistance low
 xdc0   vss   vvdd       vss   vss   sg13_lv_nmos  w=80.0u  l=2.00u  ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
 xdc1   vss   vvdd       vss   vss   sg13_lv_nmos  w=80.0u  l=2.00u  ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
 xdc2   vss   vvdd       vss   vss   sg13_lv_nmos  w=80.0u  l=2.00u  ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
@@ -24,5 +24,13 @@ xdc4   vss   vvdd       vss   vss   sg13_lv_nmos  w=80.0u  l=2.00u  ng=16 ad=15.
 xdc5   vss   vvdd       vss   vss   sg13_lv_nmos  w=80.0u  l=2.00u  ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
 xdc6   vss   vvdd       vss   vss   sg13_lv_nmos  w=80.0u  l=2.00u  ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
 xdc7   vss   vvdd       vss   vss   sg13_lv_nmos  w=80.0u  l=2.00u  ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
+xdc8   vss   vvdd       vss   vss   sg13_lv_nmos  w=80.0u  l=2.00u  ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
+xdc9   vss   vvdd       vss   vss   sg13_lv_nmos  w=80.0u  l=2.00u  ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
+xdc10  vss   vvdd       vss   vss   sg13_lv_nmos  w=80.0u  l=2.00u  ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
+xdc11  vss   vvdd       vss   vss   sg13_lv_nmos  w=80.0u  l=2.00u  ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
+xdc12  vss   vvdd       vss   vss   sg13_lv_nmos  w=80.0u  l=2.00u  ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
+xdc13  vss   vvdd       vss   vss   sg13_lv_nmos  w=80.0u  l=2.00u  ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
+xdc14  vss   vvdd       vss   vss   sg13_lv_nmos  w=80.0u  l=2.00u  ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
+xdc15  vss   vvdd       vss   vss   sg13_lv_nmos  w=80.0u  l=2.00u  ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
 
 .ends

@@ -97,36 +97,37 @@ def test_value_between_samples():
         value_at(time, values, 3.0e-9)
 
 
-RISE_AT = {word: 3.20e-9 + 0.02e-9 * word for word in range(16)}   # after E0 or E1
-FALL_AT = {word: 3.50e-9 + 0.01e-9 * word for word in range(8)}    # after E1
+RISE_AT = {word: 3.20e-9 + 0.02e-9 * word for word in range(16)}   # after E1 or E2
+FALL_AT = {word: 3.50e-9 + 0.01e-9 * word for word in range(8)}    # after E2
 
 
 def reference_run(rise_at=None, fall_at=None, currents=(1.0e-3, 2.0e-3), skip=None):
-    """Reference deck output: clk pin 50 ps after each source edge, lines 0 to
-    7 settle rising at E0 + rise_at and falling at E1 + fall_at, lines 8 to 15
-    settle rising at E1 + rise_at; the supply draws currents[k] in cycle k."""
+    """Reference deck output: an idle E0, then the clk pin 50 ps after each
+    source edge, lines 0 to 7 settle rising at E1 + rise_at and falling at
+    E2 + fall_at, lines 8 to 15 settle rising at E2 + rise_at; the supply
+    draws 0.5 mA in E0 and currents[k] in the search of E(k + 1)."""
     rise_at = rise_at or RISE_AT
     fall_at = fall_at or FALL_AT
     rise = model_bench.RISE
     ramp = 0.2e-9
     edges = {"v(clk)": []}
-    for k in range(3):
+    for k in range(4):
         edges["v(clk)"] += [(rise[k] + 0.05e-9 - 0.05e-9, True, 0.1e-9)]
-        if k < 2:
+        if k < 3:
             edges["v(clk)"].append((rise[k] + 2.55e-9 - 0.05e-9, False, 0.1e-9))
     edges["v(clk)"].insert(0, (0.5e-9, False, 0.1e-9))
     for word in range(16):
-        clk = rise[0 if word < 8 else 1] + 0.05e-9
+        clk = rise[1 if word < 8 else 2] + 0.05e-9
         changes = [(clk + rise_at[word] - 0.9 * ramp, True, ramp)]
         if word < 8:
-            changes.append((rise[1] + 0.05e-9 + fall_at[word] - 0.9 * ramp, False, ramp))
+            changes.append((rise[2] + 0.05e-9 + fall_at[word] - 0.9 * ramp, False, ramp))
         if word != skip:
             edges[f"v(match{word})"] = changes
         else:
             edges[f"v(match{word})"] = [(30e-9, True, ramp)]
-    columns = ramp_columns(edges, stop=rise[2] + model_bench.LATE)
-    columns["i(vmacro)"] = [-(currents[0] if at < rise[1] else currents[1])
-                            for at in columns["time"]]
+    columns = ramp_columns(edges, stop=rise[3] + model_bench.LATE)
+    columns["i(vmacro)"] = [-(0.5e-3 if at < rise[1] else currents[0] if at < rise[2]
+                              else currents[1]) for at in columns["time"]]
     return columns
 
 
@@ -151,7 +152,7 @@ def test_reference_takes_the_last_output_in_both_orders():
 
 
 def test_reference_times_outputs_after_the_next_edge():
-    # line 3 settles 5.2 ns after E0 and line 12 5.3 ns after E1, both past
+    # line 3 settles 5.2 ns after E1 and line 12 5.3 ns after E2, both past
     # the next edge
     for word, late in ((3, 5.2e-9), (12, 5.3e-9)):
         rise_at = dict(RISE_AT)
@@ -177,9 +178,9 @@ def test_reference_deck_is_the_latency_bench_start(tmp_path):
     deck = model_bench.reference_deck(env)
     text = "\n".join(deck)
     assert deck[1:3] == [".include header.spice", ".include cells.spice"]
-    assert "$ROOT" not in text and "xdut.xctrl.search_go)={vdd}" in text
-    assert ".ic v(xdut.key_l0)={vdd}" in text
-    assert ".tran 0.01n 12.500n 0 0.05n" in text
+    assert "$ROOT" not in text and "xdut.xctrl.search_go)=0" in text
+    assert ".ic v(xdut.ml0)={vdd}" in text and "v(xdut.xwld15.wln)={vdd}" in text
+    assert ".tran 0.01n 17.500n 0 0.05n uic" in text
 
 
 def test_error_of_the_model():

@@ -413,6 +413,24 @@ def awake_ic(pairs, se=0):
     return out
 
 
+def periphery_ic():
+    """The whole macro's VVDD periphery at rest between operations, for a uic
+    start from awake_ic: lines precharged, decoder and word lines shut, sae low.
+
+    Without these the word-line drivers and sae would start from 0 V inputs and
+    pulse before their first stage settles, so a uic start could disturb the
+    array or fire the sense latches.
+    """
+    out = ["* periphery at rest: match lines precharged, word lines and sae held low"]
+    lines = [f"v(xdut.ml{word})={{vdd}}" for word in range(ref.WORDS)]
+    lines += [f"v(xdut.xdec.hi{group}n)={{vdd}} v(xdut.xdec.hi{group})=0" for group in range(4)]
+    lines += [f"v(xdut.xdec.dec{word}n)={{vdd}} v(xdut.dec{word})=0 v(xdut.xwld{word}.wln)={{vdd}}"
+              for word in range(ref.WORDS)]
+    lines += ["v(xdut.xclk.saep)=0 v(xdut.xclk.saen)={vdd} v(xdut.sae)=0"]
+    out += [".ic " + " ".join(lines[start:start + 4]) for start in range(0, len(lines), 4)]
+    return out
+
+
 def asleep_ic(sleep_source="p_sleep_src"):
     """Every main-rail node that could move the header or a clamp in the first picoseconds of a uic start.
 

@@ -15,7 +15,8 @@ import tcam_reference as ref  # noqa: E402
 from gen_top import BRANCHES  # noqa: E402
 from bench_harness import (  # noqa: E402
     BASE, CHECK_AT, EDGE, FIRST_EDGE, MAX_STEP, PERIOD, PIN_DELAY, SLICE, STEP, asleep_ic,
-    awake_ic, checked_run, drained_ic, edge, generated, harness, pattern_ic, stored_pattern, with_start)
+    awake_ic, checked_run, drained_ic, edge, generated, harness, pattern_ic, periphery_ic,
+    stored_pattern, with_start)
 
 UNSET = "1e30"
 RELEASE = edge(0) + PIN_DELAY
@@ -195,8 +196,9 @@ def latency_bench():
 
     out = harness("Demkey latency bench, whole macro", cycles)
     out = with_start(out, awake_ic(ref.WORDS // 2))
-    out += pattern_ic(entries)
-    out.append(f".tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n")
+    out += pattern_ic(entries) + periphery_ic()
+    out.append("* no operating point: the awake macro's one costs minutes of gmin stepping")
+    out.append(f".tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n uic")
     out.append("")
     out.append(".control")
     column = next(c for c in range(ref.BITS) if not (cycles[timed[0]].mask >> c) & 1)
@@ -435,10 +437,11 @@ def energy_bench(split=False):
     title = "Demkey search energy split by block, whole macro" if split else \
         "Demkey search energy bench, whole macro"
     out = with_start(harness(title, cycles), awake_ic(ref.WORDS // 2))
-    out += pattern_ic(entries)
+    out += pattern_ic(entries) + periphery_ic()
     if split:
         out = split_top(out)
-    out.append(f".tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n")
+    out.append("* no operating point: the awake macro's one costs minutes of gmin stepping")
+    out.append(f".tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n uic")
     out.append("")
     out.append(".control")
     saved = ["v(xdut.vvdd)", "i(vmacro)"] + [f"v(match{word})" for word in range(ref.WORDS)]

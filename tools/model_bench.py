@@ -12,9 +12,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_reference as ref  # noqa: E402
-from bench_harness import (MAX_STEP, RETRY_RELTOL, STEP, awake_ic, awake_state, harness,  # noqa: E402
-                           pattern_ic, stored_pattern, with_start)
-from bench_harness import controller_ic as controller_levels_ic  # noqa: E402
+from bench_harness import (MAX_STEP, RETRY_RELTOL, STEP, awake_ic, harness,  # noqa: E402
+                           pattern_ic, periphery_ic, stored_pattern, with_start)
 from gen_benches import LATENCY_KEYS, run_awake  # noqa: E402
 from model_measure import (MeasureError, charge, crossing, delay, error_pct, sense_time,  # noqa: E402
                            last_crossing, printed_figures, read_waveforms, signal, value_at,
@@ -486,42 +485,26 @@ def window_end(search, searches):
 
 
 def reference_cycles():
-    """The latency bench's searches, from E0: outputs rise, then fall and rise."""
-    return [ref.Pins(se=1, key=key, mask=mask, label="outputs rise and fall")
-            for key, mask in LATENCY_KEYS]
-
-
-def searching_ic(first):
-    """The latency bench's awake start, with se high and the input latches
-    already holding the key and mask of the search at E0."""
-    idle = controller_levels_ic({"clk": 1, "se": 0, "we": 0, "sleep": 0}, awake_state(awake=True))
-    searching = controller_levels_ic({"clk": 1, "se": 1, "we": 0, "sleep": 0},
-                                     awake_state(awake=True))
-    lines = awake_ic(ref.WORDS // 2)
-    start = lines.index(idle[0])
-    if lines[start:start + len(idle)] != idle:
-        raise BenchError("the awake start no longer holds the idle controller levels")
-    lines[start:start + len(idle)] = searching
-    latched = [f"v(xdut.{name}_l{column})={'{vdd}' if (word >> column) & 1 else 0}"
-               for name, word in (("key", first.key), ("mask", first.mask))
-               for column in range(ref.BITS)]
-    return lines + [".ic " + " ".join(latched[start:start + 8])
-                    for start in range(0, len(latched), 8)]
+    """An idle cycle from the awake start, then the latency bench's searches at
+    E1 and E2: outputs rise, then fall and rise."""
+    return [ref.Pins(label="idle, awake and ready")] + [
+        ref.Pins(se=1, key=key, mask=mask, label="outputs rise and fall")
+        for key, mask in LATENCY_KEYS]
 
 
 def reference_deck(env):
-    """The whole macro from the awake start, timed and metered as the latency
-    and energy benches do."""
+    """The whole macro from the awake start with no operating point, timed and
+    metered as the latency and energy benches do."""
     cycles = reference_cycles()
     lines = harness("Demkey model bench, whole-macro reference", cycles)
-    lines = with_start(lines, searching_ic(cycles[0]))
-    lines += pattern_ic(stored_pattern())
+    lines = with_start(lines, awake_ic(ref.WORDS // 2))
+    lines += pattern_ic(stored_pattern()) + periphery_ic()
     lines = [line.replace("$ROOT", str(ROOT)) for line in lines]
     out = [lines[0], f".include {env['header']}", f".include {env['netlist']}",
            f".include {env['dir']}/kit_cells.spice"] + lines[1:]
     stop = RISE[len(cycles)] + LATE
     signals = ["v(clk)"] + [f"v(match{word})" for word in range(ref.WORDS)] + ["i(vmacro)"]
-    return out + ["", f".tran {STEP}n {ns(stop)} 0 {MAX_STEP}n", ".control",
+    return out + ["", f".tran {STEP}n {ns(stop)} 0 {MAX_STEP}n uic", ".control",
                   "save " + " ".join(signals), "run", "set wr_singlescale", "set wr_vecnames",
                   f"wrdata reference.dat {' '.join(signals)}", "quit", ".endc", ".end"]
 
