@@ -408,13 +408,11 @@ window with the clock held, with VVDD at 23 mV (run ``droop_sleep_ff``).
 Each block's share comes from the block deck ``benches/blocks/sleep_split.sp``,
 which runs the sleep bench on ``spice/demkey_split.spice``, the macro top
 with each kind of block on a supply branch of its own behind a 0 V ammeter.
-Its total equals the sleep bench's figure of the same design. The table below
-gives the shares in run ``droop_ssplit_ff`` (ff, 1.32 V, 85 C), made on the
-design before the header was widened from 25 um and the output gate from
-1.5 um, when the sleep bench read 0.894 uA. The same run on the design of
-this datasheet did not end within its 15-minute time-out (run
-``droop_ssplit2_ff``). The VVDD blocks draw their leakage through the
-header, so their sum is contained in the header's branch.
+The table below gives the shares on the design of this datasheet in run
+``r7_ssplit_ff`` (ff, 1.32 V, 85 C, 9.8 CPU minutes), whose total with the
+clock running equals the sleep bench's 1.083 uA of run ``r3_sleep_ff``. The
+VVDD blocks draw their leakage through the header, so their sum is contained
+in the header's branch.
 
 .. list-table::
    :header-rows: 1
@@ -424,54 +422,52 @@ header, so their sum is contained in the header's branch.
      - Clock running
      - Clock held
    * - array
-     - 0.458 uA
-     - 0.458 uA
+     - 0.439 uA
+     - 0.440 uA
    * - controller
-     - 0.303 uA
+     - 0.310 uA
      - 0.264 uA
-   * - VDD output gates (16)
-     - 0.080 uA
-     - 0.080 uA
    * - header branch: header, its driver and the VVDD blocks below
-     - 0.053 uA
-     - 0.053 uA
+     - 0.190 uA
+     - 0.191 uA
+   * - VDD output gates (16)
+     - 0.144 uA
+     - 0.144 uA
    * - word-line drivers (16), on VVDD
-     - 0.029 uA
-     - 0.029 uA
+     - 0.050 uA
+     - 0.050 uA
    * - sense cores (8), on VVDD
-     - 0.023 uA
-     - 0.024 uA
+     - 0.051 uA
+     - 0.048 uA
    * - search-line drivers (16) and input latches (68), on VVDD
-     - 0.034 uA
-     - 0.032 uA
+     - 0.069 uA
+     - 0.066 uA
    * - clock driver and decoder, on VVDD
-     - 0.012 uA
-     - 0.011 uA
+     - -0.029 uA
+     - 0.023 uA
    * - bitline drivers (16), on VVDD
-     - -0.048 uA
-     - -0.049 uA
+     - 0.001 uA
+     - -0.001 uA
    * - total at the vdd pin
-     - 0.894 uA
-     - 0.855 uA
+     - 1.083 uA
+     - 1.038 uA
 
-Only the controller's share moves with the clock. The array draws 0.46 uA in
+Only the controller's share moves with the clock. The array draws 0.44 uA in
 the macro, less than the 0.62 uA of 256 cells in the leakage deck
 ``benches/blocks/leakage.sp``, whose cells sit with every line at 0 V and
-their match line at VDD. The bitline branch is negative, so current flows
-from the bitline drivers back into VVDD.
+their match line at VDD. The 100 um header raised its branch from 0.053 uA
+(run ``droop_ssplit_ff``, 25 um) to 0.190 uA.
 
-The figure with the clock held read 0.409 uA in run CI bd6af20, 0.847 uA in
-run CI f4bd069, 0.855 uA in run ``droop_ssplit_ff`` and 0.568 uA in run
-``droop_sleep_ff``, while the figure with the clock running rose steadily
-with the leakage added (0.836 uA, 0.894 uA, 0.894 uA, 1.037 uA). No part
-doubled. In run ``droop_ssplit_ff`` the array alone draws 0.458 uA with the
-clock held, more than the whole macro in run CI bd6af20, and the array's cell
-and netlist did not change between those runs. The last design adds leakage
-in the header and output gates, yet its held reading fell by 0.29 uA. The
-held window (the last microsecond of a 20 us settling with the clock low) is
-therefore not a settled reading of the macro's leakage, and its cause was not
-found (design notes, section 3.10). The figure of the sleep row is the one with
-the clock running.
+The figure with the clock held is not a settled reading of the macro's
+leakage. On this design the split run reads 1.038 uA and the sleep bench
+0.820 uA for the same circuit and the same window (the last microsecond of a
+20 us settling with the clock low), while their figures with the clock
+running agree to 0.02 nA. Earlier runs read 0.409 uA (run CI bd6af20),
+0.847 uA (run CI f4bd069), 0.855 uA (run ``droop_ssplit_ff``) and 0.568 uA
+(run ``droop_sleep_ff``) with the clock held, while the figure with the clock
+running rose steadily with the leakage added. The cause was not found
+(design notes, section 3.10). The figure of the sleep row is the one with the
+clock running.
 
 6.2 Search energy
 -----------------

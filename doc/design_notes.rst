@@ -1208,6 +1208,14 @@ its 25-minute time-out (run ``droop_old_ssplit_ff``), and the block run of
 the new design did not end within 15 minutes (run ``droop_ssplit2_ff``), so
 neither was split.
 
+At reltol 1e-3 the block run of the design with the 100 um header ended in
+9.8 CPU minutes (run ``r7_ssplit_ff``, through a scratch configuration under
+``build/`` that names the block deck). With the clock running it reads
+1.08314 uA against the sleep bench's 1.08316 uA (run ``r3_sleep_ff``), but
+with the clock held it reads 1.038 uA against the sleep bench's 0.820 uA, for
+the same circuit and window. The held window therefore depends on the run and
+not only on the circuit, and its cause is still not found.
+
 3.11 The sense-enable fault no longer failed the latency row
 ------------------------------------------------------------
 

@@ -329,23 +329,26 @@ array and the floorplan, and is not in this table.
        corner as the reference, and the model's sense and restore
        parameters come from a deck with the real power_header and every
        line's load on VVDD. The model's search energy is held within 10 % of
-       the macro's on the same searches. The sae buffer fault is aimed at
-       the model's latency at ss alone.
+       the macro's on the same searches. Both sense-enable faults are aimed
+       at the model's sense time at ss alone.
      - model bench at all five corners (rows ``model_agreement``,
-       ``model_sense``, ``model_energy``; goal of 3 %); fault
-       ``sae_buffer_narrow``
+       ``model_sense``, ``model_energy``; goal of 3 %); faults
+       ``sae_buffer_narrow`` and ``saen_pulldown_narrow``
    * - M3
      - No bench timed the search that droops VVDD most, and VVDD drooped
        130 mV at tt in the energy run against the plan's 60 mV.
      - medium
      - The latency bench adds an all-match and an all-mismatch search, each
        followed at once by a key that matches one entry, and prints the
-       droop during sense and during drive. The header is 75 um with 16 pF
-       of decoupling, and the output latch and output gate are wider.
+       droop during sense and during drive, and the function bench prints
+       the droop of every search at every corner. The header is 100 um with
+       32 pF of decoupling, sized at ff, where the droop was largest, and
+       the output latch, the output gate and the sense-enable buffer are
+       wider.
      - latency bench at ss, -40 C and 85 C (rows ``droop_sense``,
        ``droop_drive``, ``sae_share``); energy bench (row
-       ``droop_energy``); droop at ff, sf and fs is not measured and is on
-       the open list
+       ``droop_energy``); function bench at all five corners (row
+       ``droop_search``)
    * - M4
      - The hold margins ran from the latch enable's half-supply crossing,
        inside the transmission gate's conduction, only at ff, 85 C, and were
@@ -382,9 +385,11 @@ array and the floorplan, and is not in this table.
        function run of 33 to 34 minutes under load.
      - medium
      - The function bench is split into function, sequence and decode
-       benches of at most about 18 minutes each under load, the slice's
-       load rows are one row of kit devices with m = 14, and the margin
-       search starts at E0.
+       benches, the slice's load rows are one row of kit devices with
+       m = 14, and the margin search starts at E0. The benches run at
+       reltol 1e-3 with a 0.05 ns largest step and repeat a stopped run at
+       1e-4, the awake whole-macro benches start without an operating
+       point, and both sense-enable faults rerun one model run.
      - the CPU table and wall time of the CI run in the design notes; the
        budget of 240 CPU minutes is on the open list
    * - M8
