@@ -1166,6 +1166,12 @@ the falling edge, completion of the last line 0.68 ns after sae, and the last
 output 0.65 ns after that. The cell grew to 39.18 um by 29.39 um for the
 wider output gate and output latch fingers.
 
+A fourth and a fifth change met the goal. At reltol 1e-3 the wider
+sense-enable buffer of section 3.13 gave 4.067 ns at ss, 85 C (run
+``r2_lat2_ss85``), and the 100 um header with 32 pF of section 3.14 gave
+4.032 ns at 85 C and 3.998 ns at -40 C (runs ``r3_lat_ss85`` and
+``r3_lat_ssm40``).
+
 3.9 Search energy goal of 3.5 pJ
 --------------------------------
 
