@@ -170,3 +170,18 @@ def test_key_decks_check_every_output_of_the_timed_search():
     # matches of the timed search must be high at the check, the others low all the way to it
     assert f"find v(match0) at={edge(1) + 4.5:.3f}n" in hold
     assert f"max v(match15) from={edge(1):.3f}n to={edge(1) + 4.5:.3f}n" in hold
+
+
+def test_key_decks_start_awake_without_an_operating_point():
+    for mode in ("hold", "setup"):
+        deck = timing.key_deck(mode, "title")
+        runs = [line.strip() for line in deck.splitlines() if line.strip().startswith("tran ")]
+        assert runs and all(line.endswith(" uic") for line in runs)
+        assert ".ic v(xdut.xclk.saep)=0 v(xdut.xclk.saen)={vdd} v(xdut.sae)=0" in deck
+        assert ".ic v(xdut.ml0)={vdd}" in deck
+        # se stays low through E0, so the timed search at E1 follows an idle cycle
+        se = next(line for line in deck.splitlines() if line.startswith("vp_se "))
+        assert se.startswith(f"vp_se p_se_src 0 pwl(0.000n 0 {edge(0) + 0.2:.3f}n 0 ")
+    for mode in ("hold", "setup"):
+        deck = timing.write_deck(mode, "title", timing.HOLD_SPAN, 2)
+        assert " uic" not in deck
