@@ -1043,14 +1043,11 @@ The first key decks bisected in six steps over the spans of the write slice.
 A step on the whole macro took 7 to 9 CPU minutes at ff, -40 C and about
 6.5 minutes at ss, -40 C, mostly in the operating point, so the runs were
 stopped after 15 and 7 minutes (runs ``timing_hold_key_fast_cold`` and
-``timing_setup_key_slow_cold``, first try) and the key decks take four steps
-over narrower spans (0.25 ns for hold, 0.7 ns for setup).
+``timing_setup_key_slow_cold``, first try) and the key decks were cut to
+four steps over narrower spans (0.25 ns for hold, 0.7 ns for setup).
 
-The sweep gave the setup and hold table of the datasheet (section 3.5).
-On the whole macro the key and mask group holds for 6.8 ps after the clk pin
-at ff, -40 C, and fails with 8 wrong outputs 16 ps earlier (run
-``timing_hold_key_fast_cold``, 31 CPU minutes), so the search path needs no
-more hold than the write path (9.8 ps). At ss, -40 C the write slice needs
+The write-slice rows of the setup and hold table of the datasheet (section
+3.5) come from the write-slice decks at reltol 1e-4. At ss, -40 C the write slice needs
 wvalue, wcare and waddr 37.5 ps before the clk pin, se and we 202.7 ps
 before it and sleep 668.5 ps before it (run ``timing_setup_write_slow_cold``,
 12.6 CPU minutes). The long sleep setup is read from the controller
@@ -1058,17 +1055,80 @@ netlist, not measured apart, as that of its fall: sleep clears the sleep flop
 through its reset, and sleep_q must then fall and release the flop clock
 (``clk | sleep_q``) before the edge at which the wait starts. A later fall
 still wakes the macro, one cycle later, which the deck counts as a failure.
-The key setup bisection at ss, -40 C passed its second run with the pins
-26.6 ps before the clk pin and was stopped to leave the cores to the
-write-slice decks (run ``timing_setup_key_slow_cold``, 21 CPU minutes), so
-only that bound is known. At ss, 85 C the write slice gave 50.8 ps, 199.1 ps
-and 664.6 ps for the same three groups (run ``timing_setup_write_slow_hot``,
-10.9 CPU minutes). The key hold run at ff, 85 C was stopped in its fifth and
-last run, after its fourth had passed with the pins 6.9 ps after the clk pin
-and its third had failed 31 ps earlier (run ``timing_hold_key_fast_hot``,
-about 30 CPU minutes), so the key hold there is at most 6.9 ps. The key setup
-at ss, 85 C was not run.
+At ss, 85 C the write slice gave 50.8 ps, 199.1 ps and 664.6 ps for the same
+three groups (run ``timing_setup_write_slow_hot``, 10.9 CPU minutes).
 
+The four-step key decks, also at reltol 1e-4, solved the operating point of
+the awake macro by gmin stepping in every run. At ff, -40 C the key and mask
+group held for 6.8 ps after the clk pin and failed with 8 wrong outputs
+16 ps earlier (run ``timing_hold_key_fast_cold``, 31 CPU minutes). The key
+setup run at ss, -40 C was stopped after its second run, which passed with
+the pins 26.6 ps before the clk pin, to leave the cores to the write-slice
+decks (run ``timing_setup_key_slow_cold``, 21 CPU minutes). The key hold run
+at ff, 85 C was stopped in its fifth and last run, after its fourth had
+passed with the pins 6.9 ps after the clk pin and its third had failed 31 ps
+earlier (run ``timing_hold_key_fast_hot``, about 30 CPU minutes). The key
+setup at ss, 85 C was not run.
+
+The key decks now start without an operating point, as the latency bench
+does (section 3.15). Every bisection run inside the control loop starts with
+``uic`` from the awake controller, the stored pattern and the periphery at
+rest (``awake_ic``, ``pattern_ic`` and ``periphery_ic`` of
+``tools/bench_harness.py``), and the timed search stays at E1 after the idle
+cycle E0. The configuration's options are now the project's,
+``method=trap reltol=1e-3 klu`` with the 0.05 ns largest step. A run of the
+10.6 ns deck then costs 1.2 to 1.4 CPU minutes, against 6 to 9 minutes
+before, so the hold deck takes six steps over its 0.25 ns span (3.9 ps) and
+the setup deck seven over its 0.7 ns span (5.5 ps). Their first four steps
+are those of the four-step decks. The write-slice decks are unchanged and
+were not run again at the new tolerance.
+
+The new start was checked against run ``timing_hold_key_fast_cold``. In its
+first five runs at ff, -40 C the new hold deck passed and failed at the same
+moved edges as that run: it passed at 0.2 ns, 0.075 ns and 0.04375 ns after
+the bench clock's edge and failed at 0.0125 ns and 0.028125 ns, each time
+with the same 8 wrong outputs (run ``uic_hold_key_fast_cold``). The deck
+prints only its last passing time. That pass, at 0.0398 ns, reads 1.9 ps at
+the clk pin, which puts the run at 0.04375 ns at about 5.8 ps against 6.8 ps
+before. At ff, 85 C the earlier deck's last completed pass was at
+0.04375 ns, and so is the new deck's last pass, because its three later
+steps failed. It reads 6.1 ps there against 6.9 ps before (run
+``uic_hold_key_fast_hot``). The two starts differ by 1 ps or less, and the
+clk pin's crossing alone moved by up to 1.8 ps between the runs of one deck.
+
+The four runs give the key and mask rows of the table. Every failing run
+read the eight entries that the timed search matches as mismatches, and no
+run repeated its integration at reltol 1e-4. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Run
+     - Last pass at the clk pin
+     - First failure
+     - CPU minutes
+   * - ``uic_hold_key_fast_cold`` (hold, ff, 1.32 V, -40 C)
+     - 1.9 ps after
+     - 3.9 ps earlier
+     - 9.8
+   * - ``uic_hold_key_fast_hot`` (hold, ff, 1.32 V, 85 C)
+     - 6.1 ps after
+     - 3.9 ps earlier
+     - 9.5
+   * - ``uic_setup_key_slow_cold`` (setup, ss, 1.08 V, -40 C)
+     - 0.3 ps before
+     - 5.5 ps later
+     - 10.4
+   * - ``uic_setup_key_slow_hot`` (setup, ss, 1.08 V, 85 C)
+     - 3.3 ps after
+     - 5.5 ps later
+     - 9.9
+
+The key and mask group needs less hold than wvalue, wcare and waddr at both
+temperatures. Against the launch flop's clock-to-Q at E1 (101.1 ps at -40 C
+and 103.5 ps at 85 C, from the same runs) it keeps 99.2 ps and 97.4 ps of
+hold margin.
 
 3.7 Supply droop in the droop searches
 --------------------------------------
