@@ -43,8 +43,7 @@ SETUP_STEPS = 6
 SIGNOFF_SPAN = (0.30, -0.10)
 SIGNOFF_STEPS = 4
 
-# The whole-macro decks take narrower spans. Their first four steps are those
-# of the earlier four-step decks, which the new start has to repeat.
+# The whole-macro decks take narrower spans than the write slice.
 KEY_HOLD_SPAN = (0.20, -0.05)
 KEY_SETUP_SPAN = (-0.30, 0.40)
 KEY_HOLD_STEPS = 6
@@ -424,8 +423,9 @@ def key_deck(mode, title):
     if mode == "hold":
         measures = measures + flop_measures([1])
         nodes.add("fq")
-    # uic from the awake state: the operating point cost minutes of gmin
-    # stepping a step. E0 stays idle, because a uic start loses a search at E0.
+    # Every run starts with uic from the awake state, because the operating
+    # point takes minutes of gmin stepping. E0 stays idle, because a uic start
+    # loses a search at E0.
     out += bisection(["key"], mode, span, steps, measures, {"key": ("key0", edges)}, stop, nodes,
                      uic=True)
     out.append("")
