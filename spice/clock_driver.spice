@@ -31,9 +31,9 @@ xnsb2  sae    saen   vss    vss   sg13_lv_nmos  w=2.40u  l=0.13u  ng=2 ad=0.456p
 * gate and driver copied from the search-line driver, select tied high
 xprg1  rsln   vvdd   vvdd   vvdd  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xprg2  rsln   sp     vvdd   vvdd  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xnrg1  rsln   sp     rslg   vss   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnrg2  rslg   vvdd   vss    vss   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xprsl  rsl    rsln   vvdd   vvdd  sg13_lv_pmos  w=4.00u  l=0.13u  ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xnrg1  rsln   sp     rslg   vss   sg13_lv_nmos  w=0.50u  l=0.13u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xnrg2  rslg   vvdd   vss    vss   sg13_lv_nmos  w=0.50u  l=0.13u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xprsl  rsl    rsln   vvdd   vvdd  sg13_lv_pmos  w=1.50u  l=0.13u  ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xnrsl  rsl    rsln   vss    vss   sg13_lv_nmos  w=1.50u  l=0.13u  ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * line load: 16 compare gates and wire

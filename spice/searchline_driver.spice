@@ -21,17 +21,17 @@ xnsbb  selb  mask  vss   vss   sg13_lv_nmos  w=0.15u  l=0.13u  ng=1 ad=0.051p as
 * gating with sp; sp sits next to the output because it arrives last
 xpga   sln   sel   vvdd  vvdd  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xpgb   sln   sp    vvdd  vvdd  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xnga   sln   sp    slg   vss   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xngb   slg   sel   vss   vss   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnga   sln   sp    slg   vss   sg13_lv_nmos  w=0.50u  l=0.13u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ sln only drives 3 um of gate
+xngb   slg   sel   vss   vss   sg13_lv_nmos  w=0.50u  l=0.13u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xpgba  slbn  selb  vvdd  vvdd  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xpgbb  slbn  sp    vvdd  vvdd  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xngba  slbn  sp    slbg  vss   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xngbb  slbg  selb  vss   vss   sg13_lv_nmos  w=1.00u  l=0.13u  ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xngba  slbn  sp    slbg  vss   sg13_lv_nmos  w=0.50u  l=0.13u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xngbb  slbg  selb  vss   vss   sg13_lv_nmos  w=0.50u  l=0.13u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* line drivers, about 26 fF each
-xpsl   sl    sln   vvdd  vvdd  sg13_lv_pmos  w=4.00u  l=0.13u  ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* line drivers; the pull-down stays wide so that a line is low before its precharge opens
+xpsl   sl    sln   vvdd  vvdd  sg13_lv_pmos  w=1.50u  l=0.13u  ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ the rise has 2.5 ns of discharge behind it
 xnsl   sl    sln   vss   vss   sg13_lv_nmos  w=1.50u  l=0.13u  ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xpslb  slb   slbn  vvdd  vvdd  sg13_lv_pmos  w=4.00u  l=0.13u  ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xpslb  slb   slbn  vvdd  vvdd  sg13_lv_pmos  w=1.50u  l=0.13u  ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xnslb  slb   slbn  vss   vss   sg13_lv_nmos  w=1.50u  l=0.13u  ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 .ends
