@@ -1174,18 +1174,136 @@ The block run of the search energy at tt (run ``droop_esplit_tt``, deck
 in the sense cores' VVDD branch, 0.58 pJ in the clock driver, 0.57 pJ in the
 search-line drivers, 0.48 pJ in the controller, 0.17 pJ in the input latches
 and 0.12 pJ in the VDD output gates. With the 75 um header the energy rose to
-4.74 pJ (run ``droop_energy1_tt``), as VVDD stays
-higher during a search (droop 56.5 mV against 130.2 mV), so the periphery's
-nodes swing further. No change aimed at the energy was
-simulated, so the goal has no three recorded attempts yet. The
+4.74 pJ (run ``droop_energy1_tt``), as VVDD stays higher during a search
+(droop 56.5 mV against 130.2 mV), so the periphery's nodes swing further. The
 sense cores' share is set by their 168 fF of wiring a pair, charged and
 discharged every cycle on out, outb, done, pren, capn, set and reset, and by
 the restore of the match lines. Device sizes cannot remove that charge, and
 the core's wiring belongs to its redraw on the row pitch. The clock driver's
 share is the sae and len loads of sixteen latches and 68 input latches with
 their estimated wire. With the wider output gate and output latch stacks the
-energy bench reads 4.80 pJ (run ``droop_energy3_tt``), and the goal stays
-open at that figure. The row limit of 5 pJ is met.
+energy bench reads 4.80 pJ (run ``droop_energy3_tt``).
+
+Three changes aimed at the energy were then made outside the sense core, each
+timed by the energy bench at tt and by the latency bench at ss, 85 C. They
+build on each other in the order of the table below. The baseline is the
+design before them at the present integration settings (trap at reltol 1e-3
+with a 0.05 ns largest step), which move every figure a little. On it the
+energy bench reads 4.849 pJ (run ``energy0_tt``) against 4.839 pJ in run
+CI 345d1d0, and the latency bench reads 4.123 ns with a sae share of
+0.2552 ns (run ``latency0_ss85``, on a copy of the same commit) against
+4.116 ns and 0.2498 ns there. The sae share therefore misses its row of
+0.25 ns at ss, 85 C before any of these changes, and none of them moves it by
+more than 0.1 ps. The sense-enable chain and its load were not changed. A
+change was kept when the latency and the sae share at ss, 85 C were no worse
+than on the baseline, both droop figures stayed at or below 60 mV, and the
+function bench at tt read no errors.
+
+The block run of the baseline (run ``esplit0b_tt``) splits its 4.849 pJ as
+follows: sense cores 2.857 pJ, search-line drivers 0.608 pJ, clock driver
+0.602 pJ, controller 0.481 pJ, input latches 0.192 pJ and VDD output gates
+0.126 pJ. Through ``signoff sim`` the block run spent 18 CPU minutes in gmin
+stepping of its operating point and was stopped (run ``esplit0_tt``). Its run
+folder was then run by hand with a ``.nodeset`` of every node from the
+operating point of run ``energy0_tt``, and its total equals the energy
+bench's to 0.1 fJ.
+
+The attempts gave the figures below. The energy droop is the energy bench's
+``droop_mv``, and the latency figures are from ss, 85 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 11 9 11 10 14 13
+
+   * - Change
+     - Energy
+     - Droop
+     - Latency
+     - sae share
+     - Drive and sense droop
+     - Runs
+   * - none (baseline)
+     - 4.849 pJ
+     - 56.9 mV
+     - 4.1228 ns
+     - 0.2552 ns
+     - 50.9 mV, 52.9 mV
+     - ``energy0_tt``, ``latency0_ss85``
+   * - 1: search-line driver pull-ups 4.0 um to 1.5 um, gating NMOS
+       1.0 um to 0.5 um, and the replica search line's driver with them
+       (kept)
+     - 4.651 pJ
+     - 58.9 mV
+     - 4.1205 ns
+     - 0.2551 ns
+     - 44.6 mV, 54.1 mV
+     - ``energy1_tt``, ``latency1_ss85``
+   * - 2: pull-up of the input-latch enable's output stage 6.0 um to
+       2.0 um (kept)
+     - 4.641 pJ
+     - 55.4 mV
+     - 4.1204 ns
+     - 0.2552 ns
+     - 44.8 mV, 52.0 mV
+     - ``energy2_tt``, ``latency2_ss85``
+   * - 3: pass PMOS of the input latch 0.30 um to 0.15 um (kept)
+     - 4.620 pJ
+     - 55.4 mV
+     - 4.1203 ns
+     - 0.2552 ns
+     - 44.6 mV, 52.0 mV
+     - ``energy3_tt``, ``latency3_ss85``
+
+The first change saved 0.198 pJ. A search line itself carries about 13 fF
+(sixteen cells of 0.6 fF of wire and a 0.15 um compare gate), so the drivers'
+4 um pull-ups and the gates that sp and sln switched were a large part of each
+line's charge. The sl pull-down stays at 1.5 um, so that a line is low before
+its precharge opens. The rise to 90 % at the far row now takes 0.817 ns from
+the clk pin at ss, 85 C, against 0.719 ns on the baseline and the budget's
+0.6 ns, which the baseline already missed. The discharge of a mismatching line
+has until the falling edge, so the latency did not grow, and the drive droop
+fell from 50.9 mV to 44.6 mV. The replica search line has the new driver on
+its heavier load (0.5 um gates for the cells' 0.15 um), so it falls after the
+real lines, as before.
+
+The second change saved 0.010 pJ. The enable's opening edge has most of the
+low phase in hand, and its closing edge, which sets the hold time, is
+unchanged. The third change saved 0.021 pJ, because enb toggles in all 68
+latches every cycle. The hold bench at ff, -40 C reads 85.1 ps for
+``input_hold`` and 77.5 ps for ``control_hold`` on the third change (run
+``hold3_ffm40``), and the function bench at tt reads 0 errors over 272
+checked bits (run ``function3_tt``). The margin bench was not run on these
+changes.
+
+A fourth change moved the 36 write-data latches (wvalue, wcare and waddr)
+onto an enable of their own, wlen = len & we, made in the clock driver by a
+NOR of lenn and the inverted we pin, so that they stay closed in every cycle
+without a write. It saved a further 0.107 pJ, to 4.513 pJ with 55.4 mV of
+droop (run ``energy4_tt``, on a copy of the third change with the two new
+clock-driver pins wired through the macro top). It was not kept, because
+``tools/model_bench.py`` instantiates the clock driver with its present nine
+pins in its clock and sense decks, and ``tools/gen_write.py`` connects the
+write slice's write-data latches to len, so the write, decode and hold benches
+would not exercise wlen. The latency and hold benches were not run on it.
+
+The search-phase buffer of the controller was also tried as
+``sg13g2_buf_4`` in place of ``sg13g2_buf_8``, because the first change takes
+16 um of gate off search_phase. The flow bench then read -0.035 ns of setup
+slack at the slow corner, because the flow's constraints still load
+search_phase with 0.115 pF, so that change was not simulated and is not
+counted as an attempt.
+
+The best figure of the design is 4.620 pJ (run ``energy3_tt``), and the goal
+of 3.5 pJ is missed by 1.12 pJ after three recorded attempts. With the fourth
+change it would still be missed by 1.01 pJ. The blocks outside the sense
+cores drew about 2.0 pJ on the baseline, so the goal cannot be reached
+without a large cut of the sense cores' share, which belongs to the core's
+redraw on the row pitch. The row limit of 5 pJ is met.
+
+These runs shared the machine with other work, one ngspice process each. The
+energy bench took 5.9 to 7.9 CPU minutes a run, the latency bench at ss, 85 C
+5.9 to 7.0, the function bench at tt 7.6, the hold bench at ff, -40 C 4.8,
+and the block run 10.5.
 
 3.10 Sleep current with the clock held
 --------------------------------------
