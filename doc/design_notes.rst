@@ -1275,6 +1275,49 @@ latches every cycle. The hold bench at ff, -40 C reads 85.1 ps for
 checked bits (run ``function3_tt``). The margin bench was not run on these
 changes.
 
+At ss, -40 C the third change reads 4.090 ns of latency, 0.2428 ns for the
+sae share and 47.3 mV and 38.9 mV of droop (run ``latency3_ssm40``).
+
+The block run of the third change (run ``esplit3_tt``, by hand as before, with
+the nodesets from the operating point of run ``energy3_tt``) gives the shares
+below beside those of the baseline. Its total equals the energy bench's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Branch
+     - ``esplit0b_tt``
+     - ``esplit3_tt``
+   * - sense cores, VVDD branch (8)
+     - 2.857 pJ
+     - 2.832 pJ
+   * - search-line drivers (16)
+     - 0.608 pJ
+     - 0.474 pJ
+   * - clock driver
+     - 0.602 pJ
+     - 0.580 pJ
+   * - controller
+     - 0.481 pJ
+     - 0.446 pJ
+   * - input latches (68)
+     - 0.192 pJ
+     - 0.167 pJ
+   * - VDD output gates (16)
+     - 0.126 pJ
+     - 0.127 pJ
+   * - header branch: the VVDD blocks, the decoupling and the header driver
+     - 4.241 pJ
+     - 4.046 pJ
+   * - total at the vdd pin
+     - 4.849 pJ
+     - 4.620 pJ
+
+The controller's part of the saving is the lighter search_phase. The block
+run was made on the baseline and the third change only, so the sense cores'
+0.025 pJ is not assigned to one change.
+
 A fourth change moved the 36 write-data latches (wvalue, wcare and waddr)
 onto an enable of their own, wlen = len & we, made in the clock driver by a
 NOR of lenn and the inverted we pin, so that they stay closed in every cycle
