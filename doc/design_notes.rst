@@ -1199,14 +1199,12 @@ change was kept when the latency and the sae share at ss, 85 C were no worse
 than on the baseline, both droop figures stayed at or below 60 mV, and the
 function bench at tt read no errors.
 
-The block run of the baseline (run ``esplit0b_tt``) splits its 4.849 pJ as
-follows: sense cores 2.857 pJ, search-line drivers 0.608 pJ, clock driver
-0.602 pJ, controller 0.481 pJ, input latches 0.192 pJ and VDD output gates
-0.126 pJ. Through ``signoff sim`` the block run spent 18 CPU minutes in gmin
-stepping of its operating point and was stopped (run ``esplit0_tt``). Its run
-folder was then run by hand with a ``.nodeset`` of every node from the
-operating point of run ``energy0_tt``, and its total equals the energy
-bench's to 0.1 fJ.
+The block run of the baseline (run ``esplit0b_tt``) is given beside that of
+the third change further below. Through ``signoff sim`` the block run spent
+18 CPU minutes in gmin stepping of its operating point and was stopped (run
+``esplit0_tt``). Its run folder was then run by hand with a ``.nodeset`` of
+every node from the operating point of run ``energy0_tt``, and its total
+equals the energy bench's to 0.1 fJ.
 
 The attempts gave the figures below. The energy droop is the energy bench's
 ``droop_mv``, and the latency figures are from ss, 85 C.
@@ -1257,14 +1255,15 @@ The attempts gave the figures below. The energy droop is the energy bench's
 The first change saved 0.198 pJ. A search line itself carries about 13 fF
 (sixteen cells of 0.6 fF of wire and a 0.15 um compare gate), so the drivers'
 4 um pull-ups and the gates that sp and sln switched were a large part of each
-line's charge. The sl pull-down stays at 1.5 um, so that a line is low before
-its precharge opens. The rise to 90 % at the far row now takes 0.817 ns from
-the clk pin at ss, 85 C, against 0.719 ns on the baseline and the budget's
-0.6 ns, which the baseline already missed. The discharge of a mismatching line
-has until the falling edge, so the latency did not grow, and the drive droop
-fell from 50.9 mV to 44.6 mV. The replica search line has the new driver on
-its heavier load (0.5 um gates for the cells' 0.15 um), so it falls after the
-real lines, as before.
+line's charge. The sl pull-down stays at 1.5 um, because a line that is still
+high when its row's precharge opens draws current through the mismatching
+cells. The rise to 90 % at the far row now takes 0.817 ns from the clk pin at
+ss, 85 C, against 0.719 ns on the baseline and the budget's 0.6 ns, which the
+baseline already missed. The discharge of a mismatching line has until the
+falling edge, so the latency did not grow, and the drive droop fell from
+50.9 mV to 44.6 mV. The replica search line has the new driver on its heavier
+load (0.5 um gates for the cells' 0.15 um), so it falls after the real lines,
+as before.
 
 The second change saved 0.010 pJ. The enable's opening edge has most of the
 low phase in hand, and its closing edge, which sets the hold time, is
@@ -1346,7 +1345,7 @@ redraw on the row pitch. The row limit of 5 pJ is met.
 These runs shared the machine with other work, one ngspice process each. The
 energy bench took 5.9 to 7.9 CPU minutes a run, the latency bench at ss, 85 C
 5.9 to 7.0, the function bench at tt 7.6, the hold bench at ff, -40 C 4.8,
-and the block run 10.5.
+and the two block runs by hand 10.5 and 12.0.
 
 3.10 Sleep current with the clock held
 --------------------------------------

@@ -28,9 +28,9 @@ xpgbb  slbn  sp    vvdd  vvdd  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1 ad=0.17p as=
 xngba  slbn  sp    slbg  vss   sg13_lv_nmos  w=0.50u  l=0.13u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xngbb  slbg  selb  vss   vss   sg13_lv_nmos  w=0.50u  l=0.13u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* line drivers; the pull-down stays wide so that a line is low before its precharge opens
-xpsl   sl    sln   vvdd  vvdd  sg13_lv_pmos  w=1.50u  l=0.13u  ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ the rise has 2.5 ns of discharge behind it
-xnsl   sl    sln   vss   vss   sg13_lv_nmos  w=1.50u  l=0.13u  ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* line drivers
+xpsl   sl    sln   vvdd  vvdd  sg13_lv_pmos  w=1.50u  l=0.13u  ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ the discharge has until the falling edge, so the rise is not timed closely
+xnsl   sl    sln   vss   vss   sg13_lv_nmos  w=1.50u  l=0.13u  ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ a line still high when its precharge opens draws current through the cells
 xpslb  slb   slbn  vvdd  vvdd  sg13_lv_pmos  w=1.50u  l=0.13u  ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xnslb  slb   slbn  vss   vss   sg13_lv_nmos  w=1.50u  l=0.13u  ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
