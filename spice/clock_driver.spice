@@ -140,7 +140,7 @@ xnle2  lenp   busy   vss    vss   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1 ad=0.102p
 * buffer to 68 latches and 60 fF of wire
 xplb1  lenn   lenp   vvdd   vvdd  sg13_lv_pmos  w=4.00u  l=0.13u  ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xnlb1  lenn   lenp   vss    vss   sg13_lv_nmos  w=0.60u  l=0.13u  ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xplb2  len    lenn   vvdd   vvdd  sg13_lv_pmos  w=2.00u  l=0.13u  ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u  $ the opening edge has most of the low phase in hand
+xplb2  len    lenn   vvdd   vvdd  sg13_lv_pmos  w=6.00u  l=0.13u  ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u
 xnlb2  len    lenn   vss    vss   sg13_lv_nmos  w=6.00u  l=0.13u  ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u
 
 * ------------------------------------------------------------------------
