@@ -1196,8 +1196,9 @@ CI 345d1d0, and the latency bench reads 4.123 ns with a sae share of
 0.25 ns at ss, 85 C before any of these changes, and none of them moves it by
 more than 0.1 ps. The sense-enable chain and its load were not changed. A
 change was kept when the latency and the sae share at ss, 85 C were no worse
-than on the baseline, both droop figures stayed at or below 60 mV, and the
-function bench at tt read no errors.
+than on the baseline, both droop figures stayed at or below 60 mV, the
+function bench at tt read no errors, and the margin bench at ss made no wrong
+decision.
 
 The block run of the baseline (run ``esplit0b_tt``) is given beside that of
 the third change further below. Through ``signoff sim`` the block run spent
@@ -1237,14 +1238,15 @@ The attempts gave the figures below. The energy droop is the energy bench's
      - 44.6 mV, 54.1 mV
      - ``energy1_tt``, ``latency1_ss85``
    * - 2: pull-up of the input-latch enable's output stage 6.0 um to
-       2.0 um (kept)
+       2.0 um (reverted)
      - 4.641 pJ
      - 55.4 mV
      - 4.1204 ns
      - 0.2552 ns
      - 44.8 mV, 52.0 mV
      - ``energy2_tt``, ``latency2_ss85``
-   * - 3: pass PMOS of the input latch 0.30 um to 0.15 um (kept)
+   * - 3: pass PMOS of the input latch 0.30 um to 0.15 um, on the second
+       change (kept)
      - 4.620 pJ
      - 55.4 mV
      - 4.1203 ns
@@ -1265,21 +1267,36 @@ falling edge, so the latency did not grow, and the drive droop fell from
 load (0.5 um gates for the cells' 0.15 um), so it falls after the real lines,
 as before.
 
-The second change saved 0.010 pJ. The enable's opening edge has most of the
-low phase in hand, and its closing edge, which sets the hold time, is
-unchanged. The third change saved 0.021 pJ, because enb toggles in all 68
-latches every cycle. The hold bench at ff, -40 C reads 85.1 ps for
-``input_hold`` and 77.5 ps for ``control_hold`` on the third change (run
-``hold3_ffm40``), and the function bench at tt reads 0 errors over 272
-checked bits (run ``function3_tt``). The margin bench was not run on these
-changes.
+The second change saved 0.010 pJ, but the margin bench at ss then read the
+one-bit mismatch line as a match in both samples (``mismatch_mv`` -412 mV and
+``decision_errors`` 1, run ``margin3_ss``, with the third change on it), so it
+was reverted (section 3.12). The third change saved 0.021 pJ, because enb
+toggles in all 68 latches every cycle. The hold bench at ff, -40 C reads
+85.1 ps for ``input_hold`` and 77.5 ps for ``control_hold`` on the second and
+third changes together (run ``hold3_ffm40``), and the function bench at tt
+reads 0 errors over 272 checked bits on them (run ``function3_tt``).
 
-At ss, -40 C the third change reads 4.090 ns of latency, 0.2428 ns for the
-sae share and 47.3 mV and 38.9 mV of droop (run ``latency3_ssm40``).
+The design as kept holds the first and third changes. On it the energy bench
+reads 4.628 pJ with 58.4 mV of droop (run ``energy5_tt``), the latency bench
+at ss, 85 C reads 4.1204 ns, 0.2552 ns for the sae share and 44.4 mV and
+53.7 mV of drive and sense droop (run ``latency5_ss85``), and the margin bench
+at ss with two samples reads 488.0 mV to 498.8 mV for the mismatch margin,
+386.2 mV to 396.8 mV for the match margin and no decision errors (run
+``margin5_ss``), against 510.5 mV to 520.4 mV, 385.7 mV to 396.1 mV and none
+on the baseline (run ``margin0_ss``). The function bench at tt reads 0 errors
+over 272 checked bits (run ``function5_tt``), the hold bench at ff, -40 C
+reads 84.5 ps for ``input_hold`` and 76.9 ps for ``control_hold`` (run
+``hold5_ffm40``), and the wake bench at ss reads 18.92 ns with the second
+change still in (run ``wake3_ss``).
 
-The block run of the third change (run ``esplit3_tt``, by hand as before, with
-the nodesets from the operating point of run ``energy3_tt``) gives the shares
-below beside those of the baseline. Its total equals the energy bench's.
+At ss, -40 C the second and third changes together read 4.090 ns of
+latency, 0.2428 ns for the sae share and 47.3 mV and 38.9 mV of droop (run
+``latency3_ssm40``).
+
+The block run of the first three changes (run ``esplit3_tt``, by hand as
+before, with the nodesets from the operating point of run ``energy3_tt``)
+gives the shares below beside those of the baseline. Its total equals the
+energy bench's.
 
 .. list-table::
    :header-rows: 1
@@ -1314,14 +1331,14 @@ below beside those of the baseline. Its total equals the energy bench's.
      - 4.620 pJ
 
 The controller's part of the saving is the lighter search_phase. The block
-run was made on the baseline and the third change only, so the sense cores'
-0.025 pJ is not assigned to one change.
+run was made on the baseline and on the three changes only, so the sense
+cores' 0.025 pJ is not assigned to one change.
 
 A fourth change moved the 36 write-data latches (wvalue, wcare and waddr)
 onto an enable of their own, wlen = len & we, made in the clock driver by a
 NOR of lenn and the inverted we pin, so that they stay closed in every cycle
 without a write. It saved a further 0.107 pJ, to 4.513 pJ with 55.4 mV of
-droop (run ``energy4_tt``, on a copy of the third change with the two new
+droop (run ``energy4_tt``, on a copy of the first three changes with the two new
 clock-driver pins wired through the macro top). It was not kept, because
 ``tools/model_bench.py`` instantiates the clock driver with its present nine
 pins in its clock and sense decks, and ``tools/gen_write.py`` connects the
@@ -1335,17 +1352,18 @@ slack at the slow corner, because the flow's constraints still load
 search_phase with 0.115 pF, so that change was not simulated and is not
 counted as an attempt.
 
-The best figure of the design is 4.620 pJ (run ``energy3_tt``), and the goal
-of 3.5 pJ is missed by 1.12 pJ after three recorded attempts. With the fourth
-change it would still be missed by 1.01 pJ. The blocks outside the sense
+The best figure of the design as kept is 4.628 pJ (run ``energy5_tt``), and
+the goal of 3.5 pJ is missed by 1.13 pJ after three recorded attempts. With
+the fourth change on the first three it would still be missed by 1.01 pJ. The blocks outside the sense
 cores drew about 2.0 pJ on the baseline, so the goal cannot be reached
 without a large cut of the sense cores' share, which belongs to the core's
 redraw on the row pitch. The row limit of 5 pJ is met.
 
 These runs shared the machine with other work, one ngspice process each. The
-energy bench took 5.9 to 7.9 CPU minutes a run, the latency bench at ss, 85 C
-5.9 to 7.0, the function bench at tt 7.6, the hold bench at ff, -40 C 4.8,
-and the two block runs by hand 10.5 and 12.0.
+energy bench took 5.9 to 7.9 CPU minutes a run, the latency bench at ss
+5.9 to 7.0, the function bench at tt 7.6 to 8.1, the hold bench at ff, -40 C
+4.8 to 5.3, the margin bench at ss with two samples 1.8 to 2.0, the wake
+bench at ss 2.5, and the two block runs by hand 10.5 and 12.0.
 
 3.10 Sleep current with the clock held
 --------------------------------------
@@ -1389,6 +1407,21 @@ so any later change of the clock driver or of sae's load must be checked
 against it. On the final design the fault gives 0.557 ns for the share and
 4.425 ns of latency at ss, 85 C (run ``droop_fault2_ss85``, on a patched
 copy), so it fails ``sae_share`` and still meets the latency row.
+
+3.12 Input latches shut through the margin bench's first low phase
+------------------------------------------------------------------
+
+With the pull-up of the input-latch enable's output stage at 2.0 um, the
+margin bench at ss read both samples' one-bit mismatch lines as matches
+(``mismatch_mv`` -412 mV and -388 mV, ``decision_errors`` 1, run
+``margin3_ss``). The margin bench searches at E0, after a first low phase of
+only 0.5 ns. In that phase len rose to about 0.26 V and fell again, so the
+mask latch kept its state from the operating point, the first search never
+raised sl0 and the line stayed at VDD (deck of the run rerun by hand with
+len, sp, the latch outputs and the search lines saved, run ``mdiag_ss``).
+The whole-macro benches have a full 2.5 ns low phase before every search and
+did not see it. The pull-up is back at 6.0 um, and the margin bench at ss
+then reads 488.0 mV and no decision errors (run ``margin5_ss``).
 
 4 Run times
 ===========
