@@ -1191,8 +1191,8 @@ design before them at the present integration settings (trap at reltol 1e-3
 with a 0.05 ns largest step), which move every figure a little. On it the
 energy bench reads 4.849 pJ (run ``energy0_tt``) against 4.839 pJ in run
 CI 345d1d0, and the latency bench reads 4.123 ns with a sae share of
-0.2552 ns (run ``latency0_ss85``, on a copy of the same commit) against
-4.116 ns and 0.2498 ns there. The sae share therefore misses its row of
+0.2552 ns (run ``latency0_ss85``, on a copy of the commit before these
+changes) against 4.116 ns and 0.2498 ns there. The sae share therefore misses its row of
 0.25 ns at ss, 85 C before any of these changes, and none of them moves it by
 more than 0.1 ps. The sense-enable chain and its load were not changed. A
 change was kept when the latency and the sae share at ss, 85 C were no worse
@@ -1201,7 +1201,7 @@ function bench at tt read no errors, and the margin bench at ss made no wrong
 decision.
 
 The block run of the baseline (run ``esplit0b_tt``) is given beside that of
-the third change further below. Through ``signoff sim`` the block run spent
+the first three changes further below. Through ``signoff sim`` the block run spent
 18 CPU minutes in gmin stepping of its operating point and was stopped (run
 ``esplit0_tt``). Its run folder was then run by hand with a ``.nodeset`` of
 every node from the operating point of run ``energy0_tt``, and its total
