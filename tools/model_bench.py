@@ -132,7 +132,7 @@ def stored_row(row, ml, word, sl0, slb0, supply="vdd"):
 SAE_LOAD = dict(nmos=3.30, pmos=0.90)      # sae gates of one sense line
 CAPTURE_LOAD = dict(nmos=0.30, pmos=0.30)  # capn inverter of one sense pair
 CLAMP_LOAD = dict(nmos=0.80, pmos=1.30)    # output latch and output gate of one line
-SP_LOAD = dict(nmos=2.00, pmos=1.00)       # sp gates of one search-line driver
+SP_LOAD = dict(nmos=1.00, pmos=1.00)       # sp gates of one search-line driver
 BLEN_LOAD = dict(nmos=2.00, pmos=1.60)     # blen gates of one bitline driver
 COLUMNS = 16
 OTHER_ROWS = 15
