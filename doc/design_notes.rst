@@ -1425,6 +1425,16 @@ cores drew about 2.0 pJ on the baseline, so the goal cannot be reached
 without a large cut of the sense cores' share, which belongs to the core's
 redraw on the row pitch. The row limit of 5 pJ is met.
 
+These changes were made on the 75 um header with 16 pF. Merged with the
+100 um header and 32 pF of section 3.14 and the sense-enable buffer of section
+3.13, the energy bench reads 4.705 pJ with 38.95 mV of droop (run
+``r8_energy_tt``), against 4.941 pJ on that design without them (run
+``r5_energy_tt``). On the merged design the latency bench reads 4.028 ns at
+ss, 85 C and 3.996 ns at -40 C (runs ``r8_lat_ss85`` and ``r8_lat_ssm40``),
+and the margin bench at ss with two samples 387.8 mV to 466.2 mV for the
+mismatch margin and 389.2 mV to 401.8 mV for the match margin (run
+``r8_mar_ss``).
+
 These runs shared the machine with other work, one ngspice process each. The
 energy bench took 5.9 to 7.9 CPU minutes a run, the latency bench at ss
 5.9 to 7.0, the function bench at tt 7.6 to 8.1, the hold bench at ff, -40 C
