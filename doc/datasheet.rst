@@ -350,7 +350,7 @@ bench, on the latency bench's stored pattern and two searches, each corner at
 its own temperature. Latency runs from the clk pin rise to the last output
 settled (90 % rising, 10 % falling). The figures below are
 ``model.macro_latency_ns``, ``model.latency_ns`` and
-``model.latency_error_pct`` of run CI 345d1d0, with the extracted sense core.
+``model.latency_error_pct`` of run CI c609b80, with the extracted sense core.
 
 .. list-table::
    :header-rows: 1
@@ -360,29 +360,29 @@ settled (90 % rising, 10 % falling). The figures below are
      - Timed model (ns)
      - Error (%)
    * - tt
-     - 3.474
-     - 3.484
-     - 0.28
+     - 3.432
+     - 3.435
+     - 0.09
    * - ss
-     - 4.084
-     - 4.082
-     - 0.05
+     - 3.977
+     - 3.996
+     - 0.47
    * - ff
-     - 3.205
-     - 3.212
-     - 0.22
+     - 3.188
+     - 3.193
+     - 0.15
    * - sf
-     - 3.683
-     - 3.689
-     - 0.16
+     - 3.621
+     - 3.634
+     - 0.36
    * - fs
-     - 3.753
-     - 3.765
-     - 0.33
+     - 3.685
+     - 3.702
+     - 0.46
 
-At tt the model gives 4.436 pJ for the second search, against 4.668 pJ drawn
-from vdd by the whole macro in the same run, an error of 5.0 %
-(``model.energy_error_pct``, row ``model_energy``, run CI 345d1d0).
+At tt the model gives 4.299 pJ for the second search, against 4.551 pJ drawn
+from vdd by the whole macro in the same run, an error of 5.5 %
+(``model.energy_error_pct``, row ``model_energy``, run CI c609b80).
 
 .. include:: datasheet_plots.rst
    :start-after: .. plot-margin-start
@@ -406,15 +406,17 @@ The sleep current is measured on the whole macro at ff, 1.32 V, 85 C, with the
 array retaining and VVDD settled at its sleep level. The bench cells have their
 own supply, so the figure is the current of the macro's vdd pin alone.
 
-The sleep bench reads 1.037 uA with the clock running and 0.568 uA in its
-window with the clock held, with VVDD at 23 mV (run ``droop_sleep_ff``).
+The sleep bench reads 1.082 uA with the clock running and 0.836 uA in its
+window with the clock held, with VVDD at 28 mV (run CI c609b80).
 
 Each block's share comes from the block deck ``benches/blocks/sleep_split.sp``,
 which runs the sleep bench on ``spice/demkey_split.spice``, the macro top
 with each kind of block on a supply branch of its own behind a 0 V ammeter.
-The table below gives the shares on the design of this datasheet in run
-``r7_ssplit_ff`` (ff, 1.32 V, 85 C, 9.8 CPU minutes), whose total with the
-clock running equals the sleep bench's 1.083 uA of run ``r3_sleep_ff``. The
+The table below gives the shares in run ``r7_ssplit_ff`` (ff, 1.32 V, 85 C,
+9.8 CPU minutes), on the design of this datasheet before the search-line
+drivers and the input latches' pass devices were narrowed (section 6.2). Its
+total with the clock running equals the sleep bench's 1.083 uA on that design
+(run ``r3_sleep_ff``). The
 VVDD blocks draw their leakage through the header, so their sum is contained
 in the header's branch.
 
@@ -550,7 +552,7 @@ area of the macro is estimated.
 
 The sum is a lower bound. The input latches, the search-line and bitline
 drivers, the decoder and word-line drivers, the clock driver, the header with
-its 16 pF of MOS decoupling and the 1 pF MIM capacitor on vref have no layout
+its 32 pF of MOS decoupling and the 1 pF MIM capacitor on vref have no layout
 and no pitch in the plan, so they are not estimated, and the controller's cell
 area leaves out its placement and wiring. Note that a drawn sense core is much
 taller than the two array rows that it serves (6.0 um), so the cores cannot

@@ -1940,6 +1940,90 @@ budget were the function split, the merged load rows of the margin slice and
 the margin search from E0 (section 3.3). On a machine of two cores the same
 run would take about 220 minutes.
 
+The CI run of this design (``.ci/run`` on a clean clone of commit c609b80,
+eight cores, empty HOME, started 2026-12-26 21:18 UTC, run CI c609b80) took
+2,304 s, 38.4 minutes, and used 250.8 CPU minutes (``time``: 14,976.7 s user,
+73.4 s system), with the project's options at reltol 1e-3 and a 0.05 ns
+largest step, the awake whole-macro benches started without an operating
+point and both sense-enable faults aimed at the model bench at ss.
+``signoff/demkey.toml`` ended SIGNOFF OPEN: all 33 rows were met (spec
+1,882 s), its three faults were caught (360 s), the latency and model goals
+were met, and the search energy goal stands on the open list.
+``signoff/sense_pair.toml`` ended SIGNOFF PASS with its layout fault caught.
+No run repeated its integration at reltol 1e-4. The minutes of each bench's
+runs, read from the times of each run folder's first and last files, were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes, all runs
+     - Minutes, longest run
+   * - margin
+     - 50
+     - 54.0
+     - 1.5
+   * - function
+     - 5
+     - 43.2
+     - 8.8
+   * - sequence
+     - 5
+     - 42.1
+     - 8.7
+   * - model
+     - 5
+     - 31.6
+     - 6.7
+   * - write
+     - 15
+     - 19.1
+     - 1.5
+   * - wake
+     - 5
+     - 13.4
+     - 2.7
+   * - hold
+     - 2
+     - 11.4
+     - 5.8
+   * - latency
+     - 2
+     - 7.8
+     - 4.0
+   * - decode
+     - 5
+     - 7.5
+     - 1.6
+   * - energy
+     - 1
+     - 4.8
+     - 4.8
+   * - sleep
+     - 1
+     - 2.9
+     - 2.9
+   * - powerup
+     - 5
+     - 1.0
+     - 0.2
+   * - faults (model at ss twice, logic)
+     - 3
+     - about 13
+     - 6.5
+
+The spec runs started in the order of the rows: function, latency and margin
+at 21:19, wake, energy, sleep and model from 21:32, the controller commands,
+powerup and write from 21:35, sequence at 21:41, decode at 21:42 and hold at
+21:44, and the last ended at 21:50:55. The faults then ran until about
+21:57. The wall time is inside the budget of 40 minutes, and the CPU time
+misses the budget of 240 minutes by 11 minutes (open item ``ci_cpu_budget``).
+On a machine of two cores the same work would take about 126 minutes. Of the
+margin samples, 48 of 50 took at most 1.2 minutes; the first sample at tt,
+which started beside the build of the other configuration, took 1.47 minutes,
+and sample 3 at sf 1.21 minutes.
+
 5 Crossings
 ===========
 
