@@ -481,44 +481,45 @@ clock running.
 The search energy is the vdd charge of eight searches of a mixed pattern at
 tt, 1.2 V, 27 C, times VDD and divided by eight, with estimated wire loads
 (0.2 fF/um) on every schematic block and the extracted wiring of the sense
-core. The energy bench reads 4.80 pJ with VVDD drooping by at most 57.8 mV below
-VDD (run ``droop_energy3_tt``, the design of this datasheet before the first
-sense-enable stage was widened).
+core. The energy bench reads 4.705 pJ with VVDD drooping by at most 39.0 mV
+below VDD (run CI c609b80).
 
 Each block's share comes from the block deck
 ``benches/blocks/energy_split.sp``, the energy bench on the split top. Every
 branch is paid at VDD, because the header passes VVDD's charge from vdd. The
-table below gives the shares in run ``droop_esplit2_tt`` (tt, with the 75 um
-header and the 3.0 um output gate, before the output latch stacks were
-widened) and in run ``droop_esplit_tt`` (the earlier 25 um header with 8 pF).
+table below gives the shares on the design of this datasheet in run
+``r9_esplit_tt`` (tt, 5.0 CPU minutes), whose total equals the energy bench's
+to 0.001 pJ, and on the design before the search-line drivers and the input
+latches' pass devices were narrowed and the header was widened to 100 um, in
+run ``droop_esplit2_tt`` (75 um header, 16 pF, 3.0 um output gate).
 
 .. list-table::
    :header-rows: 1
    :widths: 50 25 25
 
    * - Branch
+     - Energy, ``r9_esplit_tt``
      - Energy, ``droop_esplit2_tt``
-     - Energy, ``droop_esplit_tt``
    * - sense cores, VVDD branch (8)
+     - 2.89 pJ
      - 2.78 pJ
-     - 2.68 pJ
    * - clock driver
+     - 0.61 pJ
      - 0.60 pJ
-     - 0.58 pJ
    * - search-line drivers (16)
+     - 0.47 pJ
      - 0.59 pJ
-     - 0.57 pJ
    * - input latches (68)
+     - 0.15 pJ
      - 0.18 pJ
-     - 0.17 pJ
    * - bitline drivers, decoder and word-line drivers
      - 0.00 pJ
      - 0.00 pJ
    * - header branch: the VVDD blocks above, the decoupling and the header driver
+     - 4.14 pJ
      - 4.15 pJ
-     - 3.99 pJ
    * - controller
-     - 0.48 pJ
+     - 0.45 pJ
      - 0.48 pJ
    * - VDD output gates (16)
      - 0.12 pJ
@@ -527,18 +528,19 @@ widened) and in run ``droop_esplit_tt`` (the earlier 25 um header with 8 pF).
      - 0.00 pJ
      - 0.00 pJ
    * - total at the vdd pin
+     - 4.71 pJ
      - 4.76 pJ
-     - 4.58 pJ
 
 The sense cores carry about 60 % of the energy. Their share is the charge
 of 168 fF of extracted wiring a pair on out, outb, done, pren, capn, set and
 reset, the sense latches themselves and the restore of the match lines, and
-resizing devices leaves the wiring's charge in place. The wider header raised the energy by about
-0.16 pJ, as VVDD stays higher during a search and the periphery's nodes
-swing further. On the
-model bench's own two searches at tt the timed model gives 4.44 pJ a search
-against 4.67 pJ from the whole transistor macro, 5.0 % apart (row
-``model_energy``, run ``lead_model_tt2``).
+resizing devices leaves the wiring's charge in place. The narrower search-line
+drivers and input latches saved about 0.23 pJ, and the 100 um header with
+32 pF added some of it back, as VVDD stays higher during a search and the
+periphery's nodes swing further (design notes, sections 3.9 and 3.14). On the
+model bench's own two searches at tt the timed model gives 4.30 pJ a search
+against 4.55 pJ from the whole transistor macro, 5.5 % apart (row
+``model_energy``, run CI c609b80).
 
 7 Area
 ======

@@ -1674,6 +1674,12 @@ and the controller's state at that first edge was not traced. The reference
 now has an idle cycle E0 from the plain awake start and searches at E1 and E2,
 as the latency bench does.
 
+The energy block run starts the same way. Through ``signoff sim`` with its
+operating point it had spent 18 CPU minutes in gmin stepping when it was
+stopped (run ``esplit0_tt``). With the uic start it ended in 5.0 CPU minutes,
+and its total equals the energy bench's to 0.001 pJ (run ``r9_esplit_tt``,
+through the scratch configuration of section 3.10).
+
 3.16 Input latches shut through the margin bench's first low phase
 ------------------------------------------------------------------
 
