@@ -407,7 +407,8 @@ array retaining and VVDD settled at its sleep level. The bench cells have their
 own supply, so the figure is the current of the macro's vdd pin alone.
 
 The sleep bench reads 1.082 uA with the clock running and 0.836 uA in its
-window with the clock held, with VVDD at 28 mV (run CI c609b80).
+window with the clock held, with VVDD at 28 mV (run CI c609b80, schematic
+blocks with the extracted sense core, as in every split run below).
 
 Each block's share comes from the block deck ``benches/blocks/sleep_split.sp``,
 which runs the sleep bench on ``spice/demkey_split.spice``, the macro top

@@ -1640,7 +1640,11 @@ the wake bench 18.80 ns at ss against 18.92 ns before, and the sleep bench
 ``r3_energy_tt``, ``r3_wake_ss`` and ``r3_sleep_ff``). The search energy rose
 from 4.84 pJ to 4.92 pJ at tt, because VVDD now stays higher during a search.
 The function bench's droop is held to 60 mV at every corner by the row
-``droop_search``.
+``droop_search``. Its measures are those of the latency bench
+(``droop_measures`` in ``tools/gen_benches.py``). After the function and
+sequence decks were regenerated with them, the function bench at tt and the
+sequence bench at ff read the same figures as run CI c609b80: 0 errors, and
+36.2668 mV and 40.953 mV of droop (runs ``r10_fn_tt`` and ``r10_seq_ff``).
 
 The smaller droop also brings the latency under its goal of 4.05 ns at ss,
 with the sense-enable stage of section 3.13: 4.032 ns at 85 C and 3.998 ns at

@@ -431,6 +431,12 @@ def periphery_ic():
     return out
 
 
+def awake_macro_start(lines, entries):
+    """The whole macro awake and ready with the periphery at rest, for a uic
+    start: its operating point costs minutes of gmin stepping."""
+    return with_start(lines, awake_ic(ref.WORDS // 2)) + pattern_ic(entries) + periphery_ic()
+
+
 def asleep_ic(sleep_source="p_sleep_src"):
     """Every main-rail node that could move the header or a clamp in the first picoseconds of a uic start.
 

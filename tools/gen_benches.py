@@ -15,7 +15,7 @@ import tcam_reference as ref  # noqa: E402
 from gen_top import BRANCHES  # noqa: E402
 from bench_harness import (  # noqa: E402
     BASE, CHECK_AT, EDGE, FIRST_EDGE, MAX_STEP, PERIOD, PIN_DELAY, SLICE, STEP, asleep_ic,
-    awake_ic, checked_run, drained_ic, edge, generated, harness, pattern_ic, periphery_ic,
+    awake_ic, awake_macro_start, checked_run, drained_ic, edge, generated, harness, pattern_ic,
     stored_pattern, with_start)
 
 UNSET = "1e30"
@@ -195,8 +195,7 @@ def latency_bench():
     measures = Measures("latency")
 
     out = harness("Demkey latency bench, whole macro", cycles)
-    out = with_start(out, awake_ic(ref.WORDS // 2))
-    out += pattern_ic(entries) + periphery_ic()
+    out = awake_macro_start(out, entries)
     out.append("* no operating point: the awake macro's one costs minutes of gmin stepping")
     out.append(f".tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n uic")
     out.append("")
@@ -436,8 +435,7 @@ def energy_bench(split=False):
 
     title = "Demkey search energy split by block, whole macro" if split else \
         "Demkey search energy bench, whole macro"
-    out = with_start(harness(title, cycles), awake_ic(ref.WORDS // 2))
-    out += pattern_ic(entries) + periphery_ic()
+    out = awake_macro_start(harness(title, cycles), entries)
     if split:
         out = split_top(out)
     out.append("* no operating point: the awake macro's one costs minutes of gmin stepping")

@@ -15,6 +15,7 @@ import tcam_reference as ref  # noqa: E402
 from bench_harness import (  # noqa: E402
     BASE, CHECK_AT, MAX_STEP, PERIOD, STEP, asleep_ic, bench_sources, checked_run, drained_ic,
     edge, generated, harness, pattern_ic, with_start)
+from gen_benches import Measures, droop_measures, largest  # noqa: E402
 from gen_write import (BUSES as WRITE_BUSES, CONTROLS, ROW, awake_start, fold,  # noqa: E402
                        pin_levels, pin_sources, ready_load, save_lines, slice_includes,
                        slice_pins)
@@ -316,20 +317,12 @@ def start_state(contents):
 
 def droop_measure(outcomes):
     """Largest VDD - VVDD over each admitted search cycle, edge to edge."""
-    out = ["let droop = v(vdd) - v(xdut.vvdd)", "let droop_worst = 0"]
-    for k, outcome in enumerate(outcomes):
-        if not outcome.searched:
-            continue
-        out += [f"let droop{k} = 1e30",
-                f"meas tran droop{k} max droop from={edge(k):.3f}n to={edge(k) + PERIOD:.3f}n",
-                f"if droop{k} ge 1e29",
-                f"  echo \"function: the droop of cycle {k} was not measured\"",
-                "  let void = no_such_vector",
-                "end",
-                f"if droop{k} gt droop_worst",
-                f"  let droop_worst = droop{k}",
-                "end"]
-    return out + ["let droop_mv = droop_worst * 1e3"]
+    windows = [(edge(k), edge(k) + PERIOD) for k, outcome in enumerate(outcomes)
+               if outcome.searched]
+    measures = Measures("function")
+    out, names = droop_measures(measures, windows)
+    return out + measures.check() + largest("droop_worst", names) + \
+        ["let droop_mv = droop_worst * 1e3"]
 
 
 def bench(title, cycles, contents):

@@ -12,8 +12,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_reference as ref  # noqa: E402
-from bench_harness import (MAX_STEP, RETRY_RELTOL, STEP, awake_ic, harness,  # noqa: E402
-                           pattern_ic, periphery_ic, stored_pattern, with_start)
+from bench_harness import (MAX_STEP, RETRY_RELTOL, STEP, awake_macro_start, harness,  # noqa: E402
+                           stored_pattern)
 from gen_benches import LATENCY_KEYS, run_awake  # noqa: E402
 from model_measure import (MeasureError, charge, crossing, delay, error_pct, sense_time,  # noqa: E402
                            last_crossing, printed_figures, read_waveforms, signal, value_at,
@@ -497,8 +497,7 @@ def reference_deck(env):
     metered as the latency and energy benches do."""
     cycles = reference_cycles()
     lines = harness("Demkey model bench, whole-macro reference", cycles)
-    lines = with_start(lines, awake_ic(ref.WORDS // 2))
-    lines += pattern_ic(stored_pattern()) + periphery_ic()
+    lines = awake_macro_start(lines, stored_pattern())
     lines = [line.replace("$ROOT", str(ROOT)) for line in lines]
     out = [lines[0], f".include {env['header']}", f".include {env['netlist']}",
            f".include {env['dir']}/kit_cells.spice"] + lines[1:]
