@@ -329,7 +329,9 @@ specification, and the drawn sense core alone. The corners are tt (1.20 V,
 27 C), ss (1.08 V, -40 C, slow passives), ff (1.32 V, 85 C, fast passives), sf
 (1.08 V, -40 C) and fs (1.08 V, 85 C). A row without its own corners holds at
 all five, and the margin rows hold over ten fixed-seed mismatch samples at each
-corner.
+corner. Each trip point is found after a decision of the same latch one cycle
+earlier, a match for the match margin and a one-bit mismatch for the other,
+because the latch's trip follows its last decision (about 80 to 135 mV at ss).
 
 The Source column follows from the configuration. A row is "extracted layout"
 when its bench instantiates a cell that has a layout in its configuration, and

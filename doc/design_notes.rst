@@ -861,8 +861,8 @@ Two failures came up on the way:
        (``lead_margin_tt4``), the trip read 790 mV at tt, 140 mV above the
        655 mV of a run that senses 2.5 ns after E0; with no start-up edges
        at all (``lead_margin_tt3``) every latch decided low up to 0.84 V.
-     - Not found. The trip depends on how long the latch and its inputs
-       have had since the rising edge.
+     - Found later (section 3.17). A uic start drains VVDD, which recovers
+       over about 3 ns, and the latch keeps part of its last decision.
      - The trip runs sense at the same falling edge after E0 as the search
        run does.
    * - At ss every trip run after the first collapsed on 0.65 V
@@ -1698,6 +1698,61 @@ len, sp, the latch outputs and the search lines saved, run ``mdiag_ss``).
 The whole-macro benches have a full 2.5 ns low phase before every search and
 did not see it. The pull-up is back at 6.0 um, and the margin bench at ss
 then reads 488.0 mV and no decision errors (run ``margin5_ss``).
+
+3.17 Sense latch memory
+-----------------------
+
+The trip point of a sense latch depends on its previous decision. While sae
+is low, the sources of the cross-coupled NMOS pair (la, lb) are charged only
+through those NMOS from out and outb, and at ss the node that was pulled low
+in the last decision still sits about 160 mV below the other when sae rises
+again (la0 0.80 V, lb0 0.64 V after a match, hand run of the trip deck at ss,
+seed 1, ``trip_wave_ss``). The latch then leans against repeating its last
+decision, so its trip after a match is higher than after a mismatch. A
+matching line is mostly sensed after a match and a one-bit mismatch after a
+mismatch, so each margin must be read against the trip of its own history.
+
+The old margin bench missed this in two ways. Each trip run started with uic,
+and a uic start drains every node loaded by PSP gate capacitance in its first
+step: VVDD read 0.054 V at 0.1 ps against its initial 1.08 V at ss (hand run
+``uic_drain_ss``), and a lone 80 um MOS capacitor charged to 1.08 V through
+10 kohm read 9.5 uV (``uic_moscap``). VVDD then recovered through the header
+over about 3 ns, across the first falling edge. The only earlier decision
+of a trip run was that edge's short sae pulse, taken on the trial level
+itself, so the bisection landed between the two trips.
+
+The margin bench now finds each trip in one run from the operating point,
+after the two searches. Every trial follows a whole cycle of the 50 % clock in
+which the same latch decides on its own matching or one-bit-mismatch level
+from the searches, let go 0.2 ns before sae, and the trial itself follows a
+whole high phase of reset. The run stops after each trial's read and sets the
+next levels while both forcing switches are open. Both latches take one trial
+a step, line 0 after a match while line 1 follows a mismatch and then the
+other way round, so ten steps give five bisection steps to each of the four
+trips (0.40 V to 1.04 V, 20 mV apart). A sample fails if a latch did not take
+the decision that its trial should follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Run, design of run CI c609b80, ss
+     - Match margin
+     - One-bit-mismatch margin
+     - Trip after a match less the trip after a mismatch
+   * - old bench, two samples (``m19_base_ss``)
+     - 389.2 to 401.8 mV
+     - 387.8 to 466.2 mV
+     - not measured
+   * - new bench, ten samples (``m19_pre_ss10``)
+     - 288.6 mV (sample 5) to 344.5 mV
+     - 367.0 mV (sample 2) to 520.5 mV
+     - 78 to 135 mV
+
+Both rows still hold at ss over the twenty latches of the ten samples, so the
+bench shows the memory but no failing row. The sixteen latches of one whole
+macro are not measured (open list). A sample took 1.77 CPU minutes with four
+samples at a time (``m19_pre_ss10``), against 1.07 minutes for the old bench.
 
 4 Run times
 ===========

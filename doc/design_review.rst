@@ -416,3 +416,10 @@ array and the floorplan, and is not in this table.
      - ``make sim`` and ``make test`` build what they read first: the
        routed controller, the Icarus cell models and the drawn core.
      - ``make sim`` and ``make test`` on a clean clone
+   * - M11
+     - The sense latch's trip followed its last decision, and the margin
+       bench measured it after neither.
+     - high
+     - Each trip is measured after a decision of the same latch; the mend is
+       on the open list.
+     - margin bench

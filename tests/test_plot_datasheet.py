@@ -132,17 +132,22 @@ def margin_case(folder, trip_lines):
     log.write_text("mismatch_mv = 544.0\nmatch_mv = 388.0\n" + trip_lines)
 
 
+TRIPS = ("trip0_after_match_mv = 671.875\ntrip0_after_mismatch_mv = 665.5\n"
+         "trip1_after_match_mv = 684.375\ntrip1_after_mismatch_mv = 679.0\n")
+
+
 def test_trip_points_are_read_from_the_run_log(tmp_path):
-    margin_case(tmp_path, "trip0_mv = 671.875\ntrip1_mv = 684.375\n")
+    margin_case(tmp_path, TRIPS)
     log = tmp_path / "spec" / "margin" / "tt_sample_1" / "run.log"
-    assert plot_datasheet.read_log_figures(log, ("trip0_mv", "trip1_mv")) == {"trip0_mv": 671.875,
-                                                                            "trip1_mv": 684.375}
+    assert plot_datasheet.read_log_figures(log, plot_datasheet.TRIP_FIGURES) == {
+        "trip0_after_match_mv": 671.875, "trip0_after_mismatch_mv": 665.5,
+        "trip1_after_match_mv": 684.375, "trip1_after_mismatch_mv": 679.0}
     png = tmp_path / "margin.png"
     plot_datasheet.margin_plot(tmp_path, "test 1", png, "schematic")
     assert png.is_file()
 
 
 def test_missing_trip_point_fails(tmp_path):
-    margin_case(tmp_path, "trip0_mv = 671.875\n")
+    margin_case(tmp_path, TRIPS.replace("trip1_after_mismatch_mv = 679.0\n", ""))
     with pytest.raises(plot_datasheet.PlotError):
         plot_datasheet.margin_plot(tmp_path, "test 1", tmp_path / "margin.png", "schematic")

@@ -565,13 +565,28 @@ def sleep_bench(split=False):
 # -----------------------------------------------------------------------------
 
 SLICE_WORD = 0x96C3
-TRIP_STEPS = 5          # 12.5 mV of trip resolution, against margins of hundreds of mV
-TRIP_LOW = 0.45         # V, bisection range of the forced level
-TRIP_HIGH = 0.85
-TRIP_FALL = FIRST_EDGE + PERIOD / 2  # ns, falling clock edge of a trip run at the source
-TRIP_READ = 1.0         # ns after that edge, latch outputs of a trip run read
-RELEASE_LEAD = 0.2      # ns, line let go this long before sae in a trip run
+TRIP_STEPS = 5          # 20 mV of trip resolution, against margins of hundreds of mV
+TRIP_LOW = 0.40         # V, bisection range of the forced level
+TRIP_HIGH = 1.04
 DECISION_READ = 3.5     # ns after a search edge, latch outputs of the search read
+RELEASE_LEAD = 0.2      # ns, line let go this long before sae
+TRIP_READ = 1.0         # ns after a falling edge, latch outputs of a trial read
+TRIP_MAX_STEP = 0.2     # ns, largest step of the trip part, where nothing moves between edges
+
+# The trip run starts from the operating point with the clock high. Each
+# trial takes a cycle of the 50 % clock for the previous decision and the
+# falling edge of the trial itself, whose low phase ends past its read.
+TRIP_START = 0.5        # ns, first falling edge
+TRIAL_LOW = 1.2         # ns
+FORCE_AFTER = 1.0       # ns after a rising edge, a line is forced; sae falls 0.6 ns after it at ss
+STEP_LENGTH = 3 * PERIOD / 2 + TRIAL_LOW
+
+# Each trial decision follows a decision of the same latch one cycle earlier,
+# because the latch sources keep part of the last decision through the reset:
+# a matching line is sensed after a match, a one-bit mismatch after a mismatch.
+# In even steps line 0 follows a match and line 1 a mismatch, in odd steps the
+# other way round, so each pair of steps takes one trial of all four trips.
+HISTORIES = ("match", "mismatch")
 
 
 def slice_ic(words):
@@ -580,13 +595,59 @@ def slice_ic(words):
     return [line.replace("xdut.xarray.xrow", "xdut.xrow") for line in lines]
 
 
+def trip_times(step):
+    """Falling edges of the previous decision and of the trial of one step."""
+    history = TRIP_START + step * STEP_LENGTH
+    return history, history + PERIOD
+
+
+def trip_clock():
+    half = EDGE / 2
+    points = ["0", "$supply"]
+    for step in range(2 * TRIP_STEPS):
+        for fall, low in zip(trip_times(step), (PERIOD / 2, TRIAL_LOW)):
+            points += [f"{fall - half:.3f}n", "$supply", f"{fall + half:.3f}n", "0",
+                       f"{fall + low - half:.3f}n", "0", f"{fall + low + half:.3f}n", "$supply"]
+    return "[ " + " ".join(points) + " ]"
+
+
+def trip_forcing():
+    """Switch schedules as (time, level, shifted): the history level up to
+    RELEASE_LEAD before the sae of the previous decision, the trial level from
+    the reset up to RELEASE_LEAD before the sae of the trial. A shifted time
+    takes the lag of sae behind its falling edge, less the lead, in the deck."""
+    history_on, trial_on = [(0.0, 1, 0)], [(0.0, 0, 0)]
+    for step in range(2 * TRIP_STEPS):
+        history, trial = trip_times(step)
+        if step:
+            on = history - PERIOD / 2 + FORCE_AFTER
+            history_on += [(on, 0, 0), (on + 0.01, 1, 0)]
+        history_on += [(history, 1, 1), (history + 0.01, 0, 1)]
+        on = history + PERIOD / 2 + FORCE_AFTER
+        trial_on += [(on, 0, 0), (on + 0.01, 1, 0), (trial, 1, 1), (trial + 0.01, 0, 1)]
+    return history_on, trial_on
+
+
+def schedule(name, points):
+    """A PWL schedule built in the deck: fixed times plus the lag where shifted."""
+    fixed = " ".join(f"{at:.3f}e-9 {level}" for at, level, _ in points)
+    shift = " ".join(f"{shifted} 0" for _, _, shifted in points)
+    return [f"compose {name}_fixed values {fixed}", f"compose {name}_shift values {shift}",
+            f"let {name} = {name}_fixed + lag * {name}_shift", f"alter @v{name}[pwl] = {name}"]
+
+
+def fail(message, indent=""):
+    lines = [f"echo \"margin: {message}\"", "let measured = 0", "let void = no_such_vector"]
+    return [indent + line for line in lines]
+
+
 def margin_bench():
     row0, row1 = SLICE_WORD, SLICE_WORD ^ 0x8000
     cycles = [ref.Pins(se=1, key=row0, label="row 0 matches, row 1 one-bit mismatch"),
               ref.Pins(se=1, key=row1, label="row 1 matches, row 0 one-bit mismatch")]
     searches = ((0, (0, 1)), (1, (1, 0)))
     stop = edge(len(cycles) - 1) + DECISION_READ + 0.05
-    trip_stop = TRIP_FALL + TRIP_READ + 0.05
+    trip_stop = trip_times(2 * TRIP_STEPS - 1)[1] + TRIP_READ + 0.05
     measures = Measures("margin")
 
     out = harness("Demkey sense margin bench, two-row slice", cycles, SLICE)
@@ -594,13 +655,15 @@ def margin_bench():
     out = with_start(out, awake_ic(1, se=1))
     out += slice_ic((row0, row1))
     out.append("")
-    out.append("* trip forcing: open through the search run; in a trip run it holds the")
-    out.append(f"* line until {RELEASE_LEAD} ns before sae, so that the latch decides on a free line")
-    out.append("vlevel0 level0 0 0")
-    out.append("vlevel1 level1 0 0")
-    out.append("vrelease release 0 pwl(0 0 1n 0)")
-    out.append("sforce0 level0 xdut.ml0 release 0 forcing")
-    out.append("sforce1 level1 xdut.ml1 release 0 forcing")
+    out.append("* trip forcing, open through the search run: each line takes the level of")
+    out.append("* its previous decision or of its trial through a switch of its own")
+    for line in (0, 1):
+        out.append(f"vhistory{line} history{line} 0 0")
+        out.append(f"vtrial{line} trial{line} 0 0")
+        out.append(f"shistory{line} history{line} xdut.ml{line} history_on 0 forcing")
+        out.append(f"strial{line} trial{line} xdut.ml{line} trial_on 0 forcing")
+    out.append("vhistory_on history_on 0 pwl(0 0 1n 0)")
+    out.append("vtrial_on trial_on 0 pwl(0 0 1n 0)")
     out.append(".model forcing sw vt=0.5 vh=0.1 ron=1 roff=1e13")
     out.append(f".tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n")
     out.append("")
@@ -632,109 +695,153 @@ def margin_bench():
                    "lt 0.5 * supply)")
         out.append(f"let decision_errors = decision_errors + ((s{k}outb{missing} - s{k}out{missing}) "
                    "lt 0.5 * supply)")
-    out.append("")
-
-    out.append("* first release from the sae of the search at E0, which a trip run shares;")
-    out.append("* later ones from the sae of the trip run before")
     (k0, _), (k1, _) = searches
-    out.append(f"let release = sense{k0} - {RELEASE_LEAD}e-9")
-    out.append("let release_off = release + 10e-12")
     out.append("* the search lines fall this long after sae")
     out.append(f"let searchline_lag_ps = ((slfall{k0} - sense{k0}) + (slfall{k1} - sense{k1})) "
                "/ 2 * 1e12")
-    out.append("* every figure is kept in a variable, because each trip run opens a new plot")
-    for k, _ in searches:
-        for name in (f"high{k}", f"low{k}"):
-            out.append(f"set {name} = \"$&{name}\"")
-    for name in ("half", "measured", "supply", "release", "release_off", "decision_errors",
-                 "searchline_lag_ps"):
+    out.append("* every line is let go the same time before sae as in the search at E0")
+    out.append(f"let lag = sense{k0} - {edge(k0) + PERIOD / 2:.3f}e-9 - {RELEASE_LEAD}e-9")
+    out.append("* the levels that each line had at sae in the real searches")
+    for line in (0, 1):
+        k_high = next(k for k, (m, _) in searches if m == line)
+        k_low = next(k for k, (_, x) in searches if x == line)
+        out.append(f"let match_level{line} = high{k_high}")
+        out.append(f"let mismatch_level{line} = low{k_low}")
+    out.append("* every figure is kept in a variable, because the trip run opens a new plot")
+    kept = ["measured", "supply", "half", "lag", "decision_errors", "searchline_lag_ps"]
+    kept += [f"{name}{k}" for k, _ in searches for name in ("high", "low")]
+    kept += [f"{history}_level{line}" for line in (0, 1) for history in HISTORIES]
+    for name in kept:
         out.append(f"set {name} = \"$&{name}\"")
     out.append("")
 
-    out.append("* trip point of each latch by bisection on the released level, both")
-    out.append("* latches in the same runs; se low, so that E0 is an idle cycle. They sense")
-    out.append("* at the falling edge after E0, as the search run does, because a trip run")
-    out.append("* cut to sense 0.8 ns after E0 tripped about 140 mV high.")
+    out.append("* trip point of each latch after a match and after a mismatch of its own,")
+    out.append("* by bisection on the released level, in one run from the operating point")
+    out.append("* with se low. The run stops after each trial's read, and the levels of the")
+    out.append("* next step are set while both switches are open")
     out.append("alter @vp_se[pwl] = [ 0 0 1n 0 ]")
+    out.append(f"alter @vclk[pwl] = {trip_clock()}")
+    history_on, trial_on = trip_forcing()
+    out += schedule("history_on", history_on)
+    out += schedule("trial_on", trial_on)
+
+    def order(step):
+        return {0: HISTORIES[step % 2], 1: HISTORIES[1 - step % 2]}
+
+    def levels(step):
+        lines = []
+        for line, history in order(step).items():
+            lines.append(f"let mid{line} = (lo_{history}{line} + hi_{history}{line}) / 2")
+            lines.append(f"alter vhistory{line} dc = ${history}_level{line}")
+            lines.append(f"alter vtrial{line} dc = $&mid{line}")
+        return lines
+
+    for line, history in order(0).items():
+        out.append(f"alter vhistory{line} dc = ${history}_level{line}")
+        out.append(f"alter vtrial{line} dc = {(TRIP_LOW + TRIP_HIGH) / 2:.4f}")
+    out.append(f"stop when time > {trip_times(0)[1] + TRIP_READ:.3f}n")
+    out.append(f"tran {STEP}n {trip_stop:.3f}n 0 {TRIP_MAX_STEP}n")
+    out.append("let trip_step = 0")
+    for name in ("measured", "half", "lag"):
+        out.append(f"let {name} = ${name}")
     for line in (0, 1):
-        out.append(f"set lo{line} = {TRIP_LOW}")
-        out.append(f"set hi{line} = {TRIP_HIGH}")
-        out.append(f"set losense{line} = {TRIP_LOW}")
-        out.append(f"set hisense{line} = {TRIP_HIGH}")
+        for history in HISTORIES:
+            out.append(f"let lo_{history}{line} = {TRIP_LOW}")
+            out.append(f"let hi_{history}{line} = {TRIP_HIGH}")
+            out.append(f"let losense_{history}{line} = {TRIP_LOW}")
+            out.append(f"let hisense_{history}{line} = {TRIP_HIGH}")
+            out.append(f"let mid{line} = {(TRIP_LOW + TRIP_HIGH) / 2:.4f}")
     out.append(f"repeat {TRIP_STEPS}")
-    out.append("  alter @vrelease[pwl] = [ 0 1 $release 1 $release_off 0 ]")
-    for line in (0, 1):
-        out.append(f"  let mid{line} = ($lo{line} + $hi{line}) / 2")
-        out.append(f"  set mid{line} = \"$&mid{line}\"")
-        out.append(f"  alter vlevel{line} dc = $mid{line}")
-    # from the awake initial conditions, so that a trip run costs no operating point
-    out += checked_run(trip_stop, f"tran {STEP}n {trip_stop:.3f}n 0 {MAX_STEP}n uic", "  ")
-    out.append(f"  let tsense = {UNSET}")
-    out.append(f"  meas tran tsense when v(xdut.sae)=$half rise=1 from={TRIP_FALL - 0.2:.3f}n")
-    out.append("  if tsense ge 1e29")
-    out.append("    echo \"margin: no sae in a trip run\"")
-    out.append("    set measured = 0")
-    out.append("    let void = no_such_vector")
-    out.append("  end")
-    out.append("  let lead = tsense - $release")
-    out.append("  set release_lead_ps = \"$&lead\"")
-    out.append(f"  let release = tsense - {RELEASE_LEAD}e-9")
-    out.append("  let release_off = release + 10e-12")
-    out.append("  set release = \"$&release\"")
-    out.append("  set release_off = \"$&release_off\"")
-    for line in (0, 1):
-        out.append(f"  let atsense{line} = {UNSET}")
-        out.append(f"  meas tran atsense{line} find v(xdut.ml{line}) at=$&tsense")
-        for node in ("out", "outb"):
-            out.append(f"  let {node}{line} = {UNSET}")
-            out.append(f"  meas tran {node}{line} find v(xdut.xsense0.{node}{line}) "
-                       f"at={TRIP_FALL + TRIP_READ:.3f}n")
-    # Near its trip a latch on a free line leaves both outputs near 0.46 V for
-    # over a nanosecond before it parts them, so the sign of out - outb at the
-    # read decides; it is that of the final decision once the outputs part.
-    for line in (0, 1):
-        out.append(f"  let decided{line} = out{line} - outb{line}")
-        out.append(f"  if (out{line} ge 1e29) or (outb{line} ge 1e29) or (atsense{line} ge 1e29)")
-        out.append(f"    echo \"margin: latch {line} not measured in a trip run\"")
-        out.append("    set measured = 0")
-        out.append("    let void = no_such_vector")
-        out.append("  else")
-        out.append(f"    set sensed{line} = \"$&atsense{line}\"")
-        out.append(f"    if decided{line} gt 0")
-        out.append(f"      set hi{line} = \"$mid{line}\"")
-        out.append(f"      set hisense{line} = \"$sensed{line}\"")
-        out.append("    else")
-        out.append(f"      set lo{line} = \"$mid{line}\"")
-        out.append(f"      set losense{line} = \"$sensed{line}\"")
-        out.append("    end")
-        out.append("  end")
+    for parity in (0, 1):
+        body = []
+        body.append(f"let history_fall = {TRIP_START:.3f}e-9 + trip_step * {STEP_LENGTH:.3f}e-9")
+        body.append(f"let trial_fall = history_fall + {PERIOD:.3f}e-9")
+        body.append(f"let history_read = history_fall + {TRIP_READ}e-9")
+        body.append(f"let trial_read = trial_fall + {TRIP_READ}e-9")
+        body.append("let run_end = time[length(time) - 1]")
+        body.append("if run_end lt trial_read")
+        body += fail("the run stopped at $&run_end s, in trial $&trip_step", "  ")
+        body.append("end")
+        body.append("let from = trial_fall - 0.2e-9")
+        body.append(f"let tsense = {UNSET}")
+        body.append("meas tran tsense when v(xdut.sae)=$&half rise=1 from=$&from")
+        body.append("if tsense ge 1e29")
+        body += fail("no sae in trial $&trip_step", "  ")
+        body.append("end")
+        body.append("let release_lead_ps = (tsense - trial_fall - lag) * 1e12")
+        for line, history in order(parity).items():
+            body.append(f"let atsense{line} = {UNSET}")
+            body.append(f"meas tran atsense{line} find v(xdut.ml{line}) at=$&tsense")
+            for node in ("out", "outb"):
+                body.append(f"let before_{node}{line} = {UNSET}")
+                body.append(f"meas tran before_{node}{line} find v(xdut.xsense0.{node}{line}) "
+                            "at=$&history_read")
+                body.append(f"let {node}{line} = {UNSET}")
+                body.append(f"meas tran {node}{line} find v(xdut.xsense0.{node}{line}) at=$&trial_read")
+            # Near its trip a latch on a free line leaves both outputs near 0.46 V for
+            # over a nanosecond before it parts them, so the sign of out - outb at the
+            # read decides; it is that of the final decision once the outputs part.
+            wrong = "lt" if history == "match" else "gt"
+            body.append(f"if (out{line} ge 1e29) or (outb{line} ge 1e29) or (atsense{line} ge 1e29)"
+                        f" or (before_out{line} ge 1e29) or (before_outb{line} ge 1e29)")
+            body += fail(f"latch {line} not measured in trial $&trip_step", "  ")
+            body.append(f"else")
+            body.append(f"  if (before_out{line} - before_outb{line}) {wrong} 0")
+            body += fail(f"latch {line} did not decide the {history} before trial $&trip_step", "    ")
+            body.append("  end")
+            body.append(f"  if (out{line} - outb{line}) gt 0")
+            body.append(f"    let hi_{history}{line} = mid{line}")
+            body.append(f"    let hisense_{history}{line} = atsense{line}")
+            body.append("  else")
+            body.append(f"    let lo_{history}{line} = mid{line}")
+            body.append(f"    let losense_{history}{line} = atsense{line}")
+            body.append("  end")
+            body.append("end")
+        body.append("let trip_step = trip_step + 1")
+        body += levels(1 - parity)
+        body.append(f"let next_read = trial_read + {STEP_LENGTH:.3f}e-9")
+        body.append("delete all")
+        body.append(f"if trip_step lt {2 * TRIP_STEPS}")
+        body.append("  stop when time > $&next_read")
+        body.append("end")
+        body.append("resume")
+        out += ["  " + line for line in body]
     out.append("end")
-    out.append("* the trip is the line's level at sense enable, as the margins read it")
+    out.append("let run_end = time[length(time) - 1]")
+    out.append(f"if run_end lt {trip_stop - 0.001:.3f}e-9")
+    out += fail("the trip run stopped at $&run_end s", "  ")
+    out.append("end")
+    out.append("")
+
+    out.append("* each trip is the line's level at sense enable, as the margins read it; one")
+    out.append("* at either end of the range was never bracketed")
     for line in (0, 1):
-        out.append(f"let trip{line} = ($losense{line} + $hisense{line}) / 2")
-        out.append(f"set trip{line} = \"$&trip{line}\"")
-    out.append("* a trip at either end of the search range was never bracketed")
-    for line in (0, 1):
-        out.append(f"if ($lo{line} le {TRIP_LOW + 1e-4:.4f}) or ($hi{line} ge {TRIP_HIGH - 1e-4:.4f})")
-        out.append(f"  echo \"margin: the trip of line {line} lies outside {TRIP_LOW} V to {TRIP_HIGH} V\"")
-        out.append("  set measured = 0")
-        out.append("  let void = no_such_vector")
-        out.append("end")
-    (k0, (m0, _)), (k1, (m1, _)) = searches
-    out.append(f"let a = $trip{1 - m0} - $low{k0}")
-    out.append(f"let b = $trip{1 - m1} - $low{k1}")
+        for history in HISTORIES:
+            out.append(f"let trip_{history}{line} = (losense_{history}{line} + hisense_{history}{line}) / 2")
+            out.append(f"if (lo_{history}{line} le {TRIP_LOW + 1e-4:.4f}) or "
+                       f"(hi_{history}{line} ge {TRIP_HIGH - 1e-4:.4f})")
+            out += fail(f"the trip of line {line} after a {history} lies outside "
+                        f"{TRIP_LOW} V to {TRIP_HIGH} V", "  ")
+            out.append("end")
+    out.append("")
+
+    out.append("* a one-bit mismatch against the trip after a mismatch, a matching line")
+    out.append("* against the trip after a match")
+    (k0, (m0, x0)), (k1, (m1, x1)) = searches
+    out.append(f"let a = trip_mismatch{x0} - $low{k0}")
+    out.append(f"let b = trip_mismatch{x1} - $low{k1}")
     out.append("let mismatch_mv = ((a lt b) ? a : b) * 1e3")
-    out.append(f"let a = $high{k0} - $trip{m0}")
-    out.append(f"let b = $high{k1} - $trip{m1}")
+    out.append(f"let a = $high{k0} - trip_match{m0}")
+    out.append(f"let b = $high{k1} - trip_match{m1}")
     out.append("let match_mv = ((a lt b) ? a : b) * 1e3")
-    out.append("let trip0_mv = $trip0 * 1e3")
-    out.append("let trip1_mv = $trip1 * 1e3")
+    names = ["mismatch_mv", "match_mv"]
+    for line in (0, 1):
+        for history in HISTORIES:
+            out.append(f"let trip{line}_after_{history}_mv = trip_{history}{line} * 1e3")
+            names.append(f"trip{line}_after_{history}_mv")
     out.append("let decision_errors = $decision_errors")
-    out.append("let release_lead_ps = $release_lead_ps * 1e12")
     out.append("let searchline_lag_ps = $searchline_lag_ps")
-    out.append("let measured = $measured")
-    out += figures(("mismatch_mv", "match_mv", "trip0_mv", "trip1_mv", "decision_errors",
-                    "release_lead_ps", "searchline_lag_ps"))
+    out += figures(names + ["decision_errors", "release_lead_ps", "searchline_lag_ps"])
     out.append(".endc")
     out.append(".end")
     return "\n".join(out) + "\n"

@@ -176,8 +176,12 @@ def latency_plot(folder, run, png, source):
     save(figure, png, run)
 
 
+TRIP_FIGURES = ("trip0_after_match_mv", "trip0_after_mismatch_mv",
+                "trip1_after_match_mv", "trip1_after_mismatch_mv")
+
+
 def margin_plot(folder, run, png, source):
-    """Both margins and both trip points of every margin run."""
+    """Both margins and the four trip points of every margin run."""
     values = tables.read_values(Path(folder))
     mismatch = {where: value for value, where in values.get("margin_mismatch", [])}
     match = {where: value for value, where in values.get("margin_match", [])}
@@ -189,7 +193,7 @@ def margin_plot(folder, run, png, source):
     trips = {}
     for where in places:
         log = run_folder(folder, "margin", where) / "run.log"
-        trips[where] = read_log_figures(log, ("trip0_mv", "trip1_mv"))
+        trips[where] = read_log_figures(log, TRIP_FIGURES)
 
     corners = list(dict.fromkeys(where.split()[0] for where in places))
     figure, axes = plt.subplots(1, 2, figsize=(8.0, 4.2))
@@ -200,16 +204,18 @@ def margin_plot(folder, run, png, source):
                         label="one-bit mismatch" if position == 0 else None)
         axes[0].scatter(spread, [match[where] for where in here], marker="^", color="C1",
                         label="match" if position == 0 else None)
-        # a cross over a ring, so that equal trip points of the two latches both show
-        for line, style in ((0, {"marker": "o", "facecolors": "none", "edgecolors": "C2"}),
-                            (1, {"marker": "x", "color": "C3"})):
-            axes[1].scatter(spread, [trips[where][f"trip{line}_mv"] for where in here], s=30, **style,
-                            label=f"latch {line}" if position == 0 else None)
+        # both latches of a sample in one colour for each history, crosses over rings
+        for history, colour in (("match", "C1"), ("mismatch", "C0")):
+            for line, style in ((0, {"marker": "o", "facecolors": "none", "edgecolors": colour}),
+                                (1, {"marker": "x", "color": colour})):
+                axes[1].scatter(spread, [trips[where][f"trip{line}_after_{history}_mv"] for where in here],
+                                s=30, **style,
+                                label=f"latch {line} after a {history}" if position == 0 else None)
     axes[0].axhline(150, color="0.3", linestyle="--", linewidth=0.8)
     axes[0].text(0.02, 150, " 150 mV limit", transform=axes[0].get_yaxis_transform(), va="bottom", fontsize=8)
     axes[0].set_ylim(bottom=0)
     axes[0].set_ylabel("margin at sense enable (mV)")
-    axes[1].set_ylabel("trip point (mV)")
+    axes[1].set_ylabel("trip point after the latch's last decision (mV)")
     for axis in axes:
         axis.set_xticks(range(len(corners)), corners)
         axis.set_xlim(-0.5, len(corners) - 0.5)

@@ -1,0 +1,130 @@
+# =============================================================================
+# test_gen_margin.py   Trip schedule of the margin bench
+# =============================================================================
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import gen_benches as benches  # noqa: E402
+from bench_harness import PERIOD  # noqa: E402
+
+DECK = benches.margin_bench()
+STEPS = 2 * benches.TRIP_STEPS
+
+
+def clock_edges():
+    """(time, level) after each edge of the trip clock, from its alter line."""
+    line = next(text for text in DECK.splitlines() if text.startswith("alter @vclk[pwl]"))
+    words = line.split("= [")[1].split("]")[0].split()
+    points = [(float(words[i].rstrip("n") or 0), words[i + 1] != "0") for i in range(0, len(words), 2)]
+    edges = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 != v1:
+            edges.append(((t0 + t1) / 2, v1))
+    return edges
+
+
+def schedule(name):
+    """(time without the lag, level, shifted) of a switch schedule."""
+    fixed = next(t for t in DECK.splitlines() if t.startswith(f"compose {name}_fixed")).split()[3:]
+    shift = next(t for t in DECK.splitlines() if t.startswith(f"compose {name}_shift")).split()[3:]
+    return [(float(fixed[i]) * 1e9, int(fixed[i + 1]), int(shift[i])) for i in range(0, len(fixed), 2)]
+
+
+# -----------------------------------------------------------------------------
+# Clock
+# -----------------------------------------------------------------------------
+
+def test_every_trial_follows_a_whole_cycle_of_its_own():
+    edges = clock_edges()
+    falls = [t for t, level in edges if not level]
+    rises = [t for t, level in edges if level]
+    assert len(falls) == 2 * STEPS
+    for step in range(STEPS):
+        history, trial = benches.trip_times(step)
+        assert abs(falls[2 * step] - history) < 1e-9 and abs(falls[2 * step + 1] - trial) < 1e-9
+        reset = [t for t in rises if history < t < trial]
+        assert len(reset) == 1
+        # the previous decision has the low phase of the 50 % clock, the trial its high phase
+        assert abs(reset[0] - history - PERIOD / 2) < 1e-9
+        assert abs(trial - reset[0] - PERIOD / 2) < 1e-9
+
+
+def test_previous_decision_follows_a_whole_high_phase():
+    edges = clock_edges()
+    for step in range(1, STEPS):
+        history, _ = benches.trip_times(step)
+        before = max(t for t, level in edges if level and t < history)
+        assert abs(history - before - PERIOD / 2) < 1e-9
+
+
+# -----------------------------------------------------------------------------
+# Forcing
+# -----------------------------------------------------------------------------
+
+def closed_spans(points):
+    spans, start = [], None
+    for at, level, shifted in points:
+        if level and start is None:
+            start = at
+        elif not level and start is not None:
+            spans.append((start, at, shifted))
+            start = None
+    return spans
+
+
+def test_each_line_is_let_go_before_each_sae_and_forced_only_with_sae_low():
+    history = closed_spans(schedule("history_on"))
+    trial = closed_spans(schedule("trial_on"))
+    assert len(history) == len(trial) == STEPS
+    for step in range(STEPS):
+        history_fall, trial_fall = benches.trip_times(step)
+        start, end, shifted = history[step]
+        assert shifted and abs(end - history_fall - 0.01) < 1e-9
+        if step:
+            assert abs(start - (history_fall - PERIOD / 2 + benches.FORCE_AFTER)) < 0.02
+        start, end, shifted = trial[step]
+        assert shifted and abs(end - trial_fall - 0.01) < 1e-9
+        assert abs(start - (history_fall + PERIOD / 2 + benches.FORCE_AFTER)) < 0.02
+
+
+def test_the_two_switches_of_a_line_are_never_closed_together():
+    history = closed_spans(schedule("history_on"))
+    trial = closed_spans(schedule("trial_on"))
+    for a_start, a_end, _ in history:
+        for b_start, b_end, _ in trial:
+            # a shifted end moves later by the sae lag, well under a nanosecond
+            assert a_end + 1.0 < b_start or b_end + 1.0 < a_start
+
+
+# -----------------------------------------------------------------------------
+# Histories and margins
+# -----------------------------------------------------------------------------
+
+def test_each_pair_of_steps_takes_all_four_trips():
+    levels = re.findall(r"alter vhistory(\d) dc = \$(match|mismatch)_level(\d)", DECK)
+    assert all(line == other for line, _, other in levels)
+    first = levels[:2]
+    assert sorted(first) == [("0", "match", "0"), ("1", "mismatch", "1")]
+    loop = DECK[DECK.index("repeat "):]
+    steps = re.findall(r"alter vhistory(\d) dc = \$(match|mismatch)_level", loop)
+    # the loop sets the next step's histories after each trial: odd, then even
+    assert steps[:4] == [("0", "mismatch"), ("1", "match"), ("0", "match"), ("1", "mismatch")]
+
+
+def test_each_margin_reads_the_trip_of_its_own_history():
+    assert re.search(r"let a = trip_mismatch\d - \$low\d", DECK)
+    assert re.search(r"let a = \$high\d - trip_match\d", DECK)
+    mismatch = DECK[DECK.index("let a = trip_mismatch"):DECK.index("let mismatch_mv")]
+    assert "trip_match" not in mismatch and "high" not in mismatch
+    for line in (0, 1):
+        for history in benches.HISTORIES:
+            assert f"echo \"trip{line}_after_{history}_mv = " in DECK
+
+
+def test_a_wrong_previous_decision_fails_the_sample():
+    assert DECK.count("did not decide the match before trial") == 2
+    assert DECK.count("did not decide the mismatch before trial") == 2
