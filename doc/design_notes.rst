@@ -1754,6 +1754,83 @@ bench shows the memory but no failing row. The sixteen latches of one whole
 macro are not measured (open list). A sample took 1.77 CPU minutes with four
 samples at a time (``m19_pre_ss10``), against 1.07 minutes for the old bench.
 
+The mend holds la and lb at one level through the reset with a PMOS between
+them, gated by sae (``xeq``, 0.6 um), drawn in the PMOS row beside the latch
+quad. Its wire nearly doubles the capacitance of la and lb (4.3 fF and
+4.5 fF before, 7.6 fF and 8.6 fF in ``eq_sp``) and lengthens sae, which slowed
+regeneration, and a reset that leaves
+no lean behind also slows a strong match: with the trip at its old place the
+latency bench read 4.30 ns at ss instead of 4.03 ns. The kept design
+therefore also widens the latch PMOS to 1.6 um and the completion PMOS to
+2.0 um, and sets W2/W1 to 0.5 (W1 of twelve 0.22 um fingers) so that the trip
+lies midway between a matching and a one-bit-mismatch line. The attempts, on
+copies of the drawn core, are listed below. Regeneration is the row of
+``signoff/sense_pair.toml`` at ss (0.431 ns before any change, at most
+0.45 ns), and the margin figures are the margin bench at ss with two samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Change
+     - Run
+     - Outcome
+   * - Equaliser of 0.3 um; of 0.15 um; of 0.3 um beyond the set and reset
+       PMOS
+     - ``eq_sp``, ``eq_va``, ``eq_vb``
+     - regeneration 0.460, 0.462 and 0.485 ns
+   * - Equaliser of 0.3 um and completion PMOS of 1.6 um, or cross-coupled
+       NMOS of 1.4 um, or both
+     - ``eq_ve``, ``eq_vg``, ``eq_vh``
+     - regeneration 0.445, 0.444 and 0.430 ns; with both, trips 20 to 39 mV
+       apart and a matching latch of the first search at 0.70 V and 0.28 V
+       1.0 ns after the falling edge (``vh_margin_ss``), so
+       ``decision_errors`` is 1
+   * - PMOS between out and outb, gated by sae
+     - ``eq_vo``, ``vo_margin_ss``
+     - regeneration 0.475 ns, trips 39 to 58 mV apart, ``decision_errors``
+       1 and 2
+   * - PMOS from VVDD to la and to lb, gated by sae
+     - ``eq_vp``, ``vp_margin_ss``
+     - regeneration 0.500 ns, trips equal, ``decision_errors`` 2
+   * - Equaliser of 1.0 um and completion PMOS of 1.6 um
+     - ``eq_vf``, ``vf_margin_ss``, ``vf_latency_ss``
+     - regeneration 0.444 ns, trips equal, ``decision_errors`` 1 and 2,
+       latency 4.30 ns and ``sae_share`` 0.246 ns
+   * - The same with the latch PMOS at 1.6 um or 2.0 um
+     - ``eq_fp``, ``eq_fq``
+     - regeneration 0.451 and 0.458 ns, no decision errors
+   * - Equaliser of 0.6 um or 1.0 um, completion PMOS of 2.0 um, latch
+       PMOS of 1.6 um
+     - ``eq_fr``, ``eq_ft`` with their margin and latency runs
+     - regeneration 0.443 ns, trips equal, no decision errors, latency
+       4.41 ns and 4.32 ns
+   * - The same with W2/W1 of 0.5 (equaliser of 1.0 um) or 0.4 (0.6 um)
+     - ``eq_fu``, ``eq_fw``
+     - latency 4.15 ns and 4.24 ns; regeneration 0.449 and 0.506 ns
+   * - Kept: equaliser of 0.6 um, completion PMOS of 2.0 um, latch PMOS of
+       1.6 um, W2/W1 of 0.5
+     - ``eq_fv``, ``fv_margin_*``, ``fv_latency_ss``, ``fv_energy_tt``,
+       ``fv_model_ss``
+     - regeneration 0.447 ns, latency 4.136 ns, ``sae_share`` 0.245 ns,
+       search energy 4.971 pJ
+   * - The kept design with the sense-enable buffer at 16 um and 3.2 um
+     - ``fx_latency_ss``, ``fx_energy_tt``
+     - latency 4.108 ns and ``sae_share`` 0.224 ns, but search energy
+       5.034 pJ against at most 5 pJ, so not kept
+
+With the kept design the margin bench reads, with two samples at each
+corner, a match margin of at least 422.5 mV at ss, 599.9 mV at tt, 777.6 mV
+at ff, 458.3 mV at sf and 511.1 mV at fs, and a one-bit-mismatch margin of at
+least 307.5 mV at ss, 538.3 mV at tt, 479.0 mV at ff, 418.3 mV at sf and
+488.2 mV at fs, with no decision errors (runs ``fv_margin_ss`` and
+``fv_margin_tt`` to ``fv_margin_fs``). The trip after a match and the trip
+after a mismatch of each latch agree to 0.2 mV, except two latches at ss
+whose two bisections ended one 20 mV step apart. The core is 41.20 um by
+30.17 um, against 39.18 um by 29.33 um, because the triode pair has two more
+fingers. The latency goal of 4.05 ns is missed (open list); its figures over
+the corners come from the CI run of this design.
+
 4 Run times
 ===========
 
