@@ -21,9 +21,7 @@ Each match line is sensed by a clocked regenerative latch whose threshold,
 Vt + (W2/W1)(VREF - Vt), is set by ratioed triode input devices against the
 fixed reference VREF, after the built-in-threshold comparator of Lecture 400,
 "Discrete-Time Comparators (Latches)", Fig. 8.5-6. Each line's precharge is
-released by the completion of its own latch. While sae is low a PMOS holds
-the two sources of the latch's cross-coupled pair at one level, so that a
-decision leaves nothing behind for the next one.
+released by the completion of its own latch.
 
 The block diagram shows the signal flow of one search.
 
@@ -332,8 +330,8 @@ specification, and the drawn sense core alone. The corners are tt (1.20 V,
 (1.08 V, -40 C) and fs (1.08 V, 85 C). A row without its own corners holds at
 all five, and the margin rows hold over ten fixed-seed mismatch samples at each
 corner. Each trip point is found after a decision of the same latch one cycle
-earlier, a match for the match margin and a one-bit mismatch for the other.
-The two trips of a latch agree to within the bench's 20 mV step.
+earlier, a match for the match margin and a one-bit mismatch for the other,
+because the latch's trip follows its last decision (about 80 to 135 mV at ss).
 
 The Source column follows from the configuration. A row is "extracted layout"
 when its bench instantiates a cell that has a layout in its configuration, and

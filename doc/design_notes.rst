@@ -1754,19 +1754,19 @@ bench shows the memory but no failing row. The sixteen latches of one whole
 macro are not measured (open list). A sample took 1.77 CPU minutes with four
 samples at a time (``m19_pre_ss10``), against 1.07 minutes for the old bench.
 
-The mend holds la and lb at one level through the reset with a PMOS between
-them, gated by sae (``xeq``, 0.6 um), drawn in the PMOS row beside the latch
-quad. Its wire nearly doubles the capacitance of la and lb (4.3 fF and
-4.5 fF before, 7.6 fF and 8.6 fF in ``eq_sp``) and lengthens sae, which slowed
-regeneration, and a reset that leaves
-no lean behind also slows a strong match: with the trip at its old place the
-latency bench read 4.30 ns at ss instead of 4.03 ns. The kept design
-therefore also widens the latch PMOS to 1.6 um and the completion PMOS to
-2.0 um, and sets W2/W1 to 0.5 (W1 of twelve 0.22 um fingers) so that the trip
-lies midway between a matching and a one-bit-mismatch line. The attempts, on
-copies of the drawn core, are listed below. Regeneration is the row of
-``signoff/sense_pair.toml`` at ss (0.431 ns before any change, at most
-0.45 ns), and the margin figures are the margin bench at ss with two samples.
+The mends tried hold la and lb at one level through the reset with a PMOS
+between them, gated by sae (``xeq``), drawn in the PMOS row beside the latch
+quad. Its wire nearly doubles the capacitance of la and lb (4.3 fF and 4.5 fF
+before, 7.6 fF and 8.6 fF in ``eq_sp``) and lengthens sae, which slowed
+regeneration, and a reset that leaves no lean behind also slows a strong
+match: with the trip at its old place the latency bench read 4.30 ns at ss
+instead of 4.03 ns. The last attempt therefore also widened the latch PMOS to
+1.6 um and the completion PMOS to 2.0 um, and set W2/W1 to 0.5 (W1 of twelve
+0.22 um fingers) so that the trip lay midway between a matching and a
+one-bit-mismatch line. The attempts, on copies of the drawn core, are listed
+below. Regeneration is the row of ``signoff/sense_pair.toml`` at ss (0.431 ns
+before any change, at most 0.45 ns), and the margin figures are the margin
+bench at ss with two samples.
 
 .. list-table::
    :header-rows: 1
@@ -1808,28 +1808,37 @@ copies of the drawn core, are listed below. Regeneration is the row of
    * - The same with W2/W1 of 0.5 (equaliser of 1.0 um) or 0.4 (0.6 um)
      - ``eq_fu``, ``eq_fw``
      - latency 4.15 ns and 4.24 ns; regeneration 0.449 and 0.506 ns
-   * - Kept: equaliser of 0.6 um, completion PMOS of 2.0 um, latch PMOS of
-       1.6 um, W2/W1 of 0.5
+   * - Equaliser of 0.6 um, completion PMOS of 2.0 um, latch PMOS of 1.6 um,
+       W2/W1 of 0.5, and run CI a0413ea of it
      - ``eq_fv``, ``fv_margin_*``, ``fv_latency_ss``, ``fv_energy_tt``,
        ``fv_model_ss``
      - regeneration 0.447 ns, latency 4.136 ns, ``sae_share`` 0.245 ns,
-       search energy 4.971 pJ
-   * - The kept design with the sense-enable buffer at 16 um and 3.2 um
+       search energy 4.971 pJ; in the CI run ``margin_decision`` 1 at ss,
+       samples 3 and 10
+   * - The same with the sense-enable buffer at 16 um and 3.2 um
      - ``fx_latency_ss``, ``fx_energy_tt``
      - latency 4.108 ns and ``sae_share`` 0.224 ns, but search energy
        5.034 pJ against at most 5 pJ, so not kept
 
-With the kept design the margin bench reads, with two samples at each
+With the last attempt the margin bench read, with two samples at each
 corner, a match margin of at least 422.5 mV at ss, 599.9 mV at tt, 777.6 mV
 at ff, 458.3 mV at sf and 511.1 mV at fs, and a one-bit-mismatch margin of at
 least 307.5 mV at ss, 538.3 mV at tt, 479.0 mV at ff, 418.3 mV at sf and
 488.2 mV at fs, with no decision errors (runs ``fv_margin_ss`` and
 ``fv_margin_tt`` to ``fv_margin_fs``). The trip after a match and the trip
-after a mismatch of each latch agree to 0.2 mV, except two latches at ss
-whose two bisections ended one 20 mV step apart. The core is 41.20 um by
-30.17 um, against 39.18 um by 29.33 um, because the triode pair has two more
-fingers. The latency goal of 4.05 ns is missed (open list); its figures over
-the corners come from the CI run of this design.
+after a mismatch of each latch agreed to 0.2 mV, except two latches at ss
+whose two bisections ended one 20 mV step apart. Its CI run (``.ci/run`` on a
+clean clone of commit a0413ea, eight cores) took 2,257 s and 263.9 CPU
+minutes and ended SIGNOFF FAIL: with ten samples at ss, the matching latch of
+the first search read out less outb 0.48 V and 0.52 V, against 0.54 V,
+1.0 ns after the falling edge in samples 3 and 10, so ``margin_decision``
+failed. Every other row was met, with the match margin at least 403.5 mV and
+the one-bit-mismatch margin at least 307.5 mV over all fifty samples.
+
+A faster match needs wider latch or completion devices, which the search
+energy (4.971 pJ against at most 5 pJ) and regeneration (0.447 ns against
+0.45 ns) no longer allow, so the mend is not kept. The core is that of run
+CI c609b80, and the memory stays on the open list with these attempts.
 
 4 Run times
 ===========

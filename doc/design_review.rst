@@ -420,6 +420,6 @@ array and the floorplan, and is not in this table.
      - The sense latch's trip followed its last decision, and the margin
        bench measured it after neither.
      - high
-     - Each trip is measured after a decision of the same latch, and a
-       PMOS equalises the latch sources while sae is low.
+     - Each trip is measured after a decision of the same latch. The mend is
+       on the open list with its attempts.
      - margin bench

@@ -81,14 +81,14 @@ def um(value):
 # '#' stands for the line number and None for an inner stack node. Rows are
 # listed from the centre line outwards and drawn for line 0, left of it.
 
-# ABAABAABA in finger pairs, with a dummy finger at each end
-TRIODE_ORDER = "AABBAAAABBAAAABBAA"
+# ABABAABA in finger pairs, with a dummy finger at each end
+TRIODE_ORDER = "AABBAABBAAAABBAA"
 TRIODE_GATES = ["vss"] + [{"A": "ml#", "B": "vref"}[f] for f in TRIODE_ORDER] + ["vss"]
 TRIODE_NODES = ["vss", "vss"]
 for pair in TRIODE_ORDER[::2]:
     TRIODE_NODES += [{"A": "sa#", "B": "sb#"}[pair], "vss"]
 TRIODE_NODES += ["vss"]
-TRIODE = ("xw", "nmos", 0.22 * 20, 0.40, TRIODE_NODES, TRIODE_GATES)
+TRIODE = ("xw", "nmos", 0.22 * 18, 0.40, TRIODE_NODES, TRIODE_GATES)
 
 # NMOS facing the VVDD well: precharge and completion gates, enables, latch
 # quad ABBA, then set, reset and output latch in one diffusion. The precharge
@@ -113,10 +113,9 @@ ROW_N = [
 # outb on its inner drain, so out and outb run equally far over this row.
 ROW_P = [
     ("xpp", "pmos", 0.60, 0.13, ["vvdd", "pren#", "vvdd"], ["done#", "sae"]),
-    ("xdp", "pmos", 4.00, 0.13, ["vvdd", "done#", "vvdd"], ["out#", "outb#"]),
+    ("xdp", "pmos", 2.40, 0.13, ["vvdd", "done#", "vvdd"], ["out#", "outb#"]),
     ("xr", "pmos", 0.60, 0.13, ["out#", "vvdd", "outb#"], ["sae", "sae"]),
-    ("xp", "pmos", 3.20, 0.13, ["out#", "vvdd", "outb#", "vvdd", "out#"], ["outb#", "out#", "out#", "outb#"]),
-    ("xeq", "pmos", 0.60, 0.13, ["la#", "lb#"], ["sae"]),
+    ("xp", "pmos", 2.40, 0.13, ["out#", "vvdd", "outb#", "vvdd", "out#"], ["outb#", "out#", "out#", "outb#"]),
     ("xsrp", "pmos", 3.60, 0.13, ["reset#", None, "vvdd", None, "set#"], ["out#", "capn", "capn", "outb#"]),
     ("xbqp", "pmos", 10.00, 0.13, ["q#", None, None, "vvdd", None, "qb#"], ["qb#", "reset#", "clamp", "set#", "q#"]),
     ("xpre", "pmos", 0.60, 0.13, ["ml#", "vvdd"], ["pren#"]),

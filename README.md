@@ -16,9 +16,7 @@ Each match line is sensed by a clocked regenerative latch whose threshold,
 Vt + (W2/W1)(VREF - Vt), is set by ratioed triode input devices against the
 fixed reference VREF, after the built-in-threshold comparator of Lecture 400,
 "Discrete-Time Comparators (Latches)", Fig. 8.5-6. Each line's precharge is
-released by the completion of its own latch. While sae is low a PMOS holds
-the two sources of the latch's cross-coupled pair at one level, so that a
-decision leaves nothing behind for the next one.
+released by the completion of its own latch.
 
 Every block is transistors, and the whole macro runs in ngspice with the
 controller as it comes out of the kit's stock OpenROAD flow, with its routed
