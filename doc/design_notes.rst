@@ -1730,7 +1730,13 @@ next levels while both forcing switches are open. Both latches take one trial
 a step, line 0 after a match while line 1 follows a mismatch and then the
 other way round, so ten steps give five bisection steps to each of the four
 trips (0.40 V to 1.04 V, 20 mV apart). A sample fails if a latch did not take
-the decision that its trial should follow.
+the decision that its trial should follow. The trip run keeps the 0.05 ns
+largest step of every deck: with 0.2 ns it stopped with "timestep too small"
+at ff, sample 3 (run CI a5157f6). Its repeat at reltol 1e-4 then ran to the
+end and printed every figure, but signoff still took the run as giving no
+value, because its log holds ngspice's stop message (run ``retry_ff``). The
+repeat that every deck makes after such a stop therefore cannot save a run
+(open list).
 
 .. list-table::
    :header-rows: 1

@@ -126,5 +126,20 @@ def test_each_margin_reads_the_trip_of_its_own_history():
 
 
 def test_a_wrong_previous_decision_fails_the_sample():
-    assert DECK.count("did not decide the match before trial") == 2
-    assert DECK.count("did not decide the mismatch before trial") == 2
+    # once for each latch, in the trip run and in its repeat
+    assert DECK.count("did not decide the match before trial") == 4
+    assert DECK.count("did not decide the mismatch before trial") == 4
+
+
+# -----------------------------------------------------------------------------
+# Repeat of a stopped trip run
+# -----------------------------------------------------------------------------
+
+def test_a_stopped_trip_run_is_repeated_once_at_the_retry_tolerance():
+    first, _, repeat = DECK.partition("if $trip_stopped eq 1")
+    trips = [line.split() for line in DECK.splitlines() if line.strip().startswith("tran ")]
+    steps = [words[-1] for words in trips]
+    assert steps == [f"{benches.TRIP_MAX_STEP}n", f"{benches.MAX_STEP}n"]
+    assert "set trip_stopped = 1" in first and "set trip_stopped" not in repeat
+    assert "option reltol=1e-4" in repeat
+    assert "the trip run stopped at" in repeat and "the trip run stopped at" not in first

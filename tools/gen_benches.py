@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_reference as ref  # noqa: E402
 from gen_top import BRANCHES  # noqa: E402
 from bench_harness import (  # noqa: E402
-    BASE, CHECK_AT, EDGE, FIRST_EDGE, MAX_STEP, PERIOD, PIN_DELAY, SLICE, STEP, asleep_ic,
+    BASE, CHECK_AT, EDGE, FIRST_EDGE, MAX_STEP, PERIOD, PIN_DELAY, RETRY_RELTOL, SLICE, STEP, asleep_ic,
     awake_ic, awake_macro_start, checked_run, drained_ic, edge, generated, harness, pattern_ic,
     stored_pattern, with_start)
 
@@ -571,7 +571,7 @@ TRIP_HIGH = 1.04
 DECISION_READ = 3.5     # ns after a search edge, latch outputs of the search read
 RELEASE_LEAD = 0.2      # ns, line let go this long before sae
 TRIP_READ = 1.0         # ns after a falling edge, latch outputs of a trial read
-TRIP_MAX_STEP = 0.2     # ns, largest step of the trip part, where nothing moves between edges
+TRIP_MAX_STEP = MAX_STEP  # ns; at 0.2 ns the trip run at ff, sample 3 stopped with "timestep too small"
 
 # The trip run starts from the operating point with the clock high. Each
 # trial takes a cycle of the 50 % clock for the previous decision and the
@@ -736,80 +736,100 @@ def margin_bench():
             lines.append(f"alter vtrial{line} dc = $&mid{line}")
         return lines
 
-    for line, history in order(0).items():
-        out.append(f"alter vhistory{line} dc = ${history}_level{line}")
-        out.append(f"alter vtrial{line} dc = {(TRIP_LOW + TRIP_HIGH) / 2:.4f}")
-    out.append(f"stop when time > {trip_times(0)[1] + TRIP_READ:.3f}n")
-    out.append(f"tran {STEP}n {trip_stop:.3f}n 0 {TRIP_MAX_STEP}n")
-    out.append("let trip_step = 0")
-    for name in ("measured", "half", "lag"):
-        out.append(f"let {name} = ${name}")
-    for line in (0, 1):
-        for history in HISTORIES:
-            out.append(f"let lo_{history}{line} = {TRIP_LOW}")
-            out.append(f"let hi_{history}{line} = {TRIP_HIGH}")
-            out.append(f"let losense_{history}{line} = {TRIP_LOW}")
-            out.append(f"let hisense_{history}{line} = {TRIP_HIGH}")
-            out.append(f"let mid{line} = {(TRIP_LOW + TRIP_HIGH) / 2:.4f}")
-    out.append(f"repeat {TRIP_STEPS}")
-    for parity in (0, 1):
-        body = []
-        body.append(f"let history_fall = {TRIP_START:.3f}e-9 + trip_step * {STEP_LENGTH:.3f}e-9")
-        body.append(f"let trial_fall = history_fall + {PERIOD:.3f}e-9")
-        body.append(f"let history_read = history_fall + {TRIP_READ}e-9")
-        body.append(f"let trial_read = trial_fall + {TRIP_READ}e-9")
-        body.append("let run_end = time[length(time) - 1]")
-        body.append("if run_end lt trial_read")
-        body += fail("the run stopped at $&run_end s, in trial $&trip_step", "  ")
-        body.append("end")
-        body.append("let from = trial_fall - 0.2e-9")
-        body.append(f"let tsense = {UNSET}")
-        body.append("meas tran tsense when v(xdut.sae)=$&half rise=1 from=$&from")
-        body.append("if tsense ge 1e29")
-        body += fail("no sae in trial $&trip_step", "  ")
-        body.append("end")
-        body.append("let release_lead_ps = (tsense - trial_fall - lag) * 1e12")
-        for line, history in order(parity).items():
-            body.append(f"let atsense{line} = {UNSET}")
-            body.append(f"meas tran atsense{line} find v(xdut.ml{line}) at=$&tsense")
-            for node in ("out", "outb"):
-                body.append(f"let before_{node}{line} = {UNSET}")
-                body.append(f"meas tran before_{node}{line} find v(xdut.xsense0.{node}{line}) "
-                            "at=$&history_read")
-                body.append(f"let {node}{line} = {UNSET}")
-                body.append(f"meas tran {node}{line} find v(xdut.xsense0.{node}{line}) at=$&trial_read")
-            # Near its trip a latch on a free line leaves both outputs near 0.46 V for
-            # over a nanosecond before it parts them, so the sign of out - outb at the
-            # read decides; it is that of the final decision once the outputs part.
-            wrong = "lt" if history == "match" else "gt"
-            body.append(f"if (out{line} ge 1e29) or (outb{line} ge 1e29) or (atsense{line} ge 1e29)"
-                        f" or (before_out{line} ge 1e29) or (before_outb{line} ge 1e29)")
-            body += fail(f"latch {line} not measured in trial $&trip_step", "  ")
-            body.append(f"else")
-            body.append(f"  if (before_out{line} - before_outb{line}) {wrong} 0")
-            body += fail(f"latch {line} did not decide the {history} before trial $&trip_step", "    ")
-            body.append("  end")
-            body.append(f"  if (out{line} - outb{line}) gt 0")
-            body.append(f"    let hi_{history}{line} = mid{line}")
-            body.append(f"    let hisense_{history}{line} = atsense{line}")
-            body.append("  else")
-            body.append(f"    let lo_{history}{line} = mid{line}")
-            body.append(f"    let losense_{history}{line} = atsense{line}")
-            body.append("  end")
+    def trip_part(max_step, last):
+        """The trip run; a first attempt whose integration stops flags it for a repeat."""
+        def stopped(indent, in_loop=True):
+            if last:
+                return fail("the trip run stopped at $&run_end s", indent)
+            return [indent + "set trip_stopped = 1"] + ([indent + "break"] if in_loop else [])
+
+        part = []
+        for line, history in order(0).items():
+            part.append(f"alter vhistory{line} dc = ${history}_level{line}")
+            part.append(f"alter vtrial{line} dc = {(TRIP_LOW + TRIP_HIGH) / 2:.4f}")
+        part.append(f"stop when time > {trip_times(0)[1] + TRIP_READ:.3f}n")
+        part.append(f"tran {STEP}n {trip_stop:.3f}n 0 {max_step}n")
+        part.append("let trip_step = 0")
+        for name in ("measured", "half", "lag"):
+            part.append(f"let {name} = ${name}")
+        for line in (0, 1):
+            for history in HISTORIES:
+                part.append(f"let lo_{history}{line} = {TRIP_LOW}")
+                part.append(f"let hi_{history}{line} = {TRIP_HIGH}")
+                part.append(f"let losense_{history}{line} = {TRIP_LOW}")
+                part.append(f"let hisense_{history}{line} = {TRIP_HIGH}")
+                part.append(f"let mid{line} = {(TRIP_LOW + TRIP_HIGH) / 2:.4f}")
+        part.append(f"repeat {TRIP_STEPS}")
+        for parity in (0, 1):
+            body = []
+            body.append(f"let history_fall = {TRIP_START:.3f}e-9 + trip_step * {STEP_LENGTH:.3f}e-9")
+            body.append(f"let trial_fall = history_fall + {PERIOD:.3f}e-9")
+            body.append(f"let history_read = history_fall + {TRIP_READ}e-9")
+            body.append(f"let trial_read = trial_fall + {TRIP_READ}e-9")
+            body.append("let run_end = time[length(time) - 1]")
+            body.append("if run_end lt trial_read")
+            body += stopped("  ")
             body.append("end")
-        body.append("let trip_step = trip_step + 1")
-        body += levels(1 - parity)
-        body.append(f"let next_read = trial_read + {STEP_LENGTH:.3f}e-9")
-        body.append("delete all")
-        body.append(f"if trip_step lt {2 * TRIP_STEPS}")
-        body.append("  stop when time > $&next_read")
-        body.append("end")
-        body.append("resume")
-        out += ["  " + line for line in body]
-    out.append("end")
-    out.append("let run_end = time[length(time) - 1]")
-    out.append(f"if run_end lt {trip_stop - 0.001:.3f}e-9")
-    out += fail("the trip run stopped at $&run_end s", "  ")
+            body.append("let from = trial_fall - 0.2e-9")
+            body.append(f"let tsense = {UNSET}")
+            body.append("meas tran tsense when v(xdut.sae)=$&half rise=1 from=$&from")
+            body.append("if tsense ge 1e29")
+            body += fail("no sae in trial $&trip_step", "  ")
+            body.append("end")
+            body.append("let release_lead_ps = (tsense - trial_fall - lag) * 1e12")
+            for line, history in order(parity).items():
+                body.append(f"let atsense{line} = {UNSET}")
+                body.append(f"meas tran atsense{line} find v(xdut.ml{line}) at=$&tsense")
+                for node in ("out", "outb"):
+                    body.append(f"let before_{node}{line} = {UNSET}")
+                    body.append(f"meas tran before_{node}{line} find v(xdut.xsense0.{node}{line}) "
+                                "at=$&history_read")
+                    body.append(f"let {node}{line} = {UNSET}")
+                    body.append(f"meas tran {node}{line} find v(xdut.xsense0.{node}{line}) at=$&trial_read")
+                # Near its trip a latch on a free line leaves both outputs near 0.46 V for
+                # over a nanosecond before it parts them, so the sign of out - outb at the
+                # read decides; it is that of the final decision once the outputs part.
+                wrong = "lt" if history == "match" else "gt"
+                body.append(f"if (out{line} ge 1e29) or (outb{line} ge 1e29) or (atsense{line} ge 1e29)"
+                            f" or (before_out{line} ge 1e29) or (before_outb{line} ge 1e29)")
+                body += fail(f"latch {line} not measured in trial $&trip_step", "  ")
+                body.append(f"else")
+                body.append(f"  if (before_out{line} - before_outb{line}) {wrong} 0")
+                body += fail(f"latch {line} did not decide the {history} before trial $&trip_step", "    ")
+                body.append("  end")
+                body.append(f"  if (out{line} - outb{line}) gt 0")
+                body.append(f"    let hi_{history}{line} = mid{line}")
+                body.append(f"    let hisense_{history}{line} = atsense{line}")
+                body.append("  else")
+                body.append(f"    let lo_{history}{line} = mid{line}")
+                body.append(f"    let losense_{history}{line} = atsense{line}")
+                body.append("  end")
+                body.append("end")
+            body.append("let trip_step = trip_step + 1")
+            body += levels(1 - parity)
+            body.append(f"let next_read = trial_read + {STEP_LENGTH:.3f}e-9")
+            body.append("delete all")
+            body.append(f"if trip_step lt {2 * TRIP_STEPS}")
+            body.append("  stop when time > $&next_read")
+            body.append("end")
+            body.append("resume")
+            part += ["  " + line for line in body]
+        part.append("end")
+        part.append("let run_end = time[length(time) - 1]")
+        part.append(f"if run_end lt {trip_stop - 0.001:.3f}e-9")
+        part += stopped("  ", in_loop=False)
+        part.append("end")
+        return part
+
+    out.append("set trip_stopped = 0")
+    out += trip_part(TRIP_MAX_STEP, False)
+    out.append("* a stopped trip run is repeated from the start at the retry tolerance")
+    out.append("if $trip_stopped eq 1")
+    out.append(f"  echo \"margin: integration stopped at $&run_end s; the trip run is repeated at reltol "
+               f"{RETRY_RELTOL} with a {MAX_STEP} ns step\"")
+    out.append(f"  option reltol={RETRY_RELTOL}")
+    out.append("  delete all")
+    out += ["  " + line for line in trip_part(MAX_STEP, True)]
     out.append("end")
     out.append("")
 
