@@ -1756,7 +1756,12 @@ repeat that every deck makes after such a stop therefore cannot save a run
      - 78 to 135 mV
 
 Both rows still hold at ss over the twenty latches of the ten samples, so the
-bench shows the memory but no failing row. The sixteen latches of one whole
+bench shows the memory but no failing row. With the 0.05 ns step of the kept
+bench, run CI 8cb74ef reads at least 306.4 mV for the match margin (ss,
+sample 3) and 367.1 mV for the one-bit-mismatch margin (ss, sample 2), with
+the trip after a match 77.7 to 116.3 mV above the trip after a mismatch at ss,
+39.8 to 79.5 mV at tt, 19.7 to 39.5 mV at ff, 57.8 to 96.7 mV at sf and 59.7
+to 99.5 mV at fs. The sixteen latches of one whole
 macro are not measured (open list). A sample took 1.77 CPU minutes with four
 samples at a time (``m19_pre_ss10``), against 1.07 minutes for the old bench.
 
@@ -2180,6 +2185,78 @@ On a machine of two cores the same work would take about 126 minutes. Of the
 margin samples, 48 of 50 took at most 1.2 minutes; the first sample at tt,
 which started beside the build of the other configuration, took 1.47 minutes,
 and sample 3 at sf 1.21 minutes.
+
+The CI run of the margin bench that measures each trip after the latch's own
+decision (``.ci/run`` on a clean clone of commit 8cb74ef, eight cores,
+started 2026-12-27 10:56 UTC) took 2,604 s and 285.1 CPU minutes (user and
+system time of ``.ci/run``). ``signoff/demkey.toml`` ended SIGNOFF OPEN: all
+33 rows were met (spec 2,147 s), its three faults were caught, the latency
+and model goals were met, and the search energy goal stands on the open list.
+``signoff/sense_pair.toml`` ended SIGNOFF PASS. The minutes of each bench's
+runs, read from the times of each run folder's first and last files, were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes, all runs
+     - Minutes, longest run
+   * - margin
+     - 50
+     - 109.6
+     - 2.9
+   * - function
+     - 5
+     - 41.8
+     - 8.9
+   * - sequence
+     - 5
+     - 38.1
+     - 8.0
+   * - model
+     - 5
+     - 26.7
+     - 5.5
+   * - write
+     - 15
+     - 16.1
+     - 1.2
+   * - hold
+     - 2
+     - 10.7
+     - 5.7
+   * - wake
+     - 5
+     - 10.2
+     - 2.1
+   * - latency
+     - 2
+     - 7.4
+     - 3.7
+   * - decode
+     - 5
+     - 5.9
+     - 1.3
+   * - energy
+     - 1
+     - 4.0
+     - 4.0
+   * - sleep
+     - 1
+     - 2.3
+     - 2.3
+   * - powerup
+     - 5
+     - 0.7
+     - 0.2
+
+The spec runs ran from 10:57 to 11:33 UTC, and the faults until about
+11:40. A margin sample took 1.8 to 2.9 minutes, against 0.94 to 1.47 in run
+CI c609b80, because each of its twenty trials follows a cycle of its own. The
+run misses the wall-time budget of 40 minutes and the CPU budget of 240
+minutes (open item ``ci_cpu_budget``); on two cores it would take about 143
+minutes.
 
 5 Crossings
 ===========
