@@ -331,9 +331,9 @@ specification, and the drawn sense core alone. The corners are tt (1.20 V,
 all five, and the margin rows hold over ten fixed-seed mismatch samples at each
 corner. Each trip point is found after a decision of the same latch one cycle
 earlier, a match for the match margin and a one-bit mismatch for the other,
-because the latch's trip follows its last decision: in run CI 8cb74ef the trip
-after a match lies 78 to 116 mV above the trip after a mismatch at ss, and 20
-to 100 mV above it at the other corners.
+because the latch's trip follows its last decision: in run CI 8cb74ef, on the
+extracted sense core, the trip after a match lies 78 to 116 mV above the trip
+after a mismatch at ss, and 20 to 100 mV above it at the other corners.
 
 The Source column follows from the configuration. A row is "extracted layout"
 when its bench instantiates a cell that has a layout in its configuration, and

@@ -1721,7 +1721,8 @@ over about 3 ns, across the first falling edge. The only earlier decision
 of a trip run was that edge's short sae pulse, taken on the trial level
 itself, so the bisection landed between the two trips.
 
-The margin bench now finds each trip in one run from the operating point,
+The margin bench, with the extracted sense core, now finds each trip in one
+run from the operating point,
 after the two searches. Every trial follows a whole cycle of the 50 % clock in
 which the same latch decides on its own matching or one-bit-mismatch level
 from the searches, let go 0.2 ns before sae, and the trial itself follows a
@@ -1742,7 +1743,7 @@ repeat that every deck makes after such a stop therefore cannot save a run
    :header-rows: 1
    :widths: 34 22 22 22
 
-   * - Run, design of run CI c609b80, ss
+   * - Run, design of run CI c609b80, ss, extracted sense core
      - Match margin
      - One-bit-mismatch margin
      - Trip after a match less the trip after a mismatch
@@ -1850,6 +1851,36 @@ A faster match needs wider latch or completion devices, which the search
 energy (4.971 pJ against at most 5 pJ) and regeneration (0.447 ns against
 0.45 ns) no longer allow, so the mend is not kept. The core is that of run
 CI c609b80, and the memory stays on the open list with these attempts.
+
+The failures of this work, in the form of the table of section 3:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The margin bench read one trip a latch, 375.4 mV of match margin at
+       ss in run CI c609b80, where the trip after a match reads 306.4 mV
+       (run CI 8cb74ef).
+     - The uic start drained VVDD, and the only earlier decision of a trip
+       run fell on the trial level; the latch keeps part of its last decision.
+     - Each trip after a whole cycle in which the same latch decides a
+       match or a one-bit mismatch, in one run from the operating point.
+   * - The first history deck decided nothing before its trial (latch 1
+       "did not take the match", run ``m19_hist_ss``).
+     - The same uic start: sae rose over 2.5 ns from the drained rail, with
+       both latch outputs near 0.3 V.
+     - The trip part starts from the operating point.
+   * - Margin sample 3 at ff gave no figure (run CI a5157f6).
+     - "Timestep too small" at a 0.2 ns largest step in the trip run; the
+       deck's repeat at reltol 1e-4 ended, but signoff rejects the log.
+     - The 0.05 ns step of every deck; the rejection is an open tool item.
+   * - The equalised core failed ``margin_decision`` at ss (run CI a0413ea).
+     - A reset with no lean slows a strong match, and wider devices exceed
+       the energy and regeneration limits.
+     - Not mended; the core of run CI c609b80 is kept (open list).
 
 4 Run times
 ===========

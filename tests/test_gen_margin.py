@@ -139,7 +139,7 @@ def test_a_stopped_trip_run_is_repeated_once_at_the_retry_tolerance():
     first, _, repeat = DECK.partition("if $trip_stopped eq 1")
     trips = [line.split() for line in DECK.splitlines() if line.strip().startswith("tran ")]
     steps = [words[-1] for words in trips]
-    assert steps == [f"{benches.TRIP_MAX_STEP}n", f"{benches.MAX_STEP}n"]
+    assert steps == [f"{benches.MAX_STEP}n"] * 2
     assert "set trip_stopped = 1" in first and "set trip_stopped" not in repeat
     assert "option reltol=1e-4" in repeat
     assert "the trip run stopped at" in repeat and "the trip run stopped at" not in first

@@ -31,14 +31,16 @@ def measure(name, spec):
     return [f"let {name} = {UNSET}", f"meas tran {name} {spec}"]
 
 
+def fail(bench, message, indent=""):
+    """A message, and the bench gives no figure: the failed vector stops the run's measures."""
+    lines = [f"echo \"{bench}: {message}\"", "let measured = 0", "let void = no_such_vector"]
+    return [indent + line for line in lines]
+
+
 def require(bench, names):
     out = ["let measured = 1"]
     for name in names:
-        out += [f"if {name} ge 1e29",
-                f"  echo \"{bench}: measure {name} failed\"",
-                "  let measured = 0",
-                "  let void = no_such_vector",
-                "end"]
+        out += [f"if {name} ge 1e29"] + fail(bench, f"measure {name} failed", "  ") + ["end"]
     return out
 
 
@@ -571,7 +573,6 @@ TRIP_HIGH = 1.04
 DECISION_READ = 3.5     # ns after a search edge, latch outputs of the search read
 RELEASE_LEAD = 0.2      # ns, line let go this long before sae
 TRIP_READ = 1.0         # ns after a falling edge, latch outputs of a trial read
-TRIP_MAX_STEP = MAX_STEP  # ns; at 0.2 ns the trip run at ff, sample 3 stopped with "timestep too small"
 
 # The trip run starts from the operating point with the clock high. Each
 # trial takes a cycle of the 50 % clock for the previous decision and the
@@ -615,7 +616,7 @@ def trip_forcing():
     """Switch schedules as (time, level, shifted): the history level up to
     RELEASE_LEAD before the sae of the previous decision, the trial level from
     the reset up to RELEASE_LEAD before the sae of the trial. A shifted time
-    takes the lag of sae behind its falling edge, less the lead, in the deck."""
+    takes the lag of sae behind its falling edge, less RELEASE_LEAD, in the deck."""
     history_on, trial_on = [(0.0, 1, 0)], [(0.0, 0, 0)]
     for step in range(2 * TRIP_STEPS):
         history, trial = trip_times(step)
@@ -634,11 +635,6 @@ def schedule(name, points):
     shift = " ".join(f"{shifted} 0" for _, _, shifted in points)
     return [f"compose {name}_fixed values {fixed}", f"compose {name}_shift values {shift}",
             f"let {name} = {name}_fixed + lag * {name}_shift", f"alter @v{name}[pwl] = {name}"]
-
-
-def fail(message, indent=""):
-    lines = [f"echo \"margin: {message}\"", "let measured = 0", "let void = no_such_vector"]
-    return [indent + line for line in lines]
 
 
 def margin_bench():
@@ -736,11 +732,11 @@ def margin_bench():
             lines.append(f"alter vtrial{line} dc = $&mid{line}")
         return lines
 
-    def trip_part(max_step, last):
+    def trip_part(last):
         """The trip run; a first attempt whose integration stops flags it for a repeat."""
         def stopped(indent, in_loop=True):
             if last:
-                return fail("the trip run stopped at $&run_end s", indent)
+                return fail("margin", "the trip run stopped at $&run_end s", indent)
             return [indent + "set trip_stopped = 1"] + ([indent + "break"] if in_loop else [])
 
         part = []
@@ -748,7 +744,7 @@ def margin_bench():
             part.append(f"alter vhistory{line} dc = ${history}_level{line}")
             part.append(f"alter vtrial{line} dc = {(TRIP_LOW + TRIP_HIGH) / 2:.4f}")
         part.append(f"stop when time > {trip_times(0)[1] + TRIP_READ:.3f}n")
-        part.append(f"tran {STEP}n {trip_stop:.3f}n 0 {max_step}n")
+        part.append(f"tran {STEP}n {trip_stop:.3f}n 0 {MAX_STEP}n")
         part.append("let trip_step = 0")
         for name in ("measured", "half", "lag"):
             part.append(f"let {name} = ${name}")
@@ -774,7 +770,7 @@ def margin_bench():
             body.append(f"let tsense = {UNSET}")
             body.append("meas tran tsense when v(xdut.sae)=$&half rise=1 from=$&from")
             body.append("if tsense ge 1e29")
-            body += fail("no sae in trial $&trip_step", "  ")
+            body += fail("margin", "no sae in trial $&trip_step", "  ")
             body.append("end")
             body.append("let release_lead_ps = (tsense - trial_fall - lag) * 1e12")
             for line, history in order(parity).items():
@@ -792,10 +788,11 @@ def margin_bench():
                 wrong = "lt" if history == "match" else "gt"
                 body.append(f"if (out{line} ge 1e29) or (outb{line} ge 1e29) or (atsense{line} ge 1e29)"
                             f" or (before_out{line} ge 1e29) or (before_outb{line} ge 1e29)")
-                body += fail(f"latch {line} not measured in trial $&trip_step", "  ")
+                body += fail("margin", f"latch {line} not measured in trial $&trip_step", "  ")
                 body.append(f"else")
                 body.append(f"  if (before_out{line} - before_outb{line}) {wrong} 0")
-                body += fail(f"latch {line} did not decide the {history} before trial $&trip_step", "    ")
+                body += fail("margin", f"latch {line} did not decide the {history} before trial "
+                             "$&trip_step", "    ")
                 body.append("  end")
                 body.append(f"  if (out{line} - outb{line}) gt 0")
                 body.append(f"    let hi_{history}{line} = mid{line}")
@@ -822,14 +819,14 @@ def margin_bench():
         return part
 
     out.append("set trip_stopped = 0")
-    out += trip_part(TRIP_MAX_STEP, False)
+    out += trip_part(False)
     out.append("* a stopped trip run is repeated from the start at the retry tolerance")
     out.append("if $trip_stopped eq 1")
     out.append(f"  echo \"margin: integration stopped at $&run_end s; the trip run is repeated at reltol "
-               f"{RETRY_RELTOL} with a {MAX_STEP} ns step\"")
+               f"{RETRY_RELTOL}\"")
     out.append(f"  option reltol={RETRY_RELTOL}")
     out.append("  delete all")
-    out += ["  " + line for line in trip_part(MAX_STEP, True)]
+    out += ["  " + line for line in trip_part(True)]
     out.append("end")
     out.append("")
 
@@ -840,7 +837,7 @@ def margin_bench():
             out.append(f"let trip_{history}{line} = (losense_{history}{line} + hisense_{history}{line}) / 2")
             out.append(f"if (lo_{history}{line} le {TRIP_LOW + 1e-4:.4f}) or "
                        f"(hi_{history}{line} ge {TRIP_HIGH - 1e-4:.4f})")
-            out += fail(f"the trip of line {line} after a {history} lies outside "
+            out += fail("margin", f"the trip of line {line} after a {history} lies outside "
                         f"{TRIP_LOW} V to {TRIP_HIGH} V", "  ")
             out.append("end")
     out.append("")
