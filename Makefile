@@ -4,7 +4,7 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/demkey.toml
-BENCHES := function sequence decode hold latency margin wake energy sleep powerup write
+BENCHES := function sequence decode hold latency margin margin_macro wake energy sleep powerup write
 COMMANDS := model flow logic reset
 CORNERS := tt ss ff sf fs
 BENCH   ?= function

@@ -12,6 +12,7 @@ import gen_benches as benches  # noqa: E402
 from bench_harness import PERIOD  # noqa: E402
 
 DECK = benches.margin_bench()
+MACRO = benches.margin_bench(whole=True)
 STEPS = 2 * benches.TRIP_STEPS
 
 
@@ -116,13 +117,16 @@ def test_each_pair_of_steps_takes_all_four_trips():
 
 
 def test_each_margin_reads_the_trip_of_its_own_history():
-    assert re.search(r"let a = trip_mismatch\d - \$low\d", DECK)
-    assert re.search(r"let a = \$high\d - trip_match\d", DECK)
-    mismatch = DECK[DECK.index("let a = trip_mismatch"):DECK.index("let mismatch_mv")]
-    assert "trip_match" not in mismatch and "high" not in mismatch
-    for line in (0, 1):
-        for history in benches.HISTORIES:
-            assert f"echo \"trip{line}_after_{history}_mv = " in DECK
+    for deck, lines in ((DECK, 2), (MACRO, 16)):
+        mismatch = re.findall(r"let a = \(trip_(\w+?)(\d+) - \$(\w+)_level(\d+)\)", deck)
+        match = re.findall(r"let a = \(\$(\w+)_level(\d+) - trip_(\w+?)(\d+)\)", deck)
+        assert sorted(int(line) for _, line, _, _ in mismatch) == list(range(lines))
+        assert sorted(int(line) for _, line, _, _ in match) == list(range(lines))
+        assert all(trip == level == "mismatch" and a == b for trip, a, level, b in mismatch)
+        assert all(trip == level == "match" and a == b for level, a, trip, b in match)
+        for line in range(lines):
+            for history in benches.HISTORIES:
+                assert f"echo \"trip{line}_after_{history}_mv = " in deck
 
 
 def test_a_wrong_previous_decision_fails_the_sample():
@@ -143,3 +147,38 @@ def test_a_stopped_trip_run_is_repeated_once_at_the_retry_tolerance():
     assert "set trip_stopped = 1" in first and "set trip_stopped" not in repeat
     assert "option reltol=1e-4" in repeat
     assert "the trip run stopped at" in repeat and "the trip run stopped at" not in first
+
+
+# -----------------------------------------------------------------------------
+# Whole macro
+# -----------------------------------------------------------------------------
+
+def test_the_macro_bench_forces_all_sixteen_lines_on_the_whole_macro():
+    assert ".include $ROOT/spice/demkey.spice" in MACRO
+    for line in range(16):
+        assert f"shistory{line} history{line} xdut.ml{line} history_on" in MACRO
+        assert f"strial{line} trial{line} xdut.ml{line} trial_on" in MACRO
+        assert f"v(xdut.xsense{line // 2}.out{line % 2})" in MACRO
+
+
+def test_the_macro_lines_alternate_their_histories_from_step_to_step():
+    first = re.findall(r"alter vhistory(\d+) dc = \$(match|mismatch)_level(\d+)", MACRO)[:16]
+    assert all(history == benches.HISTORIES[int(line) % 2] for line, history, _ in first)
+    loop = MACRO[MACRO.index("repeat "):]
+    after_even = re.findall(r"alter vhistory(\d+) dc = \$(match|mismatch)_level", loop)[:16]
+    assert all(history == benches.HISTORIES[(int(line) + 1) % 2] for line, history in after_even)
+
+
+def test_a_wrong_previous_decision_is_counted_on_the_macro():
+    assert "did not decide the match before trial" in MACRO
+    assert "let decision_errors = decision_errors + history_errors" in MACRO
+    assert "margin_macro: latch" not in MACRO.split("did not decide")[0].splitlines()[-1]
+    assert "echo \"history_errors = " in MACRO
+
+
+def test_each_macro_history_is_bracketed_in_its_own_range():
+    for history, (low, high) in benches.MACRO_RANGES.items():
+        assert f"let lo_{history}0 = {low}" in MACRO
+        assert f"let hi_{history}0 = {high}" in MACRO
+        # five halvings of the range
+        assert (high - low) / 2 ** benches.TRIP_STEPS <= 0.016

@@ -2,9 +2,9 @@
 # =============================================================================
 # gen_benches.py     Demkey latency, wake, energy, sleep and margin benches
 # =============================================================================
-"""Writes benches/latency.sp, wake.sp, energy.sp and sleep.sp on the whole
-macro and benches/margin.sp on the two-row slice. Run it from the project
-root.
+"""Writes benches/latency.sp, wake.sp, energy.sp, sleep.sp and
+margin_macro.sp on the whole macro and benches/margin.sp on the two-row
+slice. Run it from the project root.
 """
 
 import sys
@@ -563,16 +563,20 @@ def sleep_bench(split=False):
 
 
 # -----------------------------------------------------------------------------
-# Margin on the two-row slice
+# Margin on the two-row slice and on the whole macro
 # -----------------------------------------------------------------------------
 
 SLICE_WORD = 0x96C3
-TRIP_STEPS = 5          # 20 mV of trip resolution, against margins of hundreds of mV
-TRIP_LOW = 0.40         # V, bisection range of the forced level
+TRIP_STEPS = 5          # 20 mV of trip resolution on the slice, against margins of hundreds of mV
+TRIP_LOW = 0.40         # V, bisection range of the forced level on the slice
 TRIP_HIGH = 1.04
 DECISION_READ = 3.5     # ns after a search edge, latch outputs of the search read
 RELEASE_LEAD = 0.2      # ns, line let go this long before sae
 TRIP_READ = 1.0         # ns after a falling edge, latch outputs of a trial read
+
+# The macro's latches trip after a match up to the matching level at ss, so
+# each history gets a range of its own, 15 mV a step.
+MACRO_RANGES = {"match": (0.60, 1.08), "mismatch": (0.40, 0.88)}
 
 # The trip run starts from the operating point with the clock high. Each
 # trial takes a cycle of the 50 % clock for the previous decision and the
@@ -585,8 +589,9 @@ STEP_LENGTH = 3 * PERIOD / 2 + TRIAL_LOW
 # Each trial decision follows a decision of the same latch one cycle earlier,
 # because the latch sources keep part of the last decision through the reset:
 # a matching line is sensed after a match, a one-bit mismatch after a mismatch.
-# In even steps line 0 follows a match and line 1 a mismatch, in odd steps the
-# other way round, so each pair of steps takes one trial of all four trips.
+# In even steps the even lines follow a match and the odd lines a mismatch, in
+# odd steps the other way round, so each pair of steps takes one trial of
+# every trip.
 HISTORIES = ("match", "mismatch")
 
 
@@ -637,23 +642,47 @@ def schedule(name, points):
             f"let {name} = {name}_fixed + lag * {name}_shift", f"alter @v{name}[pwl] = {name}"]
 
 
-def margin_bench():
-    row0, row1 = SLICE_WORD, SLICE_WORD ^ 0x8000
-    cycles = [ref.Pins(se=1, key=row0, label="row 0 matches, row 1 one-bit mismatch"),
-              ref.Pins(se=1, key=row1, label="row 1 matches, row 0 one-bit mismatch")]
-    searches = ((0, (0, 1)), (1, (1, 0)))
+def latch(line, node):
+    return f"xdut.xsense{line // 2}.{node}{line % 2}"
+
+
+def history_of(line, step):
+    return HISTORIES[(line + step) % 2]
+
+
+def margin_bench(whole=False):
+    """Trip points after a decision of the same latch, and both margins.
+
+    On the slice a latch that did not take the decision before its trial fails
+    the sample. On the whole macro it is counted in decision_errors, so that
+    every sample still gives its sixteen trips."""
+    bench = "margin_macro" if whole else "margin"
+    even, odd = SLICE_WORD, SLICE_WORD ^ 0x8000
+    lines = list(range(ref.WORDS if whole else 2))
+    words = [odd if line % 2 else even for line in lines]
+    cycles = [ref.Pins(se=1, key=even, label="even rows match, odd rows one-bit mismatch"),
+              ref.Pins(se=1, key=odd, label="odd rows match, even rows one-bit mismatch")]
+    # search k: lines that match and lines one bit off
+    searches = [(k, [line for line in lines if line % 2 == k], [line for line in lines if line % 2 != k])
+                for k in range(len(cycles))]
+    ranges = MACRO_RANGES if whole else {history: (TRIP_LOW, TRIP_HIGH) for history in HISTORIES}
     stop = edge(len(cycles) - 1) + DECISION_READ + 0.05
     trip_stop = trip_times(2 * TRIP_STEPS - 1)[1] + TRIP_READ + 0.05
-    measures = Measures("margin")
+    measures = Measures(bench)
 
-    out = harness("Demkey sense margin bench, two-row slice", cycles, SLICE)
-    # the first search is admitted in the low phase before E0
-    out = with_start(out, awake_ic(1, se=1))
-    out += slice_ic((row0, row1))
+    if whole:
+        out = harness("Demkey sense margin bench, whole macro", cycles)
+        out = with_start(out, awake_ic(ref.WORDS // 2, se=1))
+        out += pattern_ic([(word, ref.FULL) for word in words])
+    else:
+        out = harness("Demkey sense margin bench, two-row slice", cycles, SLICE)
+        # the first search is admitted in the low phase before E0
+        out = with_start(out, awake_ic(1, se=1))
+        out += slice_ic(words)
     out.append("")
     out.append("* trip forcing, open through the search run: each line takes the level of")
     out.append("* its previous decision or of its trial through a switch of its own")
-    for line in (0, 1):
+    for line in lines:
         out.append(f"vhistory{line} history{line} 0 0")
         out.append(f"vtrial{line} trial{line} 0 0")
         out.append(f"shistory{line} history{line} xdut.ml{line} history_on 0 forcing")
@@ -665,48 +694,51 @@ def margin_bench():
     out.append("")
     out.append(".control")
     rising = {k: f"xdut.sl{next(c for c in range(ref.BITS) if (cycles[k].key >> c) & 1)}"
-              for k, _ in searches}
-    saved = ["v(vdd)", "v(clk)", "v(xdut.ml0)", "v(xdut.ml1)", "v(xdut.sae)"]
+              for k, _, _ in searches}
+    saved = ["v(vdd)", "v(clk)", "v(xdut.sae)"] + [f"v(xdut.ml{line})" for line in lines]
     saved += [f"v({node})" for node in sorted(set(rising.values()))]
-    saved += [f"v(xdut.xsense0.{node}{line})" for line in (0, 1) for node in ("out", "outb")]
-    out.append("save " + " ".join(saved))
+    saved += [f"v({latch(line, node)})" for line in lines for node in ("out", "outb")]
+    out += ["save " + " ".join(saved[start:start + 8]) for start in range(0, len(saved), 8)]
     out += checked_run(stop)
     out += supply()
-    for k, (matching, missing) in searches:
+    for k, matching, missing in searches:
         read = f"{edge(k) + DECISION_READ:.3f}n"
         out += measures(f"sense{k}", f"when v(xdut.sae)=0.5*supply rise=1 from={edge(k):.3f}n")
-        out += measures(f"high{k}", f"find v(xdut.ml{matching}) at=$&sense{k}")
-        out += measures(f"low{k}", f"find v(xdut.ml{missing}) at=$&sense{k}")
+        for line in matching:
+            out += measures(f"high{k}_{line}", f"find v(xdut.ml{line}) at=$&sense{k}")
+        for line in missing:
+            out += measures(f"low{k}_{line}", f"find v(xdut.ml{line}) at=$&sense{k}")
         out += measures(f"slfall{k}", f"when v({rising[k]})=0.9*supply fall=1 from={edge(k):.3f}n")
-        for line in (0, 1):
+        for line in lines:
             for node in ("out", "outb"):
-                out += measures(f"s{k}{node}{line}", f"find v(xdut.xsense0.{node}{line}) at={read}")
+                out += measures(f"s{k}{node}{line}", f"find v({latch(line, node)}) at={read}")
     out += measures.check()
     out.append("")
 
     out.append("* decisions of the real searches: the matching line must read high")
     out.append("let decision_errors = 0")
-    for k, (matching, missing) in searches:
-        out.append(f"let decision_errors = decision_errors + ((s{k}out{matching} - s{k}outb{matching}) "
-                   "lt 0.5 * supply)")
-        out.append(f"let decision_errors = decision_errors + ((s{k}outb{missing} - s{k}out{missing}) "
-                   "lt 0.5 * supply)")
-    (k0, _), (k1, _) = searches
+    for k, matching, missing in searches:
+        for line in matching:
+            out.append(f"let decision_errors = decision_errors + ((s{k}out{line} - s{k}outb{line}) "
+                       "lt 0.5 * supply)")
+        for line in missing:
+            out.append(f"let decision_errors = decision_errors + ((s{k}outb{line} - s{k}out{line}) "
+                       "lt 0.5 * supply)")
+    (k0, _, _), (k1, _, _) = searches
     out.append("* the search lines fall this long after sae")
     out.append(f"let searchline_lag_ps = ((slfall{k0} - sense{k0}) + (slfall{k1} - sense{k1})) "
                "/ 2 * 1e12")
     out.append("* every line is let go the same time before sae as in the search at E0")
     out.append(f"let lag = sense{k0} - {edge(k0) + PERIOD / 2:.3f}e-9 - {RELEASE_LEAD}e-9")
     out.append("* the levels that each line had at sae in the real searches")
-    for line in (0, 1):
-        k_high = next(k for k, (m, _) in searches if m == line)
-        k_low = next(k for k, (_, x) in searches if x == line)
-        out.append(f"let match_level{line} = high{k_high}")
-        out.append(f"let mismatch_level{line} = low{k_low}")
+    for line in lines:
+        k_high = next(k for k, matching, _ in searches if line in matching)
+        k_low = next(k for k, _, missing in searches if line in missing)
+        out.append(f"let match_level{line} = high{k_high}_{line}")
+        out.append(f"let mismatch_level{line} = low{k_low}_{line}")
     out.append("* every figure is kept in a variable, because the trip run opens a new plot")
     kept = ["measured", "supply", "half", "lag", "decision_errors", "searchline_lag_ps"]
-    kept += [f"{name}{k}" for k, _ in searches for name in ("high", "low")]
-    kept += [f"{history}_level{line}" for line in (0, 1) for history in HISTORIES]
+    kept += [f"{history}_level{line}" for line in lines for history in HISTORIES]
     for name in kept:
         out.append(f"set {name} = \"$&{name}\"")
     out.append("")
@@ -721,40 +753,43 @@ def margin_bench():
     out += schedule("history_on", history_on)
     out += schedule("trial_on", trial_on)
 
-    def order(step):
-        return {0: HISTORIES[step % 2], 1: HISTORIES[1 - step % 2]}
-
     def levels(step):
-        lines = []
-        for line, history in order(step).items():
-            lines.append(f"let mid{line} = (lo_{history}{line} + hi_{history}{line}) / 2")
-            lines.append(f"alter vhistory{line} dc = ${history}_level{line}")
-            lines.append(f"alter vtrial{line} dc = $&mid{line}")
-        return lines
+        out = []
+        for line in lines:
+            history = history_of(line, step)
+            out.append(f"let mid{line} = (lo_{history}{line} + hi_{history}{line}) / 2")
+            out.append(f"alter vhistory{line} dc = ${history}_level{line}")
+            out.append(f"alter vtrial{line} dc = $&mid{line}")
+        return out
 
     def trip_part(last):
         """The trip run; a first attempt whose integration stops flags it for a repeat."""
         def stopped(indent, in_loop=True):
             if last:
-                return fail("margin", "the trip run stopped at $&run_end s", indent)
+                return fail(bench, "the trip run stopped at $&run_end s", indent)
             return [indent + "set trip_stopped = 1"] + ([indent + "break"] if in_loop else [])
 
         part = []
-        for line, history in order(0).items():
+        for line in lines:
+            history = history_of(line, 0)
+            low, high = ranges[history]
             part.append(f"alter vhistory{line} dc = ${history}_level{line}")
-            part.append(f"alter vtrial{line} dc = {(TRIP_LOW + TRIP_HIGH) / 2:.4f}")
+            part.append(f"alter vtrial{line} dc = {(low + high) / 2:.4f}")
         part.append(f"stop when time > {trip_times(0)[1] + TRIP_READ:.3f}n")
         part.append(f"tran {STEP}n {trip_stop:.3f}n 0 {MAX_STEP}n")
         part.append("let trip_step = 0")
+        part.append("let history_errors = 0")
         for name in ("measured", "half", "lag"):
             part.append(f"let {name} = ${name}")
-        for line in (0, 1):
+        for line in lines:
             for history in HISTORIES:
-                part.append(f"let lo_{history}{line} = {TRIP_LOW}")
-                part.append(f"let hi_{history}{line} = {TRIP_HIGH}")
-                part.append(f"let losense_{history}{line} = {TRIP_LOW}")
-                part.append(f"let hisense_{history}{line} = {TRIP_HIGH}")
-                part.append(f"let mid{line} = {(TRIP_LOW + TRIP_HIGH) / 2:.4f}")
+                low, high = ranges[history]
+                part.append(f"let lo_{history}{line} = {low}")
+                part.append(f"let hi_{history}{line} = {high}")
+                part.append(f"let losense_{history}{line} = {low}")
+                part.append(f"let hisense_{history}{line} = {high}")
+            low, high = ranges[history_of(line, 0)]
+            part.append(f"let mid{line} = {(low + high) / 2:.4f}")
         part.append(f"repeat {TRIP_STEPS}")
         for parity in (0, 1):
             body = []
@@ -770,29 +805,35 @@ def margin_bench():
             body.append(f"let tsense = {UNSET}")
             body.append("meas tran tsense when v(xdut.sae)=$&half rise=1 from=$&from")
             body.append("if tsense ge 1e29")
-            body += fail("margin", "no sae in trial $&trip_step", "  ")
+            body += fail(bench, "no sae in trial $&trip_step", "  ")
             body.append("end")
             body.append("let release_lead_ps = (tsense - trial_fall - lag) * 1e12")
-            for line, history in order(parity).items():
+            for line in lines:
+                history = history_of(line, parity)
                 body.append(f"let atsense{line} = {UNSET}")
                 body.append(f"meas tran atsense{line} find v(xdut.ml{line}) at=$&tsense")
                 for node in ("out", "outb"):
                     body.append(f"let before_{node}{line} = {UNSET}")
-                    body.append(f"meas tran before_{node}{line} find v(xdut.xsense0.{node}{line}) "
+                    body.append(f"meas tran before_{node}{line} find v({latch(line, node)}) "
                                 "at=$&history_read")
                     body.append(f"let {node}{line} = {UNSET}")
-                    body.append(f"meas tran {node}{line} find v(xdut.xsense0.{node}{line}) at=$&trial_read")
+                    body.append(f"meas tran {node}{line} find v({latch(line, node)}) at=$&trial_read")
                 # Near its trip a latch on a free line leaves both outputs near 0.46 V for
                 # over a nanosecond before it parts them, so the sign of out - outb at the
                 # read decides; it is that of the final decision once the outputs part.
                 wrong = "lt" if history == "match" else "gt"
                 body.append(f"if (out{line} ge 1e29) or (outb{line} ge 1e29) or (atsense{line} ge 1e29)"
                             f" or (before_out{line} ge 1e29) or (before_outb{line} ge 1e29)")
-                body += fail("margin", f"latch {line} not measured in trial $&trip_step", "  ")
+                body += fail(bench, f"latch {line} not measured in trial $&trip_step", "  ")
                 body.append(f"else")
                 body.append(f"  if (before_out{line} - before_outb{line}) {wrong} 0")
-                body += fail("margin", f"latch {line} did not decide the {history} before trial "
-                             "$&trip_step", "    ")
+                if whole:
+                    body.append("    let history_errors = history_errors + 1")
+                    body.append(f"    echo \"miss: latch {line} did not decide the {history} before trial "
+                                "$&trip_step\"")
+                else:
+                    body += fail(bench, f"latch {line} did not decide the {history} before trial "
+                                 "$&trip_step", "    ")
                 body.append("  end")
                 body.append(f"  if (out{line} - outb{line}) gt 0")
                 body.append(f"    let hi_{history}{line} = mid{line}")
@@ -822,7 +863,7 @@ def margin_bench():
     out += trip_part(False)
     out.append("* a stopped trip run is repeated from the start at the retry tolerance")
     out.append("if $trip_stopped eq 1")
-    out.append(f"  echo \"margin: integration stopped at $&run_end s; the trip run is repeated at reltol "
+    out.append(f"  echo \"{bench}: integration stopped at $&run_end s; the trip run is repeated at reltol "
                f"{RETRY_RELTOL}\"")
     out.append(f"  option reltol={RETRY_RELTOL}")
     out.append("  delete all")
@@ -832,31 +873,37 @@ def margin_bench():
 
     out.append("* each trip is the line's level at sense enable, as the margins read it; one")
     out.append("* at either end of the range was never bracketed")
-    for line in (0, 1):
+    for line in lines:
         for history in HISTORIES:
+            low, high = ranges[history]
             out.append(f"let trip_{history}{line} = (losense_{history}{line} + hisense_{history}{line}) / 2")
-            out.append(f"if (lo_{history}{line} le {TRIP_LOW + 1e-4:.4f}) or "
-                       f"(hi_{history}{line} ge {TRIP_HIGH - 1e-4:.4f})")
-            out += fail("margin", f"the trip of line {line} after a {history} lies outside "
-                        f"{TRIP_LOW} V to {TRIP_HIGH} V", "  ")
+            out.append(f"if (lo_{history}{line} le {low + 1e-4:.4f}) or "
+                       f"(hi_{history}{line} ge {high - 1e-4:.4f})")
+            out += fail(bench, f"the trip of line {line} after a {history} lies outside "
+                        f"{low} V to {high} V", "  ")
             out.append("end")
     out.append("")
 
     out.append("* a one-bit mismatch against the trip after a mismatch, a matching line")
-    out.append("* against the trip after a match")
-    (k0, (m0, x0)), (k1, (m1, x1)) = searches
-    out.append(f"let a = trip_mismatch{x0} - $low{k0}")
-    out.append(f"let b = trip_mismatch{x1} - $low{k1}")
-    out.append("let mismatch_mv = ((a lt b) ? a : b) * 1e3")
-    out.append(f"let a = $high{k0} - trip_match{m0}")
-    out.append(f"let b = $high{k1} - trip_match{m1}")
-    out.append("let match_mv = ((a lt b) ? a : b) * 1e3")
+    out.append("* against the trip after a match; the line with the least of each")
+    for history, sign in (("mismatch", "trip_mismatch{line} - $mismatch_level{line}"),
+                          ("match", "$match_level{line} - trip_match{line}")):
+        out.append(f"let {history}_mv = 1e30")
+        for line in lines:
+            out.append(f"let a = ({sign.format(line=line)}) * 1e3")
+            out.append(f"if a lt {history}_mv")
+            out.append(f"  let {history}_mv = a")
+            out.append(f"  let {history}_line = {line}")
+            out.append("end")
     names = ["mismatch_mv", "match_mv"]
-    for line in (0, 1):
+    for line in lines:
         for history in HISTORIES:
             out.append(f"let trip{line}_after_{history}_mv = trip_{history}{line} * 1e3")
             names.append(f"trip{line}_after_{history}_mv")
     out.append("let decision_errors = $decision_errors")
+    if whole:
+        out.append("let decision_errors = decision_errors + history_errors")
+        names += ["match_line", "mismatch_line", "history_errors"]
     out.append("let searchline_lag_ps = $searchline_lag_ps")
     out += figures(names + ["decision_errors", "release_lead_ps", "searchline_lag_ps"])
     out.append(".endc")
@@ -868,7 +915,8 @@ def main(argv):
     root = Path(argv[1]) if len(argv) > 1 else Path(".")
     (root / "benches").mkdir(exist_ok=True)
     benches = {"latency": latency_bench, "wake": wake_bench,
-               "energy": energy_bench, "sleep": sleep_bench, "margin": margin_bench}
+               "energy": energy_bench, "sleep": sleep_bench, "margin": margin_bench,
+               "margin_macro": lambda: margin_bench(whole=True)}
     for name, build in benches.items():
         (root / "benches" / f"{name}.sp").write_text(generated(build(), "tools/gen_benches.py"))
     (root / "benches" / "blocks").mkdir(exist_ok=True)

@@ -68,6 +68,71 @@ def core_blocks(split=False):
             ""]
 
 
+# -----------------------------------------------------------------------------
+# Floorplan wire
+# -----------------------------------------------------------------------------
+# Until the macro is drawn as a whole, every net that crosses the floorplan
+# carries its estimated wire as one capacitor to vss. The floorplan is that
+# of the present drawn sense core, eight cores stacked beside the array, with the corner blocks below the column periphery.
+
+WIRE_FF_PER_UM = 0.2
+CELL_WIDTH = 4.0             # um, array column pitch
+CELL_HEIGHT = 3.0            # um, array row pitch
+SENSE_WIDTH = 39.18          # um, drawn sense_pair, build/layout/sense_pair.gds
+SENSE_HEIGHT = 29.33
+SENSE_ML_PIN = 1.14          # um above the core's lower edge; ml0 on the array side, ml1 on the far side
+SENSE_STRAP = (WORDS // 2 - 1) * SENSE_HEIGHT   # sae, capture, clamp and vref from core to core
+CORNER_FEED = 30.0           # um, corner block to the foot of the sense column
+ARRAY_WIDTH = BITS * CELL_WIDTH
+ARRAY_HEIGHT = WORDS * CELL_HEIGHT
+DRIVER_ROW = 8.0             # um, height of a bitline or searchline driver row
+LATCH_ROW = 5.0              # um, height of one row of input latches
+ROW_PERIPHERY = 15.0         # um, word-line driver and decoder beside the array
+
+
+def match_line_length(row):
+    """Array edge to the core's pin: along the column to the pin's height, and
+    round the core for the odd line, whose pin is on the far side."""
+    # the column is placed so that its pins straddle the rows evenly
+    first_pin = ARRAY_HEIGHT / 2 - SENSE_STRAP / 2
+    pin = first_pin + row // 2 * SENSE_HEIGHT
+    length = abs(pin - (row + 0.5) * CELL_HEIGHT)
+    return length + (SENSE_WIDTH if row % 2 else 0.0)
+
+
+def wires():
+    """(net, length in um, route) of every net that crosses the floorplan."""
+    out = [("sae", SENSE_STRAP + CORNER_FEED, "through the sense column and from the clock driver"),
+           ("capture", SENSE_STRAP + CORNER_FEED, "through the sense column and from the controller"),
+           ("clamp", SENSE_STRAP + CORNER_FEED + CORNER_FEED + ARRAY_HEIGHT + ROW_PERIPHERY,
+            "through the sense column, and up the word-line drivers beside the array"),
+           ("vref", SENSE_STRAP + CORNER_FEED, "through the sense column from its pin and capacitor"),
+           ("len", 4 * ARRAY_WIDTH + 4 * LATCH_ROW + CORNER_FEED + ROW_PERIPHERY,
+            "four latch rows across the columns, and the address latches by the decoder"),
+           ("sp", ARRAY_WIDTH + 2 * DRIVER_ROW + 4 * LATCH_ROW + CORNER_FEED / 2,
+            "across the searchline drivers, fed past the latch rows"),
+           ("blen", ARRAY_WIDTH + DRIVER_ROW + 4 * LATCH_ROW + CORNER_FEED,
+            "across the bitline drivers, fed past the latch rows"),
+           ("wp", CORNER_FEED + ARRAY_HEIGHT / 2 + ROW_PERIPHERY,
+            "to the decoder beside the array")]
+    for row in range(WORDS):
+        out.append((f"ml{row}", match_line_length(row), "array edge to its sense core"))
+    for column in range(BITS):
+        out.append((f"sl{column}", DRIVER_ROW, "across the bitline driver row"))
+        out.append((f"slb{column}", DRIVER_ROW, "across the bitline driver row"))
+    for row in range(WORDS):
+        out.append((f"dec{row}", ROW_PERIPHERY, "decoder to its word-line driver"))
+    return out
+
+
+def wire_lines():
+    lines = ["* floorplan wire, 0.2 fF/um"]
+    for net, length, route in wires():
+        lines.append(f"cw_{net:<8} {net:<8} vss {length * WIRE_FF_PER_UM:6.2f}f  "
+                     f"$ {length:5.1f} um {route}")
+    return lines
+
+
 def netlist(split=False):
     out = []
     out.append("* " + "=" * 77)
@@ -130,6 +195,8 @@ def netlist(split=False):
 
     out.append("* vref reservoir against the kickback of sixteen latches")
     out.append("xcref vref vss cap_cmim w=26u l=26u")
+    out.append("")
+    out += wire_lines()
     out.append("")
     out.append(".ends demkey")
     return "\n".join(out) + "\n"
