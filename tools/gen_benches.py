@@ -581,7 +581,11 @@ MACRO_RANGES = {"match": (0.60, 1.08), "mismatch": (0.40, 0.88)}
 # The trip run starts from the operating point with the clock high. Each
 # trial takes a cycle of the 50 % clock for the previous decision and the
 # falling edge of the trial itself, whose low phase ends past its read.
+# The whole macro's operating point takes over ten minutes of gmin stepping,
+# so its runs start with uic and hold the clock high until VVDD, drained by
+# that start, has recovered.
 TRIP_START = 0.5        # ns, first falling edge
+MACRO_TRIP_START = 5.5
 TRIAL_LOW = 1.2         # ns
 FORCE_AFTER = 1.0       # ns after a rising edge, a line is forced; sae falls 0.6 ns after it at ss
 STEP_LENGTH = 3 * PERIOD / 2 + TRIAL_LOW
@@ -601,30 +605,30 @@ def slice_ic(words):
     return [line.replace("xdut.xarray.xrow", "xdut.xrow") for line in lines]
 
 
-def trip_times(step):
+def trip_times(step, start=TRIP_START):
     """Falling edges of the previous decision and of the trial of one step."""
-    history = TRIP_START + step * STEP_LENGTH
+    history = start + step * STEP_LENGTH
     return history, history + PERIOD
 
 
-def trip_clock():
+def trip_clock(start=TRIP_START):
     half = EDGE / 2
     points = ["0", "$supply"]
     for step in range(2 * TRIP_STEPS):
-        for fall, low in zip(trip_times(step), (PERIOD / 2, TRIAL_LOW)):
+        for fall, low in zip(trip_times(step, start), (PERIOD / 2, TRIAL_LOW)):
             points += [f"{fall - half:.3f}n", "$supply", f"{fall + half:.3f}n", "0",
                        f"{fall + low - half:.3f}n", "0", f"{fall + low + half:.3f}n", "$supply"]
     return "[ " + " ".join(points) + " ]"
 
 
-def trip_forcing():
+def trip_forcing(start=TRIP_START):
     """Switch schedules as (time, level, shifted): the history level up to
     RELEASE_LEAD before the sae of the previous decision, the trial level from
     the reset up to RELEASE_LEAD before the sae of the trial. A shifted time
     takes the lag of sae behind its falling edge, less RELEASE_LEAD, in the deck."""
     history_on, trial_on = [(0.0, 1, 0)], [(0.0, 0, 0)]
     for step in range(2 * TRIP_STEPS):
-        history, trial = trip_times(step)
+        history, trial = trip_times(step, start)
         if step:
             on = history - PERIOD / 2 + FORCE_AFTER
             history_on += [(on, 0, 0), (on + 0.01, 1, 0)]
@@ -662,18 +666,22 @@ def margin_bench(whole=False):
     words = [odd if line % 2 else even for line in lines]
     cycles = [ref.Pins(se=1, key=even, label="even rows match, odd rows one-bit mismatch"),
               ref.Pins(se=1, key=odd, label="odd rows match, even rows one-bit mismatch")]
+    if whole:
+        cycles.insert(0, ref.Pins(label="idle while VVDD recovers"))
+    first = len(cycles) - 2
     # search k: lines that match and lines one bit off
-    searches = [(k, [line for line in lines if line % 2 == k], [line for line in lines if line % 2 != k])
-                for k in range(len(cycles))]
+    searches = [(k, [line for line in lines if line % 2 == k - first],
+                 [line for line in lines if line % 2 != k - first]) for k in range(first, len(cycles))]
     ranges = MACRO_RANGES if whole else {history: (TRIP_LOW, TRIP_HIGH) for history in HISTORIES}
+    start = MACRO_TRIP_START if whole else TRIP_START
+    uic = " uic" if whole else ""
     stop = edge(len(cycles) - 1) + DECISION_READ + 0.05
-    trip_stop = trip_times(2 * TRIP_STEPS - 1)[1] + TRIP_READ + 0.05
+    trip_stop = trip_times(2 * TRIP_STEPS - 1, start)[1] + TRIP_READ + 0.05
     measures = Measures(bench)
 
     if whole:
         out = harness("Demkey sense margin bench, whole macro", cycles)
-        out = with_start(out, awake_ic(ref.WORDS // 2, se=1))
-        out += pattern_ic([(word, ref.FULL) for word in words])
+        out = awake_macro_start(out, [(word, ref.FULL) for word in words])
     else:
         out = harness("Demkey sense margin bench, two-row slice", cycles, SLICE)
         # the first search is admitted in the low phase before E0
@@ -690,7 +698,7 @@ def margin_bench(whole=False):
     out.append("vhistory_on history_on 0 pwl(0 0 1n 0)")
     out.append("vtrial_on trial_on 0 pwl(0 0 1n 0)")
     out.append(".model forcing sw vt=0.5 vh=0.1 ron=1 roff=1e13")
-    out.append(f".tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n")
+    out.append(f".tran {STEP}n {stop:.3f}n 0 {MAX_STEP}n{uic}")
     out.append("")
     out.append(".control")
     rising = {k: f"xdut.sl{next(c for c in range(ref.BITS) if (cycles[k].key >> c) & 1)}"
@@ -728,7 +736,7 @@ def margin_bench(whole=False):
     out.append("* the search lines fall this long after sae")
     out.append(f"let searchline_lag_ps = ((slfall{k0} - sense{k0}) + (slfall{k1} - sense{k1})) "
                "/ 2 * 1e12")
-    out.append("* every line is let go the same time before sae as in the search at E0")
+    out.append(f"* every line is let go the same time before sae as in the search at E{k0}")
     out.append(f"let lag = sense{k0} - {edge(k0) + PERIOD / 2:.3f}e-9 - {RELEASE_LEAD}e-9")
     out.append("* the levels that each line had at sae in the real searches")
     for line in lines:
@@ -748,8 +756,8 @@ def margin_bench(whole=False):
     out.append("* with se low. The run stops after each trial's read, and the levels of the")
     out.append("* next step are set while both switches are open")
     out.append("alter @vp_se[pwl] = [ 0 0 1n 0 ]")
-    out.append(f"alter @vclk[pwl] = {trip_clock()}")
-    history_on, trial_on = trip_forcing()
+    out.append(f"alter @vclk[pwl] = {trip_clock(start)}")
+    history_on, trial_on = trip_forcing(start)
     out += schedule("history_on", history_on)
     out += schedule("trial_on", trial_on)
 
@@ -775,8 +783,8 @@ def margin_bench(whole=False):
             low, high = ranges[history]
             part.append(f"alter vhistory{line} dc = ${history}_level{line}")
             part.append(f"alter vtrial{line} dc = {(low + high) / 2:.4f}")
-        part.append(f"stop when time > {trip_times(0)[1] + TRIP_READ:.3f}n")
-        part.append(f"tran {STEP}n {trip_stop:.3f}n 0 {MAX_STEP}n")
+        part.append(f"stop when time > {trip_times(0, start)[1] + TRIP_READ:.3f}n")
+        part.append(f"tran {STEP}n {trip_stop:.3f}n 0 {MAX_STEP}n{uic}")
         part.append("let trip_step = 0")
         part.append("let history_errors = 0")
         for name in ("measured", "half", "lag"):
@@ -793,7 +801,7 @@ def margin_bench(whole=False):
         part.append(f"repeat {TRIP_STEPS}")
         for parity in (0, 1):
             body = []
-            body.append(f"let history_fall = {TRIP_START:.3f}e-9 + trip_step * {STEP_LENGTH:.3f}e-9")
+            body.append(f"let history_fall = {start:.3f}e-9 + trip_step * {STEP_LENGTH:.3f}e-9")
             body.append(f"let trial_fall = history_fall + {PERIOD:.3f}e-9")
             body.append(f"let history_read = history_fall + {TRIP_READ}e-9")
             body.append(f"let trial_read = trial_fall + {TRIP_READ}e-9")
