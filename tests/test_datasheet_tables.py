@@ -268,3 +268,14 @@ def test_readme_without_markers_fails(case):
 def test_readme_with_markers_swapped_fails(case):
     status, _ = run_readme(case, "<!-- headline-end -->\n<!-- headline-start -->\n")
     assert status == 1
+
+
+def test_readme_adds_the_whole_macro_margin_rows():
+    def row(name, binding):
+        return {"name": name, "binding": binding, "limit": "at least 150 mV", "worst": "120.1 mV",
+                "where": "ss, -40 C, sample 1", "source": "extracted layout", "status": "missed"}
+
+    rows = [row("margin_match", True), row("margin_macro_match", False), row("droop_sense", False)]
+    lines = datasheet_tables.headline("test 1", rows)
+    names = [line.split("|")[1].strip() for line in lines if line.startswith("| ") and not line.startswith("| Row")]
+    assert names == ["margin_match", "margin_macro_match"]

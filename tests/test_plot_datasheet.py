@@ -121,33 +121,39 @@ def test_caption_names_the_run_and_keeps_other_plots(tmp_path):
 # Margin runs
 # -----------------------------------------------------------------------------
 
-def margin_case(folder, trip_lines):
+def margin_case(folder, drop=None):
+    """Two whole-macro samples; latch figures typed in as a run prints them."""
     spec = folder / "spec"
     spec.mkdir(parents=True)
     (spec / "values.csv").write_text("row,where,value,unit,netlist\n"
-                                     "margin_mismatch,tt sample 1,544.0,mV,schematic\n"
-                                     "margin_match,tt sample 1,388.0,mV,schematic\n")
-    log = spec / "margin" / "tt_sample_1" / "run.log"
-    log.parent.mkdir(parents=True)
-    log.write_text("mismatch_mv = 544.0\nmatch_mv = 388.0\n" + trip_lines)
+                                     "margin_macro_mismatch,ss sample 1,284.0,mV,schematic\n"
+                                     "margin_macro_match,ss sample 1,176.5,mV,schematic\n"
+                                     "margin_macro_mismatch,ss sample 2,301.0,mV,schematic\n"
+                                     "margin_macro_match,ss sample 2,190.0,mV,schematic\n")
+    for sample in (1, 2):
+        lines = []
+        for line in range(16):
+            lines += [f"match{line}_mv = {300.0 - line}", f"mismatch{line}_mv = {290.0 + line}",
+                      f"trip{line}_after_match_mv = {766.0 + line}",
+                      f"trip{line}_after_mismatch_mv = {617.0 + line}"]
+        text = "\n".join(line for line in lines if line.split(" = ")[0] != drop) + "\n"
+        log = spec / "margin_macro" / f"ss_sample_{sample}" / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(text)
 
 
-TRIPS = ("trip0_after_match_mv = 671.875\ntrip0_after_mismatch_mv = 665.5\n"
-         "trip1_after_match_mv = 684.375\ntrip1_after_mismatch_mv = 679.0\n")
-
-
-def test_trip_points_are_read_from_the_run_log(tmp_path):
-    margin_case(tmp_path, TRIPS)
-    log = tmp_path / "spec" / "margin" / "tt_sample_1" / "run.log"
-    assert plot_datasheet.read_log_figures(log, plot_datasheet.TRIP_FIGURES) == {
-        "trip0_after_match_mv": 671.875, "trip0_after_mismatch_mv": 665.5,
-        "trip1_after_match_mv": 684.375, "trip1_after_mismatch_mv": 679.0}
+def test_latch_figures_are_read_from_the_run_log(tmp_path):
+    margin_case(tmp_path)
+    log = tmp_path / "spec" / "margin_macro" / "ss_sample_2" / "run.log"
+    figures = plot_datasheet.read_log_figures(log, plot_datasheet.latch_figures(15))
+    assert figures == {"match15_mv": 285.0, "mismatch15_mv": 305.0, "trip15_after_match_mv": 781.0,
+                       "trip15_after_mismatch_mv": 632.0}
     png = tmp_path / "margin.png"
     plot_datasheet.margin_plot(tmp_path, "test 1", png, "schematic")
     assert png.is_file()
 
 
-def test_missing_trip_point_fails(tmp_path):
-    margin_case(tmp_path, TRIPS.replace("trip1_after_mismatch_mv = 679.0\n", ""))
+def test_missing_latch_figure_fails(tmp_path):
+    margin_case(tmp_path, drop="trip9_after_mismatch_mv")
     with pytest.raises(plot_datasheet.PlotError):
         plot_datasheet.margin_plot(tmp_path, "test 1", tmp_path / "margin.png", "schematic")

@@ -899,6 +899,7 @@ def margin_bench(whole=False):
         out.append(f"let {history}_mv = 1e30")
         for line in lines:
             out.append(f"let a = ({sign.format(line=line)}) * 1e3")
+            out.append(f"let {history}{line}_mv = a")
             out.append(f"if a lt {history}_mv")
             out.append(f"  let {history}_mv = a")
             out.append(f"  let {history}_line = {line}")
@@ -907,7 +908,7 @@ def margin_bench(whole=False):
     for line in lines:
         for history in HISTORIES:
             out.append(f"let trip{line}_after_{history}_mv = trip_{history}{line} * 1e3")
-            names.append(f"trip{line}_after_{history}_mv")
+            names += [f"{history}{line}_mv", f"trip{line}_after_{history}_mv"]
     out.append("let decision_errors = $decision_errors")
     if whole:
         out.append("let decision_errors = decision_errors + history_errors")

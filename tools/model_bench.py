@@ -15,6 +15,7 @@ import tcam_reference as ref  # noqa: E402
 from bench_harness import (MAX_STEP, RETRY_RELTOL, STEP, awake_macro_start, harness,  # noqa: E402
                            stored_pattern)
 from gen_benches import LATENCY_KEYS, run_awake  # noqa: E402
+from gen_top import WIRE_FF_PER_UM, wires  # noqa: E402
 from model_measure import (MeasureError, charge, crossing, delay, error_pct, sense_time,  # noqa: E402
                            last_crossing, printed_figures, read_waveforms, signal, value_at,
                            worst_error_pct)
@@ -129,6 +130,14 @@ def stored_row(row, ml, word, sl0, slb0, supply="vdd"):
     return out
 
 
+# the macro top's floorplan wire, in fF
+WIRE = {net: round(length * WIRE_FF_PER_UM, 2) for net, length, _ in wires()}
+
+
+def floorplan_wire(nets):
+    return [f"cw_{net} {net} 0 {WIRE[net]}f" for net in nets]
+
+
 SAE_LOAD = dict(nmos=3.30, pmos=0.90)      # sae gates of one sense line
 CAPTURE_LOAD = dict(nmos=0.30, pmos=0.30)  # capn inverter of one sense pair
 CLAMP_LOAD = dict(nmos=0.80, pmos=1.30)    # output latch and output gate of one line
@@ -205,21 +214,22 @@ def clock_deck(env):
     # loads of the controller and clock driver outputs
     out += gate_load("hdr", "header_on", "vdd", 0.15, 0.30, 1, 2)
     out += ["xlready lo_ready ready vddb 0 sg13g2_inv_1", "clready ready 0 10f"]
-    out += gate_load("wp", "wp", "vvdd", 0.0, 0.0, 0, 10)
+    out += gate_load("wp", "wp", "vvdd", 0.0, 0.0, 0, WIRE["wp"])
     out += [f"xwpl{k} wpl{k} wp vvdd vvdd vvdd 0 sg13g2_nand3_1" for k in range(4)]
-    out += gate_load("blen", "blen", "vvdd", BLEN_LOAD["nmos"], BLEN_LOAD["pmos"], COLUMNS, 30)
-    out += gate_load("clamp", "clamp", "vdd", CLAMP_LOAD["nmos"], CLAMP_LOAD["pmos"], 16, 20)
+    out += gate_load("blen", "blen", "vvdd", BLEN_LOAD["nmos"], BLEN_LOAD["pmos"], COLUMNS, WIRE["blen"])
+    out += gate_load("clamp", "clamp", "vdd", CLAMP_LOAD["nmos"], CLAMP_LOAD["pmos"], 16, WIRE["clamp"])
     out += gate_load("wlclamp", "clamp", "vdd", 0.30, 0.0, 16, 0)
     out += gate_load("cap", "capture", "vvdd", CAPTURE_LOAD["nmos"], CAPTURE_LOAD["pmos"],
-                     8, 20)
+                     8, WIRE["capture"])
     out += gate_load("sae", "sae", "vvdd", SAE_LOAD["nmos"], SAE_LOAD["pmos"],
-                     16, 40)
+                     16, WIRE["sae"])
     out += gate_load("sp", "sp", "vvdd", SP_LOAD["nmos"], SP_LOAD["pmos"],
-                     16, 13)
+                     16, WIRE["sp"])
     # 68 input latches on len, one of them with a changing input
     out += ["vpd d_src 0 pwl(0 0 4.500n 0 4.580n {vdd})", "rpd d_src d_in 1k",
             "xlatch0 d_in len q_in vvdd 0 input_latch"]
     out += [f"xlatch{k} 0 len q{k} vvdd 0 input_latch" for k in range(1, 68)]
+    out += floorplan_wire(["len"])
     signals = ["v(clk)", "v(sp)", "v(sae)", "v(capture)", "v(len)", "v(xctrl.gate_clock)",
                "v(se)", "v(xctrl.search_go)", "v(d_in)", "v(q_in)", "v(wp)", "v(blen)",
                "i(vdd)", "i(vvdd)"]
@@ -239,7 +249,7 @@ def searchline_deck(env):
                    f"{ns(rise + 2.7e-9)} {{vdd}}", f"{ns(rise + 2.75e-9)} 0"]
     out += [f"vsp sp_src 0 pwl({' '.join(points)})", "rsp sp_src sp_in 1k",
             "xsp1 sp_b sp_in vddb 0 sg13g2_buf_2", "xsp2 sp sp_b vddb 0 sg13g2_buf_8"]
-    out += gate_load("sp", "sp", "vvdd", SP_LOAD["nmos"], SP_LOAD["pmos"], 14, 13)
+    out += gate_load("sp", "sp", "vvdd", SP_LOAD["nmos"], SP_LOAD["pmos"], 14, WIRE["sp"])
     # one driver searches a 1 in E1 and a 0 in E2; one is masked
     out += latched_source("keya", [0, 1, 0, 0, 0])
     out += ["vmaska maska 0 0", "vkeym keym 0 0", "vmaskm maskm 0 {vdd}",
@@ -247,6 +257,7 @@ def searchline_deck(env):
             "xslm keym maskm sp slm slbm vslm 0 searchline_driver"]
     out += search_column("a", "sla", "slba", 16)
     out += search_column("m", "slm", "slbm", 16)
+    out += [f"cw_{line} {line} 0 {WIRE['sl0']}f" for line in ("sla", "slba", "slm", "slbm")]
     signals = ["v(sp)", "v(sla)", "v(slba)", "i(vsla)", "i(vslm)"]
     return out + deck_tail(RISE[3], signals, "searchline")
 
@@ -350,6 +361,10 @@ def sense_deck(env):
         out += [f"xlm{line} lo_m{line} match{line} vddb 0 sg13g2_inv_1",
                 f"clm{line} match{line} 0 10f", f".nodeset v(ml{line})={{vdd}}"]
     out += [f".nodeset v(sl{column})=0 v(slb{column})=0" for column in range(COLUMNS)]
+    out += ["", "* floorplan wire of the macro top"]
+    out += floorplan_wire(["sae", "capture", "clamp", "vref", "len", "sp", "blen"]
+                          + [f"ml{line}" for line in range(len(entries))]
+                          + [f"{name}{column}" for column in range(COLUMNS) for name in ("sl", "slb")])
 
     signals = ["v(clk)", "v(sp)", "v(sae)", "i(vilow)", "i(vihigh)", "i(vilowout)",
                "i(vihighout)"]

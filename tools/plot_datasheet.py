@@ -176,53 +176,55 @@ def latency_plot(folder, run, png, source):
     save(figure, png, run)
 
 
-TRIP_FIGURES = ("trip0_after_match_mv", "trip0_after_mismatch_mv",
-                "trip1_after_match_mv", "trip1_after_mismatch_mv")
+MACRO_LINES = 16
+
+
+def latch_figures(line):
+    return [f"match{line}_mv", f"mismatch{line}_mv", f"trip{line}_after_match_mv",
+            f"trip{line}_after_mismatch_mv"]
 
 
 def margin_plot(folder, run, png, source):
-    """Both margins and the four trip points of every margin run."""
+    """Both margins and both trip points of every latch of the whole macro, each sample."""
     values = tables.read_values(Path(folder))
-    mismatch = {where: value for value, where in values.get("margin_mismatch", [])}
-    match = {where: value for value, where in values.get("margin_match", [])}
-    places = list(mismatch)
+    places = [where for _, where in values.get("margin_macro_match", [])]
     if not places:
-        raise PlotError(f"{folder}/spec/values.csv has no margin_mismatch values")
-    if set(places) != set(match):
-        raise PlotError(f"{folder}/spec/values.csv: the two margin rows were run at different places")
-    trips = {}
+        raise PlotError(f"{folder}/spec/values.csv has no margin_macro_match values")
+    if set(places) != {where for _, where in values.get("margin_macro_mismatch", [])}:
+        raise PlotError(f"{folder}/spec/values.csv: the two macro margin rows were run at different places")
+    places.sort(key=lambda where: [int(word) if word.isdigit() else word for word in where.split()])
+    latches = {}
     for where in places:
-        log = run_folder(folder, "margin", where) / "run.log"
-        trips[where] = read_log_figures(log, TRIP_FIGURES)
+        log = run_folder(folder, "margin_macro", where) / "run.log"
+        names = [name for line in range(MACRO_LINES) for name in latch_figures(line)]
+        latches[where] = read_log_figures(log, names)
 
-    corners = list(dict.fromkeys(where.split()[0] for where in places))
     figure, axes = plt.subplots(1, 2, figsize=(8.0, 4.2))
-    for position, corner in enumerate(corners):
-        here = [where for where in places if where.split()[0] == corner]
-        spread = [position + 0.5 * (index / max(len(here) - 1, 1) - 0.5) * 0.6 for index in range(len(here))]
-        axes[0].scatter(spread, [mismatch[where] for where in here], marker="v", color="C0",
-                        label="one-bit mismatch" if position == 0 else None)
-        axes[0].scatter(spread, [match[where] for where in here], marker="^", color="C1",
-                        label="match" if position == 0 else None)
-        # both latches of a sample in one colour for each history, crosses over rings
+    spread = [0.6 * (line / (MACRO_LINES - 1) - 0.5) for line in range(MACRO_LINES)]
+    for position, where in enumerate(places):
+        figures = latches[where]
+        xs = [position + offset for offset in spread]
+        first = position == 0
+        axes[0].scatter(xs, [figures[f"mismatch{line}_mv"] for line in range(MACRO_LINES)], marker="v",
+                        s=14, color="C0", label="one-bit mismatch" if first else None)
+        axes[0].scatter(xs, [figures[f"match{line}_mv"] for line in range(MACRO_LINES)], marker="^",
+                        s=14, color="C1", label="match" if first else None)
         for history, colour in (("match", "C1"), ("mismatch", "C0")):
-            for line, style in ((0, {"marker": "o", "facecolors": "none", "edgecolors": colour}),
-                                (1, {"marker": "x", "color": colour})):
-                axes[1].scatter(spread, [trips[where][f"trip{line}_after_{history}_mv"] for where in here],
-                                s=30, **style,
-                                label=f"latch {line} after a {history}" if position == 0 else None)
+            axes[1].scatter(xs, [figures[f"trip{line}_after_{history}_mv"] for line in range(MACRO_LINES)],
+                            s=14, marker="o", facecolors="none", edgecolors=colour,
+                            label=f"after a {history}" if first else None)
     axes[0].axhline(150, color="0.3", linestyle="--", linewidth=0.8)
     axes[0].text(0.02, 150, " 150 mV limit", transform=axes[0].get_yaxis_transform(), va="bottom", fontsize=8)
     axes[0].set_ylim(bottom=0)
     axes[0].set_ylabel("margin at sense enable (mV)")
     axes[1].set_ylabel("trip point after the latch's last decision (mV)")
     for axis in axes:
-        axis.set_xticks(range(len(corners)), corners)
-        axis.set_xlim(-0.5, len(corners) - 0.5)
-        axis.set_xlabel("corner, one point per mismatch sample")
+        axis.set_xticks(range(len(places)), [where.split()[-1] for where in places])
+        axis.set_xlim(-0.5, len(places) - 0.5)
+        axis.set_xlabel(f"{places[0].split()[0]} sample, one point per latch (line 0 to 15)")
         axis.legend(loc="lower right", fontsize=8)
         axis.grid(alpha=0.3)
-    stamp(figure, "Sense margins and trip points, untrimmed", run, source)
+    stamp(figure, "Sense margins and trip points of the whole macro, untrimmed", run, source)
     figure.tight_layout(rect=(0, 0.02, 1, 0.93))
     save(figure, png, run)
 
@@ -253,14 +255,14 @@ def wake_plot(folder, run, png, source):
     save(figure, png, run)
 
 
-PLOTS = {"latency": (latency_plot, "latency"), "margin": (margin_plot, "margin_match"),
+PLOTS = {"latency": (latency_plot, "latency"), "margin": (margin_plot, "margin_macro_match"),
          "wake": (wake_plot, "wake")}
 
 CAPTIONS = {
     "latency": "The first timed search of the latency bench at ss, 1.08 V, 85 C: the clock, one search "
                "line, a matching and a mismatching match line, sae and the two match outputs.",
-    "margin":  "Both sense margins and both trip points of every margin run, one point for each "
-               "mismatch sample.",
+    "margin":  "Both sense margins and both trip points of each of the sixteen latches of the "
+               "whole macro with its floorplan wire, at ss, 1.08 V, -40 C, for each mismatch sample.",
     "wake":    "The wake bench at tt from the drained state: sleep, VVDD, ready and match0 after the "
                "sleep release.",
 }
