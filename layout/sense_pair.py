@@ -81,14 +81,14 @@ def um(value):
 # '#' stands for the line number and None for an inner stack node. Rows are
 # listed from the centre line outwards and drawn for line 0, left of it.
 
-# ABABAABA in finger pairs, with a dummy finger at each end
-TRIODE_ORDER = "AABBAABBAAAABBAA"
+# ABABABA in finger pairs, with a dummy finger at each end
+TRIODE_ORDER = "AABBAABBAABBAA"
 TRIODE_GATES = ["vss"] + [{"A": "ml#", "B": "vref"}[f] for f in TRIODE_ORDER] + ["vss"]
 TRIODE_NODES = ["vss", "vss"]
 for pair in TRIODE_ORDER[::2]:
     TRIODE_NODES += [{"A": "sa#", "B": "sb#"}[pair], "vss"]
 TRIODE_NODES += ["vss"]
-TRIODE = ("xw", "nmos", 0.22 * 18, 0.40, TRIODE_NODES, TRIODE_GATES)
+TRIODE = ("xw", "nmos", 0.22 * (len(TRIODE_ORDER) + 2), 0.40, TRIODE_NODES, TRIODE_GATES)
 
 # NMOS facing the VVDD well: precharge and completion gates, enables, latch
 # quad ABBA, then set, reset and output latch in one diffusion. The precharge
@@ -99,10 +99,10 @@ ROW_N = [
     ("xdn", "nmos", 0.60, 0.13, ["done#", None, "vss"], ["out#", "outb#"]),
     ("xena", "nmos", 1.50, 0.13, ["la#", "sa#"], ["sae"]),
     ("xenb", "nmos", 1.50, 0.13, ["lb#", "sb#"], ["sae"]),
-    ("xna", "nmos", 0.60, 0.40, ["la#", "outb#"], ["out#"]),
-    ("xnb", "nmos", 0.60, 0.40, ["out#", "lb#"], ["outb#"]),
-    ("xnb", "nmos", 0.60, 0.40, ["lb#", "out#"], ["outb#"]),
-    ("xna", "nmos", 0.60, 0.40, ["outb#", "la#"], ["out#"]),
+    ("xna", "nmos", 1.20, 0.40, ["la#", "outb#"], ["out#"]),
+    ("xnb", "nmos", 1.20, 0.40, ["out#", "lb#"], ["outb#"]),
+    ("xnb", "nmos", 1.20, 0.40, ["lb#", "out#"], ["outb#"]),
+    ("xna", "nmos", 1.20, 0.40, ["outb#", "la#"], ["out#"]),
     ("xsrn", "nmos", 8.10, 0.13,
      ["q#", "vss", "q#", "vss", "qb#", "vss", "reset#", "vss", "set#", "vss"],
      ["qb#", "reset#", "clamp", "q#", "set#", "capn", "out#", "capn", "outb#"]),
@@ -115,7 +115,7 @@ ROW_P = [
     ("xpp", "pmos", 0.60, 0.13, ["vvdd", "pren#", "vvdd"], ["done#", "sae"]),
     ("xdp", "pmos", 2.40, 0.13, ["vvdd", "done#", "vvdd"], ["out#", "outb#"]),
     ("xr", "pmos", 0.60, 0.13, ["out#", "vvdd", "outb#"], ["sae", "sae"]),
-    ("xp", "pmos", 2.40, 0.13, ["out#", "vvdd", "outb#", "vvdd", "out#"], ["outb#", "out#", "out#", "outb#"]),
+    ("xp", "pmos", 4.80, 0.13, ["out#", "vvdd", "outb#", "vvdd", "out#"], ["outb#", "out#", "out#", "outb#"]),
     ("xsrp", "pmos", 3.60, 0.13, ["reset#", None, "vvdd", None, "set#"], ["out#", "capn", "capn", "outb#"]),
     ("xbqp", "pmos", 10.00, 0.13, ["q#", None, None, "vvdd", None, "qb#"], ["qb#", "reset#", "clamp", "set#", "q#"]),
     ("xpre", "pmos", 0.60, 0.13, ["ml#", "vvdd"], ["pren#"]),
@@ -345,13 +345,14 @@ for side in (0, 1):
 # Stubs that face each other from the rows either side of a channel must not
 # meet, so the lower pin's net takes a track at least two below the other.
 # The latch outputs never run beside each other, beside sae or beside the long
-# capn and clamp tracks, to keep their coupling low. A latch source runs only
-# beside the output of its own pair, so both sides couple alike.
+# capn and clamp tracks, to keep their coupling low. No latch or triode source
+# runs beside a latch output either: the output that rises in the reset would
+# lift the source beside it, and the latch would lean against its last decision.
 
 APART = {frozenset((net_of(latch, side), other)) for side in (0, 1) for latch in ("out#", "outb#")
          for other in (net_of("out#", side), net_of("outb#", side), "capn", "clamp", "sae")}
 APART |= {frozenset((net_of(source, side), net_of(latch, side))) for side in (0, 1)
-          for source, latch in (("la#", "out#"), ("lb#", "outb#"))}
+          for source in ("la#", "lb#", "sa#", "sb#") for latch in ("out#", "outb#")}
 
 tracks = {}      # (channel, net) -> track index
 track_count = {}

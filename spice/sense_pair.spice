@@ -17,16 +17,16 @@ xpre0    ml0     pren0   vvdd    vvdd sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.204
 xkeep0   ml0     vss     vvdd    vvdd sg13_lv_pmos w=0.15u l=1.00u ng=1 ad=0.0510p as=0.0510p pd=0.98u ps=0.98u  $ holds 32 off stacks at ff, loses to one at ss
 
 * ratioed triode pair
-xw1_0    sa0     ml0     vss     vss  sg13_lv_nmos w=2.20u l=0.40u ng=1 ad=0.7480p as=0.7480p pd=5.08u ps=5.08u  $ W1, W*L of 0.9 um2 for offset
-xw2_0    sb0     vref    vss     vss  sg13_lv_nmos w=1.32u l=0.40u ng=1 ad=0.4488p as=0.4488p pd=3.32u ps=3.32u  $ W2/W1 = 0.6, trip 0.61 V to 0.67 V
+xw1_0    sa0     ml0     vss     vss  sg13_lv_nmos w=1.76u l=0.40u ng=1 ad=0.5984p as=0.5984p pd=4.20u ps=4.20u  $ W1, W*L of 0.7 um2 for offset
+xw2_0    sb0     vref    vss     vss  sg13_lv_nmos w=1.32u l=0.40u ng=1 ad=0.4488p as=0.4488p pd=3.32u ps=3.32u  $ W2/W1 = 0.75 centres the trip between a slow one-bit mismatch and a match
 
 * regenerative latch
 xena0    la0     sae     sa0     vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u  $ small against the triode resistance
 xenb0    lb0     sae     sb0     vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u
-xna0     outb0   out0    la0     vss  sg13_lv_nmos w=1.20u l=0.40u ng=1 ad=0.4080p as=0.4080p pd=3.08u ps=3.08u
-xnb0     out0    outb0   lb0     vss  sg13_lv_nmos w=1.20u l=0.40u ng=1 ad=0.4080p as=0.4080p pd=3.08u ps=3.08u
-xpa0     outb0   out0    vvdd    vvdd sg13_lv_pmos w=1.20u l=0.13u ng=1 ad=0.4080p as=0.4080p pd=3.08u ps=3.08u
-xpb0     out0    outb0   vvdd    vvdd sg13_lv_pmos w=1.20u l=0.13u ng=1 ad=0.4080p as=0.4080p pd=3.08u ps=3.08u
+xna0     outb0   out0    la0     vss  sg13_lv_nmos w=2.40u l=0.40u ng=1 ad=0.8160p as=0.8160p pd=5.48u ps=5.48u  $ L 0.40 for its lower Vt at ss, -40 C, and wide to regenerate from the 0.5 V stall
+xnb0     out0    outb0   lb0     vss  sg13_lv_nmos w=2.40u l=0.40u ng=1 ad=0.8160p as=0.8160p pd=5.48u ps=5.48u
+xpa0     outb0   out0    vvdd    vvdd sg13_lv_pmos w=2.40u l=0.13u ng=1 ad=0.8160p as=0.8160p pd=5.48u ps=5.48u  $ near Vt at the stall, where its width sets the latch current
+xpb0     out0    outb0   vvdd    vvdd sg13_lv_pmos w=2.40u l=0.13u ng=1 ad=0.8160p as=0.8160p pd=5.48u ps=5.48u
 xra0     outb0   sae     vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
 xrb0     out0    sae     vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
 
@@ -77,16 +77,16 @@ xpre1    ml1     pren1   vvdd    vvdd sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.204
 xkeep1   ml1     vss     vvdd    vvdd sg13_lv_pmos w=0.15u l=1.00u ng=1 ad=0.0510p as=0.0510p pd=0.98u ps=0.98u  $ holds 32 off stacks at ff, loses to one at ss
 
 * ratioed triode pair
-xw1_1    sa1     ml1     vss     vss  sg13_lv_nmos w=2.20u l=0.40u ng=1 ad=0.7480p as=0.7480p pd=5.08u ps=5.08u  $ W1, W*L of 0.9 um2 for offset
-xw2_1    sb1     vref    vss     vss  sg13_lv_nmos w=1.32u l=0.40u ng=1 ad=0.4488p as=0.4488p pd=3.32u ps=3.32u  $ W2/W1 = 0.6, trip 0.61 V to 0.67 V
+xw1_1    sa1     ml1     vss     vss  sg13_lv_nmos w=1.76u l=0.40u ng=1 ad=0.5984p as=0.5984p pd=4.20u ps=4.20u  $ W1, W*L of 0.7 um2 for offset
+xw2_1    sb1     vref    vss     vss  sg13_lv_nmos w=1.32u l=0.40u ng=1 ad=0.4488p as=0.4488p pd=3.32u ps=3.32u  $ W2/W1 = 0.75 centres the trip between a slow one-bit mismatch and a match
 
 * regenerative latch
 xena1    la1     sae     sa1     vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u  $ small against the triode resistance
 xenb1    lb1     sae     sb1     vss  sg13_lv_nmos w=1.50u l=0.13u ng=1 ad=0.5100p as=0.5100p pd=3.68u ps=3.68u
-xna1     outb1   out1    la1     vss  sg13_lv_nmos w=1.20u l=0.40u ng=1 ad=0.4080p as=0.4080p pd=3.08u ps=3.08u
-xnb1     out1    outb1   lb1     vss  sg13_lv_nmos w=1.20u l=0.40u ng=1 ad=0.4080p as=0.4080p pd=3.08u ps=3.08u
-xpa1     outb1   out1    vvdd    vvdd sg13_lv_pmos w=1.20u l=0.13u ng=1 ad=0.4080p as=0.4080p pd=3.08u ps=3.08u
-xpb1     out1    outb1   vvdd    vvdd sg13_lv_pmos w=1.20u l=0.13u ng=1 ad=0.4080p as=0.4080p pd=3.08u ps=3.08u
+xna1     outb1   out1    la1     vss  sg13_lv_nmos w=2.40u l=0.40u ng=1 ad=0.8160p as=0.8160p pd=5.48u ps=5.48u  $ L 0.40 for its lower Vt at ss, -40 C, and wide to regenerate from the 0.5 V stall
+xnb1     out1    outb1   lb1     vss  sg13_lv_nmos w=2.40u l=0.40u ng=1 ad=0.8160p as=0.8160p pd=5.48u ps=5.48u
+xpa1     outb1   out1    vvdd    vvdd sg13_lv_pmos w=2.40u l=0.13u ng=1 ad=0.8160p as=0.8160p pd=5.48u ps=5.48u  $ near Vt at the stall, where its width sets the latch current
+xpb1     out1    outb1   vvdd    vvdd sg13_lv_pmos w=2.40u l=0.13u ng=1 ad=0.8160p as=0.8160p pd=5.48u ps=5.48u
 xra1     outb1   sae     vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
 xrb1     out1    sae     vvdd    vvdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.1020p as=0.1020p pd=1.28u ps=1.28u
 
