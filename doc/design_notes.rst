@@ -1849,8 +1849,8 @@ the one-bit-mismatch margin at least 307.5 mV over all fifty samples.
 
 A faster match needs wider latch or completion devices, which the search
 energy (4.971 pJ against at most 5 pJ) and regeneration (0.447 ns against
-0.45 ns) no longer allow, so the mend is not kept. The core is that of run
-CI c609b80, and the memory stays on the open list with these attempts.
+0.45 ns) did not allow, so that mend was not kept. The mend that was kept
+widens the cross-coupled pairs instead (section 3.18).
 
 The failures of this work, in the form of the table of section 3:
 
@@ -1881,6 +1881,128 @@ The failures of this work, in the form of the table of section 3:
      - A reset with no lean slows a strong match, and wider devices exceed
        the energy and regeneration limits.
      - Not mended; the core of run CI c609b80 is kept (open list).
+
+3.18 Sense margins on the whole macro
+------------------------------------
+
+The top netlist carries the estimated wire of every net that crosses the
+floorplan, as one capacitor to vss at 0.2 fF/um with its length beside it
+(``tools/gen_top.py``). The floorplan is the one that the drawn core forces:
+eight cores stacked beside the array on its right, with their match-line pins
+straddling the rows, and the controller, clock driver, header and vref
+capacitor below the column periphery. The wire is listed below for the core
+of 31.01 um by 39.18 um. Each odd match line enters its core on the far side,
+so it runs 39 um further than the even line of the same core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Net
+     - Wire
+     - Route
+   * - sae, capture, vref
+     - 49.4 fF
+     - 217 um through the sense column and 30 um from the corner
+   * - clamp
+     - 68.0 fF
+     - the same, and up the word-line drivers
+   * - len
+     - 64.2 fF
+     - four latch rows across the columns and the address latches
+   * - sp, blen, wp
+     - 23.0, 24.4 and 13.8 fF
+     - across the searchline and bitline driver rows, and to the decoder
+   * - ml0 to ml15
+     - 2.2 to 25.6 fF
+     - array edge to the core's pin
+   * - sl, slb, dec
+     - 1.6 fF and 3.0 fF each
+     - across the bitline driver row, decoder to word-line driver
+
+With this wire the slice no longer stands for the macro, so the margins are
+also measured on the whole macro at ss, 1.08 V, -40 C over six fixed samples
+(bench ``margin_macro``, rows ``margin_macro_match``,
+``margin_macro_mismatch`` and ``margin_macro_decision``). The deck is the
+slice's margin deck on the whole macro. Its sixteen lines are forced and let
+go together, each with its own bisection, and the even and odd lines swap
+histories from step to step. Its runs start with uic, because the whole
+macro's operating point was still in gmin stepping after eight minutes (first
+deck, not kept), and the trip run holds the clock high for 5.5 ns while VVDD
+recovers from that start. A latch that misses the decision before its trial
+is counted in ``decision_errors`` instead of voiding the sample.
+
+On the core of run CI 8cb74ef the macro missed both margins (run
+``mm_base_ss``, cell sizes of that core, 24.5 fF on ml1 and 19.8 fF on ml3
+with the core 29.33 um tall). The worst match margin was 120.1 mV (sample 1,
+line 11) and the worst one-bit-mismatch margin 107.5 mV (sample 1, line 3),
+and 5 to 8 matching latches a sample had not parted out and outb by half the
+supply 3.5 ns after the search edge. Over the 96 latches the trip after a
+match was 782.8 mV on average with 41.6 mV of spread (one sigma) and at most
+944.8 mV, and the trip after a mismatch 623.1 mV with 11.3 mV. Two causes
+add up. At ss, -40 C the latch stalls with out and outb near 0.5 V, where the
+cross-coupled NMOS (1.2 um, L 0.40 um) and PMOS (1.2 um) are both near
+threshold, so the decision rests on the residue of the last decision on la
+and lb and on the latch's own mismatch. The odd lines of cores 0 and 1 carry
+the most wire, and their one-bit-mismatch level at sae reached 0.51 V against
+a trip after a mismatch near 0.62 V.
+
+The cross-coupled pairs were widened to 2.4 um. A hand deck of the kit's
+devices showed that at ss, -40 C the NMOS at L 0.40 um has a lower threshold
+than at 0.13 um, so its length stays. The stronger latch regenerates from the
+stall, and its trips moved together (run ``mm_c1_ss``): after a match 698.8 mV
+on average with 17.3 mV of spread and at most 743.5 mV, after a mismatch
+661.6 mV with 13.8 mV, and the match margin was at least 324.4 mV with no
+decision errors. The one-bit-mismatch margin still missed at 138.9 mV on
+line 3 of sample 1, whose line sat at 0.52 V at sae. W2/W1 was therefore
+raised from 0.6 to 0.75, with W1 at eight fingers of 0.22 um and W2 at six,
+which lifts the trip by about 30 mV. With both changes (run ``mm_c2_ss``) the
+match margin is at least 293.4 mV (sample 4), the one-bit-mismatch margin at
+least 177.9 mV (sample 1) and no latch decides wrong. The trip after a match
+is 729.0 mV on average (19.6 mV of spread, at most 771.2 mV) and the trip
+after a mismatch 688.9 mV (12.2 mV), 5 to 64 mV apart on each latch.
+
+The wider core is 31.01 um tall, regenerates in 0.444 ns at ss against at most
+0.45 ns (``signoff run signoff/sense_pair.toml``, DRC and LVS clean), and on
+the slice holds a match margin of at least 342.2 mV at ss and 359.0 mV at sf
+over two samples at each corner (runs ``c2_margin_CORNER``). The latency is
+4.182 ns at ss, 85 C (run ``c2_latency_ss``) against 4.098 ns with the wire
+on the old core (``wire_latency_ss``), and the search energy 5.389 pJ at tt
+(``c2_energy_tt``) against 5.174 pJ (``wire_energy_tt``) and 4.705 pJ before
+the wire. The energy row is missed with the wire either way (open list).
+
+The timed model's block decks carry the same floorplan wire. Without it the
+model's search energy lay 12.9 % below the macro's at tt (run
+``wire_model_tt``, row ``model_energy`` at most 10 %), and with it 6.9 %
+(``wire_model2_tt``).
+
+The failures of this work:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The whole macro missed both margins at ss (120.1 mV and 107.5 mV,
+       run ``mm_base_ss``), where the slice read 306.4 mV and 367.1 mV.
+     - The latch stalled near threshold at -40 C and decided on its own
+       mismatch and memory, and the slice carried no top-level wire.
+     - Cross-coupled pairs of 2.4 um, W2/W1 of 0.75, and the margins
+       measured on the whole macro with its floorplan wire.
+   * - The first whole-macro margin deck was still in its operating point
+       after eight minutes.
+     - Gmin stepping of the whole macro.
+     - A uic start, with the clock held high while VVDD recovers.
+   * - ``model_energy`` read 12.9 % with the top-level wire.
+     - The model's block decks had no wire on len and the sense deck none
+       at all.
+     - The block decks take the floorplan wire of the macro top.
+   * - Widening the latch alone left a one-bit-mismatch margin of 138.9 mV
+       (run ``mm_c1_ss``).
+     - Odd lines with 21 fF to 26 fF of wire sat at 0.52 V at sae.
+     - W2/W1 of 0.75 lifts the trip.
 
 4 Run times
 ===========

@@ -420,6 +420,13 @@ array and the floorplan, and is not in this table.
      - The sense latch's trip followed its last decision, and the margin
        bench measured it after neither.
      - high
-     - Each trip is measured after a decision of the same latch. The mend is
-       on the open list with its attempts.
+     - Each trip is measured after a decision of the same latch. With the
+       wider latch of M12 the two trips of a latch lie within 64 mV at ss.
      - margin bench
+   * - M12
+     - The margins were read on the two-row slice, and with the floorplan
+       wire the whole macro missed both at ss.
+     - high
+     - Cross-coupled pairs of 2.4 um and W2/W1 of 0.75. The margins are
+       measured on all sixteen latches of the whole macro.
+     - margin_macro bench
