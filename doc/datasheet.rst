@@ -328,18 +328,32 @@ rows are simulated on transistor netlists of every block at the corners of the
 specification, and the drawn sense core alone. The corners are tt (1.20 V,
 27 C), ss (1.08 V, -40 C, slow passives), ff (1.32 V, 85 C, fast passives), sf
 (1.08 V, -40 C) and fs (1.08 V, 85 C). A row without its own corners holds at
-all five, and the margin rows hold over ten fixed-seed mismatch samples at each
-corner. Each trip point is found after a decision of the same latch one cycle
-earlier, a match for the match margin and a one-bit mismatch for the other,
-because the latch's trip follows its last decision: in run CI 8cb74ef, on the
-extracted sense core, the trip after a match lies 78 to 116 mV above the trip
-after a mismatch at ss, and 20 to 100 mV above it at the other corners.
+all five.
+
+The sense margins of the macro are the rows ``margin_macro_match``,
+``margin_macro_mismatch`` and ``margin_macro_decision``. They are measured on
+all sixteen latches of the whole macro, with the floorplan wire on its
+top-level nets, over six fixed-seed mismatch samples at ss, 1.08 V, -40 C,
+where the latch regenerates slowest. The rows ``margin_match``,
+``margin_mismatch`` and ``margin_decision`` measure the two latches of the
+two-row slice over ten samples at every corner. The slice carries no
+top-level wire, so it serves as a check at the other corners and does not
+stand for the macro. Each trip point is found after a decision of the same
+latch one cycle earlier, a match for the match margin and a one-bit mismatch
+for the other, because the latch's trip follows its last decision. In run CI
+48c3c98 the trip after a match lies 5 to 64 mV above the trip after a
+mismatch on the macro at ss, and at most 40 mV above it on the slice at every
+corner.
 
 The Source column follows from the configuration. A row is "extracted layout"
 when its bench instantiates a cell that has a layout in its configuration, and
 the rest of such a bench is still schematic. A row is "schematic" when every
 block of its bench is a transistor netlist from ``spice/`` with estimated wire
-loads. In every bench of the whole macro the controller is the routed
+loads. In every bench of the whole macro each net that crosses the floorplan
+(sae, capture, clamp, vref, len, the search and write phases, blen, the match
+lines, the search lines and the decoder outputs) carries its estimated wire
+at 0.2 fF/um, from a floorplan with the eight drawn cores stacked beside the
+array (section 7). In every bench of the whole macro the controller is the routed
 netlist of the stock flow, as kit cells with the extracted capacitance of
 each net. The rows of the
 model bench are "model", those of the controller bench and reset test "RTL",
@@ -354,7 +368,8 @@ bench, on the latency bench's stored pattern and two searches, each corner at
 its own temperature. Latency runs from the clk pin rise to the last output
 settled (90 % rising, 10 % falling). The figures below are
 ``model.macro_latency_ns``, ``model.latency_ns`` and
-``model.latency_error_pct`` of run CI c609b80, with the extracted sense core.
+``model.latency_error_pct`` of run CI 48c3c98, with the extracted sense core
+and the floorplan wire in the model's block decks and in the macro.
 
 .. list-table::
    :header-rows: 1
@@ -364,29 +379,29 @@ settled (90 % rising, 10 % falling). The figures below are
      - Timed model (ns)
      - Error (%)
    * - tt
-     - 3.432
-     - 3.435
-     - 0.09
+     - 3.524
+     - 3.493
+     - 0.87
    * - ss
-     - 3.977
-     - 3.996
-     - 0.47
+     - 4.151
+     - 4.096
+     - 1.32
    * - ff
-     - 3.188
-     - 3.193
-     - 0.15
+     - 3.245
+     - 3.241
+     - 0.12
    * - sf
-     - 3.621
-     - 3.634
-     - 0.36
+     - 3.725
+     - 3.695
+     - 0.80
    * - fs
-     - 3.685
-     - 3.702
-     - 0.46
+     - 3.819
+     - 3.770
+     - 1.28
 
-At tt the model gives 4.299 pJ for the second search, against 4.551 pJ drawn
-from vdd by the whole macro in the same run, an error of 5.5 %
-(``model.energy_error_pct``, row ``model_energy``, run CI c609b80).
+At tt the model gives 4.826 pJ for the second search, against 5.166 pJ drawn
+from vdd by the whole macro in the same run, an error of 6.6 %
+(``model.energy_error_pct``, row ``model_energy``, run CI 48c3c98).
 
 .. include:: datasheet_plots.rst
    :start-after: .. plot-margin-start
@@ -410,9 +425,11 @@ The sleep current is measured on the whole macro at ff, 1.32 V, 85 C, with the
 array retaining and VVDD settled at its sleep level. The bench cells have their
 own supply, so the figure is the current of the macro's vdd pin alone.
 
-The sleep bench reads 1.082 uA with the clock running and 0.836 uA in its
-window with the clock held, with VVDD at 28 mV (run CI c609b80, schematic
-blocks with the extracted sense core, as in every split run below).
+The sleep bench reads 1.082 uA with the clock running and 2.352 uA in its
+window with the clock held, with VVDD at 28 mV (run CI 48c3c98, schematic
+blocks with the extracted sense core). The split runs below were made on
+earlier designs, before the sense latch was widened and the top-level wire
+was added.
 
 Each block's share comes from the block deck ``benches/blocks/sleep_split.sp``,
 which runs the sleep bench on ``spice/demkey_split.spice``, the macro top
@@ -474,9 +491,10 @@ leakage. On this design the split run reads 1.038 uA and the sleep bench
 0.820 uA for the same circuit and the same window (the last microsecond of a
 20 us settling with the clock low), while their figures with the clock
 running agree to 0.02 nA. Earlier runs read 0.409 uA (run CI bd6af20),
-0.847 uA (run CI f4bd069), 0.855 uA (run ``droop_ssplit_ff``) and 0.568 uA
-(run ``droop_sleep_ff``) with the clock held, while the figure with the clock
-running rose steadily with the leakage added. The cause was not found
+0.847 uA (run CI f4bd069), 0.855 uA (run ``droop_ssplit_ff``), 0.568 uA
+(run ``droop_sleep_ff``), 0.836 uA (run CI c609b80) and now 2.352 uA (run CI
+48c3c98) with the clock held, while the figure with the clock running rose
+steadily with the leakage added. The cause was not found
 (design notes, section 3.10). The figure of the sleep row is the one with the
 clock running.
 
@@ -485,67 +503,67 @@ clock running.
 
 The search energy is the vdd charge of eight searches of a mixed pattern at
 tt, 1.2 V, 27 C, times VDD and divided by eight, with estimated wire loads
-(0.2 fF/um) on every schematic block and the extracted wiring of the sense
-core. The energy bench reads 4.705 pJ with VVDD drooping by at most 39.0 mV
-below VDD (run CI c609b80).
+(0.2 fF/um) on every schematic block, the floorplan wire on every top-level
+net (section 7) and the extracted wiring of the sense core. The energy bench
+reads 5.389 pJ with VVDD drooping by at most 44.5 mV below VDD (run CI
+48c3c98), so the row of at most 5 pJ is missed (open list). Without the
+top-level wire and with the narrower sense latch the same bench read
+4.705 pJ (run CI c609b80).
 
 Each block's share comes from the block deck
 ``benches/blocks/energy_split.sp``, the energy bench on the split top. Every
 branch is paid at VDD, because the header passes VVDD's charge from vdd. The
 table below gives the shares on the design of this datasheet in run
-``r9_esplit_tt`` (tt, 5.0 CPU minutes), whose total equals the energy bench's
-to 0.001 pJ, and on the design before the search-line drivers and the input
-latches' pass devices were narrowed and the header was widened to 100 um, in
-run ``droop_esplit2_tt`` (75 um header, 16 pF, 3.0 um output gate).
+``r10_esplit_tt`` (tt, 4.0 minutes), whose total equals the energy bench's to
+0.002 pJ, and on the design before the sense latch was widened and the
+top-level wire was added, in run ``r9_esplit_tt``.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 25 25
 
    * - Branch
+     - Energy, ``r10_esplit_tt``
      - Energy, ``r9_esplit_tt``
-     - Energy, ``droop_esplit2_tt``
    * - sense cores, VVDD branch (8)
+     - 3.25 pJ
      - 2.89 pJ
-     - 2.78 pJ
    * - clock driver
+     - 0.78 pJ
      - 0.61 pJ
-     - 0.60 pJ
    * - search-line drivers (16)
+     - 0.51 pJ
      - 0.47 pJ
-     - 0.59 pJ
    * - input latches (68)
+     - 0.17 pJ
      - 0.15 pJ
-     - 0.18 pJ
    * - bitline drivers, decoder and word-line drivers
      - 0.00 pJ
      - 0.00 pJ
    * - header branch: the VVDD blocks above, the decoupling and the header driver
+     - 4.71 pJ
      - 4.14 pJ
-     - 4.15 pJ
    * - controller
+     - 0.55 pJ
      - 0.45 pJ
-     - 0.48 pJ
    * - VDD output gates (16)
-     - 0.12 pJ
+     - 0.13 pJ
      - 0.12 pJ
    * - array
      - 0.00 pJ
      - 0.00 pJ
    * - total at the vdd pin
+     - 5.39 pJ
      - 4.71 pJ
-     - 4.76 pJ
 
 The sense cores carry about 60 % of the energy. Their share is the charge
-of 168 fF of extracted wiring a pair on out, outb, done, pren, capn, set and
-reset, the sense latches themselves and the restore of the match lines, and
-resizing devices leaves the wiring's charge in place. The narrower search-line
-drivers and input latches saved about 0.23 pJ, and the 100 um header with
-32 pF added some of it back, as VVDD stays higher during a search and the
-periphery's nodes swing further (design notes, sections 3.9 and 3.14). On the
-model bench's own two searches at tt the timed model gives 4.30 pJ a search
-against 4.55 pJ from the whole transistor macro, 5.5 % apart (row
-``model_energy``, run CI c609b80).
+of 172 fF of extracted wiring a pair on out, outb, done, pren, capn, set and
+reset, the sense latches themselves and the restore of the match lines with
+their top-level wire. The clock driver's share grew with the wire on sae and
+len, and the controller's with the wire on capture and the phases. On the
+model bench's own two searches at tt the timed model gives 4.83 pJ a search
+against 5.17 pJ from the whole transistor macro, 6.6 % apart (row
+``model_energy``, run CI 48c3c98).
 
 7 Area
 ======
@@ -563,7 +581,12 @@ its 32 pF of MOS decoupling and the 1 pF MIM capacitor on vref have no layout
 and no pitch in the plan, so they are not estimated, and the controller's cell
 area leaves out its placement and wiring. Note that a drawn sense core is much
 taller than the two array rows that it serves (6.0 um), so the cores cannot
-sit on the row pitch as drawn, and the floorplan of the macro is still open.
+sit on the row pitch as drawn. Until the core is redrawn on that pitch, the
+benches take the wire of a floorplan with the eight cores stacked beside the
+array, 217 um from the first core to the last, and the controller, clock
+driver, header and vref capacitor below the column periphery. Each odd match
+line enters its core on the far side, so the match lines carry 2.2 fF to
+25.6 fF, and sae, capture and vref 49.4 fF each (design notes, section 3.18).
 
 .. figure:: sense_pair_layout.png
    :width: 70%

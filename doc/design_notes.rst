@@ -1702,15 +1702,19 @@ then reads 488.0 mV and no decision errors (run ``margin5_ss``).
 3.17 Sense latch memory
 -----------------------
 
-The trip point of a sense latch depends on its previous decision. While sae
-is low, the sources of the cross-coupled NMOS pair (la, lb) are charged only
-through those NMOS from out and outb, and at ss the node that was pulled low
+The trip point of a sense latch depends on its previous decision. At ss the
+source of the cross-coupled NMOS (la or lb) on the side that was pulled low
 in the last decision still sits about 160 mV below the other when sae rises
 again (la0 0.80 V, lb0 0.64 V after a match, hand run of the trip deck at ss,
 seed 1, ``trip_wave_ss``). The latch then leans against repeating its last
 decision, so its trip after a match is higher than after a mismatch. A
 matching line is mostly sensed after a match and a one-bit mismatch after a
 mismatch, so each margin must be read against the trip of its own history.
+Most of that residue came from the wiring of the drawn core, whose routing
+rule ran la0 beside outb0 (1.32 fF) and lb0 beside out0 (1.41 fF): the output
+that rises in the reset lifts the source beside it. Grounding those two
+couplings in a hand deck of the extracted core at ss halved the gap between
+the two trips, from 107 mV to 51 mV (section 3.18).
 
 The old margin bench missed this in two ways. Each trip run started with uic,
 and a uic start drains every node loaded by PSP gate capacitance in its first
@@ -1947,17 +1951,100 @@ and lb and on the latch's own mismatch. The odd lines of cores 0 and 1 carry
 the most wire, and their one-bit-mismatch level at sae reached 0.51 V against
 a trip after a mismatch near 0.62 V.
 
-The cross-coupled pairs were widened to 2.4 um. A hand deck of the kit's
-devices showed that at ss, -40 C the NMOS at L 0.40 um has a lower threshold
-than at 0.13 um, so its length stays. The stronger latch regenerates from the
-stall, and its trips moved together (run ``mm_c1_ss``): after a match 698.8 mV
+A hand deck of the kit's devices at ss, -40 C, each 1.2 um wide at about
+0.55 V of gate and drain bias, gave the figures below. The short devices have
+the higher threshold in this kit, so the cross-coupled NMOS keep L 0.40 um.
+With out and outb held equal the old latch balances at 0.478 V with 4.6 uA a
+side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Vt
+     - Drain current
+   * - sg13_lv_nmos, L 0.13 um
+     - 0.526 V
+     - 2.5 uA
+   * - sg13_lv_nmos, L 0.20 um
+     - 0.466 V
+     - 8.1 uA
+   * - sg13_lv_nmos, L 0.40 um
+     - 0.395 V
+     - 14.6 uA
+   * - sg13_lv_pmos, L 0.13 um
+     - 0.524 V
+     - 0.92 uA
+   * - sg13_lv_pmos, L 0.40 um
+     - 0.446 V
+     - 1.53 uA
+
+The variants were first compared in hand decks of the extracted core at ss
+with fixed seeds, each latch deciding a line let go at 1.0 V or 0.35 V before
+its trial, and then on the slice's margin bench at ss. The part time runs from
+sae until out and outb are half the supply apart on a matching line at
+1.069 V after a match. These runs were made on copies of the core of run CI
+8cb74ef, before the top-level wire entered the slice's comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Variant
+     - Trip after a match less the trip after a mismatch
+     - Part time
+     - Regeneration at ss
+   * - core of run CI 8cb74ef
+     - 107 mV
+     - 0.568 ns
+     - 0.435 ns
+   * - cross-coupled NMOS at L 0.13 um; the same at W 3.6 um
+     - 140 mV; 111 mV
+     - 0.703 ns; 0.475 ns
+     - not run
+   * - cross-coupled PMOS, or NMOS, or both at 2.4 um
+     - 93 mV, 86 mV, 82 mV
+     - 0.501, 0.447, 0.400 ns
+     - not run
+   * - routing rule that keeps la, lb, sa and sb away from out and outb
+       (channel of 11 tracks, core 31.43 um tall)
+     - 32 mV
+     - 0.460 ns
+     - 0.435 ns
+   * - the routing rule with the PMOS alone at 2.4 um
+     - not run
+     - not run
+     - 0.460 ns, over the 0.45 ns allowed
+   * - the routing rule with both pairs at 2.4 um (kept)
+     - 25 mV
+     - 0.354 ns
+     - 0.433 ns
+   * - the routing rule with the NMOS alone at 2.4 um
+     - 27 mV
+     - 0.387 ns
+     - 0.411 ns
+
+On ten slice samples at ss (run ``c1_ss``) the kept variant moved the trip
+after a match from 743.8 mV on average (19.0 mV of spread, at most 774.3 mV)
+to 696.5 mV (11.2 mV, at most 717.9 mV), and raised the least match margin of
+the slice from 306.4 mV to 362.7 mV. Its search energy was 5.423 pJ at tt
+with the core 31.43 um tall (``c1_energy_tt``), against 5.231 pJ for the
+routing rule alone and 5.375 pJ with only the NMOS widened. The extracted
+core also couples out0 and outb0 by 4.4 fF in every variant, and grounding
+that coupling in a hand deck cut the part time from 0.57 ns to 0.38 ns. Its
+source in the layout is not traced (open list).
+
+The cross-coupled pairs were widened to 2.4 um and the routing rule keeps
+every latch and triode source away from the latch outputs. The stronger latch
+regenerates from the stall, and its trips moved together (run ``mm_c1_ss``,
+whole macro): after a match 698.8 mV
 on average with 17.3 mV of spread and at most 743.5 mV, after a mismatch
 661.6 mV with 13.8 mV, and the match margin was at least 324.4 mV with no
 decision errors. The one-bit-mismatch margin still missed at 138.9 mV on
 line 3 of sample 1, whose line sat at 0.52 V at sae. W2/W1 was therefore
 raised from 0.6 to 0.75, with W1 at eight fingers of 0.22 um and W2 at six,
-which lifts the trip by about 30 mV. With both changes (run ``mm_c2_ss``) the
-match margin is at least 293.4 mV (sample 4), the one-bit-mismatch margin at
+which lifts the trip by about 30 mV. With both changes (run ``mm_c2_ss``, and run
+CI 48c3c98 alike) the match margin is at least 293.4 mV (sample 4), the one-bit-mismatch margin at
 least 177.9 mV (sample 1) and no latch decides wrong. The trip after a match
 is 729.0 mV on average (19.6 mV of spread, at most 771.2 mV) and the trip
 after a mismatch 688.9 mV (12.2 mV), 5 to 64 mV apart on each latch.
@@ -1999,6 +2086,11 @@ The failures of this work:
      - The model's block decks had no wire on len and the sense deck none
        at all.
      - The block decks take the floorplan wire of the macro top.
+   * - The latch's trip after a match lay 78 mV to 116 mV above its trip
+       after a mismatch at ss (run CI 8cb74ef).
+     - The layout's routing rule ran la beside outb and lb beside out, so the
+       output that rose in the reset lifted the source beside it.
+     - No latch or triode source runs beside a latch output.
    * - Widening the latch alone left a one-bit-mismatch margin of 138.9 mV
        (run ``mm_c1_ss``).
      - Odd lines with 21 fF to 26 fF of wire sat at 0.52 V at sae.
@@ -2047,6 +2139,11 @@ The CPU minutes of one run, read from ``time``, were:
      - 9.55 ns and 5 x 4.55 ns
      - 1.49 at tt, 1.55 at ss, 1.60 at sf, 1.69 at ff, 1.85 at fs
      - 10
+   * - margin_macro (whole macro, a search run and a trip run a sample,
+       both from uic; run CI 48c3c98, eight simulations on eight cores)
+     - 14.55 ns and 90.45 ns
+     - 9.0 to 9.6 at ss
+     - 25
    * - wake (whole macro, drained start; runs ``droop_wake_ss`` and
        ``lead_wake_sf``)
      - 25.6 ns
@@ -2339,14 +2436,15 @@ margin samples, 48 of 50 took at most 1.2 minutes; the first sample at tt,
 which started beside the build of the other configuration, took 1.47 minutes,
 and sample 3 at sf 1.21 minutes.
 
-The CI run of the margin bench that measures each trip after the latch's own
-decision (``.ci/run`` on a clean clone of commit 8cb74ef, eight cores,
-started 2026-12-27 10:56 UTC) took 2,604 s and 285.1 CPU minutes (user and
-system time of ``.ci/run``). ``signoff/demkey.toml`` ended SIGNOFF OPEN: all
-33 rows were met (spec 2,147 s), its three faults were caught, the latency
-and model goals were met, and the search energy goal stands on the open list.
-``signoff/sense_pair.toml`` ended SIGNOFF PASS. The minutes of each bench's
-runs, read from the times of each run folder's first and last files, were:
+The CI run of the whole-macro margin bench and the wider sense latch
+(``.ci/run`` on a clean clone of commit 48c3c98, eight cores, started
+2026-12-27 16:22 UTC) took 3,042 s and 334.7 CPU minutes (user and system
+time of ``.ci/run``). ``signoff/demkey.toml`` ended SIGNOFF OPEN: 35 of its 36
+rows were met (spec 2,667 s), ``search_energy`` stands on the open list, its
+three faults were caught, the model goal was met, and the latency and search
+energy goals stand on the open list. ``signoff/sense_pair.toml`` ended SIGNOFF
+PASS. The minutes of each bench's runs, read from the times of each run
+folder's first and last files, were:
 
 .. list-table::
    :header-rows: 1
@@ -2357,40 +2455,44 @@ runs, read from the times of each run folder's first and last files, were:
      - Minutes, longest run
    * - margin
      - 50
-     - 109.6
-     - 2.9
+     - 110.0
+     - 2.7
+   * - margin_macro
+     - 6
+     - 55.5
+     - 9.6
    * - function
      - 5
-     - 41.8
-     - 8.9
+     - 40.5
+     - 8.3
    * - sequence
      - 5
-     - 38.1
-     - 8.0
+     - 36.7
+     - 7.6
    * - model
      - 5
-     - 26.7
-     - 5.5
+     - 27.2
+     - 5.8
    * - write
      - 15
-     - 16.1
-     - 1.2
-   * - hold
-     - 2
-     - 10.7
-     - 5.7
+     - 15.6
+     - 1.1
    * - wake
      - 5
+     - 10.5
+     - 2.2
+   * - hold
+     - 2
      - 10.2
-     - 2.1
+     - 5.1
    * - latency
      - 2
      - 7.4
-     - 3.7
+     - 3.8
    * - decode
      - 5
-     - 5.9
-     - 1.3
+     - 5.7
+     - 1.2
    * - energy
      - 1
      - 4.0
@@ -2402,14 +2504,13 @@ runs, read from the times of each run folder's first and last files, were:
    * - powerup
      - 5
      - 0.7
-     - 0.2
+     - 0.1
 
-The spec runs ran from 10:57 to 11:33 UTC, and the faults until about
-11:40. A margin sample took 1.8 to 2.9 minutes, against 0.94 to 1.47 in run
-CI c609b80, because each of its twenty trials follows a cycle of its own. The
-run misses the wall-time budget of 40 minutes and the CPU budget of 240
-minutes (open item ``ci_cpu_budget``); on two cores it would take about 143
-minutes.
+The whole-macro margin runs started at 16:53 UTC, after the slice's fifty, and
+ended at 17:08, and the faults ran until about 17:13. A slice margin sample
+took 2.0 to 2.7 minutes. The run misses the wall-time budget of 40 minutes and
+the CPU budget of 240 minutes (open item ``ci_cpu_budget``); on two cores it
+would take about 167 minutes.
 
 5 Crossings
 ===========
