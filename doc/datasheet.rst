@@ -341,9 +341,9 @@ top-level wire, so it serves as a check at the other corners and does not
 stand for the macro. Each trip point is found after a decision of the same
 latch one cycle earlier, a match for the match margin and a one-bit mismatch
 for the other, because the latch's trip follows its last decision. In run CI
-48c3c98 the trip after a match lies 5 to 64 mV above the trip after a
-mismatch on the macro at ss, and at most 40 mV above it on the slice at every
-corner.
+48c3c98, on the extracted sense core, the trip after a match lies 5 to 64 mV
+above the trip after a mismatch on the macro at ss, and at most 40 mV above it
+on the slice at every corner.
 
 The Source column follows from the configuration. A row is "extracted layout"
 when its bench instantiates a cell that has a layout in its configuration, and
@@ -586,7 +586,8 @@ benches take the wire of a floorplan with the eight cores stacked beside the
 array, 217 um from the first core to the last, and the controller, clock
 driver, header and vref capacitor below the column periphery. Each odd match
 line enters its core on the far side, so the match lines carry 2.2 fF to
-25.6 fF, and sae, capture and vref 49.4 fF each (design notes, section 3.18).
+25.6 fF, and sae, capture and vref 49.4 fF each, as ``tools/gen_top.py``
+estimates them from the drawn core's size (design notes, section 3.18).
 
 .. figure:: sense_pair_layout.png
    :width: 70%

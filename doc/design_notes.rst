@@ -1936,7 +1936,7 @@ deck, not kept), and the trip run holds the clock high for 5.5 ns while VVDD
 recovers from that start. A latch that misses the decision before its trial
 is counted in ``decision_errors`` instead of voiding the sample.
 
-On the core of run CI 8cb74ef the macro missed both margins (run
+On the extracted core of run CI 8cb74ef the macro missed both margins (run
 ``mm_base_ss``, cell sizes of that core, 24.5 fF on ml1 and 19.8 fF on ml3
 with the core 29.33 um tall). The worst match margin was 120.1 mV (sample 1,
 line 11) and the worst one-bit-mismatch margin 107.5 mV (sample 1, line 3),
@@ -2095,6 +2095,13 @@ The failures of this work:
        (run ``mm_c1_ss``).
      - Odd lines with 21 fF to 26 fF of wire sat at 0.52 V at sae.
      - W2/W1 of 0.75 lifts the trip.
+   * - ``search_energy`` read 5.174 pJ against at most 5 pJ once the top
+       netlist carried its wire (run ``wire_energy_tt``), and 5.389 pJ with
+       the wider latch (run CI 48c3c98). The latency goal of 4.05 ns was
+       missed at 4.098 ns and then 4.182 ns.
+     - The nets that cross the floorplan had carried no wire in any bench,
+       and the wider latch charges more gate and junction.
+     - Not mended; both stand on the open list.
 
 4 Run times
 ===========

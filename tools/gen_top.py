@@ -126,7 +126,7 @@ def wires():
 
 
 def wire_lines():
-    lines = ["* floorplan wire, 0.2 fF/um"]
+    lines = [f"* floorplan wire, {WIRE_FF_PER_UM} fF/um"]
     for net, length, route in wires():
         lines.append(f"cw_{net:<8} {net:<8} vss {length * WIRE_FF_PER_UM:6.2f}f  "
                      f"$ {length:5.1f} um {route}")
