@@ -91,21 +91,23 @@ TRIODE_NODES += ["vss"]
 TRIODE = ("xw", "nmos", 0.22 * (len(TRIODE_ORDER) + 2), 0.40, TRIODE_NODES, TRIODE_GATES)
 
 # NMOS facing the VVDD well: precharge and completion gates, enables, latch
-# quad ABBA, then set, reset and output latch in one diffusion. The precharge
-# NAND keeps its sae gate on the inner side, away from the completion NAND, so
-# that out and outb see sae alike.
+# quad ABBA, then the set and reset pull-downs, the output latch and its
+# output gate. The precharge NAND keeps its sae gate on the inner side, away
+# from the completion NAND, so that out and outb see sae alike. The output
+# latch's two pull-downs on the match path have a diffusion of their own, so
+# that the pull-downs beside them can be narrow.
 ROW_N = [
     ("xpn", "nmos", 0.60, 0.13, ["pren#", None, "vss"], ["done#", "sae"]),
     ("xdn", "nmos", 0.60, 0.13, ["done#", None, "vss"], ["out#", "outb#"]),
     ("xena", "nmos", 1.50, 0.13, ["la#", "sa#"], ["sae"]),
     ("xenb", "nmos", 1.50, 0.13, ["lb#", "sb#"], ["sae"]),
-    ("xna", "nmos", 1.20, 0.40, ["la#", "outb#"], ["out#"]),
-    ("xnb", "nmos", 1.20, 0.40, ["out#", "lb#"], ["outb#"]),
-    ("xnb", "nmos", 1.20, 0.40, ["lb#", "out#"], ["outb#"]),
-    ("xna", "nmos", 1.20, 0.40, ["outb#", "la#"], ["out#"]),
-    ("xsrn", "nmos", 8.10, 0.13,
-     ["q#", "vss", "q#", "vss", "qb#", "vss", "reset#", "vss", "set#", "vss"],
-     ["qb#", "reset#", "clamp", "q#", "set#", "capn", "out#", "capn", "outb#"]),
+    ("xna", "nmos", 0.90, 0.40, ["la#", "outb#"], ["out#"]),
+    ("xnb", "nmos", 0.90, 0.40, ["out#", "lb#"], ["outb#"]),
+    ("xnb", "nmos", 0.90, 0.40, ["lb#", "out#"], ["outb#"]),
+    ("xna", "nmos", 0.90, 0.40, ["outb#", "la#"], ["out#"]),
+    ("xnor", "nmos", 2.10, 0.13, ["vss", "q#", "vss", "reset#", "vss", "set#", "vss", "qb#"],
+     ["qb#", "clamp", "out#", "capn", "capn", "outb#", "q#"]),
+    ("xset", "nmos", 1.80, 0.13, ["q#", "vss", "qb#"], ["reset#", "set#"]),
     ("xon", "nmos", 2.00, 0.13, ["vss", "match#", "vss"], ["qb#", "clamp"]),
 ]
 
@@ -115,11 +117,12 @@ ROW_P = [
     ("xpp", "pmos", 0.60, 0.13, ["vvdd", "pren#", "vvdd"], ["done#", "sae"]),
     ("xdp", "pmos", 2.40, 0.13, ["vvdd", "done#", "vvdd"], ["out#", "outb#"]),
     ("xr", "pmos", 0.60, 0.13, ["out#", "vvdd", "outb#"], ["sae", "sae"]),
-    ("xp", "pmos", 4.80, 0.13, ["out#", "vvdd", "outb#", "vvdd", "out#"], ["outb#", "out#", "out#", "outb#"]),
+    ("xp", "pmos", 2.40, 0.13, ["out#", "vvdd", "outb#", "vvdd", "out#"], ["outb#", "out#", "out#", "outb#"]),
     ("xsrp", "pmos", 3.60, 0.13, ["reset#", None, "vvdd", None, "set#"], ["out#", "capn", "capn", "outb#"]),
-    ("xbqp", "pmos", 10.00, 0.13, ["q#", None, None, "vvdd", None, "qb#"], ["qb#", "reset#", "clamp", "set#", "q#"]),
+    ("xbp", "pmos", 4.00, 0.13, ["vvdd", None, "qb#"], ["set#", "q#"]),
+    ("xqp", "pmos", 1.80, 0.13, ["q#", None, None, "vvdd"], ["qb#", "reset#", "clamp"]),
     ("xpre", "pmos", 0.60, 0.13, ["ml#", "vvdd"], ["pren#"]),
-    ("xkeep", "pmos", 0.15, 1.00, ["vvdd", "ml#"], ["vss"]),
+    ("xkeep", "pmos", 0.30, 1.00, ["vvdd", None, "ml#"], ["vss", "vss"]),
 ]
 
 # PMOS on VDD

@@ -63,7 +63,7 @@ def core_blocks(split=False):
     return ["* controller and clocks",
             "xctrl clk se we sleep header_on ready sp wp capture clamp awake "
             f"{rail('controller', 'vdd', split)} vss demkey_controller",
-            f"xclk clk awake sp wp sae len blen {rail('clock', 'vvdd', split)} vss clock_driver",
+            f"xclk clk awake sp wp we sae len wlen blen {rail('clock', 'vvdd', split)} vss clock_driver",
             f"xhdr header_on vvdd {rail('header', 'vdd', split)} vss power_header",
             ""]
 
@@ -78,8 +78,8 @@ def core_blocks(split=False):
 WIRE_FF_PER_UM = 0.2
 CELL_WIDTH = 4.0             # um, array column pitch
 CELL_HEIGHT = 3.0            # um, array row pitch
-SENSE_WIDTH = 39.18          # um, drawn sense_pair, build/layout/sense_pair.gds
-SENSE_HEIGHT = 31.01
+SENSE_WIDTH = 40.56          # um, drawn sense_pair, build/layout/sense_pair.gds
+SENSE_HEIGHT = 31.43
 SENSE_ML_PIN = 1.14          # um above the core's lower edge; ml0 on the array side, ml1 on the far side
 SENSE_STRAP = (WORDS // 2 - 1) * SENSE_HEIGHT   # sae, capture, clamp and vref from core to core
 CORNER_FEED = 30.0           # um, corner block to the foot of the sense column
@@ -107,8 +107,10 @@ def wires():
            ("clamp", SENSE_STRAP + CORNER_FEED + CORNER_FEED + ARRAY_HEIGHT + ROW_PERIPHERY,
             "through the sense column, and up the word-line drivers beside the array"),
            ("vref", SENSE_STRAP + CORNER_FEED, "through the sense column from its pin and capacitor"),
-           ("len", 4 * ARRAY_WIDTH + 4 * LATCH_ROW + CORNER_FEED + ROW_PERIPHERY,
-            "four latch rows across the columns, and the address latches by the decoder"),
+           ("len", 2 * ARRAY_WIDTH + 2 * LATCH_ROW + CORNER_FEED,
+            "the key and mask latch rows across the columns"),
+           ("wlen", 2 * ARRAY_WIDTH + 4 * LATCH_ROW + CORNER_FEED + ROW_PERIPHERY,
+            "past the key and mask rows to the write-data latch rows, and the address latches by the decoder"),
            ("sp", ARRAY_WIDTH + 2 * DRIVER_ROW + 4 * LATCH_ROW + CORNER_FEED / 2,
             "across the searchline drivers, fed past the latch rows"),
            ("blen", ARRAY_WIDTH + DRIVER_ROW + 4 * LATCH_ROW + CORNER_FEED,
@@ -155,10 +157,10 @@ def netlist(split=False):
     out += core_blocks(split)
 
     out.append("* input latches")
-    for name, width in (("key", BITS), ("mask", BITS), ("wvalue", BITS), ("wcare", BITS),
-                        ("waddr", ADDRESS_BITS)):
+    for name, width, enable in (("key", BITS, "len"), ("mask", BITS, "len"), ("wvalue", BITS, "wlen"),
+                                ("wcare", BITS, "wlen"), ("waddr", ADDRESS_BITS, "wlen")):
         for index in range(width):
-            out.append(f"xl{name}{index} {name}{index} len {name}_l{index} "
+            out.append(f"xl{name}{index} {name}{index} {enable} {name}_l{index} "
                        f"{rail('latch', 'vvdd', split)} vss input_latch")
     out.append("")
 
