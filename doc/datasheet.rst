@@ -38,7 +38,7 @@ The block diagram shows the signal flow of one search.
     +--v-------+ +v-------+ +v---------+  +---v----+ +v-------------+         |
     |searchline| |bitline | |row_decoder|  |power_  | |clock_driver  |         |
     |driver x16| |drv x16 | |wordline_  |  |header  | |sae, latch    |         |
-    +--+-------+ +-+------+ |driver x16 |  +---+----+ |enable        |         |
+    +--+-------+ +-+------+ |driver x16 |  +---+----+ |enables       |         |
        | sl, slb   | bl     +-+---------+      | VVDD +-+------------+         |
     +--v-----------v----------v------+         v        | sae                   |
     | tcam_array 16 x 16 tcam_cell   | ml[15:0]   +-----v-------------------+   |
@@ -350,7 +350,7 @@ when its bench instantiates a cell that has a layout in its configuration, and
 the rest of such a bench is still schematic. A row is "schematic" when every
 block of its bench is a transistor netlist from ``spice/`` with estimated wire
 loads. In every bench of the whole macro each net that crosses the floorplan
-(sae, capture, clamp, vref, len, the search and write phases, blen, the match
+(sae, capture, clamp, vref, len, wlen, the search and write phases, blen, the match
 lines, the search lines and the decoder outputs) carries its estimated wire
 at 0.2 fF/um, from a floorplan with the eight drawn cores stacked beside the
 array (section 7). In every bench of the whole macro the controller is the routed
@@ -583,11 +583,12 @@ area leaves out its placement and wiring. Note that a drawn sense core is much
 taller than the two array rows that it serves (6.0 um), so the cores cannot
 sit on the row pitch as drawn. Until the core is redrawn on that pitch, the
 benches take the wire of a floorplan with the eight cores stacked beside the
-array, 217 um from the first core to the last, and the controller, clock
+array, 220 um from the first core to the last, and the controller, clock
 driver, header and vref capacitor below the column periphery. Each odd match
 line enters its core on the far side, so the match lines carry 2.2 fF to
-25.6 fF, and sae, capture and vref 49.4 fF each, as ``tools/gen_top.py``
-estimates them from the drawn core's size (design notes, section 3.18).
+26.2 fF, and sae, capture and vref 50.0 fF each, as ``tools/gen_top.py``
+estimates them from the drawn core's size (design notes, sections 3.18 and
+3.19).
 
 .. figure:: sense_pair_layout.png
    :width: 70%

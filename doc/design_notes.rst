@@ -2049,14 +2049,15 @@ least 177.9 mV (sample 1) and no latch decides wrong. The trip after a match
 is 729.0 mV on average (19.6 mV of spread, at most 771.2 mV) and the trip
 after a mismatch 688.9 mV (12.2 mV), 5 to 64 mV apart on each latch.
 
-The wider core is 31.01 um tall, regenerates in 0.444 ns at ss against at most
+The wider core was 31.01 um tall and regenerated in 0.444 ns at ss against at most
 0.45 ns (``signoff run signoff/sense_pair.toml``, DRC and LVS clean), and on
-the slice holds a match margin of at least 342.2 mV at ss and 359.0 mV at sf
-over two samples at each corner (runs ``c2_margin_CORNER``). The latency is
+the slice held a match margin of at least 342.2 mV at ss and 359.0 mV at sf
+over two samples at each corner (runs ``c2_margin_CORNER``). The latency was
 4.182 ns at ss, 85 C (run ``c2_latency_ss``) against 4.098 ns with the wire
 on the old core (``wire_latency_ss``), and the search energy 5.389 pJ at tt
 (``c2_energy_tt``) against 5.174 pJ (``wire_energy_tt``) and 4.705 pJ before
-the wire. The energy row is missed with the wire either way (open list).
+the wire. The energy row was missed with the wire either way, until the
+changes of section 3.19.
 
 The timed model's block decks carry the same floorplan wire. Without it the
 model's search energy lay 12.9 % below the macro's at tt (run
@@ -2101,7 +2102,140 @@ The failures of this work:
        missed at 4.098 ns and then 4.182 ns.
      - The nets that cross the floorplan had carried no wire in any bench,
        and the wider latch charges more gate and junction.
-     - Not mended; both stand on the open list.
+     - Mended in section 3.19.
+
+3.19 Search energy with the floorplan wire
+------------------------------------------
+
+With the floorplan wire of section 3.18 the energy bench read 5.389 pJ at tt
+(run CI 48c3c98), and 3.25 pJ of it was the sense cores' VVDD branch. That
+branch was split further by function in a hand run of the energy deck of run
+``e0_tt``, which reads the same 5.389 pJ. In it the PMOS of each function of
+the extracted core draws from VVDD through a 0 V source of its own (run
+``sx1``), and the shares add up to the branch. They are given below for one
+search, paid at VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Function in the sense cores (8)
+     - Energy
+   * - precharge of the match lines
+     - 0.906 pJ
+   * - reset of out and outb
+     - 0.672 pJ
+   * - set and reset gates
+     - 0.320 pJ
+   * - precharge gate (pren)
+     - 0.249 pJ
+   * - capture inversion (capn)
+     - 0.242 pJ
+   * - keeper
+     - 0.229 pJ
+   * - cross-coupled PMOS
+     - 0.222 pJ
+   * - output latch
+     - 0.211 pJ
+   * - completion gate (done)
+     - 0.198 pJ
+
+The keeper's share is a direct current. A mismatching line stays low from
+its discharge until the precharge after sae, and the keeper draws about
+16 fC from VVDD for each discharged line and search. The other shares are the charge of nodes
+that swing in every cycle, most of it on the core's wiring. Copies of the
+extracted core with part of its wiring scaled show the weight of each net
+(hand runs on the same deck). Halving every wiring capacitor of the core
+saved 0.738 pJ, halving that of out and outb 0.243 pJ, of pren and done
+0.218 pJ, of capn 0.164 pJ, of set and reset 0.130 pJ, of q and qb 0.120 pJ
+and of the match lines 0.075 pJ. Removing the 4.48 fF between out and outb
+alone saved 0.119 pJ.
+
+Most devices of the core are on a timed path, the match path through the
+latch, the set and reset gates, the output latch and the output gate, or the
+completion path that the regeneration row times. The changes therefore went
+to the keeper's current and to the devices off those paths.
+
+- The keeper is two 0.15 um by 1.0 um PMOS in series, which halves its
+  current on a discharged line.
+- The set and reset pull-downs act only once the capture has ended, and the
+  output latch's holding pull-downs and its clamp pull-down only hold the
+  latch, so all of them are 0.3 um. The q side of the output latch rises
+  after qb has fallen, so its pull-up stack is 0.6 um. The two pull-downs on
+  the match path keep 0.9 um in a diffusion of their own.
+- The cross-coupled PMOS are 1.2 um and the NMOS 1.8 um, from 2.4 um.
+- The 36 write-data latches (wvalue, wcare and waddr) take their own enable,
+  wlen = len & we, made in ``clock_driver`` by a NAND of we with len's first
+  stage and an inverter, so that wlen closes with len. They stay shut in a
+  search. The len buffer is halved for the 32 key and mask latches that
+  remain on it, and the floorplan wire of len is split between len and wlen.
+
+The drawn core is now 40.56 um by 31.43 um, clean in DRC and LVS, with
+172.5 fF of extracted wiring a pair and 4.35 fF between out0 and outb0. It
+regenerates in 0.427 ns at ss. On it the energy bench reads 4.954 pJ at tt
+with 39.5 mV of droop (run ``g_energy_tt``), and the latency bench 4.040 ns
+at ss, -40 C and 4.036 ns at 85 C (run ``g_latency_ss``), against 5.389 pJ
+and 4.182 ns before. The latency goal of 4.05 ns is met. On the design with
+the smaller capture inverter of the last attempt below, the function bench
+at ss read no errors over 272 bits (run ``f_function_ss``), the write bench
+at ff no mismatch (``f_write_ff``) and the hold bench at ff 85.2 ps for
+``input_hold`` and 77.6 ps for ``control_hold`` (``f_hold_ff``). The slice's
+margin bench at ss read at least 295.9 mV for the match margin and 509.2 mV
+for the one-bit mismatch over three samples (``a2_mar_ss``), against
+342.2 mV and 442.3 mV on the design before (``m0_ss``).
+
+The attempts, in the order in which they were made, are listed below. Hand
+runs scale devices in copies of the extracted core of the run before, and the
+others are ``signoff sim`` runs of the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the output latch, the set and reset gates and the completion
+       PMOS at half width, the energy fell to 5.182 pJ but the latency rose
+       to 4.524 ns at ss, 85 C (hand runs ``e4`` and ``Le4_85``).
+     - The match path runs through the set and reset gates and the output
+       latch.
+     - Left out. Only devices off the timed paths were narrowed.
+   * - The completion PMOS at 0.6 um gave a regeneration of 0.476 ns at ss
+       against at most 0.45 ns (``signoff run signoff/sense_pair.toml``).
+     - done rises through that PMOS, and the regeneration row ends at done.
+     - Left out. The completion PMOS stays 1.2 um.
+   * - The keeper, the devices off the match path and the cross-coupled
+       PMOS, once drawn, read 5.170 pJ (run ``a1_energy_tt``) where the hand
+       run had given 5.123 pJ (``w1``).
+     - Three separate diffusions for the output latch's pull-downs widened
+       the core to 41.60 um and added three tracks, so its wiring grew.
+     - The holding pull-downs share the set and reset pull-downs'
+       diffusion, with the cross-coupled NMOS at 1.8 um: 5.131 pJ and
+       4.041 ns (runs ``a2_energy_tt`` and ``a2_lat_ss``).
+   * - With the cross-coupled NMOS at 1.8 um, the output latch's
+       match-path devices at 0.7 of their width saved a further 0.024 pJ,
+       and the latency at ss, 85 C rose to 4.104 ns (hand runs ``hb`` and
+       ``Lhb``).
+     - They are the match path.
+     - Left out.
+   * - The energy was still 5.131 pJ, over the row with little room.
+     - The 36 write-data latches toggled their enables in every search.
+     - wlen, made from len and we: 4.977 pJ (run ``a3_energy_tt``), with
+       ``input_hold`` at 86.0 ps at ff (``a3_hold_ff``).
+   * - A capture inverter of 0.6 um and 0.8 um with the halved len buffer
+       read 4.941 pJ but 4.052 ns at ss, -40 C (runs ``f_energy_tt`` and
+       ``f_latency_ss``).
+     - capn then falls after the first latch output at ss, so the set and
+       reset gates wait on it.
+     - The capture inverter stays 0.9 um and 1.2 um: 4.039 ns at -40 C
+       (hand run ``Lcap``) and 4.954 pJ (``g_energy_tt``).
+
+The energy goal of 3.5 pJ stays open at 4.954 pJ. The sense cores still
+carry about 172 fF of extracted wiring a pair, and the split above shows
+that the rest of their share is set by the match lines' own capacitance and
+by nodes on the timed paths, so the goal belongs to the redraw of the core on
+the row pitch.
 
 4 Run times
 ===========

@@ -427,6 +427,13 @@ array and the floorplan, and is not in this table.
      - The margins were read on the two-row slice, and with the floorplan
        wire the whole macro missed both at ss.
      - high
-     - Cross-coupled pairs of 2.4 um and W2/W1 of 0.75. The margins are
+     - Cross-coupled NMOS of 1.8 um and W2/W1 of 0.75. The margins are
        measured on all sixteen latches of the whole macro.
      - margin_macro bench
+   * - M13
+     - With the floorplan wire the search energy read 5.389 pJ at tt
+       against at most 5 pJ.
+     - medium
+     - Keeper of two PMOS in series, sense-core devices off the timed paths
+       narrowed, and wlen for the write-data latches.
+     - energy bench
