@@ -2,7 +2,7 @@
 * clock_driver.spice    Sense, latch and bitline enables with replicas
 * ------------------------------------------------------------------------
 
-.subckt clock_driver clk awake sp wp we sae len wlen blen vvdd vss
+.subckt clock_driver clk awake sp wp sae len blen vvdd vss
 
 * ------------------------------------------------------------------------
 * Sense enable
@@ -134,23 +134,14 @@ xnby2  bys    dwl    vss    vss   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1 ad=0.102p
 * len = ~clk & ~busy; the rising clock edge closes the latches, so the pull-down path is the fast one
 xple1  lena   busy   vvdd   vvdd  sg13_lv_pmos  w=1.20u  l=0.13u  ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xple2  lenp   clk    lena   vvdd  sg13_lv_pmos  w=1.20u  l=0.13u  ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xnle1  lenp   clk    vss    vss   sg13_lv_nmos  w=3.00u  l=0.13u  ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ also drives the write-enable NAND
+xnle1  lenp   clk    vss    vss   sg13_lv_nmos  w=2.00u  l=0.13u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xnle2  lenp   busy   vss    vss   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* buffer to the 32 key and mask latches and their wire
-xplb1  lenn   lenp   vvdd   vvdd  sg13_lv_pmos  w=2.00u  l=0.13u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xnlb1  lenn   lenp   vss    vss   sg13_lv_nmos  w=0.30u  l=0.13u  ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xplb2  len    lenn   vvdd   vvdd  sg13_lv_pmos  w=3.00u  l=0.13u  ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.52u
-xnlb2  len    lenn   vss    vss   sg13_lv_nmos  w=3.00u  l=0.13u  ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.52u
-
-* wlen = len & we, so that the 36 write-data latches stay shut in a search;
-* the same two stages as len, so that both close together
-xpwn1  wlenn  lenp   vvdd   vvdd  sg13_lv_pmos  w=4.00u  l=0.13u  ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xpwn2  wlenn  we     vvdd   vvdd  sg13_lv_pmos  w=0.50u  l=0.13u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xnwn1  wlenn  lenp   wns    vss   sg13_lv_nmos  w=1.20u  l=0.13u  ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xnwn2  wns    we     vss    vss   sg13_lv_nmos  w=1.20u  l=0.13u  ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xpwl   wlen   wlenn  vvdd   vvdd  sg13_lv_pmos  w=4.00u  l=0.13u  ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xnwl   wlen   wlenn  vss    vss   sg13_lv_nmos  w=6.00u  l=0.13u  ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u
+* buffer to 68 latches and 60 fF of wire
+xplb1  lenn   lenp   vvdd   vvdd  sg13_lv_pmos  w=4.00u  l=0.13u  ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xnlb1  lenn   lenp   vss    vss   sg13_lv_nmos  w=0.60u  l=0.13u  ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xplb2  len    lenn   vvdd   vvdd  sg13_lv_pmos  w=6.00u  l=0.13u  ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u
+xnlb2  len    lenn   vss    vss   sg13_lv_nmos  w=6.00u  l=0.13u  ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u
 
 * ------------------------------------------------------------------------
 * Bitline enable

@@ -50,7 +50,7 @@ def test_match_lines_enter_where_the_core_has_its_pins():
 
 def test_every_net_that_crosses_the_floorplan_carries_wire():
     nets = {net for net, _, _ in gen_top.wires()}
-    crossing = {"sae", "capture", "clamp", "vref", "len", "wlen", "sp", "blen", "wp"}
+    crossing = {"sae", "capture", "clamp", "vref", "len", "sp", "blen", "wp"}
     crossing |= {f"ml{row}" for row in range(gen_top.WORDS)}
     crossing |= {f"{name}{column}" for column in range(gen_top.BITS) for name in ("sl", "slb")}
     crossing |= {f"dec{row}" for row in range(gen_top.WORDS)}

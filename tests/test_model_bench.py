@@ -321,8 +321,8 @@ def test_write_deck_without_good_output_fails(tmp_path, monkeypatch, script, err
 
 def test_write_timing_from_the_clock_run():
     # clk pin rises at 16.05 ns; wp 0.30 ns later until 0.10 ns after the fall,
-    # blen 0.35 ns later until 0.60 ns after the fall, wlen falls 0.08 ns later,
-    # and len opens again 0.90 ns after the fall
+    # blen 0.35 ns later until 0.60 ns after the fall, len falls 0.08 ns later
+    # and opens again 0.90 ns after the fall
     start = model_bench.RISE[3] + 0.05e-9
     fall = start + 2.5e-9
     columns = ramp_columns({
@@ -330,14 +330,13 @@ def test_write_timing_from_the_clock_run():
                    (start, True, 0.02e-9), (fall, False, 0.02e-9)],
         "v(wp)": [(start + 0.30e-9, True, 0.02e-9), (fall + 0.10e-9, False, 0.02e-9)],
         "v(blen)": [(start + 0.35e-9, True, 0.02e-9), (fall + 0.60e-9, False, 0.02e-9)],
-        "v(len)": [(start - 5.0e-9 + 0.06e-9, False, 0.02e-9),
+        "v(len)": [(start - 5.0e-9 + 0.08e-9, False, 0.02e-9),
                    (fall - 5.0e-9 + 0.90e-9, True, 0.02e-9),
-                   (start + 0.06e-9, False, 0.02e-9), (fall + 0.90e-9, True, 0.02e-9)],
-        "v(wlen)": [(start - 5.0e-9 + 1.0e-9, True, 0.02e-9), (start + 0.08e-9, False, 0.02e-9)]},
+                   (start + 0.08e-9, False, 0.02e-9), (fall + 0.90e-9, True, 0.02e-9)]},
         stop=25e-9)
     timing = model_bench.write_timing(columns, VDD)
     for name, wanted in (("wp_rise", 0.30), ("wp_fall", 2.60), ("blen_rise", 0.35),
-                         ("blen_fall", 3.10), ("wlen_fall", 0.08), ("len_rise", 3.40)):
+                         ("blen_fall", 3.10), ("len_fall", 0.08), ("len_rise", 3.40)):
         assert timing[name] == pytest.approx(wanted * 1e-9, abs=3e-12), name
 
 
@@ -348,8 +347,7 @@ def test_write_timing_out_of_order_fails():
         "v(clk)": [(start, True, 0.02e-9), (fall, False, 0.02e-9)],
         "v(wp)": [(start + 0.30e-9, True, 0.02e-9), (fall + 0.10e-9, False, 0.02e-9)],
         "v(blen)": [(start + 0.35e-9, True, 0.02e-9), (fall + 1.20e-9, False, 0.02e-9)],
-        "v(len)": [(start + 0.08e-9, False, 0.02e-9), (fall + 0.90e-9, True, 0.02e-9)],
-        "v(wlen)": [(start - 4.0e-9, True, 0.02e-9), (start + 0.08e-9, False, 0.02e-9)]},
+        "v(len)": [(start + 0.08e-9, False, 0.02e-9), (fall + 0.90e-9, True, 0.02e-9)]},
         stop=25e-9)
     with pytest.raises(MeasureError, match="out of order"):
         model_bench.write_timing(columns, VDD)

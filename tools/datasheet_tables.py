@@ -13,6 +13,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gen_top import WIRE_FF_PER_UM  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("signoff/demkey.toml", "signoff/sense_pair.toml")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -475,7 +478,9 @@ def headline(run, rows):
            f"The binding rows of the specification stand as below in run {run}. Worst is the "
            "value with the least margin over the corners and samples. The rows margin_match and "
            "margin_mismatch are measured on the two-row slice, and the rows margin_macro_match, "
-           "margin_macro_mismatch and margin_macro_decision on the whole macro at ss.",
+           "margin_macro_mismatch and margin_macro_decision on the whole macro at ss. In every "
+           "bench of the whole macro, search_energy among them, each top-level net carries its "
+           f"estimated floorplan wire at {WIRE_FF_PER_UM} fF/um.",
            "",
            "| Row | Limit | Worst | Where | Source | Status |",
            "|-----|-------|-------|-------|--------|--------|"]

@@ -63,7 +63,7 @@ def core_blocks(split=False):
     return ["* controller and clocks",
             "xctrl clk se we sleep header_on ready sp wp capture clamp awake "
             f"{rail('controller', 'vdd', split)} vss demkey_controller",
-            f"xclk clk awake sp wp we sae len wlen blen {rail('clock', 'vvdd', split)} vss clock_driver",
+            f"xclk clk awake sp wp sae len blen {rail('clock', 'vvdd', split)} vss clock_driver",
             f"xhdr header_on vvdd {rail('header', 'vdd', split)} vss power_header",
             ""]
 
@@ -107,10 +107,8 @@ def wires():
            ("clamp", SENSE_STRAP + CORNER_FEED + CORNER_FEED + ARRAY_HEIGHT + ROW_PERIPHERY,
             "through the sense column, and up the word-line drivers beside the array"),
            ("vref", SENSE_STRAP + CORNER_FEED, "through the sense column from its pin and capacitor"),
-           ("len", 2 * ARRAY_WIDTH + 2 * LATCH_ROW + CORNER_FEED,
-            "the key and mask latch rows across the columns"),
-           ("wlen", 2 * ARRAY_WIDTH + 4 * LATCH_ROW + CORNER_FEED + ROW_PERIPHERY,
-            "past the key and mask rows to the write-data latch rows, and the address latches by the decoder"),
+           ("len", 4 * ARRAY_WIDTH + 4 * LATCH_ROW + CORNER_FEED + ROW_PERIPHERY,
+            "four latch rows across the columns, and the address latches by the decoder"),
            ("sp", ARRAY_WIDTH + 2 * DRIVER_ROW + 4 * LATCH_ROW + CORNER_FEED / 2,
             "across the searchline drivers, fed past the latch rows"),
            ("blen", ARRAY_WIDTH + DRIVER_ROW + 4 * LATCH_ROW + CORNER_FEED,
@@ -157,10 +155,10 @@ def netlist(split=False):
     out += core_blocks(split)
 
     out.append("* input latches")
-    for name, width, enable in (("key", BITS, "len"), ("mask", BITS, "len"), ("wvalue", BITS, "wlen"),
-                                ("wcare", BITS, "wlen"), ("waddr", ADDRESS_BITS, "wlen")):
+    for name, width in (("key", BITS), ("mask", BITS), ("wvalue", BITS), ("wcare", BITS),
+                        ("waddr", ADDRESS_BITS)):
         for index in range(width):
-            out.append(f"xl{name}{index} {name}{index} {enable} {name}_l{index} "
+            out.append(f"xl{name}{index} {name}{index} len {name}_l{index} "
                        f"{rail('latch', 'vvdd', split)} vss input_latch")
     out.append("")
 

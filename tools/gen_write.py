@@ -70,7 +70,7 @@ def writeslice():
             out.append(f"xl{name}{index} vss len {name}_l{index} vvdd vss input_latch")
     for name, width in BUSES:
         for index in range(width):
-            out.append(f"xl{name}{index} {name}{index} wlen {name}_l{index} vvdd vss input_latch")
+            out.append(f"xl{name}{index} {name}{index} len {name}_l{index} vvdd vss input_latch")
     out.append("")
 
     out.append("* bitline drivers")

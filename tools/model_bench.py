@@ -207,7 +207,7 @@ def clock_deck(env):
     out += pin_source("sleep", [0, 0, 0, 0, 0])
     out += ["",
             "xctrl clk se we sleep header_on ready sp wp capture clamp awake vdd 0 demkey_controller",
-            "xclkdrv clk awake sp wp we sae len wlen blen vvdd 0 clock_driver"]
+            "xclkdrv clk awake sp wp sae len blen vvdd 0 clock_driver"]
     out += controller_ic()
     out += [".ic v(vdd)={vdd} v(vvdd)={vdd} v(vddb)={vdd} v(clk)={vdd} v(ck_in)={vdd}", ""]
 
@@ -225,14 +225,12 @@ def clock_deck(env):
                      16, WIRE["sae"])
     out += gate_load("sp", "sp", "vvdd", SP_LOAD["nmos"], SP_LOAD["pmos"],
                      16, WIRE["sp"])
-    # 32 key and mask latches on len, one of them with a changing input, and
-    # the 36 write-data latches on wlen
+    # 68 input latches on len, one of them with a changing input
     out += ["vpd d_src 0 pwl(0 0 4.500n 0 4.580n {vdd})", "rpd d_src d_in 1k",
             "xlatch0 d_in len q_in vvdd 0 input_latch"]
-    out += [f"xlatch{k} 0 len q{k} vvdd 0 input_latch" for k in range(1, 2 * COLUMNS)]
-    out += [f"xlatch{k} 0 wlen q{k} vvdd 0 input_latch" for k in range(2 * COLUMNS, 68)]
-    out += floorplan_wire(["len", "wlen"])
-    signals = ["v(clk)", "v(sp)", "v(sae)", "v(capture)", "v(len)", "v(wlen)", "v(xctrl.gate_clock)",
+    out += [f"xlatch{k} 0 len q{k} vvdd 0 input_latch" for k in range(1, 68)]
+    out += floorplan_wire(["len"])
+    signals = ["v(clk)", "v(sp)", "v(sae)", "v(capture)", "v(len)", "v(xctrl.gate_clock)",
                "v(se)", "v(xctrl.search_go)", "v(d_in)", "v(q_in)", "v(wp)", "v(blen)",
                "i(vdd)", "i(vvdd)"]
 
@@ -329,7 +327,7 @@ def sense_deck(env):
             "vclamp clamp_src 0 0", "rclamp clamp_src clamp_in 1k",
             "xclamp clamp clamp_in vddb 0 sg13g2_buf_1",
             "vawake awake_src 0 {vdd}", "rawake awake_src awake 1k",
-            "xclkdrv clk awake sp 0 0 sae len wlen blen vvdd 0 clock_driver"]
+            "xclkdrv clk awake sp 0 sae len blen vvdd 0 clock_driver"]
     out += gate_load("blen", "blen", "vvdd", BLEN_LOAD["nmos"], BLEN_LOAD["pmos"], COLUMNS, 0)
 
     # key and mask pins through their latches to the search-line drivers
@@ -345,7 +343,7 @@ def sense_deck(env):
         out.append(f"xsld{column} key_l{column} mask_l{column} sp sl{column} slb{column} vvdd 0 "
                    "searchline_driver")
     # the 36 write latches, whose inputs stay low
-    out += [f"xlatch{k} 0 wlen q{k} vvdd 0 input_latch" for k in range(68 - 2 * COLUMNS)]
+    out += [f"xlatch{k} 0 len q{k} vvdd 0 input_latch" for k in range(68 - 2 * COLUMNS)]
 
     out += ["", "* stored pattern"] + compare_rows(entries)
     out += ["", "* sense pairs and output loads"]
@@ -424,13 +422,14 @@ def write_deck(env, timing):
     out += ["vrow vrow 0 {vdd}", "vcolc vcolc 0 {vdd}", "vcols vcols 0 {vdd}",
             "vbench vddb 0 {vdd}", ""]
 
-    # wlen, wp and blen at the offsets that the clock run measured for len;
-    # wlen starts open so that the operating point takes the latch states
-    # from the pins, and opens again only in the low phase before the write
+    # len, wp and blen at the offsets that the clock run measured; len
+    # starts open so that the operating point takes the latch states from
+    # the pins
     write = RISE[3]
-    wlen_changes = [(RISE[0] + timing["wlen_fall"], 0), (RISE[2] + timing["len_rise"], 1),
-                    (write + timing["wlen_fall"], 0)]
-    out += level_source("wlen", "wlen", wlen_changes, 1)
+    len_changes = [(RISE[0] + timing["len_fall"], 0)]
+    for rise in RISE[:-1]:
+        len_changes += [(rise + timing["len_rise"], 1), (rise + PERIOD + timing["len_fall"], 0)]
+    out += level_source("len", "len", len_changes, 1)
     out += level_source("wp", "wp", [(write + timing["wp_rise"], 1),
                                      (write + timing["wp_fall"], 0)], 0)
     out += level_source("blen", "blen", [(write + timing["blen_rise"], 1),
@@ -442,7 +441,7 @@ def write_deck(env, timing):
     out += ["", "* address latches, decoder and the word line of row 5"]
     for bit in range(4):
         out += pin_source(f"waddr{bit}", [0, 0, 0, (5 >> bit) & 1, (5 >> bit) & 1])
-        out.append(f"xlwaddr{bit} waddr{bit} wlen waddr_l{bit} vrow 0 input_latch")
+        out.append(f"xlwaddr{bit} waddr{bit} len waddr_l{bit} vrow 0 input_latch")
     out += ["xdec waddr_l0 waddr_l1 waddr_l2 waddr_l3 wp " +
             " ".join(f"dec{row}" for row in range(16)) + " vrow 0 row_decoder",
             "xwld dec5 0 wl vrow 0 wordline_driver"]
@@ -458,8 +457,8 @@ def write_deck(env, timing):
         out += ["", f"* column {column}"]
         out += pin_source(f"wvalue{column}", [before, before, before, after, after])
         out += pin_source(f"wcare{column}", [1] * 5)
-        out += [f"xlwvalue{column} wvalue{column} wlen wvalue_l{column} {supply} 0 input_latch",
-                f"xlwcare{column} wcare{column} wlen wcare_l{column} {supply} 0 input_latch",
+        out += [f"xlwvalue{column} wvalue{column} len wvalue_l{column} {supply} 0 input_latch",
+                f"xlwcare{column} wcare{column} len wcare_l{column} {supply} 0 input_latch",
                 f"xbld{column} wvalue_l{column} wcare_l{column} blen bl0{column} bl0b{column} "
                 f"bl1{column} bl1b{column} {supply} 0 bitline_driver",
                 f"xcell{column} mlw 0 0 wl bl0{column} bl0b{column} bl1{column} bl1b{column} "
@@ -478,7 +477,7 @@ def write_deck(env, timing):
         cell = f"xload{column}"
         out += [f"{cell} mlw 0 0 wl vddb 0 0 vddb vddb 0 tcam_cell",
                 f".ic v({cell}.d0)={{vdd}} v({cell}.d0b)=0 v({cell}.d1)=0 v({cell}.d1b)={{vdd}}"]
-    signals = ["v(wlen)", "v(blen)", "v(wl)", "v(xcellc.d0)", "v(xcellc.d1)", "v(xcells.d0)",
+    signals = ["v(len)", "v(blen)", "v(wl)", "v(xcellc.d0)", "v(xcellc.d1)", "v(xcells.d0)",
                "v(xcells.d1)", "i(vrow)", "i(vcolc)", "i(vcols)"]
     return out + deck_tail(RISE[4] + 0.1e-9, signals, "write")
 
@@ -757,7 +756,7 @@ def write_timing(columns, vdd):
     time = columns["time"]
     clk = crossing(time, signal(columns, "v(clk)"), half, "rise", RISE[3] - 0.2e-9)
     clk_fall = crossing(time, signal(columns, "v(clk)"), half, "fall", clk)
-    timing = {"wlen_fall": crossing(time, signal(columns, "v(wlen)"), half, "fall", clk - 0.1e-9),
+    timing = {"len_fall": crossing(time, signal(columns, "v(len)"), half, "fall", clk - 0.1e-9),
               "len_rise": crossing(time, signal(columns, "v(len)"), half, "rise", clk_fall)}
     for name in ("wp", "blen"):
         wave = signal(columns, f"v({name})")

@@ -45,7 +45,7 @@ xgwp   wp    clk  web  vbench 0  sg13g2_lgcp_1
 * Device under test
 * ------------------------------------------------------------------------
 
-xdut   clk awake sp wp web sae len wlen blen vvdd 0  clock_driver
+xdut   clk awake sp wp sae len blen vvdd 0  clock_driver
 
 * ------------------------------------------------------------------------
 * Loads
@@ -86,7 +86,7 @@ xsan15  0 sae 0 0 sg13_lv_nmos w=0.50u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u p
 xsap15  vvdd sae vvdd vvdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwire_sae sae 0 40f
 
-* len: 32 key and mask latches and 34 fF of wire
+* len: 68 input latches and 60 fF of wire
 xlat0   0 len q0 vvdd 0 input_latch
 xlat1   0 len q1 vvdd 0 input_latch
 xlat2   0 len q2 vvdd 0 input_latch
@@ -119,45 +119,43 @@ xlat28  0 len q28 vvdd 0 input_latch
 xlat29  0 len q29 vvdd 0 input_latch
 xlat30  0 len q30 vvdd 0 input_latch
 xlat31  0 len q31 vvdd 0 input_latch
-* wlen: 36 write-data latches and 39 fF of wire
-xlat32  0 wlen q32 vvdd 0 input_latch
-xlat33  0 wlen q33 vvdd 0 input_latch
-xlat34  0 wlen q34 vvdd 0 input_latch
-xlat35  0 wlen q35 vvdd 0 input_latch
-xlat36  0 wlen q36 vvdd 0 input_latch
-xlat37  0 wlen q37 vvdd 0 input_latch
-xlat38  0 wlen q38 vvdd 0 input_latch
-xlat39  0 wlen q39 vvdd 0 input_latch
-xlat40  0 wlen q40 vvdd 0 input_latch
-xlat41  0 wlen q41 vvdd 0 input_latch
-xlat42  0 wlen q42 vvdd 0 input_latch
-xlat43  0 wlen q43 vvdd 0 input_latch
-xlat44  0 wlen q44 vvdd 0 input_latch
-xlat45  0 wlen q45 vvdd 0 input_latch
-xlat46  0 wlen q46 vvdd 0 input_latch
-xlat47  0 wlen q47 vvdd 0 input_latch
-xlat48  0 wlen q48 vvdd 0 input_latch
-xlat49  0 wlen q49 vvdd 0 input_latch
-xlat50  0 wlen q50 vvdd 0 input_latch
-xlat51  0 wlen q51 vvdd 0 input_latch
-xlat52  0 wlen q52 vvdd 0 input_latch
-xlat53  0 wlen q53 vvdd 0 input_latch
-xlat54  0 wlen q54 vvdd 0 input_latch
-xlat55  0 wlen q55 vvdd 0 input_latch
-xlat56  0 wlen q56 vvdd 0 input_latch
-xlat57  0 wlen q57 vvdd 0 input_latch
-xlat58  0 wlen q58 vvdd 0 input_latch
-xlat59  0 wlen q59 vvdd 0 input_latch
-xlat60  0 wlen q60 vvdd 0 input_latch
-xlat61  0 wlen q61 vvdd 0 input_latch
-xlat62  0 wlen q62 vvdd 0 input_latch
-xlat63  0 wlen q63 vvdd 0 input_latch
-xlat64  0 wlen q64 vvdd 0 input_latch
-xlat65  0 wlen q65 vvdd 0 input_latch
-xlat66  0 wlen q66 vvdd 0 input_latch
-xlat67  0 wlen q67 vvdd 0 input_latch
-cwire_len len 0 34f
-cwire_wlen wlen 0 39f
+xlat32  0 len q32 vvdd 0 input_latch
+xlat33  0 len q33 vvdd 0 input_latch
+xlat34  0 len q34 vvdd 0 input_latch
+xlat35  0 len q35 vvdd 0 input_latch
+xlat36  0 len q36 vvdd 0 input_latch
+xlat37  0 len q37 vvdd 0 input_latch
+xlat38  0 len q38 vvdd 0 input_latch
+xlat39  0 len q39 vvdd 0 input_latch
+xlat40  0 len q40 vvdd 0 input_latch
+xlat41  0 len q41 vvdd 0 input_latch
+xlat42  0 len q42 vvdd 0 input_latch
+xlat43  0 len q43 vvdd 0 input_latch
+xlat44  0 len q44 vvdd 0 input_latch
+xlat45  0 len q45 vvdd 0 input_latch
+xlat46  0 len q46 vvdd 0 input_latch
+xlat47  0 len q47 vvdd 0 input_latch
+xlat48  0 len q48 vvdd 0 input_latch
+xlat49  0 len q49 vvdd 0 input_latch
+xlat50  0 len q50 vvdd 0 input_latch
+xlat51  0 len q51 vvdd 0 input_latch
+xlat52  0 len q52 vvdd 0 input_latch
+xlat53  0 len q53 vvdd 0 input_latch
+xlat54  0 len q54 vvdd 0 input_latch
+xlat55  0 len q55 vvdd 0 input_latch
+xlat56  0 len q56 vvdd 0 input_latch
+xlat57  0 len q57 vvdd 0 input_latch
+xlat58  0 len q58 vvdd 0 input_latch
+xlat59  0 len q59 vvdd 0 input_latch
+xlat60  0 len q60 vvdd 0 input_latch
+xlat61  0 len q61 vvdd 0 input_latch
+xlat62  0 len q62 vvdd 0 input_latch
+xlat63  0 len q63 vvdd 0 input_latch
+xlat64  0 len q64 vvdd 0 input_latch
+xlat65  0 len q65 vvdd 0 input_latch
+xlat66  0 len q66 vvdd 0 input_latch
+xlat67  0 len q67 vvdd 0 input_latch
+cwire_len len 0 60f
 
 * blen: 16 bitline drivers, bitlines as wire
 xbld0   0 vvdd blen b0_0 b0b_0 b1_0 b1b_0 vvdd 0 bitline_driver
