@@ -38,7 +38,7 @@ The block diagram shows the signal flow of one search.
     +--v-------+ +v-------+ +v---------+  +---v----+ +v-------------+         |
     |searchline| |bitline | |row_decoder|  |power_  | |clock_driver  |         |
     |driver x16| |drv x16 | |wordline_  |  |header  | |sae, latch    |         |
-    +--+-------+ +-+------+ |driver x16 |  +---+----+ |enables       |         |
+    +--+-------+ +-+------+ |driver x16 |  +---+----+ |enable        |         |
        | sl, slb   | bl     +-+---------+      | VVDD +-+------------+         |
     +--v-----------v----------v------+         v        | sae                   |
     | tcam_array 16 x 16 tcam_cell   | ml[15:0]   +-----v-------------------+   |
@@ -350,7 +350,7 @@ when its bench instantiates a cell that has a layout in its configuration, and
 the rest of such a bench is still schematic. A row is "schematic" when every
 block of its bench is a transistor netlist from ``spice/`` with estimated wire
 loads. In every bench of the whole macro each net that crosses the floorplan
-(sae, capture, clamp, vref, len, wlen, the search and write phases, blen, the match
+(sae, capture, clamp, vref, len, the search and write phases, blen, the match
 lines, the search lines and the decoder outputs) carries its estimated wire
 at 0.2 fF/um, from a floorplan with the eight drawn cores stacked beside the
 array (section 7). In every bench of the whole macro the controller is the routed
@@ -505,9 +505,12 @@ The search energy is the vdd charge of eight searches of a mixed pattern at
 tt, 1.2 V, 27 C, times VDD and divided by eight, with estimated wire loads
 (0.2 fF/um) on every schematic block, the floorplan wire on every top-level
 net (section 7) and the extracted wiring of the sense core. The energy bench
-reads 5.389 pJ with VVDD drooping by at most 44.5 mV below VDD (run CI
-48c3c98), so the row of at most 5 pJ is missed (open list). Without the
-top-level wire and with the narrower sense latch the same bench read
+read 5.389 pJ with VVDD drooping by at most 44.5 mV below VDD (run CI
+48c3c98), the figure of the tables of this datasheet. With the keeper and the
+sense core's devices off the timed paths made lighter (design notes, section
+3.19), it reads 5.131 pJ with 42.5 mV of droop (run ``a2_energy_tt``), so the
+row of at most 5 pJ is still missed (open list). Without the top-level wire
+and with the narrower sense latch of an earlier design the same bench read
 4.705 pJ (run CI c609b80).
 
 Each block's share comes from the block deck

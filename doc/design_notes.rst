@@ -2056,8 +2056,7 @@ over two samples at each corner (runs ``c2_margin_CORNER``). The latency was
 4.182 ns at ss, 85 C (run ``c2_latency_ss``) against 4.098 ns with the wire
 on the old core (``wire_latency_ss``), and the search energy 5.389 pJ at tt
 (``c2_energy_tt``) against 5.174 pJ (``wire_energy_tt``) and 4.705 pJ before
-the wire. The energy row was missed with the wire either way, until the
-changes of section 3.19.
+the wire. The energy row was missed with the wire either way (section 3.19).
 
 The timed model's block decks carry the same floorplan wire. Without it the
 model's search energy lay 12.9 % below the macro's at tt (run
@@ -2102,7 +2101,8 @@ The failures of this work:
        missed at 4.098 ns and then 4.182 ns.
      - The nets that cross the floorplan had carried no wire in any bench,
        and the wider latch charges more gate and junction.
-     - Mended in section 3.19.
+     - Section 3.19 meets the latency goal and lowers the energy to
+       5.131 pJ. The energy row stays open.
 
 3.19 Search energy with the floorplan wire
 ------------------------------------------
@@ -2153,8 +2153,8 @@ alone saved 0.119 pJ.
 
 Most devices of the core are on a timed path, the match path through the
 latch, the set and reset gates, the output latch and the output gate, or the
-completion path that the regeneration row times. The changes therefore went
-to the keeper's current and to the devices off those paths.
+completion path that the regeneration row times. The changes kept therefore
+went to the keeper's current and to the devices off those paths.
 
 - The keeper is two 0.15 um by 1.0 um PMOS in series, which halves its
   current on a discharged line.
@@ -2164,25 +2164,31 @@ to the keeper's current and to the devices off those paths.
   after qb has fallen, so its pull-up stack is 0.6 um. The two pull-downs on
   the match path keep 0.9 um in a diffusion of their own.
 - The cross-coupled PMOS are 1.2 um and the NMOS 1.8 um, from 2.4 um.
-- The 36 write-data latches (wvalue, wcare and waddr) take their own enable,
-  wlen = len & we, made in ``clock_driver`` by a NAND of we with len's first
-  stage and an inverter, so that wlen closes with len. They stay shut in a
-  search. The len buffer is halved for the 32 key and mask latches that
-  remain on it, and the floorplan wire of len is split between len and wlen.
 
 The drawn core is now 40.56 um by 31.43 um, clean in DRC and LVS, with
 172.5 fF of extracted wiring a pair and 4.35 fF between out0 and outb0. It
-regenerates in 0.427 ns at ss. On it the energy bench reads 4.954 pJ at tt
-with 39.5 mV of droop (run ``g_energy_tt``), and the latency bench 4.040 ns
-at ss, -40 C and 4.036 ns at 85 C (run ``g_latency_ss``), against 5.389 pJ
-and 4.182 ns before. The latency goal of 4.05 ns is met. On the design with
-the smaller capture inverter of the last attempt below, the function bench
-at ss read no errors over 272 bits (run ``f_function_ss``), the write bench
-at ff no mismatch (``f_write_ff``) and the hold bench at ff 85.2 ps for
-``input_hold`` and 77.6 ps for ``control_hold`` (``f_hold_ff``). The slice's
-margin bench at ss read at least 295.9 mV for the match margin and 509.2 mV
-for the one-bit mismatch over three samples (``a2_mar_ss``), against
-342.2 mV and 442.3 mV on the design before (``m0_ss``).
+regenerates in 0.427 ns at ss. On it the energy bench reads 5.131 pJ at tt
+with 42.5 mV of droop (run ``a2_energy_tt``), and the latency bench
+4.041 ns at ss, -40 C and 4.037 ns at 85 C (run ``a2_lat_ss``), against
+5.389 pJ and 4.182 ns before. The latency goal of 4.05 ns is met, and the
+energy row stays missed (open list). The slice's margin bench at ss read at
+least 295.9 mV for the match margin and 509.2 mV for the one-bit mismatch
+over three samples (``a2_mar_ss``), against 342.2 mV and 442.3 mV on the
+design before (``m0_ss``).
+
+Run CI 8a60436 was made on this core with the write-data latches on an
+enable of their own (wlen, below). 31 of its 36 rows were met, among them
+function at every corner, latency, wake, sleep and the model rows. On the
+whole macro at ss the match margin was at least 154.8 mV and the
+one-bit-mismatch margin at least 269.9 mV over six samples, with no wrong
+decision, against 293.4 mV and 177.9 mV before (run CI 48c3c98). Each
+latch's trip after a match lies 49 mV to 138 mV above its trip after a
+mismatch, against 5 mV to 64 mV before, and the one-bit-mismatch lines sat at
+0.10 V to 0.39 V at sae (sample 6 of the same bench in run ``f_mm_ss``). The latch's memory of its last
+decision has therefore grown. The wider cross-coupled pairs of section 3.18
+had cut it, so their narrowing is the likely cause, but the changes were not
+run apart on the whole macro, and the whole macro's margins have not been run
+on the design without wlen (open list).
 
 The attempts, in the order in which they were made, are listed below. Hand
 runs scale devices in copies of the extracted core of the run before, and the
@@ -2219,23 +2225,40 @@ others are ``signoff sim`` runs of the drawn core.
        ``Lhb``).
      - They are the match path.
      - Left out.
-   * - The energy was still 5.131 pJ, over the row with little room.
-     - The 36 write-data latches toggled their enables in every search.
-     - wlen, made from len and we: 4.977 pJ (run ``a3_energy_tt``), with
-       ``input_hold`` at 86.0 ps at ff (``a3_hold_ff``).
-   * - A capture inverter of 0.6 um and 0.8 um with the halved len buffer
-       read 4.941 pJ but 4.052 ns at ss, -40 C (runs ``f_energy_tt`` and
-       ``f_latency_ss``).
+   * - The energy was still 5.131 pJ, over the row.
+     - The 36 write-data latches toggle their enables in every search.
+     - wlen = len & we for those latches, made by a NAND of we with len's
+       first stage and an inverter, read 4.977 pJ (run ``a3_energy_tt``)
+       with ``input_hold`` at 86.0 ps at ff (``a3_hold_ff``). It was taken
+       out again, see the next two rows.
+   * - With wlen the slice's margin bench at ss stopped converging and read
+       "latch 1 did not decide the mismatch before trial 0" in all ten
+       samples, and at fs in sample 5 (run CI 8a60436).
+     - The NAND loads len's first stage, whose pull-up is a series pair, so
+       the key and mask latches open later. With the NAND taken out of a
+       copy of ss sample 1 every trial decided (296.7 mV and 567.2 mV), and
+       neither the old len buffer nor a 38.6 fF load on wlen helped.
+     - wlen taken out. The clock driver is the one of run CI 48c3c98.
+   * - With wlen the sequence bench's measures of the first latched change
+       found nothing after the write of entry 12 (run CI 8a60436).
+     - wlen keeps the write-data latches shut after a write that no write
+       follows, and the measure expected them to move.
+     - Taken out with wlen.
+   * - With wlen, a capture inverter of 0.6 um and 0.8 um and the halved len
+       buffer read 4.941 pJ but 4.052 ns at ss, -40 C (runs ``f_energy_tt``
+       and ``f_latency_ss``).
      - capn then falls after the first latch output at ss, so the set and
        reset gates wait on it.
      - The capture inverter stays 0.9 um and 1.2 um: 4.039 ns at -40 C
-       (hand run ``Lcap``) and 4.954 pJ (``g_energy_tt``).
+       (hand run ``Lcap``) and 4.954 pJ (``g_energy_tt``). The len buffer
+       went back with wlen.
 
-The energy goal of 3.5 pJ stays open at 4.954 pJ. The sense cores still
-carry about 172 fF of extracted wiring a pair, and the split above shows
-that the rest of their share is set by the match lines' own capacitance and
-by nodes on the timed paths, so the goal belongs to the redraw of the core on
-the row pitch.
+The energy row stays missed at 5.131 pJ and the goal of 3.5 pJ open. The
+sense cores still carry about 172 fF of extracted wiring a pair, and the
+split above shows that the rest of their share is set by the match lines' own
+capacitance and by nodes on the timed paths, so both belong to the redraw of
+the core on the row pitch. A write-only enable for the write-data latches
+would save about 0.15 pJ once it leaves len's first stage unloaded.
 
 4 Run times
 ===========
@@ -2652,6 +2675,82 @@ ended at 17:08, and the faults ran until about 17:13. A slice margin sample
 took 2.0 to 2.7 minutes. The run misses the wall-time budget of 40 minutes and
 the CPU budget of 240 minutes (open item ``ci_cpu_budget``); on two cores it
 would take about 167 minutes.
+
+The CI run of the sense core of section 3.19, with the write-only latch
+enable that was then taken out (``.ci/run`` on a clean clone of commit
+8a60436, eight cores, started 2026-12-27 20:47 UTC), took 5,136 s and 577 CPU
+minutes (user and system time of ``.ci/run``). ``signoff/demkey.toml`` ended
+SIGNOFF FAIL: 31 of its 36 rows were met, the slice's margin rows and the
+sequence rows gave no value (section 3.19), and its three faults were caught.
+``signoff/sense_pair.toml`` ended SIGNOFF PASS. This machine is slower than
+that of run CI 48c3c98: it ran the energy bench of that run's design in
+7.5 minutes (run ``e0_tt``) against 4.0 minutes there. The minutes of each
+bench's runs, read from the times of each run folder's first and last files,
+were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes, all runs
+     - Minutes, longest run
+   * - margin
+     - 50
+     - 193.1
+     - 6.9
+   * - margin_macro
+     - 6
+     - 101.2
+     - 17.4
+   * - function
+     - 5
+     - 82.5
+     - 17.0
+   * - sequence
+     - 5
+     - 59.5
+     - 12.3
+   * - model
+     - 5
+     - 30.8
+     - 6.5
+   * - write
+     - 15
+     - 26.9
+     - 1.9
+   * - wake
+     - 5
+     - 17.8
+     - 3.6
+   * - latency
+     - 2
+     - 17.5
+     - 8.8
+   * - hold
+     - 2
+     - 17.2
+     - 8.8
+   * - decode
+     - 5
+     - 10.2
+     - 2.2
+   * - energy
+     - 1
+     - 7.0
+     - 7.0
+   * - sleep
+     - 1
+     - 3.8
+     - 3.8
+   * - powerup
+     - 5
+     - 1.3
+     - 0.3
+
+The whole-macro margin runs started at 21:40 UTC and ended at 22:07, and the
+faults ran until 22:12. The present commit, with the write-only enable taken
+out, has not been through a whole CI run (open list).
 
 5 Crossings
 ===========

@@ -45,7 +45,7 @@ The diagram shows the signal flow of one search.
  +--v-------+ +v-------+ +v---------+  +---v----+ +v-------------+         |
  |searchline| |bitline | |row_decoder|  |power_  | |clock_driver  |         |
  |driver x16| |drv x16 | |wordline_  |  |header  | |sae, len,     |         |
- +--+-------+ +-+------+ |driver x16 |  +---+----+ |wlen, blen    |         |
+ +--+-------+ +-+------+ |driver x16 |  +---+----+ |blen, replicas|         |
     | sl, slb   | bl     +-+---------+      | VVDD +-+------------+         |
  +--v-----------v----------v------+         v        | sae                   |
  | tcam_array 16 x 16 tcam_cell   | ml[15:0]   +-----v-------------------+   |
