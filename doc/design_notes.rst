@@ -2174,7 +2174,9 @@ with 42.5 mV of droop (run ``a2_energy_tt``), and the latency bench
 energy row stays missed (open list). The slice's margin bench at ss read at
 least 295.9 mV for the match margin and 509.2 mV for the one-bit mismatch
 over three samples (``a2_mar_ss``), against 342.2 mV and 442.3 mV on the
-design before (``m0_ss``).
+design before (``m0_ss``), and over ten samples at ss at least 295.9 mV and
+509.2 mV with no wrong decision (``k_mar_ss``). The sequence bench at tt
+read no errors over 288 bits (``k_seq_tt``).
 
 Run CI 8a60436 was made on this core with the write-data latches on an
 enable of their own (wlen, below). 31 of its 36 rows were met, among them
