@@ -421,7 +421,8 @@ array and the floorplan, and is not in this table.
        bench measured it after neither.
      - high
      - Each trip is measured after a decision of the same latch. With the
-       wider latch of M12 the two trips of a latch lie within 64 mV at ss.
+       wider latch of M12 the two trips of a latch lay within 64 mV at ss,
+       and with the pair of M13 up to 138 mV apart.
      - margin bench
    * - M12
      - The margins were read on the two-row slice, and with the floorplan
