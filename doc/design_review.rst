@@ -435,6 +435,6 @@ array and the floorplan, and is not in this table.
      - With the floorplan wire the search energy read 5.389 pJ at tt
        against at most 5 pJ.
      - medium
-     - Keeper of two PMOS in series and sense-core devices off the timed
-       paths narrowed, 5.131 pJ; the rest is open.
+     - Keeper of two PMOS in series, off-path devices and the cross-coupled
+       pair narrowed, 5.131 pJ; the rest is open.
      - energy bench
