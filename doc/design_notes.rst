@@ -2189,8 +2189,10 @@ mismatch, against 5 mV to 64 mV before, and the one-bit-mismatch lines sat at
 0.10 V to 0.39 V at sae (sample 6 of the same bench in run ``f_mm_ss``). The latch's memory of its last
 decision has therefore grown. The wider cross-coupled pairs of section 3.18
 had cut it, so their narrowing is the likely cause, but the changes were not
-run apart on the whole macro, and the whole macro's margins have not been run
-on the design without wlen (open list).
+run apart on the whole macro. On the design as committed, without wlen, the
+whole macro's match margin is at least 153.2 mV and its one-bit-mismatch
+margin at least 228.5 mV at ss, with no wrong decision (run ``k_mm_ss``), so
+the match margin has little room (open list).
 
 The attempts, in the order in which they were made, are listed below. Hand
 runs scale devices in copies of the extracted core of the run before, and the
