@@ -27,6 +27,10 @@ GENERATED := spice/tcam_row.spice spice/tcam_array.spice spice/demkey.spice \
 
 export TMPDIR := /tmp
 
+# a comma and a space, to join the corners for signoff sim
+comma := ,
+space := $(subst ,, )
+
 .PHONY: all controller flow synthesis generate check-generated sim signoff test clean
 
 all: controller icarus-cells check-generated layout rules
@@ -73,17 +77,20 @@ $(ICARUS_CELLS): tools/strip_specify.py
 # Timed model
 # -----------------------------------------------------------------------------
 
-# The committed parameter set, for simulations that name no corner, comes from
-# one tt run of the model bench; MODEL_RUN names that run in its first line.
-MODEL_RUN    ?= signoff sim of the model bench at tt (run model_timing_tt)
-MODEL_OUT    := build/sim/model_timing_tt
-MODEL_TIMING := model/demkey_timing.svh
+# The committed parameter sets, one a corner, come from one run of the model
+# bench at the five corners, the bench whose runs hold model_agreement;
+# MODEL_RUN names that run in each set's first line, and the corner follows it.
+MODEL_RUN ?= signoff sim of the model bench at every corner (run model_timing)
+MODEL_OUT := build/sim/model_timing
 
 .PHONY: model-timing
 model-timing: controller icarus-cells layout
-	signoff sim $(CONFIG) model --corner tt -j 1 --out $(MODEL_OUT)
-	$(PYTHON) tools/model_bench.py --run "$(MODEL_RUN)" \
-	  --keep $(MODEL_OUT)/spec/model/tt/demkey_timing.svh $(MODEL_TIMING)
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 5 --out $(MODEL_OUT)
+	for corner in $(CORNERS); do \
+	  $(PYTHON) tools/model_bench.py --run "$(MODEL_RUN), corner $$corner" \
+	    --keep $(MODEL_OUT)/spec/model/$$corner/demkey_timing_$$corner.svh \
+	    model/demkey_timing_$$corner.svh || exit 1; \
+	done
 
 # -----------------------------------------------------------------------------
 # Generated netlists and benches

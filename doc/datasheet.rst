@@ -403,6 +403,15 @@ At tt the model gives 4.826 pJ for the second search, against 5.166 pJ drawn
 from vdd by the whole macro in the same run, an error of 6.6 %
 (``model.energy_error_pct``, row ``model_energy``, run CI 48c3c98).
 
+The model ships one parameter set for each corner in ``model/``:
+``demkey_timing_tt.svh``, ``demkey_timing_ss.svh``, ``demkey_timing_ff.svh``,
+``demkey_timing_sf.svh`` and ``demkey_timing_fs.svh``. Each is written by the
+model bench at its corner, the bench that holds ``model_agreement``, and
+names its run in its first line. A simulation selects the set of its corner
+with the define ``DEMKEY_TIMING`` and ``model/`` on the include path, for
+instance ``iverilog -g2012 -I model -DDEMKEY_TIMING='"demkey_timing_ss.svh"'``;
+without the define the model reads ``demkey_timing_tt.svh``.
+
 .. include:: datasheet_plots.rst
    :start-after: .. plot-margin-start
    :end-before: .. plot-margin-end

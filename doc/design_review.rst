@@ -438,3 +438,10 @@ array and the floorplan, and is not in this table.
      - Keeper of two PMOS in series, off-path devices and the cross-coupled
        pair narrowed, 5.131 pJ; the rest is open.
      - energy bench
+   * - M14
+     - The model shipped the typical parameter set alone, so a switch chip
+       saw typical latency at every corner.
+     - low
+     - ``make model-timing`` keeps the model bench's set of each corner;
+       DEMKEY_TIMING selects one.
+     - ``tests/test_model_sets.py``

@@ -4,8 +4,12 @@
 
 `timescale 1ns/1ps
 
+// One parameter set a corner lies beside this file: demkey_timing_tt.svh,
+// _ss, _ff, _sf and _fs. The define DEMKEY_TIMING names the one to read, for
+// instance +define+DEMKEY_TIMING=\"demkey_timing_ss.svh\"; without it the
+// model reads the typical set.
 `ifndef DEMKEY_TIMING
-`define DEMKEY_TIMING "demkey_timing.svh"
+`define DEMKEY_TIMING "demkey_timing_tt.svh"
 `endif
 
 module demkey (

@@ -26,6 +26,8 @@ every bench that holds a sense core simulates its extracted netlist. A timed
 SystemVerilog model of the macro (`model/demkey.sv`) serves the switch chip's
 simulations. Its timing and energy come from block runs at each corner, and
 its latency is held to the transistors of the same path at every corner.
+It ships one parameter set a corner in `model/`, and the define
+`DEMKEY_TIMING` selects one (datasheet, section 4).
 
 ![Drawn sense core, from tools/plot_layout.py](doc/sense_pair_layout.png)
 
@@ -157,7 +159,7 @@ The folders hold the following.
 |------------|-----------------------------------------------------------------------|
 | spice/     | one hand-written subcircuit a leaf block; row, array, slices and top typed out by `tools/` |
 | rtl/       | the controller in SystemVerilog                                       |
-| model/     | the timed model of the macro and its generated typical parameter set  |
+| model/     | the timed model of the macro and its generated parameter sets, one a corner |
 | flow/      | the stock-flow script of the controller, its settings and constraints |
 | syn/       | the Yosys script of the stand-alone synthesis                         |
 | benches/   | the sign-off benches; `benches/blocks/` holds the block benches used for sizing |
