@@ -627,6 +627,15 @@ names were not recorded.
        the controller in the RTL order.
      - ``tools/netlist_to_spice.py --ports`` writes the subcircuit in the
        RTL order and refuses a list that does not name every port.
+   * - In the CI run of a clean clone (2026-12-28 05:01 UTC) the stock flow
+       stopped in global routing on signal 11. Twelve more runs on two
+       threads on that machine, three at a time, ended normally.
+     - A race in OpenSTA's threaded arrival search: the stack ends in
+       ``CheckCrpr::findCrpr`` under ``Latches::latchBorrowInfo``, run from
+       its dispatch queue.
+     - The flow runs on one thread (``NUM_CORES=1``). Twelve such runs,
+       six at a time, gave the same routed netlist and SPEF as a run on two
+       threads, but for the date lines, in 68 to 75 s each.
 
    * - The first CI run with the extracted core ended SIGNOFF FAIL on the
        function rows at tt and sf: ngspice had not finished after the bench's

@@ -7,7 +7,7 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${FLOW_WORK:-$root/build/flow}
-cores=${NUM_CORES:-2}
+cores=${NUM_CORES:-1}
 
 : "${FLOW_HOME:?FLOW_HOME must point at the OpenROAD flow scripts}"
 : "${PDK_ROOT:?PDK_ROOT must point at the kits}"
