@@ -2762,8 +2762,82 @@ were:
      - 0.3
 
 The whole-macro margin runs started at 21:40 UTC and ended at 22:07, and the
-faults ran until 22:12. The present commit, with the write-only enable taken
-out, has not been through a whole CI run (open list).
+faults ran until 22:12.
+
+The CI run of the sense core as committed, with the model's five parameter
+sets and the flow on one thread (``.ci/run`` on a clean clone of commit
+d301814, eight cores, started 2026-12-28 05:09 UTC, with no environment but
+PATH, PDK_ROOT, FLOW_HOME and PYTHON_EXE), took 4,224 s and 476 CPU minutes.
+``signoff/demkey.toml`` ended SIGNOFF OPEN: 35 of its 36 rows were met, the
+search energy read 5.131 pJ against at most 5 pJ (open list), and its three
+faults were caught. ``signoff/sense_pair.toml`` ended SIGNOFF PASS. The
+minutes of each bench's runs, read as above, were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes, all runs
+     - Minutes, longest run
+   * - margin
+     - 50
+     - 159.3
+     - 4.2
+   * - margin_macro
+     - 6
+     - 86.8
+     - 14.6
+   * - function
+     - 5
+     - 55.4
+     - 11.4
+   * - sequence
+     - 5
+     - 53.2
+     - 10.9
+   * - model
+     - 5
+     - 27.8
+     - 5.9
+   * - write
+     - 15
+     - 22.9
+     - 1.6
+   * - wake
+     - 5
+     - 16.6
+     - 3.4
+   * - hold
+     - 2
+     - 14.7
+     - 7.5
+   * - latency
+     - 2
+     - 9.9
+     - 5.1
+   * - decode
+     - 5
+     - 8.7
+     - 2.0
+   * - energy
+     - 1
+     - 6.1
+     - 6.1
+   * - sleep
+     - 1
+     - 3.6
+     - 3.6
+   * - powerup
+     - 5
+     - 1.4
+     - 0.3
+
+The whole-macro margin runs started at 05:52 UTC and ended at 06:14, and the
+faults ran until 06:20. A slice margin sample took 2.4 to 4.2 minutes. Every
+run ended within its time-out with room: the longest against its
+``minutes`` were margin 4.2 of 8, margin_macro 14.6 of 25, function 11.4 of
+25 and hold 7.5 of 15.
 
 5 Crossings
 ===========
