@@ -51,11 +51,8 @@ $(CONTROLLER_V): rtl/demkey_controller.sv syn/synth.tcl
 
 flow: $(ROUTED_V)
 
-# One thread: on two, OpenSTA's threaded latch search crashed the flow in
-# global routing now and then (design notes, section 3); one thread routes the
-# same netlist and wire.
 $(ROUTED_V) $(ROUTED_SPEF) &: $(FLOW_SOURCES)
-	NUM_CORES=1 flow/run_flow.sh
+	flow/run_flow.sh
 
 $(CONTROLLER_SPICE): $(ROUTED_V) $(ROUTED_SPEF) tools/netlist_to_spice.py
 	$(PYTHON) tools/netlist_to_spice.py $(ROUTED_V) --spef $(ROUTED_SPEF) --ports $(CONTROLLER_PORTS) \

@@ -633,7 +633,8 @@ names were not recorded.
      - A race in OpenSTA's threaded arrival search: the stack ends in
        ``CheckCrpr::findCrpr`` under ``Latches::latchBorrowInfo``, run from
        its dispatch queue.
-     - The flow runs on one thread (``NUM_CORES=1``). Twelve such runs,
+     - ``flow/run_flow.sh`` runs the flow on one thread (its default
+       ``NUM_CORES``). Twelve such runs,
        six at a time, gave the same routed netlist and SPEF as a run on two
        threads, but for the date lines, in 68 to 75 s each.
 
@@ -2767,11 +2768,13 @@ faults ran until 22:12.
 The CI run of the sense core as committed, with the model's five parameter
 sets and the flow on one thread (``.ci/run`` on a clean clone of commit
 d301814, eight cores, started 2026-12-28 05:09 UTC, with no environment but
-PATH, PDK_ROOT, FLOW_HOME and PYTHON_EXE), took 4,224 s and 476 CPU minutes.
-``signoff/demkey.toml`` ended SIGNOFF OPEN: 35 of its 36 rows were met, the
-search energy read 5.131 pJ against at most 5 pJ (open list), and its three
-faults were caught. ``signoff/sense_pair.toml`` ended SIGNOFF PASS. The
-minutes of each bench's runs, read as above, were:
+PATH, PDK_ROOT, FLOW_HOME and PYTHON_EXE), took 4,224 s and 476 CPU minutes
+(user and system time of ``.ci/run``), over the budgets of 40 minutes and 240
+CPU minutes (open item ``ci_cpu_budget``). ``signoff/demkey.toml`` ended
+SIGNOFF OPEN: 35 of its 36 rows were met, the search energy read 5.131 pJ
+against at most 5 pJ, on the schematic with the extracted sense core (open
+list), and its three faults were caught. ``signoff/sense_pair.toml`` ended
+SIGNOFF PASS. The minutes of each bench's runs, read as above, were:
 
 .. list-table::
    :header-rows: 1

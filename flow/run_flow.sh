@@ -7,6 +7,9 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${FLOW_WORK:-$root/build/flow}
+# One thread: on two, OpenSTA's threaded latch search crashed the flow in
+# global routing now and then (design notes, section 3); one thread routes the
+# same netlist and wire.
 cores=${NUM_CORES:-1}
 
 : "${FLOW_HOME:?FLOW_HOME must point at the OpenROAD flow scripts}"
