@@ -2842,6 +2842,11 @@ run ended within its time-out with room: the longest against its
 ``minutes`` were margin 4.2 of 8, margin_macro 14.6 of 25, function 11.4 of
 25 and hold 7.5 of 15.
 
+``.ci/run`` on a clean clone of commit 78e8b9e (the same design, with the
+flow's thread count kept in its script alone; started 2026-12-28 06:26 UTC
+with an empty HOME) took 4,278 s and 481.5 CPU minutes, also over both
+budgets, and gave the same verdicts and the same figures for every row.
+
 5 Crossings
 ===========
 
