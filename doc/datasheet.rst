@@ -228,7 +228,9 @@ its row name in section 4.
      - at least 50 ps
    * - Latency
      - rising search edge at the clk pin to the last match output settled at
-       90 % of VDD
+       90 % of VDD. Every timing figure holds with one sg13g2 gate input and
+       10 fF on each match pin and on ready; a heavier load lengthens the
+       latency.
      - ``latency``
      - latency
      - at most 4.5 ns
@@ -305,6 +307,11 @@ timing/input_timing.toml`` (runs named in the last column, 2026-12-26).
      - 
      - 
      - ``sg13g2_dfrbp_1`` beside the clk pin, both Q directions
+
+These hold times are those of the fast corner. At ss, sf and fs the hold time
+is longer, and inputs that changed shortly after the clk pin were taken into
+the wrong cycle there, so every input must come from a flip-flop clocked by
+clk.
 
 The key and mask rows were run at reltol 1e-3, the project's tolerance, with
 the macro started awake without an operating point, and the write-slice rows
@@ -510,17 +517,66 @@ clock running.
 6.2 Search energy
 -----------------
 
-The search energy is the vdd charge of eight searches of a mixed pattern at
+The search energy is the vdd charge of the energy bench's eight searches at
 tt, 1.2 V, 27 C, times VDD and divided by eight, with estimated wire loads
 (0.2 fF/um) on every schematic block, the floorplan wire on every top-level
-net (section 7) and the extracted wiring of the sense core. The energy bench
-read 5.389 pJ with VVDD drooping by at most 44.5 mV below VDD (run CI
-48c3c98), the figure of the tables of this datasheet. With the keeper and the
-sense core's devices off the timed paths made lighter (design notes, section
-3.19), it reads 5.131 pJ with 42.5 mV of droop (run ``a2_energy_tt``), so the
-row of at most 5 pJ is still missed (open list). Without the top-level wire
-and with the narrower sense latch of an earlier design the same bench read
-4.705 pJ (run CI c609b80).
+net (section 7) and the extracted wiring of the sense core. Word a (0 to 15)
+stores 0xC3A5 with bit a inverted and bit (a + 1) mod 16 stored as don't-care
+(``stored_pattern`` in ``tools/bench_harness.py``). The eight searches follow
+one idle cycle, in the order of ``ENERGY_KEYS`` in ``tools/gen_benches.py``;
+a 1 in the mask masks that key bit, and four of the eight mask half the key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 44
+
+   * - Search
+     - Key
+     - Mask
+     - As the generator lists it
+   * - 1
+     - 0xC3A5
+     - 0x00FF
+     - ``(BASE, 0x00FF)``
+   * - 2
+     - 0xC2A4
+     - 0x0000
+     - ``(BASE ^ 0x0101, 0x0000)``
+   * - 3
+     - 0xC3A5
+     - 0xFF00
+     - ``(BASE, 0xFF00)``
+   * - 4
+     - 0x5A5A
+     - 0x0000
+     - ``(0x5A5A, 0x0000)``
+   * - 5
+     - 0xC3A7
+     - 0x00F0
+     - ``(BASE ^ 0x0002, 0x00F0)``
+   * - 6
+     - 0xC3A5
+     - 0x0F0F
+     - ``(BASE, 0x0F0F)``
+   * - 7
+     - 0x3C5A
+     - 0x0000
+     - ``(0xFFFF ^ BASE, 0x0000)``
+   * - 8
+     - 0xC3A5
+     - 0xF0F0
+     - ``(BASE, 0xF0F0)``
+
+``BASE`` is 0xC3A5. Other patterns, such as alternating all-match and
+all-mismatch searches, draw more.
+
+The energy bench read 5.389 pJ with VVDD drooping by at most 44.5 mV below
+VDD (run CI 48c3c98), the figure of the tables of this datasheet. With the
+keeper and the sense core's devices off the timed paths made lighter (design
+notes, section 3.19), it reads 5.131 pJ with 42.5 mV of droop (run
+``a2_energy_tt``), so the row of at most 5 pJ is still missed (open list).
+Without the top-level wire and with the narrower sense latch of an earlier
+design the same bench read 4.705 pJ (run CI c609b80).
 
 Each block's share comes from the block deck
 ``benches/blocks/energy_split.sp``, the energy bench on the split top. Every

@@ -445,3 +445,12 @@ array and the floorplan, and is not in this table.
      - ``make model-timing`` keeps the model bench's set of each corner;
        DEMKEY_TIMING selects one.
      - ``tests/test_model_sets.py``
+   * - M15
+     - The datasheet named no load on match and ready, gave hold times of
+       the fast corner without saying that the slow corners' are longer, and
+       did not name the energy bench's pattern.
+     - low
+     - The latency definition names the benches' load, section 3.5 asks for
+       inputs from flip-flops clocked by clk, and section 6.2 lists the
+       stored words and the eight searches.
+     - ``tests/test_datasheet_text.py``
