@@ -2774,67 +2774,96 @@ CPU minutes (open item ``ci_cpu_budget``). ``signoff/demkey.toml`` ended
 SIGNOFF OPEN: 35 of its 36 rows were met, the search energy read 5.131 pJ
 against at most 5 pJ, on the schematic with the extracted sense core (open
 list), and its three faults were caught. ``signoff/sense_pair.toml`` ended
-SIGNOFF PASS. The minutes of each bench's runs, read as above, were:
+SIGNOFF PASS. The minutes of each bench's runs, read as above, in that run
+and in run CI 5f42d83 (below) were:
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Minutes, all runs
-     - Minutes, longest run
+     - Minutes, all runs, CI d301814
+     - Minutes, longest run, CI d301814
+     - Minutes, all runs, CI 5f42d83
+     - Minutes, longest run, CI 5f42d83
    * - margin
      - 50
      - 159.3
      - 4.2
+     - 140.8
+     - 3.4
    * - margin_macro
      - 6
      - 86.8
      - 14.6
+     - 65.8
+     - 11.1
    * - function
      - 5
      - 55.4
      - 11.4
+     - 50.3
+     - 10.3
    * - sequence
      - 5
      - 53.2
      - 10.9
+     - 42.0
+     - 8.7
    * - model
      - 5
      - 27.8
      - 5.9
+     - 21.9
+     - 4.5
    * - write
      - 15
      - 22.9
      - 1.6
+     - 20.0
+     - 1.5
    * - wake
      - 5
      - 16.6
      - 3.4
+     - 12.7
+     - 2.6
    * - hold
      - 2
      - 14.7
      - 7.5
+     - 11.9
+     - 6.1
    * - latency
      - 2
      - 9.9
      - 5.1
+     - 8.6
+     - 4.3
    * - decode
      - 5
      - 8.7
      - 2.0
+     - 6.7
+     - 1.5
    * - energy
      - 1
      - 6.1
      - 6.1
+     - 5.0
+     - 5.0
    * - sleep
      - 1
      - 3.6
      - 3.6
+     - 2.9
+     - 2.9
    * - powerup
      - 5
      - 1.4
      - 0.3
+     - 1.1
+     - 0.2
 
 The whole-macro margin runs started at 05:52 UTC and ended at 06:14, and the
 faults ran until 06:20. A slice margin sample took 2.4 to 4.2 minutes. Every
@@ -2846,6 +2875,17 @@ run ended within its time-out with room: the longest against its
 flow's thread count kept in its script alone; started 2026-12-28 06:26 UTC
 with an empty HOME) took 4,278 s and 481.5 CPU minutes, also over both
 budgets, and gave the same verdicts and the same figures for every row.
+
+``.ci/run`` on a clean clone of commit 5f42d83 (the same design, with the
+datasheet's output load, hold scope and energy pattern written out; eight
+cores, started 2026-12-28 08:44 UTC with an empty HOME) took 3,451 s, 57.5
+minutes, and 397.3 CPU minutes (``time``: 23,737 s user, 101 s system), over
+the budgets of 40 minutes and 240 CPU minutes (open item ``ci_cpu_budget``).
+It gave the same verdicts and the same worst figure for every row as run CI
+d301814. Its whole-macro margin runs started at 09:22 UTC and ended at 09:38,
+the faults ran until 09:42, and a slice margin sample took 2.3 to 3.4
+minutes. Each bench's runs took 9 to 24 % fewer minutes than in run CI
+d301814, with the same design and decks; the cause was not measured.
 
 5 Crossings
 ===========
