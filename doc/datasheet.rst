@@ -528,47 +528,38 @@ a 1 in the mask masks that key bit, and four of the eight mask half the key.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 22 22 44
+   :widths: 20 40 40
 
    * - Search
      - Key
      - Mask
-     - As the generator lists it
    * - 1
      - 0xC3A5
      - 0x00FF
-     - ``(BASE, 0x00FF)``
    * - 2
      - 0xC2A4
      - 0x0000
-     - ``(BASE ^ 0x0101, 0x0000)``
    * - 3
      - 0xC3A5
      - 0xFF00
-     - ``(BASE, 0xFF00)``
    * - 4
      - 0x5A5A
      - 0x0000
-     - ``(0x5A5A, 0x0000)``
    * - 5
      - 0xC3A7
      - 0x00F0
-     - ``(BASE ^ 0x0002, 0x00F0)``
    * - 6
      - 0xC3A5
      - 0x0F0F
-     - ``(BASE, 0x0F0F)``
    * - 7
      - 0x3C5A
      - 0x0000
-     - ``(0xFFFF ^ BASE, 0x0000)``
    * - 8
      - 0xC3A5
      - 0xF0F0
-     - ``(BASE, 0xF0F0)``
 
-``BASE`` is 0xC3A5. Other patterns, such as alternating all-match and
-all-mismatch searches, draw more.
+Other patterns, such as alternating all-match and all-mismatch searches, draw
+more.
 
 The energy bench read 5.389 pJ with VVDD drooping by at most 44.5 mV below
 VDD (run CI 48c3c98), the figure of the tables of this datasheet. With the

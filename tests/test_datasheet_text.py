@@ -25,10 +25,6 @@ TIMING_DECKS = ("latency.sp", "wake.sp", "hold.sp", "write.sp", "decode.sp",
                 "timing/setup_write.sp")
 
 
-def datasheet_text():
-    return " ".join(DATASHEET.read_text().split())
-
-
 def section(title):
     text = DATASHEET.read_text()
     start = text.index(f"\n{title}\n")
@@ -36,8 +32,13 @@ def section(title):
     return text[start:start + 1 + end.start()] if end else text[start:]
 
 
+def prose(title):
+    """A section with its line breaks and indents read as single spaces."""
+    return " ".join(section(title).split())
+
+
 def test_the_latency_definition_names_the_output_load():
-    assert LOAD_SENTENCE in datasheet_text()
+    assert LOAD_SENTENCE in prose("3.4 Timing parameters")
 
 
 @pytest.mark.parametrize("deck", TIMING_DECKS)
@@ -56,49 +57,40 @@ def test_every_output_of_a_timing_deck_carries_the_named_load(deck):
 
 
 def test_the_hold_table_is_limited_to_the_fast_corner():
-    text = " ".join(section("3.5 Setup and hold").split())
-    assert ("These hold times are those of the fast corner. At ss, sf and fs the hold time is "
-            "longer, and inputs that changed shortly after the clk pin were taken into the wrong "
-            "cycle there, so every input must come from a flip-flop clocked by clk.") in text
+    sentence = ("These hold times are those of the fast corner. At ss, sf and fs the hold time is "
+                "longer, and inputs that changed shortly after the clk pin were taken into the wrong "
+                "cycle there, so every input must come from a flip-flop clocked by clk.")
+    assert sentence in prose("3.5 Setup and hold")
 
 
 def energy_rows():
-    text = section("6.2 Search energy")
-    rows = re.findall(r"\* - (\d+)\n\s+- (0x[0-9A-F]{4})\n\s+- (0x[0-9A-F]{4})\n\s+- ``(.+?)``", text)
-    return [(int(n), int(key, 16), int(mask, 16), listed) for n, key, mask, listed in rows]
+    rows = re.findall(r"\* - (\d+)\n\s+- (0x[0-9A-F]{4})\n\s+- (0x[0-9A-F]{4})\n",
+                      section("6.2 Search energy"))
+    return [(int(n), int(key, 16), int(mask, 16)) for n, key, mask in rows]
 
 
 def test_the_energy_searches_are_those_of_the_generator():
     rows = energy_rows()
-    assert [n for n, *_ in rows] == list(range(1, len(gen_benches.ENERGY_KEYS) + 1))
-    assert [(key, mask) for _, key, mask, _ in rows] == list(gen_benches.ENERGY_KEYS)
-
-
-def test_the_energy_searches_are_written_as_the_generator_lists_them():
-    source = (ROOT / "tools" / "gen_benches.py").read_text()
-    listed = re.search(r"ENERGY_KEYS = \((.*?)\)\n\n", source, re.S).group(1)
-    tuples = re.findall(r"\((.*?)\)(?=,|$)", " ".join(listed.split()))
-    assert [f"({item})" for item in tuples] == [row[3] for row in energy_rows()]
+    assert [n for n, _, _ in rows] == list(range(1, len(gen_benches.ENERGY_KEYS) + 1))
+    assert [(key, mask) for _, key, mask in rows] == list(gen_benches.ENERGY_KEYS)
 
 
 def test_half_masked_searches_are_counted_right():
     half = sum(1 for _, mask in gen_benches.ENERGY_KEYS if bin(mask).count("1") == 8)
     assert half == 4
-    assert "four of the eight mask half the key" in " ".join(section("6.2 Search energy").split())
+    assert "four of the eight mask half the key" in prose("6.2 Search energy")
 
 
 def test_the_stored_words_are_those_of_the_generator():
-    assert bench_harness.BASE == 0xC3A5
-    assert "``BASE`` is 0xC3A5" in section("6.2 Search energy")
     full = (1 << 16) - 1
     for word, (value, care) in enumerate(bench_harness.stored_pattern()):
         dont_care = 1 << ((word + 1) % 16)
         assert care == full & ~dont_care
         assert value == (0xC3A5 ^ (1 << word)) & care
     assert ("Word a (0 to 15) stores 0xC3A5 with bit a inverted and bit (a + 1) mod 16 stored "
-            "as don't-care") in " ".join(section("6.2 Search energy").split())
+            "as don't-care") in prose("6.2 Search energy")
 
 
 def test_the_energy_section_names_heavier_patterns():
     assert ("Other patterns, such as alternating all-match and all-mismatch searches, draw more."
-            in " ".join(section("6.2 Search energy").split()))
+            in prose("6.2 Search energy"))
