@@ -348,9 +348,10 @@ top-level wire, so it serves as a check at the other corners and does not
 stand for the macro. Each trip point is found after a decision of the same
 latch one cycle earlier, a match for the match margin and a one-bit mismatch
 for the other, because the latch's trip follows its last decision. In run CI
-48c3c98, on the extracted sense core, the trip after a match lies 5 to 64 mV
-above the trip after a mismatch on the macro at ss, and at most 40 mV above it
-on the slice at every corner.
+6685b96, on the extracted sense core, the trip after a match lies 49 to 138 mV
+above the trip after a mismatch on the macro at ss, and at most 60 mV above it
+on the slice at every corner. The whole macro's match margin of 153.2 mV
+therefore has about 3 mV of room over its limit of 150 mV (open list).
 
 The Source column follows from the configuration. A row is "extracted layout"
 when its bench instantiates a cell that has a layout in its configuration, and
@@ -375,7 +376,7 @@ bench, on the latency bench's stored pattern and two searches, each corner at
 its own temperature. Latency runs from the clk pin rise to the last output
 settled (90 % rising, 10 % falling). The figures below are
 ``model.macro_latency_ns``, ``model.latency_ns`` and
-``model.latency_error_pct`` of run CI 48c3c98, with the extracted sense core
+``model.latency_error_pct`` of run CI 6685b96, with the extracted sense core
 and the floorplan wire in the model's block decks and in the macro.
 
 .. list-table::
@@ -386,29 +387,29 @@ and the floorplan wire in the model's block decks and in the macro.
      - Timed model (ns)
      - Error (%)
    * - tt
-     - 3.524
-     - 3.493
-     - 0.87
+     - 3.439
+     - 3.410
+     - 0.83
    * - ss
-     - 4.151
-     - 4.096
-     - 1.32
+     - 4.029
+     - 3.979
+     - 1.24
    * - ff
-     - 3.245
-     - 3.241
+     - 3.162
+     - 3.158
      - 0.12
    * - sf
-     - 3.725
-     - 3.695
-     - 0.80
+     - 3.623
+     - 3.601
+     - 0.62
    * - fs
-     - 3.819
-     - 3.770
-     - 1.28
+     - 3.714
+     - 3.670
+     - 1.19
 
-At tt the model gives 4.826 pJ for the second search, against 5.166 pJ drawn
-from vdd by the whole macro in the same run, an error of 6.6 %
-(``model.energy_error_pct``, row ``model_energy``, run CI 48c3c98).
+At tt the model gives 4.604 pJ for the second search, against 4.902 pJ drawn
+from vdd by the whole macro in the same run, an error of 6.1 %
+(``model.energy_error_pct``, row ``model_energy``, run CI 6685b96).
 
 The model ships one parameter set for each corner in ``model/``:
 ``demkey_timing_tt.svh``, ``demkey_timing_ss.svh``, ``demkey_timing_ff.svh``,
@@ -441,8 +442,8 @@ The sleep current is measured on the whole macro at ff, 1.32 V, 85 C, with the
 array retaining and VVDD settled at its sleep level. The bench cells have their
 own supply, so the figure is the current of the macro's vdd pin alone.
 
-The sleep bench reads 1.082 uA with the clock running and 2.352 uA in its
-window with the clock held, with VVDD at 28 mV (run CI 48c3c98, schematic
+The sleep bench reads 1.078 uA with the clock running and 2.375 uA in its
+window with the clock held, with VVDD at 29 mV (run CI 6685b96, schematic
 blocks with the extracted sense core). The split runs below were made on
 earlier designs, before the sense latch was widened and the top-level wire
 was added.
@@ -505,12 +506,12 @@ their match line at VDD. The 100 um header raised its branch from 0.053 uA
 The figure with the clock held is not a settled reading of the macro's
 leakage. On this design the split run reads 1.038 uA and the sleep bench
 0.820 uA for the same circuit and the same window (the last microsecond of a
-20 us settling with the clock low), while their figures with the clock
-running agree to 0.02 nA. Earlier runs read 0.409 uA (run CI bd6af20),
-0.847 uA (run CI f4bd069), 0.855 uA (run ``droop_ssplit_ff``), 0.568 uA
-(run ``droop_sleep_ff``), 0.836 uA (run CI c609b80) and now 2.352 uA (run CI
-48c3c98) with the clock held, while the figure with the clock running rose
-steadily with the leakage added. The cause was not found
+20 us settling with the clock low), while their figures with the clock running
+agree to 0.02 nA. Earlier runs read 0.409 uA (run CI bd6af20), 0.847 uA (run CI
+f4bd069), 0.855 uA (run ``droop_ssplit_ff``), 0.568 uA (run
+``droop_sleep_ff``), 0.836 uA (run CI c609b80), 2.352 uA (run CI 48c3c98) and
+now 2.375 uA (run CI 6685b96) with the clock held, while the figure with the
+clock running rose steadily with the leakage added. The cause was not found
 (design notes, section 3.10). The figure of the sleep row is the one with the
 clock running.
 
@@ -561,21 +562,23 @@ a 1 in the mask masks that key bit, and four of the eight mask half the key.
 Other patterns, such as alternating all-match and all-mismatch searches, draw
 more.
 
-The energy bench read 5.389 pJ with VVDD drooping by at most 44.5 mV below
-VDD (run CI 48c3c98), the figure of the tables of this datasheet. With the
-keeper and the sense core's devices off the timed paths made lighter (design
-notes, section 3.19), it reads 5.131 pJ with 42.5 mV of droop (run
-``a2_energy_tt``), so the row of at most 5 pJ is still missed (open list).
-Without the top-level wire and with the narrower sense latch of an earlier
+The energy bench reads 5.131 pJ with VVDD drooping by at most 42.5 mV below
+VDD (run CI 6685b96), the figure of the tables of this datasheet, so the row of
+at most 5 pJ is still missed (open list). Before the keeper and the sense
+core's devices off the timed paths were made lighter (design notes, section
+3.19) it read 5.389 pJ with 44.5 mV of droop (run CI 48c3c98). Without the
+top-level wire and with the narrower sense latch of an earlier
 design the same bench read 4.705 pJ (run CI c609b80).
 
 Each block's share comes from the block deck
 ``benches/blocks/energy_split.sp``, the energy bench on the split top. Every
 branch is paid at VDD, because the header passes VVDD's charge from vdd. The
-table below gives the shares on the design of this datasheet in run
-``r10_esplit_tt`` (tt, 4.0 minutes), whose total equals the energy bench's to
-0.002 pJ, and on the design before the sense latch was widened and the
-top-level wire was added, in run ``r9_esplit_tt``.
+present core has no block run of its own. The table below gives the shares on
+the design before the keeper and the devices off the timed paths were made
+lighter, in run ``r10_esplit_tt`` (tt, 4.0 minutes), whose total equals that
+design's energy bench figure of 5.389 pJ to 0.002 pJ, and on the design before
+the sense latch was widened and the top-level wire was added, in run
+``r9_esplit_tt``.
 
 .. list-table::
    :header-rows: 1
@@ -615,14 +618,14 @@ top-level wire was added, in run ``r9_esplit_tt``.
      - 5.39 pJ
      - 4.71 pJ
 
-The sense cores carry about 60 % of the energy. Their share is the charge
-of 172 fF of extracted wiring a pair on out, outb, done, pren, capn, set and
-reset, the sense latches themselves and the restore of the match lines with
-their top-level wire. The clock driver's share grew with the wire on sae and
-len, and the controller's with the wire on capture and the phases. On the
-model bench's own two searches at tt the timed model gives 4.83 pJ a search
-against 5.17 pJ from the whole transistor macro, 6.6 % apart (row
-``model_energy``, run CI 48c3c98).
+On that design the sense cores carried about 60 % of the energy. Their share
+was the charge of 172 fF of extracted wiring a pair on out, outb, done, pren,
+capn, set and reset, the sense latches themselves and the restore of the match
+lines with their top-level wire. The clock driver's share grew with the wire
+on sae and len, and the controller's with the wire on capture and the phases.
+On the model bench's own two searches at tt the timed model gives 4.60 pJ a
+search against 4.90 pJ from the whole transistor macro, 6.1 % apart (row
+``model_energy``, run CI 6685b96).
 
 7 Area
 ======

@@ -2887,6 +2887,16 @@ the faults ran until 09:42, and a slice margin sample took 2.3 to 3.4
 minutes. Each bench's runs took 9 to 24 % fewer minutes than in run CI
 d301814, with the same design and decks; the cause was not measured.
 
+``.ci/run`` on a clean clone of commit 6685b96 (the same design, with the
+datasheet's energy table and its test tidied; eight cores, started 2026-12-28
+10:20 UTC with an empty HOME) took 3,576 s, 59.6 minutes, and 407.1 CPU
+minutes (``time``: 24,330 s user, 101 s system). It gave the same verdicts and
+the same worst figure for every row as run CI 5f42d83. Its slice margin
+bench took 145.2 CPU minutes, a sample 2.6 to 3.5 minutes, and its
+whole-macro margin bench 65.7. The datasheet's results tables, its plots and
+the README's table are written from this run, the first whole run of the
+committed sense core that they show.
+
 5 Crossings
 ===========
 

@@ -454,3 +454,12 @@ array and the floorplan, and is not in this table.
        inputs from flip-flops clocked by clk, and section 6.2 lists the
        stored words and the eight searches.
      - ``tests/test_datasheet_text.py``
+   * - M16
+     - The results tables, the plots and the figures quoted in sections 4
+       and 6 of the datasheet were those of the sense core before the
+       energy changes, so they gave the whole macro's match margin as
+       293.4 mV where the shipped core has 153.2 mV.
+     - medium
+     - Tables, plots and quoted figures written from run CI 6685b96, a
+       whole run of the shipped core.
+     - ``tests/test_datasheet_run.py``
