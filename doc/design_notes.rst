@@ -2897,6 +2897,15 @@ whole-macro margin bench 65.7. The datasheet's results tables, its plots and
 the README's table are written from this run, the first whole run of the
 committed sense core that they show.
 
+``.ci/run`` on a clean clone of commit 3929a61 (the same design, with the
+datasheet's tables, plots and quoted figures written from run CI 6685b96;
+eight cores, started 2026-12-28 14:52 UTC with an empty HOME) took 4,000 s,
+66.7 minutes, and 458.3 CPU minutes (``time``: 27,382 s user, 116 s system),
+over both budgets. ``make test`` passed 287 cases. It gave the same verdicts
+and the same worst figure for every row as run CI 6685b96, and its three
+faults were caught. Its slice margin bench took 159.5 CPU minutes, a sample
+2.8 to 3.7 minutes, and its whole-macro margin bench 75.8.
+
 5 Crossings
 ===========
 
