@@ -563,8 +563,9 @@ Other patterns, such as alternating all-match and all-mismatch searches, draw
 more.
 
 The energy bench reads 5.131 pJ with VVDD drooping by at most 42.5 mV below
-VDD (run CI 6685b96), the figure of the tables of this datasheet, so the row of
-at most 5 pJ is still missed (open list). Before the keeper and the sense
+VDD (run CI 6685b96, schematic blocks with the extracted sense core), the
+figure of the tables of this datasheet, so the row of at most 5 pJ is still
+missed (open list). Before the keeper and the sense
 core's devices off the timed paths were made lighter (design notes, section
 3.19) it read 5.389 pJ with 44.5 mV of droop (run CI 48c3c98). Without the
 top-level wire and with the narrower sense latch of an earlier

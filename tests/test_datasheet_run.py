@@ -9,6 +9,8 @@
 import re
 from pathlib import Path
 
+from test_datasheet_tables import table_rows
+
 ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 RESULTS = ROOT / "doc" / "datasheet_results.rst"
@@ -29,10 +31,7 @@ def tables_run():
 
 def worst(row):
     """The Worst column of one row of the results table, as printed."""
-    text = RESULTS.read_text()
-    start = text.index(f"   * - ``{row}``\n")
-    fields = re.findall(r"^     - (.*)$", text[start:].split("   * - ", 2)[1], re.M)
-    return fields[2]
+    return table_rows(RESULTS)[row][3]
 
 
 def test_readme_plots_and_tables_name_one_run():
@@ -44,7 +43,7 @@ def test_readme_plots_and_tables_name_one_run():
 
 def test_the_energy_figure_of_the_tables_is_quoted_from_their_run():
     quoted = re.search(r"The energy bench reads ([0-9.]+ pJ) with VVDD drooping by at most "
-                       r"([0-9.]+ mV) below VDD \(run (CI [0-9a-f]+)\), the figure of the tables",
+                       r"([0-9.]+ mV) below VDD \(run (CI [0-9a-f]+), [a-z ]+\), the figure of the tables",
                        flat(DATASHEET.read_text()))
     assert quoted, "section 6.2 does not quote the energy figure of the tables"
     assert quoted.group(1) == worst("search_energy")
